@@ -1,0 +1,6 @@
+* DC state @STATE@: @WHEN@ (inputs at their rails), gmin 1e-15 S
+@ALTERS@
+op
+echo "state = @STATE@" >> @RESULTS@
+@PRINTS@
+destroy all

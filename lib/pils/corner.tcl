@@ -1,0 +1,190 @@
+# pils::corner -- the specification's corners (spec/corners.tcl) and bounds (spec/limits.tcl).
+# A corner: process section, temperature, every rail, and the Liberty header it measures with.
+
+namespace eval pils::corner {
+    variable specs {}
+    variable limits {}
+    variable headerCache {}
+}
+
+proc pils::corner::Source {file commands} {
+    if {![file exists $file]} { error "pils: no $file" }
+    set i [interp create -safe]
+    foreach cmd [$i eval info commands] { if {$cmd ni {if expr set list}} { $i hide $cmd } }
+    foreach {cmd handler} $commands { $i alias $cmd {*}$handler }
+    set f [open $file r]; set text [read $f]; close $f
+    set code [catch {$i eval $text} err]
+    interp delete $i
+    if {$code} { error "pils: [file tail $file]: $err" }
+}
+
+proc pils::corner::Define {name body} {
+    variable specs
+    if {[dict exists $specs $name]} { error "corner $name is given twice" }
+    set d [dict create name $name]
+    foreach {k v} $body {
+        if {$k ni {role process temperature rails header flavours}} { error "corner $name: unknown key $k" }
+        dict set d $k $v
+    }
+    foreach k {process temperature rails header flavours} {
+        if {![dict exists $d $k]} { error "corner $name lacks $k" }
+    }
+    dict set specs $name $d
+}
+
+proc pils::corner::Limit {key args} {
+    variable limits
+    switch -- $key {
+        delay_limit {
+            lassign $args corner value
+            if {[llength $args] != 2 || ![string is double -strict $value] || $value <= 0} {
+                error "delay_limit takes a corner and a positive number"
+            }
+            dict set limits delay_limit $corner $value
+        }
+        refine_margin - refine_floor - refine_max_points {
+            if {[llength $args] != 1 || ![string is double -strict [lindex $args 0]]} {
+                error "$key takes one number"
+            }
+            dict set limits $key [lindex $args 0]
+        }
+        default { error "unknown limit $key" }
+    }
+}
+
+proc pils::corner::load_spec {} {
+    variable specs {}
+    variable limits {}
+    Source [file join $::pils::root spec corners.tcl] {corner pils::corner::Define}
+    set cmds {}
+    foreach k {delay_limit refine_margin refine_floor refine_max_points} {
+        lappend cmds $k [list pils::corner::Limit $k]
+    }
+    Source [file join $::pils::root spec limits.tcl] $cmds
+}
+
+proc pils::corner::names {} {
+    variable specs
+    if {![dict size $specs]} { load_spec }
+    return [dict keys $specs]
+}
+
+proc pils::corner::limit {key {corner {}}} {
+    variable limits
+    variable specs
+    if {![dict size $specs]} { load_spec }
+    if {$corner ne ""} {
+        if {![dict exists $limits $key $corner]} { error "pils: spec/limits.tcl gives no $key for $corner" }
+        return [dict get $limits $key $corner]
+    }
+    if {![dict exists $limits $key]} { error "pils: spec/limits.tcl gives no $key" }
+    return [dict get $limits $key]
+}
+
+# The header that all product corners measure with: the named kit file's, after checking that every
+# sky130_fd_sc_hd header agrees with it (thresholds, derate, units). Checked once per process.
+proc pils::corner::checked_header {name} {
+    variable headerCache
+    if {![dict exists $headerCache $name]} {
+        dict set headerCache $name [pils::kit::header_check [pils::kit::kit_files] [pils::kit::kit_file $name]]
+    }
+    return [dict get $headerCache $name]
+}
+
+# get NAME -> dict: name process temperature rails {PORT volts} header flavours role; rails of a
+# kit corner from its voltage_map. The name must agree with process, temperature and rails.
+proc pils::corner::get {name} {
+    variable specs
+    if {![dict size $specs]} { load_spec }
+    if {![dict exists $specs $name]} {
+        error "pils: no corner $name in spec/corners.tcl (there: [join [dict keys $specs] {, }])"
+    }
+    set c [dict get $specs $name]
+    set h [checked_header [dict get $c header]]
+    dict set c header $h
+    if {[dict get $c rails] eq "voltage_map"} {
+        set own [pils::kit::header [pils::kit::kit_file $name]]
+        dict set c rails [dict get $own voltage_map]
+        dict set c kit_file [pils::kit::kit_file $name]
+        # A kit corner measures with its own header, which header_check found equal in the shared part.
+        dict set c header $own
+    } else {
+        dict set c kit_file {}
+    }
+    set rails [dict get $c rails]
+    foreach r {VPWR VGND} {
+        if {![dict exists $rails $r]} { error "pils: corner $name gives no $r" }
+    }
+    set parsed [pils::kit::parse_corner_name $name]
+    if {[dict get $parsed process] ne [dict get $c process]} {
+        error "pils: corner $name has process [dict get $c process]"
+    }
+    if {[dict get $parsed temperature] != [dict get $c temperature]} {
+        error "pils: corner $name has temperature [dict get $c temperature]"
+    }
+    if {abs([dict get $parsed voltage] - [dict get $rails VPWR]) > 1e-9} {
+        error "pils: corner $name has VPWR [dict get $rails VPWR] V"
+    }
+    set low [expr {[dict exists $parsed low_voltage] ? [dict get $parsed low_voltage] : [dict get $parsed voltage]}]
+    foreach r {VPWRIN LOWLVPWR} {
+        if {[dict exists $rails $r] && abs([dict get $rails $r] - $low) > 1e-9} {
+            error "pils: corner $name has $r [dict get $rails $r] V, and its name says $low V"
+        }
+    }
+    dict set c delay_limit [expr {[limit delay_limit $name] * [dict get $c header units time]}]
+    return $c
+}
+
+# The lines of combined/sky130.lib.spice's section for the corner's process, with the files each
+# includes (recursively, as ngspice reads them): the text that the cache key must hold.
+proc pils::corner::model_lib {} {
+    if {![info exists ::env(PDK_ROOT)]} { error "pils: PDK_ROOT is not set" }
+    return [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+}
+
+proc pils::corner::model_files {process {lib {}}} {
+    if {$lib eq ""} { set lib [model_lib] }
+    return [Section $lib $process 0]
+}
+
+proc pils::corner::Section {path section depth} {
+    if {$depth > 20} { error "pils: $path: .lib nesting too deep" }
+    if {![file exists $path]} { error "pils: no model file $path" }
+    set f [open $path r]; set text [read $f]; close $f
+    set files [list $path]
+    set in 0
+    set dir [file dirname $path]
+    foreach line [split $text \n] {
+        if {!$in} {
+            if {[regexp -nocase "^\\.lib\\s+$section\\s*\$" [string trim $line]]} { set in 1 }
+            continue
+        }
+        if {[regexp -nocase {^\.endl} [string trim $line]]} { return $files }
+        set words [regexp -all -inline {\S+} $line]
+        set kw [string tolower [lindex $words 0]]
+        if {$kw eq ".include"} {
+            lappend files {*}[Includes [file join $dir [string trim [lindex $words 1] "\"'"]] [expr {$depth + 1}]]
+        } elseif {$kw eq ".lib"} {
+            lappend files {*}[Section [file join $dir [string trim [lindex $words 1] "\"'"]] [lindex $words 2] [expr {$depth + 1}]]
+        }
+    }
+    error "pils: $path has no section $section"
+}
+
+proc pils::corner::Includes {path depth} {
+    if {$depth > 20} { error "pils: $path: .include nesting too deep" }
+    if {![file exists $path]} { error "pils: no model file $path" }
+    set f [open $path r]; set text [read $f]; close $f
+    set files [list $path]
+    set dir [file dirname $path]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set kw [string tolower [lindex $words 0]]
+        if {$kw eq ".include"} {
+            lappend files {*}[Includes [file join $dir [string trim [lindex $words 1] "\"'"]] [expr {$depth + 1}]]
+        } elseif {$kw eq ".lib" && [llength $words] == 3} {
+            lappend files {*}[Section [file join $dir [string trim [lindex $words 1] "\"'"]] [lindex $words 2] [expr {$depth + 1}]]
+        }
+    }
+    return $files
+}

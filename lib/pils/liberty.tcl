@@ -1,0 +1,188 @@
+# pils::liberty -- writes one multi-rail Liberty library per cell, corner and netlist flavour:
+# build/lib/FLAVOUR/CORNER/CELL.lib, library pils_FLAVOUR_CELL_CORNER (design review R1.2).
+# Units, thresholds and slew derate are the ones the corner measured with (its kit header); every
+# table entry is a measured ngspice value.
+
+namespace eval pils::liberty {}
+
+proc pils::liberty::num {x} { return [format %.7g $x] }
+
+proc pils::liberty::path {flavour corner cell} {
+    return [file join $::pils::root build lib $flavour $corner $cell.lib]
+}
+
+# Area from the kit LEF's SIZE (um2); a cell that the LEF lacks fails.
+proc pils::liberty::area {cell} {
+    set lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+    set f [open $lef r]; set text [read $f]; close $f
+    set i [string first "MACRO $cell\n" $text]
+    if {$i < 0} { error "pils: [file tail $lef] has no MACRO $cell" }
+    if {![regexp -start $i {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> w h]} { error "pils: MACRO $cell has no SIZE" }
+    return [expr {$w * $h}]
+}
+
+proc pils::liberty::values_text {t indent} {
+    set rows [lmap r [dict get $t values] { string cat "\"" [join [lmap v $r { num $v }] ", "] "\"" }]
+    return "values ( \\\n$indent  [join $rows ", \\\n$indent  "] );"
+}
+
+proc pils::liberty::index_text {l} { return "\"[join [lmap v $l { num $v }] {, }]\"" }
+
+# write C CORNER FIGURES COMMAND -> path of the written file.
+proc pils::liberty::write {c corner fig command} {
+    set cell [dict get $c name]
+    set flavour [dict get $c flavour]
+    set cn [dict get $corner name]
+    set h [dict get $corner header]
+    set raw [dict get $h raw]
+    set rails [pils::cell::rails $c $corner]
+    set g [pils::table::grid $cell]
+    set n1 [llength [dict get $g input_net_transition]]
+    set n2 [llength [dict get $g total_output_net_capacitance]]
+    set dtmpl "pils_delay_${n1}x${n2}"
+    set ptmpl "pils_power_${n1}x${n2}"
+    set nl [dict get $c netlist]
+    set L {}
+    lappend L "/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: $command"
+    lappend L "   Cell $cell, corner $cn ([dict get $corner process], [dict get $corner temperature] C), netlist flavour $flavour:"
+    lappend L "   [file tail [dict get $nl file]] sha256 [sha2::sha256 -hex [dict get $nl text]]"
+    lappend L "   Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps"
+    lappend L "   whose slew_lower..slew_upper share of the pin's own swing lasts the index value x slew_derate_from_library;"
+    lappend L "   units, thresholds and derate are those of [file tail [dict get $h file]]. */"
+    lappend L "library (pils_${flavour}_${cell}_${cn}) \{"
+    lappend L "  technology (cmos);"
+    lappend L "  delay_model : table_lookup;"
+    foreach a {time_unit voltage_unit current_unit leakage_power_unit} {
+        lappend L "  $a : \"[dict get $raw $a]\";"
+    }
+    lassign [split [dict get $raw capacitive_load_unit] ,] cn1 cu1
+    lappend L "  capacitive_load_unit ([num $cn1], $cu1);"
+    foreach a {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall
+               slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise
+               slew_upper_threshold_pct_fall slew_derate_from_library} {
+        lappend L "  $a : [num [dict get $raw $a]];"
+    }
+    set vpwr [dict get $corner rails VPWR]
+    lappend L "  nom_process : 1;"
+    lappend L "  nom_temperature : [num [dict get $corner temperature]];"
+    lappend L "  nom_voltage : [num $vpwr];"
+    lappend L "  operating_conditions (\"$cn\") \{"
+    lappend L "    process : 1;"
+    lappend L "    temperature : [num [dict get $corner temperature]];"
+    lappend L "    voltage : [num $vpwr];"
+    lappend L "  \}"
+    lappend L "  default_operating_conditions : \"$cn\";"
+    dict for {port v} $rails {
+        lappend L "  voltage_map ($port, [num $v]);"
+    }
+    lappend L "  lu_table_template ($dtmpl) \{"
+    lappend L "    variable_1 : input_net_transition;"
+    lappend L "    variable_2 : total_output_net_capacitance;"
+    lappend L "    index_1 ([index_text [dict get $g input_net_transition]]);"
+    lappend L "    index_2 ([index_text [dict get $g total_output_net_capacitance]]);"
+    lappend L "  \}"
+    lappend L "  power_lut_template ($ptmpl) \{"
+    lappend L "    variable_1 : input_transition_time;"
+    lappend L "    variable_2 : total_output_net_capacitance;"
+    lappend L "    index_1 ([index_text [dict get $g input_net_transition]]);"
+    lappend L "    index_2 ([index_text [dict get $g total_output_net_capacitance]]);"
+    lappend L "  \}"
+    lappend L "  cell (\"$cell\") \{"
+    lappend L "    area : [num [area $cell]];"
+    if {[dict get $c level_shifter] ne ""} {
+        lappend L "    is_level_shifter : true;"
+        lappend L "    level_shifter_type : [dict get $c level_shifter];"
+    }
+    set enable ""
+    if {[dict size [dict get $c isolation]]} {
+        set enable [dict get $c isolation enable]
+        lappend L "    is_isolation_cell : true;"
+    }
+    dict for {port type} [dict get $c pg] {
+        if {$type eq "none"} { error "pils: $cell: port $port reaches no device; its pg_type is not known" }
+        lappend L "    pg_pin ($port) \{"
+        lappend L "      pg_type : $type;"
+        lappend L "      voltage_name : $port;"
+        lappend L "    \}"
+    }
+    foreach l [dict get $fig leakage] {
+        dict for {port p} [dict get $l pg] {
+            lappend L "    leakage_power () \{"
+            lappend L "      when : \"[dict get $l when]\";"
+            lappend L "      related_pg_pin : $port;"
+            lappend L "      value : [num $p];"
+            lappend L "    \}"
+        }
+    }
+    lappend L "    cell_leakage_power : [num [dict get $fig cell_leakage_power]];"
+    # power_down_function: the output is off when any power rail of the cell is off or its ground is on.
+    set pdf {}
+    dict for {port type} [dict get $c pg] {
+        if {$type eq "primary_power"} { lappend pdf "!$port" }
+    }
+    dict for {port type} [dict get $c pg] {
+        if {$type eq "primary_ground"} { lappend pdf $port }
+    }
+    foreach pin [dict get $c inputs] {
+        set p [dict get $c pins $pin]
+        lappend L "    pin ($pin) \{"
+        lappend L "      direction : input;"
+        lappend L "      related_power_pin : [dict get $p related_power_pin];"
+        lappend L "      related_ground_pin : [dict get $p related_ground_pin];"
+        lappend L "      input_signal_level : [dict get $p related_power_pin];"
+        set cr [dict get $fig capacitance $pin rise]
+        set cf [dict get $fig capacitance $pin fall]
+        lappend L "      capacitance : [num [expr {($cr + $cf) / 2}]];"
+        lappend L "      rise_capacitance : [num $cr];"
+        lappend L "      fall_capacitance : [num $cf];"
+        if {[dict get $c level_shifter] ne ""} { lappend L "      level_shifter_data_pin : true;" }
+        if {$enable ne ""} {
+            if {$pin eq $enable} {
+                lappend L "      isolation_cell_enable_pin : true;"
+            } else {
+                lappend L "      isolation_cell_data_pin : true;"
+            }
+        }
+        lappend L "    \}"
+    }
+    foreach pin [dict get $c outputs] {
+        set p [dict get $c pins $pin]
+        lappend L "    pin ($pin) \{"
+        lappend L "      direction : output;"
+        lappend L "      function : \"[dict get $p function]\";"
+        lappend L "      related_power_pin : [dict get $p related_power_pin];"
+        lappend L "      related_ground_pin : [dict get $p related_ground_pin];"
+        lappend L "      power_down_function : \"[join $pdf { + }]\";"
+        lappend L "      max_capacitance : [num [lindex [dict get $g total_output_net_capacitance] end]];"
+        foreach a [dict get $fig arcs] {
+            if {[dict get $a pin] ne $pin} continue
+            lappend L "      timing () \{"
+            lappend L "        related_pin : \"[dict get $a related]\";"
+            lappend L "        timing_sense : [dict get $a sense];"
+            lappend L "        timing_type : combinational;"
+            foreach t {cell_rise rise_transition cell_fall fall_transition} {
+                lappend L "        $t ($dtmpl) \{"
+                lappend L "          [values_text [dict get $a tables $t] {          }]"
+                lappend L "        \}"
+            }
+            lappend L "      \}"
+        }
+        foreach a [dict get $fig arcs] {
+            if {[dict get $a pin] ne $pin} continue
+            lappend L "      internal_power () \{"
+            lappend L "        related_pin : \"[dict get $a related]\";"
+            foreach t {rise_power fall_power} {
+                lappend L "        $t ($ptmpl) \{"
+                lappend L "          [values_text [dict get $a tables $t] {          }]"
+                lappend L "        \}"
+            }
+            lappend L "      \}"
+        }
+        lappend L "    \}"
+    }
+    lappend L "  \}"
+    lappend L "\}"
+    set out [path $flavour $cn $cell]
+    pils::run::write_file $out "[join $L \n]\n"
+    return $out
+}

@@ -1,0 +1,187 @@
+# pils::measure -- reads what a deck printed. Every line must be known: "name = value" with a name
+# of the bench's grammar and a finite number (or the word that name takes). A missing pils_done, an
+# unknown line, a NaN, a switched point without its delay or a delay where the output did not switch
+# each fail, naming the deck and its key. No value is ever defaulted.
+
+namespace eval pils::measure {}
+
+proc pils::measure::Fail {where msg} { error "pils: $where: $msg" }
+
+proc pils::measure::Number {where line value} {
+    if {[regexp -nocase {nan|inf} $value] || ![string is double -strict $value]} {
+        Fail $where "'$line' does not give a finite number"
+    }
+    return [expr {double($value)}]
+}
+
+# parse TEXT WHERE -> dict: bench; states (list of {state N current {PORT A} level {PIN V}});
+# points (list of {related_pin pin state input_net_transition total_output_net_capacitance
+# edges {rise {...} fall {...}}}); each edge: switched final ?delay slew? charge {PORT C} standing {PORT A}.
+# All values in SI units as ngspice printed them (s, F, V, A, C).
+proc pils::measure::parse {text where} {
+    set lines [split [string trimright $text \n] \n]
+    if {![llength $lines] || [lindex $lines 0] eq ""} { Fail $where "nothing was printed" }
+    set bench ""
+    set states {}
+    set points {}
+    set cur {}
+    set kind ""
+    set edge ""
+    set done 0
+    set n 0
+    foreach line $lines {
+        incr n
+        if {$done} { Fail $where "line $n '$line' follows pils_done" }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]} {
+            Fail $where "line $n '$line' is not of the form 'name = value'"
+        }
+        if {$n == 1} {
+            if {$name ne "bench" || $value ni {arc}} { Fail $where "line 1 '$line' does not name a known bench" }
+            set bench $value
+            continue
+        }
+        switch -regexp -matchvar m -- $name {
+            {^pils_done$} {
+                if {$value ne "1"} { Fail $where "pils_done is '$value'" }
+                set done 1
+            }
+            {^related_pin$} {
+                Close $where kind cur edge states points
+                set kind point
+                set cur [dict create related_pin $value edges {}]
+            }
+            {^pin$} {
+                if {$kind ne "point" || [dict exists $cur pin]} { Fail $where "line $n '$line' is out of place" }
+                dict set cur pin $value
+            }
+            {^state$} {
+                if {![string is integer -strict $value] || $value < 0} { Fail $where "line $n '$line': a state is a count" }
+                if {$kind eq "point" && ![dict exists $cur state]} {
+                    dict set cur state $value
+                } else {
+                    Close $where kind cur edge states points
+                    set kind state
+                    set cur [dict create state $value current {} level {}]
+                }
+            }
+            {^(input_net_transition|total_output_net_capacitance)$} {
+                if {$kind ne "point" || $edge ne "" || [dict exists $cur $name]} { Fail $where "line $n '$line' is out of place" }
+                set v [Number $where $line $value]
+                if {$v < 0} { Fail $where "line $n '$line' is negative" }
+                dict set cur $name $v
+            }
+            {^edge$} {
+                if {$kind ne "point" || $value ni {rise fall} || [dict exists $cur edges $value]} {
+                    Fail $where "line $n '$line' is out of place"
+                }
+                set edge $value
+                dict set cur edges $edge [dict create charge {} standing {}]
+            }
+            {^switched$} {
+                if {$edge eq "" || [dict exists $cur edges $edge switched]} { Fail $where "line $n '$line' is out of place" }
+                if {$value ni {0 1}} { Fail $where "line $n '$line': switched is 0 or 1" }
+                dict set cur edges $edge switched $value
+            }
+            {^window$} {
+                if {$edge eq "" || [dict exists $cur edges $edge window]} { Fail $where "line $n '$line' is out of place" }
+                set v [Number $where $line $value]
+                if {$v <= 0} { Fail $where "line $n '$line': a window must be positive" }
+                dict set cur edges $edge window $v
+            }
+            {^final$} {
+                if {$edge eq "" || [dict exists $cur edges $edge final]} { Fail $where "line $n '$line' is out of place" }
+                dict set cur edges $edge final [Number $where $line $value]
+            }
+            {^cell_(rise|fall)$} {
+                if {$edge ne [lindex $m 1] || [dict exists $cur edges $edge delay]} { Fail $where "line $n '$line' is out of place" }
+                if {![dict exists $cur edges $edge switched] || [dict get $cur edges $edge switched] != 1} {
+                    Fail $where "line $n '$line' gives a delay for an output that did not switch"
+                }
+                dict set cur edges $edge delay [Number $where $line $value]
+            }
+            {^(rise|fall)_slew$} {
+                if {$edge ne [lindex $m 1] || [dict exists $cur edges $edge slew]} { Fail $where "line $n '$line' is out of place" }
+                if {![dict exists $cur edges $edge switched] || [dict get $cur edges $edge switched] != 1} {
+                    Fail $where "line $n '$line' gives a slew for an output that did not switch"
+                }
+                set v [Number $where $line $value]
+                if {$v <= 0} { Fail $where "line $n '$line': a slew must be positive" }
+                dict set cur edges $edge slew $v
+            }
+            {^(charge|standing)_([A-Za-z0-9_]+)$} {
+                if {$edge eq "" || [dict exists $cur edges $edge [lindex $m 1] [lindex $m 2]]} {
+                    Fail $where "line $n '$line' is out of place"
+                }
+                dict set cur edges $edge [lindex $m 1] [lindex $m 2] [Number $where $line $value]
+            }
+            {^(current|level)_([A-Za-z0-9_]+)$} {
+                if {$kind ne "state" || [dict exists $cur [lindex $m 1] [lindex $m 2]]} {
+                    Fail $where "line $n '$line' is out of place"
+                }
+                dict set cur [lindex $m 1] [lindex $m 2] [Number $where $line $value]
+            }
+            default {
+                Fail $where "line $n '$line' is not a line this bench prints"
+            }
+        }
+    }
+    if {!$done} { Fail $where "the deck ended without pils_done = 1" }
+    Close $where kind cur edge states points
+    return [dict create bench $bench states $states points $points]
+}
+
+# Check and store the record being read.
+proc pils::measure::Close {where kv cv ev sv pv} {
+    upvar 1 $kv kind $cv cur $ev edge $sv states $pv points
+    if {$kind eq "state"} {
+        if {![dict size [dict get $cur current]] || ![dict size [dict get $cur level]]} {
+            Fail $where "state [dict get $cur state] lacks its currents or levels"
+        }
+        lappend states $cur
+    } elseif {$kind eq "point"} {
+        set what "point [dict get $cur related_pin]"
+        foreach k {pin state input_net_transition total_output_net_capacitance} {
+            if {![dict exists $cur $k]} { Fail $where "$what lacks $k" }
+        }
+        foreach e {rise fall} {
+            if {![dict exists $cur edges $e]} { Fail $where "$what lacks its $e edge" }
+            set d [dict get $cur edges $e]
+            foreach k {window switched final} {
+                if {![dict exists $d $k]} { Fail $where "$what $e lacks $k" }
+            }
+            if {[dict get $d switched] == 1} {
+                foreach k {delay slew} {
+                    if {![dict exists $d $k]} { Fail $where "$what $e switched and lacks its $k" }
+                }
+            }
+            if {![dict size [dict get $d charge]] || [dict keys [dict get $d charge]] ne [dict keys [dict get $d standing]]} {
+                Fail $where "$what $e lacks charges"
+            }
+        }
+        lappend points $cur
+    }
+    set kind ""
+    set cur {}
+    set edge ""
+}
+
+# The log of an ngspice run: lines that make its results worthless.
+proc pils::measure::log_errors {text} {
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such command|singular matrix|is not a valid .* line|unable to open|failed!} $line]} {
+            lappend out [string trim $line]
+        }
+    }
+    return $out
+}
+
+# The number of transient analyses a log shows.
+# (An .op prints one data row; a transient prints more.)
+proc pils::measure::transients {text} {
+    set n 0
+    foreach {- rows} [regexp -all -inline -line {^No\. of Data Rows : (\d+)} $text] {
+        if {$rows > 1} { incr n }
+    }
+    return $n
+}

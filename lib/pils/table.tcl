@@ -1,0 +1,297 @@
+# pils::table -- grids (spec/grids.tcl), tables built from measured points, the slowest side state,
+# bilinear interpolation, and the figures the Liberty writer needs (energy, pin capacitance,
+# leakage per state and pg_pin, the measured truth table).
+
+namespace eval pils::table {
+    variable grids {}
+}
+
+# ---------------------------------------------------------------- grids
+
+proc pils::table::GridCmd {cell body} {
+    variable grids
+    if {[dict exists $grids $cell]} { error "grid $cell is given twice" }
+    set g {}
+    foreach {k v} $body {
+        if {$k ni {input_net_transition total_output_net_capacitance}} { error "grid $cell: unknown axis $k" }
+        set prev -1
+        foreach x $v {
+            if {![string is double -strict $x] || $x < 0 || $x <= $prev} {
+                error "grid $cell: $k must rise and hold numbers"
+            }
+            set prev $x
+        }
+        if {[llength $v] < 2} { error "grid $cell: $k needs two points or more" }
+        dict set g $k $v
+    }
+    foreach k {input_net_transition total_output_net_capacitance} {
+        if {![dict exists $g $k]} { error "grid $cell lacks $k" }
+    }
+    dict set grids $cell $g
+}
+
+proc pils::table::load_grids {{file {}}} {
+    variable grids {}
+    if {$file eq ""} { set file [file join $::pils::root spec grids.tcl] }
+    pils::corner::Source $file {grid pils::table::GridCmd}
+}
+
+# grid CELL -> {input_net_transition {...} total_output_net_capacitance {...}} in library units.
+proc pils::table::grid {cell} {
+    variable grids
+    if {![dict size $grids]} { load_grids }
+    if {![dict exists $grids $cell]} { error "pils: spec/grids.tcl has no grid for $cell (run pils refine)" }
+    return [dict get $grids $cell]
+}
+
+proc pils::table::set_grid {cell g} {
+    variable grids
+    if {![dict size $grids]} { catch load_grids }
+    dict set grids $cell $g
+}
+
+proc pils::table::all_grids {} {
+    variable grids
+    if {![dict size $grids]} { load_grids }
+    return $grids
+}
+
+# ---------------------------------------------------------------- interpolation
+
+# A table: dict index_1 {...} index_2 {...} values {{row of index_2} ...} (rows by index_1).
+# bilinear TABLE X Y: Liberty's interpolation, and linear extrapolation past either end.
+proc pils::table::Segment {index x} {
+    set n [llength $index]
+    if {$n < 2} { error "pils: an index needs two points or more" }
+    set i 0
+    while {$i < $n - 2 && $x > [lindex $index [expr {$i + 1}]]} { incr i }
+    set x0 [lindex $index $i]
+    set x1 [lindex $index [expr {$i + 1}]]
+    return [list $i [expr {($x - $x0) / double($x1 - $x0)}]]
+}
+
+proc pils::table::bilinear {t x y} {
+    set i1 [dict get $t index_1]
+    set i2 [dict get $t index_2]
+    set v [dict get $t values]
+    if {[llength $v] != [llength $i1]} { error "pils: a table has [llength $v] rows for [llength $i1] index_1 values" }
+    foreach row $v {
+        if {[llength $row] != [llength $i2]} { error "pils: a table row has [llength $row] values for [llength $i2] index_2 values" }
+    }
+    lassign [Segment $i1 $x] i fx
+    lassign [Segment $i2 $y] j fy
+    set a [lindex $v $i $j]
+    set b [lindex $v $i [expr {$j + 1}]]
+    set c [lindex $v [expr {$i + 1}] $j]
+    set d [lindex $v [expr {$i + 1}] [expr {$j + 1}]]
+    return [expr {$a * (1 - $fx) * (1 - $fy) + $b * (1 - $fx) * $fy + $c * $fx * (1 - $fy) + $d * $fx * $fy}]
+}
+
+# The refinement rule: does a direct value at a midpoint differ from the interpolated one by more
+# than the margin (a share of the direct value) and by more than the floor (the same unit)?
+proc pils::table::misses {direct interpolated margin floor} {
+    set err [expr {abs($interpolated - $direct)}]
+    return [expr {$err > $margin * abs($direct) && $err > $floor}]
+}
+
+# ---------------------------------------------------------------- the slowest side state
+
+# slowest CANDIDATES -> the candidate (dict with delay) of greatest delay. Candidates that did not
+# switch fail: a table entry is never taken from a point where the output did not switch.
+proc pils::table::slowest {candidates where} {
+    if {![llength $candidates]} { error "pils: $where: no side state was measured" }
+    set best {}
+    foreach c $candidates {
+        if {![dict exists $c delay]} { error "pils: $where: the output did not switch in side state [dict get $c state]" }
+        if {$best eq "" || [dict get $c delay] > [dict get $best delay]} { set best $c }
+    }
+    return $best
+}
+
+# ---------------------------------------------------------------- from results to figures
+
+# Energy drawn from the rails over an edge's window, leakage taken out: sum over rails above 0 V of
+# V x (delivered charge - standing current x window). ngspice gives a source's current flowing
+# into its positive node, so a supply that delivers shows a negative current.
+proc pils::table::edge_energy {edge rails} {
+    set e 0.0
+    set dt [dict get $edge window]
+    dict for {port v} $rails {
+        if {$v <= 0} continue
+        if {![dict exists $edge charge $port]} { error "pils: no charge of rail $port was measured" }
+        set q [dict get $edge charge $port]
+        set i [dict get $edge standing $port]
+        set e [expr {$e + $v * (-($q - $i * $dt))}]
+    }
+    return $e
+}
+
+# Charge over swing of an input pin over an edge window, standing current out (F).
+proc pils::table::pin_capacitance {edge pin swing} {
+    if {![dict exists $edge charge $pin]} { error "pils: no charge of pin $pin was measured" }
+    set q [dict get $edge charge $pin]
+    set i [dict get $edge standing $pin]
+    return [expr {abs($q - $i * [dict get $edge window]) / double($swing)}]
+}
+
+# measured C CORNER RESULT SLEWS CAPS -> dict keyed {related pin edge} of
+#   {delay T slew T energy T capacitance {inputEdge C}} over the axes SLEWS x CAPS (library units);
+#   each entry is the slowest side state's, and comes from a point where the output switched.
+proc pils::table::measured {c corner result slews caps} {
+    set u [dict get $corner header units]
+    set tu [dict get $u time]
+    set cu [dict get $u capacitive_load]
+    set eu [expr {$cu * [dict get $u voltage] ** 2}]
+    set derate [dict get $corner header slew_derate_from_library]
+    set rails [pils::cell::rails $c $corner]
+    set where "[dict get $c name] at [dict get $corner name] ([dict get $c flavour])"
+    set byKey {}
+    foreach p [dict get $result points] {
+        set si [Nearest $slews [expr {[dict get $p input_net_transition] / $tu}]]
+        set ci [Nearest $caps [expr {[dict get $p total_output_net_capacitance] / $cu}]]
+        dict lappend byKey [list [dict get $p related_pin] [dict get $p pin] $si $ci] $p
+    }
+    set out {}
+    foreach a [dict get $c arcs] {
+        set rel [dict get $a related]
+        set pin [dict get $a pin]
+        lassign [pils::cell::swing $c $corner $pin] olo ohi
+        lassign [pils::cell::swing $c $corner $rel] ilo ihi
+        set vout [expr {$ohi - $olo}]
+        set outRail [dict get $c pins $pin related_power_pin]
+        foreach edge {rise fall} {
+            set D {}; set S {}; set P {}; set C {}
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                set dr {}; set sr {}; set pr {}
+                for {set j 0} {$j < [llength $caps]} {incr j} {
+                    set k [list $rel $pin $i $j]
+                    if {![dict exists $byKey $k]} {
+                        error "pils: $where: $rel to $pin has no point at input_net_transition [lindex $slews $i], total_output_net_capacitance [lindex $caps $j]"
+                    }
+                    set cands {}
+                    foreach p [dict get $byKey $k] {
+                        set e [dict get $p edges $edge]
+                        set cand [dict create state [dict get $p state] edge $e]
+                        if {[dict get $e switched]} { dict set cand delay [dict get $e delay] }
+                        lappend cands $cand
+                    }
+                    set w [slowest $cands "$where $rel to $pin $edge at ([lindex $slews $i], [lindex $caps $j])"]
+                    set e [dict get $w edge]
+                    lappend dr [expr {[dict get $e delay] / $tu}]
+                    lappend sr [expr {[dict get $e slew] / $derate / $tu}]
+                    set energy [edge_energy $e $rails]
+                    if {$edge eq "rise"} {
+                        # the load's C V^2 comes from the output's rail on the rising edge
+                        set cl [expr {[lindex $caps $j] * $cu}]
+                        set energy [expr {$energy - $cl * $vout * [dict get $rails $outRail]}]
+                    }
+                    lappend pr [expr {$energy / $eu}]
+                    if {$j == 0} {
+                        lappend C [expr {[pin_capacitance $e $rel [expr {$ihi - $ilo}]] / $cu}]
+                    }
+                }
+                lappend D $dr; lappend S $sr; lappend P $pr
+            }
+            set inEdge [expr {[dict get $a sense] eq "positive_unate" ? $edge : ($edge eq "rise" ? "fall" : "rise")}]
+            dict set out [list $rel $pin $edge] [dict create \
+                delay [dict create index_1 $slews index_2 $caps values $D] \
+                slew [dict create index_1 $slews index_2 $caps values $S] \
+                energy [dict create index_1 $slews index_2 $caps values $P] \
+                input_edge $inEdge capacitance $C]
+        }
+    }
+    return $out
+}
+
+# figures C CORNER RESULT -> dict:
+#   arcs: list of {related pin sense tables {cell_rise T rise_transition T cell_fall T
+#         fall_transition T rise_power T fall_power T}} with T in library units
+#   capacitance: {PIN {rise C fall C}} (capacitive_load_unit): charge over swing at the lightest
+#         load, the mean over the grid's slews
+#   leakage: list of {when W pg {PORT power}} (leakage_power_unit), and cell_leakage_power
+proc pils::table::figures {c corner result} {
+    set g [grid [dict get $c name]]
+    set where "[dict get $c name] at [dict get $corner name] ([dict get $c flavour])"
+    set m [measured $c $corner $result [dict get $g input_net_transition] [dict get $g total_output_net_capacitance]]
+    set arcs {}
+    set capsum {}
+    foreach a [dict get $c arcs] {
+        set rel [dict get $a related]
+        set pin [dict get $a pin]
+        set tables {}
+        foreach edge {rise fall} {
+            set t [dict get $m [list $rel $pin $edge]]
+            dict set tables cell_$edge [dict get $t delay]
+            dict set tables ${edge}_transition [dict get $t slew]
+            dict set tables ${edge}_power [dict get $t energy]
+            dict lappend capsum $rel [dict get $t input_edge] {*}[dict get $t capacitance]
+        }
+        lappend arcs [dict create related $rel pin $pin sense [dict get $a sense] tables $tables]
+    }
+    set capacitance {}
+    foreach pin [dict get $c inputs] {
+        if {![dict exists $capsum $pin]} { error "pils: $where: input $pin is in no arc, so its capacitance was not measured" }
+        set d {}
+        foreach {e v} [dict get $capsum $pin] { dict lappend d $e $v }
+        foreach e {rise fall} {
+            if {![dict exists $d $e]} { error "pils: $where: no $e edge of $pin was measured" }
+            set l [dict get $d $e]
+            dict set capacitance $pin $e [expr {[tcl::mathop::+ {*}$l] / [llength $l]}]
+        }
+    }
+    lassign [leakage $c $corner $result] leak cellLeak
+    return [dict create arcs $arcs capacitance $capacitance leakage $leak cell_leakage_power $cellLeak]
+}
+
+proc pils::table::Nearest {index x} {
+    set best -1
+    set bd 0
+    set i 0
+    foreach v $index {
+        set d [expr {abs($v - $x)}]
+        if {$best < 0 || $d < $bd} { set best $i; set bd $d }
+        incr i
+    }
+    if {abs([lindex $index $best] - $x) > 1e-6 * max(abs($x), 1e-30)} {
+        error "pils: a point at $x lies on no index value of the grid ($index)"
+    }
+    return $best
+}
+
+# Leakage per state and pg_pin, and the measured truth table against the function.
+# Returns {list of {when W pg {PORT power}}} and cell_leakage_power, in leakage_power_unit.
+proc pils::table::leakage {c corner result} {
+    set pu [dict get $corner header units leakage_power]
+    set rails [pils::cell::rails $c $corner]
+    set states [dict get $c states]
+    set where "[dict get $c name] at [dict get $corner name] ([dict get $c flavour])"
+    set measured [dict get $result states]
+    if {[llength $measured] != [llength $states]} {
+        error "pils: $where: [llength $measured] DC states measured for [llength $states] input states"
+    }
+    set out {}
+    set total 0.0
+    foreach st $states m $measured {
+        foreach pin [dict get $c outputs] {
+            set want [pils::cell::evaluate [dict get $c pins $pin function] $st]
+            lassign [pils::cell::swing $c $corner $pin] lo hi
+            set v [dict get $m level $pin]
+            set got [expr {$v <= $lo + 0.1 * ($hi - $lo) ? 0 : ($v >= $hi - 0.1 * ($hi - $lo) ? 1 : "x")}]
+            if {$got ne $want} {
+                error "pils: $where: at [pils::cell::when_text $st] $pin is $v V; the function [dict get $c pins $pin function] gives $want"
+            }
+        }
+        set pg {}
+        set sum 0.0
+        dict for {port v} $rails {
+            if {$v <= 0} continue
+            if {![dict exists $m current $port]} { error "pils: $where: no current of $port in state [dict get $m state]" }
+            set p [expr {$v * -[dict get $m current $port] / $pu}]
+            dict set pg $port $p
+            set sum [expr {$sum + $p}]
+        }
+        lappend out [dict create when [pils::cell::when_text $st] pg $pg total $sum]
+        set total [expr {$total + $sum}]
+    }
+    return [list $out [expr {$total / [llength $states]}]]
+}

@@ -1,0 +1,35 @@
+# PILS specification: the product corners and their rails.
+#
+# A corner fixes the process section of combined/sky130.lib.spice, the temperature and every rail.
+# "rails voltage_map" takes each rail from the voltage_map of the kit's Liberty file of the same
+# name, read at run time. "header" names the kit Liberty file whose units, thresholds and slew
+# derate the corner measures with; pils checks first that all 18 sky130_fd_sc_hd headers agree.
+# The name follows the kit's form PROCESS_TEMPC_VvVV; _lvVvVV gives the low rail (LOWLVPWR,
+# VPWRIN), as the kit's hvl level shifters name theirs. pils checks the name against the values.
+
+corner tt_025C_1v80 {
+    role       kit_reference
+    process    tt
+    temperature 25
+    rails      voltage_map
+    header     tt_025C_1v80
+    flavours   {c plain}
+}
+
+corner ss_125C_1v60_lv1v20 {
+    role       automotive_hot
+    process    ss
+    temperature 125
+    rails      {VPWR 1.60 KAPWR 1.60 VPB 1.60 LOWLVPWR 1.20 VPWRIN 1.20 VGND 0 VNB 0}
+    header     tt_025C_1v80
+    flavours   {c}
+}
+
+corner tt_025C_1v80_lv1v10 {
+    role       low_vddl
+    process    tt
+    temperature 25
+    rails      {VPWR 1.80 KAPWR 1.80 VPB 1.80 LOWLVPWR 1.10 VPWRIN 1.10 VGND 0 VNB 0}
+    header     tt_025C_1v80
+    flavours   {c}
+}

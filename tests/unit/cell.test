@@ -1,0 +1,69 @@
+# What PILS derives from the netlist (pg_type, related_power_pin, related_ground_pin, arcs and their
+# side states) and checks against cells/CELL.tcl. Reads the kit's plain SPICE; no simulator.
+source [file join [file dirname [info script]] .. common.tcl]
+
+set TAP sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2
+set ISO sky130_fd_sc_hd__lpflow_inputiso1p_1
+
+test cell-1.1 {functions: Liberty operators and juxtaposition} -body {
+    list [pils::cell::evaluate {A | SLEEP} {A 0 SLEEP 1}] [pils::cell::evaluate {!(A & B)} {A 1 B 1}] \
+         [pils::cell::evaluate {A B + !C} {A 1 B 0 C 1}] [pils::cell::evaluate {A ^ B} {A 1 B 0}]
+} -result {1 0 0 1}
+
+test cell-1.2 {a function that names a pin with no level fails} -body {
+    pils::cell::evaluate {A & D} {A 1}
+} -returnCodes error -match glob -result {*names D*}
+
+test cell-1.3 {arcs: sense and side states from the function} -body {
+    list [pils::cell::arc_of {A | SLEEP} {A SLEEP} A] [pils::cell::arc_of {!(A & B)} {A B} B] \
+         [dict get [pils::cell::arc_of {A ^ B} {A B} A] sense]
+} -result {{sense positive_unate states {{SLEEP 0}}} {sense negative_unate states {{A 1}}} non_unate}
+
+test cell-1.4 {when text of a state} -body {
+    list [pils::cell::when_text {A 0 SLEEP 1}] [pils::cell::when_text {}]
+} -result {!A&SLEEP 1}
+
+test cell-2.1 {the shifter's rails from its netlist: A on VPWRIN, X on VPWR, no VNB} -body {
+    set c [pils::cell::load $TAP plain]
+    list [dict get $c pg] [dict get $c pins A related_power_pin] [dict get $c pins X related_power_pin] \
+         [dict get $c pins A related_ground_pin] [lmap a [dict get $c arcs] { list [dict get $a related] [dict get $a sense] }]
+} -result {{VGND primary_ground VPB nwell VPWRIN primary_power VPWR primary_power} VPWRIN VPWR VGND {{A positive_unate}}}
+
+test cell-2.2 {the isolation cell's data input reaches VPWR through a series pull-up} -body {
+    set c [pils::cell::load $ISO plain]
+    list [dict get $c pins A related_power_pin] [dict get $c pins SLEEP related_power_pin] [dict get $c pg]
+} -result {VPWR VPWR {VGND primary_ground VNB pwell VPB nwell VPWR primary_power}}
+
+test cell-3.1 {a description whose source domain is not the netlist's fails} -body {
+    set d [pils::cell::description $TAP]
+    dict set d source_domain VPWR
+    pils::cell::build $TAP $d [pils::netlist::load $TAP plain]
+} -returnCodes error -match glob -result {*source_domain VPWR*sources the devices of A from VPWRIN*}
+
+test cell-3.2 {an isolation level the function does not give fails} -body {
+    set d [pils::cell::description $ISO]
+    dict set d isolation [dict create enable SLEEP level 0]
+    pils::cell::build $ISO $d [pils::netlist::load $ISO plain]
+} -returnCodes error -match glob -result {*with SLEEP=1 the function of X is not 0*}
+
+test cell-3.3 {a function naming a pin the netlist lacks fails} -body {
+    set d [pils::cell::description $ISO]
+    dict set d function [dict create X {A | SLEEP_B}]
+    pils::cell::build $ISO $d [pils::netlist::load $ISO plain]
+} -returnCodes error -match glob -result {*SLEEP_B, which is no port*}
+
+test cell-4.1 {the kit netlist's scale: w=650000u is 0.65 um} -body {
+    set n [pils::netlist::load $TAP plain]
+    set d [lindex [dict get $n devices] 0]
+    list [format %.3g [dict get $d w]] [format %.3g [dict get $d l]]
+} -result {6.5e-07 1.5e-07}
+
+test cell-4.2 {a cell the netlist file lacks fails} -body {
+    pils::netlist::subckt_text [pils::netlist::kit_spice] sky130_fd_sc_hd__nokit_cell_1
+} -returnCodes error -match glob -result {*has no .subckt sky130_fd_sc_hd__nokit_cell_1*}
+
+test cell-4.3 {the extracted flavour without its netlist names the command that makes it} -body {
+    pils::netlist::subckt_text /nonexistent/build/extracted/x.spice x
+} -returnCodes error -match glob -result {*signoff extract*}
+
+cleanupTests

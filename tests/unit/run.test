@@ -1,0 +1,54 @@
+# The cache key (design review R2.6): a changed byte of a model file, of .spiceinit, of the netlist or
+# of the deck gives another key; the same inputs give the same key.
+source [file join [file dirname [info script]] .. common.tcl]
+
+proc key_with {model deck netlist init} {
+    pils::run::forget_digests
+    return [pils::run::key $deck $netlist [list $model] $init "** ngspice-45 : Circuit level simulation program"]
+}
+
+set dir [file join [tcltest::temporaryDirectory] pils_key]
+file mkdir $dir
+set model [file join $dir models_fet.spice]
+spit $model [slurp [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous parameters_fet_tt.spice]]
+
+test run-1.1 {the same inputs give the same key} -body {
+    expr {[key_with $model deck net init] eq [key_with $model deck net init]}
+} -result 1
+
+test run-1.2 {one byte of a copied model file changes the key} -body {
+    set before [key_with $model deck net init]
+    set text [slurp $model]
+    spit $model [string replace $text 100 100 [expr {[string index $text 100] eq "1" ? "2" : "1"}]]
+    set after [key_with $model deck net init]
+    spit $model $text
+    expr {$before ne $after}
+} -result 1
+
+test run-1.3 {one byte of .spiceinit, of the netlist or of the deck changes the key} -body {
+    set k [key_with $model deck net init]
+    list [expr {$k ne [key_with $model deck net inix]}] [expr {$k ne [key_with $model deck nex init]}] \
+         [expr {$k ne [key_with $model decx net init]}]
+} -result {1 1 1}
+
+test run-1.4 {the ngspice version line is in the key} -body {
+    pils::run::forget_digests
+    expr {[pils::run::key d n [list $model] i "ngspice-45"] ne [pils::run::key d n [list $model] i "ngspice-44"]}
+} -result 1
+
+test run-2.1 {the model files of a corner: the .lib section with every file it includes} -body {
+    set files [pils::corner::model_files tt]
+    list [expr {[llength $files] > 5}] [lindex [file split [lindex $files 0]] end] \
+         [expr {[lsearch -glob $files *parameters_fet_tt.spice] >= 0}] [expr {[lsearch -glob $files *parameters_fet_ss.spice] >= 0}]
+} -result {1 sky130.lib.spice 1 0}
+
+test run-2.2 {a process section the model library lacks fails} -body {
+    pils::corner::model_files zz
+} -returnCodes error -match glob -result {*has no section zz*}
+
+test run-3.1 {results JSON: numbers written as numbers, a NaN refused} -body {
+    list [pils::run::to_json {a 1.5 b x} {obj {a n b s}}] [catch {pils::run::to_json {a nan} {obj {a n}}}]
+} -result {{{"a":1.5,"b":"x"}} 1}
+
+file delete -force $dir
+cleanupTests
