@@ -35,6 +35,7 @@ foreach sl @SLEWS@
     let dt_r = t2 - t1
     echo "edge = rise" >> @RESULTS@
     echo "window = $&dt_r" >> @RESULTS@
+    echo "start = $&x_start_r" >> @RESULTS@
     echo "switched = $&sw_r" >> @RESULTS@
     echo "final = $&x_final_r" >> @RESULTS@
     if sw_r
@@ -49,6 +50,7 @@ foreach sl @SLEWS@
     let dt_f = t3 - t2
     echo "edge = fall" >> @RESULTS@
     echo "window = $&dt_f" >> @RESULTS@
+    echo "start = $&x_final_r" >> @RESULTS@
     echo "switched = $&sw_f" >> @RESULTS@
     echo "final = $&x_final_f" >> @RESULTS@
     if sw_f

@@ -109,8 +109,8 @@ proc pils::cell::arc_of {function inputs in} {
 
 # ---------------------------------------------------------------- cells/CELL.tcl
 
-proc pils::cell::description {cell} {
-    set file [file join $::pils::root cells $cell.tcl]
+proc pils::cell::description {cell {file {}}} {
+    if {$file eq ""} { set file [file join $::pils::root cells $cell.tcl] }
     if {![file exists $file]} { error "pils: no description cells/$cell.tcl" }
     set d [dict create function {} source_domain {} level_shifter {} isolation {}]
     set i [interp create -safe]
@@ -148,6 +148,15 @@ proc pils::cell::Record {file cmd n args} {
 }
 
 # ---------------------------------------------------------------- the cell
+
+# The ports of PORTS that are supplies of pg_type TYPE (signal pins left out).
+proc pils::cell::Supplies {ports signals pg type} {
+    set out {}
+    foreach r $ports {
+        if {$r ni $signals && [dict get $pg $r] eq $type} { lappend out $r }
+    }
+    return $out
+}
 
 # load CELL FLAVOUR -> dict: name flavour netlist pg {PORT pg_type} inputs outputs
 # pins {PIN {direction related_power_pin related_ground_pin ?function?}} arcs (list of dicts:
@@ -197,10 +206,8 @@ proc pils::cell::build {cell d nl} {
                 }
             }
         }
-        set up [lsort -unique [lmap r $up { expr {$r in $signals ? [continue] : $r} }]]
-        set down [lsort -unique [lmap r $down { expr {$r in $signals ? [continue] : $r} }]]
-        set up [lmap r $up { expr {[dict get $pg $r] eq "primary_power" ? $r : [continue]} }]
-        set down [lmap r $down { expr {[dict get $pg $r] eq "primary_ground" ? $r : [continue]} }]
+        set up [Supplies [lsort -unique $up] $signals $pg primary_power]
+        set down [Supplies [lsort -unique $down] $signals $pg primary_ground]
         if {[llength $up] != 1 || [llength $down] != 1} {
             error "pils: [dict get $nl file]: pin $p of $cell is sourced by power [list $up] and ground [list $down]; one of each is needed"
         }

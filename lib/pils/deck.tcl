@@ -41,17 +41,23 @@ proc pils::deck::grid_si {cell corner {axes {}}} {
     return [list $slews $caps]
 }
 
+# alter lines that hold each input of STATE (a dict PIN -> 0/1) at the rail of its level.
+proc pils::deck::hold {c corner state} {
+    set out {}
+    dict for {pin lvl} $state {
+        lassign [pils::cell::swing $c $corner $pin] lo hi
+        set v [num [expr {$lvl ? $hi : $lo}]]
+        lappend out "alter @[source $pin]\[pwl\] = \[ 0 $v 1 $v \]"
+    }
+    return $out
+}
+
 # The DC states block: one .op per input assignment; each rail's current and each output's level.
 proc pils::deck::states_block {c corner results} {
     set out {}
     set n 0
     foreach st [dict get $c states] {
-        set alters {}
-        dict for {pin lvl} $st {
-            lassign [pils::cell::swing $c $corner $pin] lo hi
-            set v [num [expr {$lvl ? $hi : $lo}]]
-            lappend alters "alter @[source $pin]\[pwl\] = \[ 0 $v 1 $v \]"
-        }
+        set alters [hold $c $corner $st]
         # Vectors are named by index: ngspice's echo drops the spaces around = after a vector whose
         # name holds "gnd".
         set prints {}
@@ -139,12 +145,7 @@ proc pils::deck::arc {c corner {results results.txt} {axes {}}} {
         }
         set sn 0
         foreach st [dict get $a states] {
-            set side {}
-            dict for {p lvl} $st {
-                lassign [pils::cell::swing $c $corner $p] lo hi
-                set v [num [expr {$lvl ? $hi : $lo}]]
-                lappend side "alter @[source $p]\[pwl\] = \[ 0 $v 1 $v \]"
-            }
+            set side [hold $c $corner $st]
             set vals [dict create \
                 ARC $an RELATED $rel PIN $pin SENSE $sense STATE $sn WHEN [pils::cell::when_text $st] \
                 RELNODE [node $rel] PINNODE [node $pin] \

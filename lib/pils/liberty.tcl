@@ -102,6 +102,10 @@ proc pils::liberty::write {c corner fig command} {
         if {$type eq "none"} { error "pils: $cell: port $port reaches no device; its pg_type is not known" }
         lappend L "    pg_pin ($port) \{"
         lappend L "      pg_type : $type;"
+        if {$type in {primary_power primary_ground}} {
+            set bias [pils::netlist::bias_of $nl $port $type]
+            if {$bias ne ""} { lappend L "      related_bias_pin : $bias;" }
+        }
         lappend L "      voltage_name : $port;"
         lappend L "    \}"
     }
@@ -135,6 +139,8 @@ proc pils::liberty::write {c corner fig command} {
         lappend L "      capacitance : [num [expr {($cr + $cf) / 2}]];"
         lappend L "      rise_capacitance : [num $cr];"
         lappend L "      fall_capacitance : [num $cf];"
+        # the slews this pin was characterised over
+        lappend L "      max_transition : [num [lindex [dict get $g input_net_transition] end]];"
         if {[dict get $c level_shifter] ne ""} { lappend L "      level_shifter_data_pin : true;" }
         if {$enable ne ""} {
             if {$pin eq $enable} {

@@ -88,6 +88,10 @@ proc pils::measure::parse {text where} {
                 if {$v <= 0} { Fail $where "line $n '$line': a window must be positive" }
                 dict set cur edges $edge window $v
             }
+            {^start$} {
+                if {$edge eq "" || [dict exists $cur edges $edge start]} { Fail $where "line $n '$line' is out of place" }
+                dict set cur edges $edge start [Number $where $line $value]
+            }
             {^final$} {
                 if {$edge eq "" || [dict exists $cur edges $edge final]} { Fail $where "line $n '$line' is out of place" }
                 dict set cur edges $edge final [Number $where $line $value]
@@ -146,7 +150,7 @@ proc pils::measure::Close {where kv cv ev sv pv} {
         foreach e {rise fall} {
             if {![dict exists $cur edges $e]} { Fail $where "$what lacks its $e edge" }
             set d [dict get $cur edges $e]
-            foreach k {window switched final} {
+            foreach k {window start switched final} {
                 if {![dict exists $d $k]} { Fail $where "$what $e lacks $k" }
             }
             if {[dict get $d switched] == 1} {

@@ -156,3 +156,19 @@ proc pils::netlist::pg_types {nl signals} {
     }
     return $out
 }
+
+# The body pin of the devices whose channels a supply port feeds (pfets for power, nfets for
+# ground), if it is one other port for all of them: Liberty's related_bias_pin. "" otherwise.
+proc pils::netlist::bias_of {nl port type} {
+    set bodies {}
+    foreach dev [dict get $nl devices] {
+        if {[is_pfet $dev] != ($type eq "primary_power")} continue
+        if {[dict get $dev d] ne $port && [dict get $dev s] ne $port} continue
+        lappend bodies [dict get $dev b]
+    }
+    set bodies [lsort -unique $bodies]
+    if {[llength $bodies] == 1 && [lindex $bodies 0] ne $port && [lindex $bodies 0] in [dict get $nl ports]} {
+        return [lindex $bodies 0]
+    }
+    return ""
+}

@@ -29,7 +29,7 @@ proc pils::report::worst {items} {
         lassign [split [dict get $it name] /] cell corner
         foreach ng [dict get $it ngspice_ps] {
             if {$ng == 0} { error "pils: signoff item [dict get $it name] gives ngspice 0 ps" }
-            set e [expr {abs([dict get $it table_ps] / $ng - 1) * 100}]
+            set e [expr {abs(double([dict get $it table_ps]) / $ng - 1) * 100}]
             set k [list $cell $corner]
             if {![dict exists $out $k] || [lindex [dict get $out $k] 0] < $e} {
                 dict set out $k [list $e [dict get $it name] [dict get $it table_ps] $ng [dict get $it status]]

@@ -114,7 +114,7 @@ proc pils::run::to_json {value schema} {
 }
 
 proc pils::run::schema {} {
-    set edge {obj {window n switched n final n delay n slew n charge {map n} standing {map n}}}
+    set edge {obj {window n start n switched n final n delay n slew n charge {map n} standing {map n}}}
     return [list obj [dict create bench s key s deck s transients n peak_rss_kb n \
         states {list {obj {state n current {map n} level {map n}}}} \
         points [list list [list obj [dict create related_pin s pin s state n input_net_transition n \

@@ -108,6 +108,17 @@ proc pils::table::slowest {candidates where} {
     return $best
 }
 
+# The switched rule of decks/arc_loop.sp, again: an output edge switched when the output started
+# below 10% of its swing and ended its window above 90% (rise), or the reverse (fall). The deck
+# decides with it whether to measure; every point's flag is checked against it here.
+proc pils::table::switched_rule {edge start final lo hi} {
+    set l10 [expr {$lo + 0.1 * ($hi - $lo)}]
+    set l90 [expr {$lo + 0.9 * ($hi - $lo)}]
+    if {$edge eq "rise"} { return [expr {$start < $l10 && $final > $l90}] }
+    if {$edge eq "fall"} { return [expr {$start > $l90 && $final < $l10}] }
+    error "pils: an edge is rise or fall, not '$edge'"
+}
+
 # ---------------------------------------------------------------- from results to figures
 
 # Energy drawn from the rails over an edge's window, leakage taken out: sum over rails above 0 V of
@@ -171,6 +182,9 @@ proc pils::table::measured {c corner result slews caps} {
                     set cands {}
                     foreach p [dict get $byKey $k] {
                         set e [dict get $p edges $edge]
+                        if {[switched_rule $edge [dict get $e start] [dict get $e final] $olo $ohi] != [dict get $e switched]} {
+                            error "pils: $where: $rel to $pin $edge at ([lindex $slews $i], [lindex $caps $j]): the deck's switched flag [dict get $e switched] disagrees with its levels [dict get $e start] V to [dict get $e final] V"
+                        }
                         set cand [dict create state [dict get $p state] edge $e]
                         if {[dict get $e switched]} { dict set cand delay [dict get $e delay] }
                         lappend cands $cand

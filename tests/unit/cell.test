@@ -66,4 +66,21 @@ test cell-4.3 {the extracted flavour without its netlist names the command that 
     pils::netlist::subckt_text /nonexistent/build/extracted/x.spice x
 } -returnCodes error -match glob -result {*signoff extract*}
 
+test cell-5.1 {a description with a command it does not know fails} -body {
+    pils::cell::description x [case cell_unknown_command.tcl]
+} -returnCodes error -match glob -result {*clamp_level*}
+
+test cell-5.2 {a description with no function fails} -body {
+    pils::cell::description x [case cell_no_function.tcl]
+} -returnCodes error -match glob -result {*gives no function*}
+
+test cell-6.1 {related_bias_pin from the netlist: VPWR of both cells on VPB, VGND of the isolation cell on VNB, none
+               for the shifter's VPWRIN and VGND, whose devices sit in their own well} -body {
+    set t [pils::netlist::load $TAP plain]
+    set i [pils::netlist::load $ISO plain]
+    list [pils::netlist::bias_of $t VPWR primary_power] [pils::netlist::bias_of $t VPWRIN primary_power] \
+         [pils::netlist::bias_of $t VGND primary_ground] [pils::netlist::bias_of $i VPWR primary_power] \
+         [pils::netlist::bias_of $i VGND primary_ground]
+} -result {VPB {} {} VPB VNB}
+
 cleanupTests

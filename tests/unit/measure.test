@@ -60,4 +60,8 @@ test measure-4.2 {log lines that void a run are found} -body {
     llength [pils::measure::log_errors "Doing analysis\nError: measure d_r trig: out of interval\ntimestep too small; time = 1e-9\nfine\n"]
 } -result 2
 
+test measure-2.9 {an edge without its start level fails} -body {
+    pils::measure::parse [string map {"start = 1.8\n" ""} [results_case results_ok.txt]] "deck arc/test"
+} -returnCodes error -match glob -result {*fall lacks start*}
+
 cleanupTests

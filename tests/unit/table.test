@@ -81,4 +81,69 @@ test table-4.3 {pin capacitance: |charge - standing x window| / swing} -body {
     expr {abs([pils::table::pin_capacitance $edge A 1.8] - (2.9e-15 + 6e-24) / 1.8) < 1e-27}
 } -result 1
 
+test table-5.1 {the switched rule: just past 10% and 90% of the swing, rise and fall} -body {
+    list [pils::table::switched_rule rise 0.179 1.621 0 1.8] [pils::table::switched_rule rise 0.181 1.621 0 1.8] \
+         [pils::table::switched_rule rise 0.179 1.619 0 1.8] [pils::table::switched_rule fall 1.621 0.179 0 1.8] \
+         [pils::table::switched_rule fall 1.619 0.179 0 1.8] [pils::table::switched_rule fall 1.621 0.181 0 1.8]
+} -result {1 0 0 1 0 0}
+
+test table-5.2 {the switched rule on a rail that does not start at 0 V} -body {
+    list [pils::table::switched_rule rise 0.55 0.99 0.5 1.0] [pils::table::switched_rule rise 0.549 0.951 0.5 1.0]
+} -result {0 1}
+
+test table-5.3 {an edge that is neither rise nor fall fails} -body {
+    pils::table::switched_rule up 0 1.8 0 1.8
+} -returnCodes error -match glob -result {*rise or fall*}
+
+test table-6.1 {a measured point lies on an index value; the nearest is taken, in both orders} -body {
+    list [pils::table::Nearest {0.01 0.02 0.04} 0.02] [pils::table::Nearest {0.04 0.02 0.01} 0.02]
+} -result {1 1}
+
+test table-6.2 {a point on no index value fails} -body {
+    pils::table::Nearest {0.01 0.02 0.04} 0.03
+} -returnCodes error -match glob -result {*lies on no index value*}
+
+test table-7.1 {grids: an index that does not rise fails} -body {
+    pils::table::load_grids [case grids_not_rising.tcl]
+} -returnCodes error -match glob -result {*must rise*}
+
+test table-7.2 {grids: a missing axis fails} -body {
+    pils::table::load_grids [case grids_missing_axis.tcl]
+} -returnCodes error -match glob -result {*lacks total_output_net_capacitance*}
+
+test table-7.3 {grids: the committed file reads} -body {
+    pils::table::load_grids
+    llength [dict get [pils::table::grid sky130_fd_sc_hd__lpflow_inputiso1p_1] input_net_transition]
+} -result 9
+
+# A cell, corner and result for the leakage arithmetic: VPWR 1.8 V, VPB 1.8 V, VGND 0 V.
+proc leak_case {level1} {
+    set c [dict create name t flavour c pg {VGND primary_ground VPB nwell VPWR primary_power} inputs A outputs X \
+        pins {A {direction input related_power_pin VPWR related_ground_pin VGND} X {direction output related_power_pin VPWR related_ground_pin VGND function !A}} \
+        states {{A 0} {A 1}}]
+    set corner [dict create name k rails {VGND 0 VPB 1.8 VPWR 1.8} header [dict create units [dict create leakage_power 1e-9]]]
+    set r [dict create states [list \
+        [dict create state 0 current {VGND 3e-12 VPB -1e-12 VPWR -2e-12 A 0} level {X 1.8}] \
+        [dict create state 1 current {VGND 5e-12 VPB -1e-12 VPWR -4e-12 A 0} level [list X $level1]]]]
+    return [list $c $corner $r]
+}
+
+test table-8.1 {leakage per pg_pin and state, in leakage_power_unit, and the mean: 1.8 x (1+2) pW and 1.8 x (1+4) pW} -body {
+    lassign [leak_case 0.0] c corner r
+    lassign [pils::table::leakage $c $corner $r] states mean
+    list [lmap s $states { dict get $s when }] [format %.4g [dict get [lindex $states 1] pg VPWR]] \
+         [format %.4g [dict get [lindex $states 0] pg VPB]] [format %.4g $mean]
+} -result {{!A A} 0.0072 0.0018 0.0072}
+
+test table-8.2 {a measured output level that the function does not give fails} -body {
+    lassign [leak_case 1.7] c corner r
+    pils::table::leakage $c $corner $r
+} -returnCodes error -match glob -result {*at A X is 1.7 V; the function !A gives 0*}
+
+test table-8.3 {a state with no current of a rail fails} -body {
+    lassign [leak_case 0.0] c corner r
+    dict set r states [list [dict create state 0 current {VGND 3e-12 VPWR -2e-12} level {X 1.8}] [lindex [dict get $r states] 1]]
+    pils::table::leakage $c $corner $r
+} -returnCodes error -match glob -result {*no current of VPB*}
+
 cleanupTests

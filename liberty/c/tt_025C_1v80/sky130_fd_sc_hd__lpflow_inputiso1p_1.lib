@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells sky130_fd_sc_hd__lpflow_inputiso1p_1 -jobs 6
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1"
    Cell sky130_fd_sc_hd__lpflow_inputiso1p_1, corner tt_025C_1v80 (tt, 25 C), netlist flavour c:
    sky130_fd_sc_hd__lpflow_inputiso1p_1.spice sha256 daf38a0e1c469a5a4c49162aedf8dc8cdaf8bd4262b50db7ccaa14a71e014008
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -51,6 +51,7 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80) {
     is_isolation_cell : true;
     pg_pin (VGND) {
       pg_type : primary_ground;
+      related_bias_pin : VNB;
       voltage_name : VGND;
     }
     pg_pin (VNB) {
@@ -63,6 +64,7 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80) {
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
+      related_bias_pin : VPB;
       voltage_name : VPWR;
     }
     leakage_power () {
@@ -114,6 +116,7 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80) {
       capacitance : 0.001614006;
       rise_capacitance : 0.001614206;
       fall_capacitance : 0.001613806;
+      max_transition : 1.5;
       isolation_cell_data_pin : true;
     }
     pin (SLEEP) {
@@ -124,6 +127,7 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80) {
       capacitance : 0.001620329;
       rise_capacitance : 0.001620497;
       fall_capacitance : 0.001620161;
+      max_transition : 1.5;
       isolation_cell_enable_pin : true;
     }
     pin (X) {

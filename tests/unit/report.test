@@ -1,0 +1,17 @@
+# reports/first-cells.md: the worst arc error of signoff's items, in both orders, and a missing
+# report.json that fails.
+source [file join [file dirname [info script]] .. common.tcl]
+
+test report-1.1 {the worst |table / ngspice - 1| is found whichever item comes first} -body {
+    set a [dict create name c1/k/delay/A-X/rise table_ps 101 ngspice_ps {100 100} status pass]
+    set b [dict create name c1/k/delay/A-X/fall table_ps 104 ngspice_ps {100 102} status pass]
+    set w1 [dict get [pils::report::worst [list $a $b]] {c1 k}]
+    set w2 [dict get [pils::report::worst [list $b $a]] {c1 k}]
+    list [format %.2f [lindex $w1 0]] [lindex $w1 1] [format %.2f [lindex $w2 0]] [lindex $w2 1]
+} -result {4.00 c1/k/delay/A-X/fall 4.00 c1/k/delay/A-X/fall}
+
+test report-1.2 {a missing report.json fails, naming the command that makes it} -body {
+    pils::report::signoff_report no_such_configuration
+} -returnCodes error -match glob -result {*signoff run signoff/no_such_configuration.toml*}
+
+cleanupTests
