@@ -2,7 +2,7 @@
 # netlist can judge (the rail that sources the data input, the pins) against the netlist.
 
 # The logic, as Liberty's function of each output; checked against the DC truth table that the
-# leakage deck measures.
+# DC states of decks/arc.sp measure.
 function X {A}
 # A level shifter: A swings on VPWRIN (the source domain), X on VPWR.
 source_domain VPWRIN

@@ -9,6 +9,11 @@ delay_limit tt_025C_1v80         4.0
 delay_limit tt_025C_1v80_lv1v10  5.0
 delay_limit ss_125C_1v60_lv1v20 10.0
 
+# settle_share S: an output has switched once it has gone from within S of its swing of one rail
+# to within S of the other by the end of its window; a DC output level is 0 or 1 within S of the
+# swing (and otherwise neither).
+settle_share 0.1
+
 # Grid refinement (pils refine): an index point is added where the direct ngspice value at a
 # midpoint differs from the table's bilinear interpolation by more than refine_margin of the direct
 # value and by more than refine_floor (time_unit); at most refine_max_points index values per axis.

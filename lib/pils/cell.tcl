@@ -115,7 +115,7 @@ proc pils::cell::description {cell {file {}}} {
     set d [dict create function {} source_domain {} level_shifter {} isolation {}]
     set i [interp create -safe]
     foreach cmd [$i eval info commands] { if {$cmd ni {if expr set list}} { $i hide $cmd } }
-    foreach {cmd n} {function 2 source_domain 1 level_shifter 1 isolation 2} {
+    foreach {cmd n} {function 2 source_domain 1 level_shifter 1 isolation 3} {
         $i alias $cmd pils::cell::Record $file $cmd $n
     }
     set f [open $file r]; set text [read $f]; close $f
@@ -141,7 +141,11 @@ proc pils::cell::Record {file cmd n args} {
     if {[llength $args] != $n} { error "$cmd takes $n argument(s)" }
     switch -- $cmd {
         function      { lappend rec function [dict create {*}$args] }
-        isolation     { lappend rec isolation [dict create enable [lindex $args 0] level [lindex $args 1]] }
+        isolation {
+            lassign $args en active level
+            if {$active ni {0 1} || $level ni {0 1}} { error "isolation takes the enable pin, its active level and the clamp level (0 or 1)" }
+            lappend rec isolation [dict create enable $en active $active level $level]
+        }
         default       { lappend rec $cmd [lindex $args 0] }
     }
     return
@@ -236,13 +240,14 @@ proc pils::cell::build {cell d nl} {
     }
     if {[dict size [dict get $d isolation]]} {
         set en [dict get $d isolation enable]
+        set active [dict get $d isolation active]
         set lvl [dict get $d isolation level]
         if {$en ni $inputs} { error "pils: cells/$cell.tcl: isolation pin $en is no input" }
         foreach a [assignments $inputs] {
-            if {[dict get $a $en] != 1} continue
+            if {[dict get $a $en] != $active} continue
             foreach out $outputs {
                 if {[evaluate [dict get $d function $out] $a] != $lvl} {
-                    error "pils: cells/$cell.tcl: with $en=1 the function of $out is not $lvl at [when_text $a]"
+                    error "pils: cells/$cell.tcl: with $en=$active the function of $out is not $lvl at [when_text $a]"
                 }
             }
         }

@@ -42,7 +42,7 @@ proc pils::corner::Limit {key args} {
             }
             dict set limits delay_limit $corner $value
         }
-        refine_margin - refine_floor - refine_max_points {
+        refine_margin - refine_floor - refine_max_points - settle_share {
             if {[llength $args] != 1 || ![string is double -strict [lindex $args 0]]} {
                 error "$key takes one number"
             }
@@ -52,15 +52,18 @@ proc pils::corner::Limit {key args} {
     }
 }
 
-proc pils::corner::load_spec {} {
+# load_spec ?CORNERS? ?LIMITS?: the specification's files (default spec/corners.tcl, spec/limits.tcl).
+proc pils::corner::load_spec {{corners {}} {limitsFile {}}} {
     variable specs {}
     variable limits {}
-    Source [file join $::pils::root spec corners.tcl] {corner pils::corner::Define}
+    if {$corners eq ""} { set corners [file join $::pils::root spec corners.tcl] }
+    if {$limitsFile eq ""} { set limitsFile [file join $::pils::root spec limits.tcl] }
+    Source $corners {corner pils::corner::Define}
     set cmds {}
-    foreach k {delay_limit refine_margin refine_floor refine_max_points} {
+    foreach k {delay_limit refine_margin refine_floor refine_max_points settle_share} {
         lappend cmds $k [list pils::corner::Limit $k]
     }
-    Source [file join $::pils::root spec limits.tcl] $cmds
+    Source $limitsFile $cmds
 }
 
 proc pils::corner::names {} {
@@ -124,6 +127,14 @@ proc pils::corner::get {name} {
     }
     if {abs([dict get $parsed voltage] - [dict get $rails VPWR]) > 1e-9} {
         error "pils: corner $name has VPWR [dict get $rails VPWR] V"
+    }
+    foreach r {VPB KAPWR} {
+        if {[dict exists $rails $r] && abs([dict get $rails $r] - [dict get $parsed voltage]) > 1e-9} {
+            error "pils: corner $name has $r [dict get $rails $r] V, and its name says [dict get $parsed voltage] V"
+        }
+    }
+    foreach r {VGND VNB VSS} {
+        if {[dict exists $rails $r] && [dict get $rails $r] != 0} { error "pils: corner $name has $r at [dict get $rails $r] V, not 0 V" }
     }
     set low [expr {[dict exists $parsed low_voltage] ? [dict get $parsed low_voltage] : [dict get $parsed voltage]}]
     foreach r {VPWRIN LOWLVPWR} {

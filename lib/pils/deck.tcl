@@ -34,7 +34,11 @@ proc pils::deck::level {low high share} { return [num [expr {$low + $share * ($h
 
 # The slews (s) and loads (F) of a cell's grid, from library units.
 proc pils::deck::grid_si {cell corner {axes {}}} {
-    set g [expr {[llength $axes] ? [dict create input_net_transition [lindex $axes 0] total_output_net_capacitance [lindex $axes 1]] : [pils::table::grid $cell]}]
+    if {[llength $axes]} {
+        set g [dict create input_net_transition [lindex $axes 0] total_output_net_capacitance [lindex $axes 1]]
+    } else {
+        set g [pils::table::grid $cell]
+    }
     set u [dict get $corner header units]
     set slews [lmap s [dict get $g input_net_transition] { num [expr {$s * [dict get $u time]}] }]
     set caps [lmap c [dict get $g total_output_net_capacitance] { num [expr {$c * [dict get $u capacitive_load]}] }]
@@ -47,6 +51,7 @@ proc pils::deck::hold {c corner state} {
     dict for {pin lvl} $state {
         lassign [pils::cell::swing $c $corner $pin] lo hi
         set v [num [expr {$lvl ? $hi : $lo}]]
+        # a constant PWL: the level at 0 s and at 1 s, past every window
         lappend out "alter @[source $pin]\[pwl\] = \[ 0 $v 1 $v \]"
     }
     return $out
@@ -109,6 +114,7 @@ proc pils::deck::arc {c corner {results results.txt} {axes {}}} {
     }
     set inputs {}
     foreach pin [dict get $c inputs] {
+        # 0 V from 0 s to 1 s until a state or a point sets it by alter
         lappend inputs "[source $pin] [node $pin] 0 pwl(0 0 1 0)"
     }
     set loads {}
@@ -124,6 +130,7 @@ proc pils::deck::arc {c corner {results results.txt} {axes {}}} {
         error "pils: rise and fall slew thresholds span different shares; one ramp cannot serve both"
     }
     set window [num [expr {1.5 * [dict get $corner delay_limit]}]]
+    set settle [pils::corner::limit settle_share]
     set loops {}
     set an 0
     foreach a [dict get $c arcs] {
@@ -148,7 +155,7 @@ proc pils::deck::arc {c corner {results results.txt} {axes {}}} {
             set side [hold $c $corner $st]
             set vals [dict create \
                 ARC $an RELATED $rel PIN $pin SENSE $sense STATE $sn WHEN [pils::cell::when_text $st] \
-                RELNODE [node $rel] PINNODE [node $pin] \
+                RELNODE [node $rel] RELSRC [source $rel] PINNODE [node $pin] \
                 IN_LOW [num $ilo] IN_HIGH [num $ihi] IN_RAIL $irail OUT_LOW [num $olo] OUT_HIGH [num $ohi] OUT_RAIL $orail \
                 IN_FIRST $f IN_SECOND $s \
                 TH_IN_FIRST [level $ilo $ihi [dict get $th input_threshold_pct_$f]] \
@@ -161,7 +168,8 @@ proc pils::deck::arc {c corner {results results.txt} {axes {}}} {
                 SL_RISE_HI [level $olo $ohi [dict get $th slew_upper_threshold_pct_rise]] \
                 SL_FALL_LO [level $olo $ohi [dict get $th slew_lower_threshold_pct_fall]] \
                 SL_FALL_HI [level $olo $ohi [dict get $th slew_upper_threshold_pct_fall]] \
-                OUT_10 [level $olo $ohi 0.1] OUT_90 [level $olo $ohi 0.9] \
+                OUT_10 [level $olo $ohi $settle] OUT_90 [level $olo $ohi [expr {1 - $settle}]] \
+                PCT_SETTLE [format %g [expr {100 * $settle}]] \
                 WINDOW $window SIDE [join $side \n] SLEWS [join $slews] CAPS [join $caps] \
                 RAMP_PER_SLEW [num $ramp_per_slew] T_START 1e-11 \
                 V_FIRST0 [num $v0] V_FIRST1 [num $v1] \

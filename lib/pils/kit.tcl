@@ -46,10 +46,16 @@ proc pils::kit::kit_file {corner {kit sky130_fd_sc_hd}} {
 # ---------------------------------------------------------------- parser
 
 proc pils::kit::parse {text {source text}} {
-    # Comments out, line continuations joined; offsets are kept for error messages by
-    # replacing comments with blanks of the same length.
-    regsub -all {/\*.*?\*/} $text {} text
-    regsub -all {\\\r?\n} $text {  } text
+    # Comments out, each replaced by its own line breaks, and line continuations joined with a
+    # line break kept, so that an error names the line of the file.
+    set out {}
+    set at 0
+    foreach {from to} [join [regexp -all -indices -inline {/\*.*?\*/} $text]] {
+        append out [string range $text $at [expr {$from - 1}]] [regsub -all {[^\n]} [string range $text $from $to] {}]
+        set at [expr {$to + 1}]
+    }
+    set text [append out [string range $text $at end]]
+    regsub -all {\\(\r?\n)} $text { \1} text
     set pos 0
     set body [ParseBody text pos $source 0]
     SkipSpace text pos
@@ -141,7 +147,7 @@ proc pils::kit::ParseBody {tv pv source depth} {
                 }
                 # A line break ends an attribute that has no ';' (the kit writes some so).
                 lappend vals $v3
-                if {[regexp -start $pos {\A[ \t]*\r?\n} [string range $text $pos [expr {$pos + 80}]]]} {
+                if {[regexp -start $pos {\A[ \t]*\r?\n} $text]} {
                     set save $pos
                     lassign [Token text pos $source] k4 v4
                     if {!($k4 eq "punct" && $v4 eq ";")} { set pos $save }
@@ -241,10 +247,10 @@ proc pils::kit::header_text {path} {
 }
 
 # Units as numbers in SI; a unit that is absent or unreadable fails.
-proc pils::kit::Unit {text what} {
+proc pils::kit::Unit {text what dimension} {
     set t [string tolower [string trim $text "\" "]]
-    if {![regexp {^([0-9.]+)\s*([munpf]?)(s|v|w|a|ohm|kohm)$} $t -> n p u]} {
-        error "pils: $what '$text' cannot be read"
+    if {![regexp {^([0-9.]+)\s*([munpf]?)([a-z]+)$} $t -> n p u] || $u ne $dimension} {
+        error "pils: $what '$text' cannot be read as a unit of [dict get {s time v voltage w power a current} $dimension]"
     }
     set scale [dict get {"" 1.0 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} $p]
     return [expr {$n * $scale}]
@@ -273,8 +279,8 @@ proc pils::kit::header {path} {
     dict set h raw capacitive_load_unit "$cn,$cu"
     dict set h units capacitive_load [expr {$cn * [dict get {ff 1e-15 pf 1e-12 nf 1e-9} [string tolower $cu]]}]
     dict set h units capacitive_load_text [string tolower $cu]
-    foreach {key a} {time time_unit voltage voltage_unit leakage_power leakage_power_unit current current_unit} {
-        dict set h units $key [Unit [dict get $h raw $a] $a]
+    foreach {key a dim} {time time_unit s voltage voltage_unit v leakage_power leakage_power_unit w current current_unit a} {
+        dict set h units $key [Unit [dict get $h raw $a] $a $dim]
         dict set h units ${key}_text [string trim [dict get $h raw $a] "\""]
     }
     foreach a [lrange $headerAttrs 4 end-1] {

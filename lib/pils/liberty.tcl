@@ -7,8 +7,9 @@ namespace eval pils::liberty {}
 
 proc pils::liberty::num {x} { return [format %.7g $x] }
 
-proc pils::liberty::path {flavour corner cell} {
-    return [file join $::pils::root build lib $flavour $corner $cell.lib]
+proc pils::liberty::path {flavour corner cell {out {}}} {
+    if {$out eq ""} { set out [file join $::pils::root build lib] }
+    return [file join $out $flavour $corner $cell.lib]
 }
 
 # Area from the kit LEF's SIZE (um2); a cell that the LEF lacks fails.
@@ -17,7 +18,9 @@ proc pils::liberty::area {cell} {
     set f [open $lef r]; set text [read $f]; close $f
     set i [string first "MACRO $cell\n" $text]
     if {$i < 0} { error "pils: [file tail $lef] has no MACRO $cell" }
-    if {![regexp -start $i {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> w h]} { error "pils: MACRO $cell has no SIZE" }
+    set j [string first "END $cell\n" $text $i]
+    if {$j < 0} { error "pils: [file tail $lef]: MACRO $cell has no END" }
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [string range $text $i $j] -> w h]} { error "pils: MACRO $cell has no SIZE" }
     return [expr {$w * $h}]
 }
 
@@ -28,8 +31,8 @@ proc pils::liberty::values_text {t indent} {
 
 proc pils::liberty::index_text {l} { return "\"[join [lmap v $l { num $v }] {, }]\"" }
 
-# write C CORNER FIGURES COMMAND -> path of the written file.
-proc pils::liberty::write {c corner fig command} {
+# write C CORNER FIGURES COMMAND ?OUT? -> path of the written file.
+proc pils::liberty::write {c corner fig command {out {}}} {
     set cell [dict get $c name]
     set flavour [dict get $c flavour]
     set cn [dict get $corner name]
@@ -188,7 +191,7 @@ proc pils::liberty::write {c corner fig command} {
     }
     lappend L "  \}"
     lappend L "\}"
-    set out [path $flavour $cn $cell]
-    pils::run::write_file $out "[join $L \n]\n"
-    return $out
+    set file [path $flavour $cn $cell $out]
+    pils::run::write_file $file "[join $L \n]\n"
+    return $file
 }

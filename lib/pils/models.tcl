@@ -33,8 +33,9 @@ proc pils::models::job {cell cn flavour} {
     return [list $c $corner $job]
 }
 
-# build TRIPLES COMMAND -> list of written Liberty paths.
-proc pils::models::build {triples command {workers {}}} {
+# build TRIPLES COMMAND ?WORKERS? ?OUT? -> list of written Liberty paths, under OUT (default
+# build/lib) as FLAVOUR/CORNER/CELL.lib.
+proc pils::models::build {triples command {workers {}} {out {}}} {
     set parts {}
     set jobs {}
     foreach t $triples {
@@ -55,7 +56,7 @@ proc pils::models::build {triples command {workers {}}} {
             error "pils: [dict get $r deck] ran [dict get $r transients] transients; its grid and arcs ask for $want"
         }
         set fig [pils::table::figures $c $corner $r]
-        lappend written [pils::liberty::write $c $corner $fig $command]
+        lappend written [pils::liberty::write $c $corner $fig $command $out]
     }
     return $written
 }

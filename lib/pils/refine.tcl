@@ -46,7 +46,8 @@ proc pils::refine::write_grids {grids command {file {}}} {
     lappend L "# Generated file: written by pils refine (lib/pils/refine.tcl); do not edit."
     lappend L "# Command: $command"
     lappend L "# Index values in the library's units (input_net_transition in time_unit, total_output_net_capacitance"
-    lappend L "# in capacitive_load_unit of the kit header). Builds and CI use these grids as committed."
+    lappend L "# in capacitive_load_unit of the kit header). Each cell started from the grid this file held, or from"
+    lappend L "# the kit's index values for a cell it lacked. Builds and CI use these grids as committed."
     dict for {cell g} $grids {
         lappend L "" "grid $cell \{"
         foreach ax {input_net_transition total_output_net_capacitance} {
@@ -127,7 +128,7 @@ proc pils::refine::Take {index misses cap} {
 proc pils::refine::main {cells corners flavours command workers} {
     set cap [expr {int([pils::corner::limit refine_max_points])}]
     set grids {}
-    catch { set grids [pils::table::all_grids] }
+    if {[file exists [file join $::pils::root spec grids.tcl]]} { set grids [pils::table::all_grids] }
     foreach cell $cells {
         if {![dict exists $grids $cell]} {
             dict set grids $cell [kit_grid $cell]

@@ -39,18 +39,32 @@ proc pils::report::worst {items} {
     return $out
 }
 
+# signoff's standing bounds, as `signoff help limits` states them: {name value}.
+proc pils::report::limits {} {
+    if {[catch {exec signoff help limits} text]} { error "pils: signoff help limits failed: $text" }
+    set out {}
+    foreach k {arc_error_pct arc_error_ps reference_extracted_pct reference_plain_pct} {
+        if {![regexp -line "^$k = (\\S+)" $text -> v] || ![string is double -strict $v]} {
+            error "pils: signoff help limits states no $k"
+        }
+        dict set out $k $v
+    }
+    return $out
+}
+
 proc pils::report::first_cells {command} {
+    set lim [limits]
     set lines {}
     lappend lines "# First cells: worst arc error and kit median, as signoff measured them" ""
     lappend lines "Generated file: written by \`$command\` (lib/pils/report.tcl) from build/signoff/pils/report.json"
     lappend lines "and build/signoff/pils_plain/report.json, on commit [commit]. Re-run \`make signoff\` and this command to renew it." ""
     lappend lines "Worst arc error: the largest |Liberty / ngspice - 1| of signoff's delay and slew items for the cell"
     lappend lines "and corner (one grid point and one point between grid points per table and edge, and any sharp bend),"
-    lappend lines "against the bound of 5% or 2 ps. Kit median: signoff's reference check, the median error of every delay"
-    lappend lines "and slew entry of the corner's cells against the kit's own tables (10% extracted, 25% plain), one figure per corner." ""
+    lappend lines "against signoff's bound of [dict get $lim arc_error_pct]% or [dict get $lim arc_error_ps] ps. Kit median: signoff's reference check, the median error of every delay"
+    lappend lines "and slew entry of the corner's cells against the kit's own tables ([dict get $lim reference_extracted_pct]% extracted, [dict get $lim reference_plain_pct]% plain), one figure per corner." ""
     lappend lines "| cell | corner | flavour | worst arc error | at item | kit median | run |"
     lappend lines "|---|---|---|---|---|---|---|"
-    foreach {name flavour} {pils c pils_plain plain} {
+    foreach {name flavour kind} {pils c extracted pils_plain plain plain} {
         set r [signoff_report $name]
         set run "signoff [dict get $r version] run signoff/$name.toml, verdict [dict get $r verdict]"
         set w [worst [dict get $r checks arcs items]]
@@ -58,10 +72,8 @@ proc pils::report::first_cells {command} {
             lassign $k cell corner
             lassign [dict get $w $k] e item tab ng status
             set median "not compared (unlike_kit)"
-            foreach kind {extracted plain} {
-                set f kit_median_error_${corner}_${kind}_pct
-                if {[dict exists $r figures $f]} { set median [format "%.1f%% (%s)" [dict get $r figures $f] $kind] }
-            }
+            set f kit_median_error_${corner}_${kind}_pct
+            if {[dict exists $r figures $f]} { set median [format "%.1f%% (%s)" [dict get $r figures $f] $kind] }
             set short [join [lrange [split $item /] 2 end] /]
             lappend lines [format "| %s | %s | %s | %.2f%% (%s) | %s: %.4g ps table, %.4g ps ngspice | %s | %s |" \
                 [string map {sky130_fd_sc_hd__ ""} $cell] $corner $flavour $e $status $short $tab $ng $median $run]

@@ -221,9 +221,9 @@ proc pils::run::Collect {dir job where code err} {
     if {[llength $bad]} { error "pils: $where: [lindex $bad 0]; see $keep" }
     if {![file exists $dir/results.txt]} { error "pils: $where printed no results; see $keep" }
     set r [pils::measure::parse [read_file $dir/results.txt] $where]
-    set rss 0
-    if {[file exists $dir/time.txt]} {
-        regexp {Maximum resident set size \(kbytes\): (\d+)} [read_file $dir/time.txt] -> rss
+    if {![file exists $dir/time.txt] ||
+        ![regexp {Maximum resident set size \(kbytes\): (\d+)} [read_file $dir/time.txt] -> rss]} {
+        error "pils: $where: GNU time gave no peak RSS ($dir/time.txt)"
     }
     set n [pils::measure::transients $log]
     # Each point is one transient analysis (design review R3.2): the log must show as many.

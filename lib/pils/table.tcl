@@ -46,7 +46,7 @@ proc pils::table::grid {cell} {
 
 proc pils::table::set_grid {cell g} {
     variable grids
-    if {![dict size $grids]} { catch load_grids }
+    if {![dict size $grids] && [file exists [file join $::pils::root spec grids.tcl]]} { load_grids }
     dict set grids $cell $g
 }
 
@@ -109,11 +109,13 @@ proc pils::table::slowest {candidates where} {
 }
 
 # The switched rule of decks/arc_loop.sp, again: an output edge switched when the output started
-# below 10% of its swing and ended its window above 90% (rise), or the reverse (fall). The deck
+# within settle_share (spec/limits.tcl, 10%) of its swing of the low rail and ended its window
+# within it of the high rail (rise), or the reverse (fall). The deck
 # decides with it whether to measure; every point's flag is checked against it here.
 proc pils::table::switched_rule {edge start final lo hi} {
-    set l10 [expr {$lo + 0.1 * ($hi - $lo)}]
-    set l90 [expr {$lo + 0.9 * ($hi - $lo)}]
+    set share [pils::corner::limit settle_share]
+    set l10 [expr {$lo + $share * ($hi - $lo)}]
+    set l90 [expr {$hi - $share * ($hi - $lo)}]
     if {$edge eq "rise"} { return [expr {$start < $l10 && $final > $l90}] }
     if {$edge eq "fall"} { return [expr {$start > $l90 && $final < $l10}] }
     error "pils: an edge is rise or fall, not '$edge'"
@@ -217,6 +219,26 @@ proc pils::table::measured {c corner result slews caps} {
     return $out
 }
 
+# capacitances C MEASURED WHERE -> {PIN {rise C fall C}}: for each input, the mean of its charge over
+# swing at the lightest load over every slew of every arc it is the related pin of, for the input's
+# rising and falling edge apart. An input with no measured edge fails.
+proc pils::table::capacitances {c m where} {
+    set by {}
+    dict for {k t} $m {
+        lassign $k rel pin edge
+        foreach v [dict get $t capacitance] { dict lappend by [list $rel [dict get $t input_edge]] $v }
+    }
+    set out {}
+    foreach pin [dict get $c inputs] {
+        foreach e {rise fall} {
+            if {![dict exists $by [list $pin $e]]} { error "pils: $where: no $e edge of input $pin was measured" }
+            set l [dict get $by [list $pin $e]]
+            dict set out $pin $e [expr {[tcl::mathop::+ {*}$l] / double([llength $l])}]
+        }
+    }
+    return $out
+}
+
 # figures C CORNER RESULT -> dict:
 #   arcs: list of {related pin sense tables {cell_rise T rise_transition T cell_fall T
 #         fall_transition T rise_power T fall_power T}} with T in library units
@@ -228,7 +250,6 @@ proc pils::table::figures {c corner result} {
     set where "[dict get $c name] at [dict get $corner name] ([dict get $c flavour])"
     set m [measured $c $corner $result [dict get $g input_net_transition] [dict get $g total_output_net_capacitance]]
     set arcs {}
-    set capsum {}
     foreach a [dict get $c arcs] {
         set rel [dict get $a related]
         set pin [dict get $a pin]
@@ -238,21 +259,10 @@ proc pils::table::figures {c corner result} {
             dict set tables cell_$edge [dict get $t delay]
             dict set tables ${edge}_transition [dict get $t slew]
             dict set tables ${edge}_power [dict get $t energy]
-            dict lappend capsum $rel [dict get $t input_edge] {*}[dict get $t capacitance]
         }
         lappend arcs [dict create related $rel pin $pin sense [dict get $a sense] tables $tables]
     }
-    set capacitance {}
-    foreach pin [dict get $c inputs] {
-        if {![dict exists $capsum $pin]} { error "pils: $where: input $pin is in no arc, so its capacitance was not measured" }
-        set d {}
-        foreach {e v} [dict get $capsum $pin] { dict lappend d $e $v }
-        foreach e {rise fall} {
-            if {![dict exists $d $e]} { error "pils: $where: no $e edge of $pin was measured" }
-            set l [dict get $d $e]
-            dict set capacitance $pin $e [expr {[tcl::mathop::+ {*}$l] / [llength $l]}]
-        }
-    }
+    set capacitance [capacitances $c $m $where]
     lassign [leakage $c $corner $result] leak cellLeak
     return [dict create arcs $arcs capacitance $capacitance leakage $leak cell_leakage_power $cellLeak]
 }
@@ -285,12 +295,16 @@ proc pils::table::leakage {c corner result} {
     }
     set out {}
     set total 0.0
+    set n 0
     foreach st $states m $measured {
+        if {[dict get $m state] != $n} { error "pils: $where: DC state [dict get $m state] stands where state $n belongs" }
+        incr n
         foreach pin [dict get $c outputs] {
             set want [pils::cell::evaluate [dict get $c pins $pin function] $st]
             lassign [pils::cell::swing $c $corner $pin] lo hi
             set v [dict get $m level $pin]
-            set got [expr {$v <= $lo + 0.1 * ($hi - $lo) ? 0 : ($v >= $hi - 0.1 * ($hi - $lo) ? 1 : "x")}]
+            set share [pils::corner::limit settle_share]
+            set got [expr {$v <= $lo + $share * ($hi - $lo) ? 0 : ($v >= $hi - $share * ($hi - $lo) ? 1 : "x")}]
             if {$got ne $want} {
                 error "pils: $where: at [pils::cell::when_text $st] $pin is $v V; the function [dict get $c pins $pin function] gives $want"
             }

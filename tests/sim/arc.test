@@ -85,10 +85,13 @@ test arc-4.1 {a session's peak RSS stays flat when its number of points doubles 
 } -result {1 1 8 16}
 
 test arc-5.1 {both flavours at tt_025C_1v80 are written to their own files and name different netlists (R1.2)} -body {
-    set paths [pils::models::build [list [list $TAP tt_025C_1v80 c] [list $TAP tt_025C_1v80 plain]] "tests/sim/arc.test arc-5.1"]
+    set out [file join [tcltest::temporaryDirectory] pils_lib]
+    set paths [pils::models::build [list [list $TAP tt_025C_1v80 c] [list $TAP tt_025C_1v80 plain]] "tests/sim/arc.test arc-5.1" {} $out]
     set sums [lmap p $paths { regexp -inline {sha256 [0-9a-f]{64}} [slurp $p] }]
     list [lmap p $paths { lindex [file split $p] end-2 }] [expr {[lindex $sums 0] ne [lindex $sums 1]}] \
          [regexp {library \(pils_c_sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2_tt_025C_1v80\)} [slurp [lindex $paths 0]]]
+} -cleanup {
+    file delete -force $out
 } -result {{c plain} 1 1}
 
 cleanupTests

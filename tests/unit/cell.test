@@ -42,9 +42,15 @@ test cell-3.1 {a description whose source domain is not the netlist's fails} -bo
 
 test cell-3.2 {an isolation level the function does not give fails} -body {
     set d [pils::cell::description $ISO]
-    dict set d isolation [dict create enable SLEEP level 0]
+    dict set d isolation [dict create enable SLEEP active 1 level 0]
     pils::cell::build $ISO $d [pils::netlist::load $ISO plain]
 } -returnCodes error -match glob -result {*with SLEEP=1 the function of X is not 0*}
+
+test cell-3.4 {an enable of the wrong active level fails: SLEEP=0 does not clamp X} -body {
+    set d [pils::cell::description $ISO]
+    dict set d isolation [dict create enable SLEEP active 0 level 1]
+    pils::cell::build $ISO $d [pils::netlist::load $ISO plain]
+} -returnCodes error -match glob -result {*with SLEEP=0 the function of X is not 1*}
 
 test cell-3.3 {a function naming a pin the netlist lacks fails} -body {
     set d [pils::cell::description $ISO]

@@ -59,4 +59,47 @@ test deck-3.3 {a corner that spec/corners.tcl lacks fails} -body {
     pils::corner::get ff_n40C_1v95
 } -returnCodes error -match glob -result {*no corner ff_n40C_1v95*}
 
+test deck-3.4 {a corner whose temperature is not its name's fails} -body {
+    pils::corner::load_spec [case corners_wrong_temperature.tcl] [case limits_ok.tcl]
+    pils::corner::get ss_125C_1v60_lv1v20
+} -cleanup {
+    pils::corner::load_spec
+} -returnCodes error -match glob -result {*has temperature 25*}
+
+test deck-3.5 {a corner whose VPB is not its name's VPWR fails} -body {
+    pils::corner::load_spec [case corners_wrong_vpb.tcl] [case limits_ok.tcl]
+    pils::corner::get ss_125C_1v60_lv1v20
+} -cleanup {
+    pils::corner::load_spec
+} -returnCodes error -match glob -result {*VPB 1.80 V, and its name says 1.6 V*}
+
+test deck-3.6 {a corner whose low rail is not its name's fails} -body {
+    pils::corner::load_spec [case corners_wrong_low_rail.tcl] [case limits_ok.tcl]
+    pils::corner::get tt_025C_1v80_lv1v10
+} -cleanup {
+    pils::corner::load_spec
+} -returnCodes error -match glob -result {*VPWRIN 1.20 V, and its name says 1.1 V*}
+
+test deck-3.7 {a delay limit that is not positive fails, and so does an unknown limit} -body {
+    list [catch {pils::corner::load_spec [case corners_wrong_vpb.tcl] [case limits_negative_delay.tcl]} e1] \
+         [string match {*positive number*} $e1] \
+         [catch {pils::corner::load_spec [case corners_wrong_vpb.tcl] [case limits_unknown.tcl]} e2] \
+         [string match {*slew_limit*} $e2]
+} -cleanup {
+    pils::corner::load_spec
+} -result {1 1 1 1}
+
+test deck-4.1 {an arc that is neither positive nor negative unate is refused by arc.sp} -body {
+    set c [pils::cell::load sky130_fd_sc_hd__lpflow_inputiso1p_1 plain]
+    dict set c arcs [list [dict merge [lindex [dict get $c arcs] 0] {sense non_unate}]]
+    pils::deck::arc $c [pils::corner::get tt_025C_1v80]
+} -returnCodes error -match glob -result {*non_unate*}
+
+test deck-4.2 {rise and fall slew thresholds that span different shares are refused (one ramp serves both)} -body {
+    set c [pils::cell::load sky130_fd_sc_hd__lpflow_inputiso1p_1 plain]
+    set corner [pils::corner::get tt_025C_1v80]
+    dict set corner header thresholds slew_lower_threshold_pct_fall 0.1
+    pils::deck::arc $c $corner
+} -returnCodes error -match glob -result {*span different shares*}
+
 cleanupTests

@@ -84,4 +84,25 @@ test kit-6.2 {an attribute without its value fails} -body {
     pils::kit::parse {cell (x) { area : ; }}
 } -returnCodes error -match glob -result {*area has no value*}
 
+test kit-2.5 {a threshold over 100% fails} -body {
+    pils::kit::header [case header_pct_over_100.lib]
+} -returnCodes error -match glob -result {*output_threshold_pct_fall is '150*not a percentage*}
+
+test kit-2.6 {a slew derate of 0 fails} -body {
+    pils::kit::header [case header_derate_zero.lib]
+} -returnCodes error -match glob -result {*slew_derate_from_library*}
+
+test kit-2.7 {a unit of the wrong dimension fails: a current where a time belongs} -body {
+    pils::kit::header [case header_time_in_amperes.lib]
+} -returnCodes error -match glob -result {*time_unit '1nA' cannot be read as a unit of time*}
+
+test kit-6.3 {an attribute ended by a line break without ';' is read} -body {
+    set b [pils::kit::parse "cell (x) \{\n  area : 1.5\n  pin (A) \{ direction : input; \}\n\}"]
+    list [pils::kit::attr [lindex $b 0 3] area] [llength [pils::kit::find_all [lindex $b 0 3] group pin]]
+} -result {1.5 1}
+
+test kit-6.4 {a parse error names the file's own line, after a comment of several lines} -body {
+    pils::kit::parse "/* one\n two\n three\n four */\ncell (x) \{\n  area : ;\n\}" t.lib
+} -returnCodes error -match glob -result {*t.lib: line 6*}
+
 cleanupTests

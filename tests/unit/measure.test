@@ -64,4 +64,18 @@ test measure-2.9 {an edge without its start level fails} -body {
     pils::measure::parse [string map {"start = 1.8\n" ""} [results_case results_ok.txt]] "deck arc/test"
 } -returnCodes error -match glob -result {*fall lacks start*}
 
+test measure-2.10 {a switched flag other than 0 or 1 fails} -body {
+    pils::measure::parse [string map {"switched = 1\nfinal = 1.8" "switched = 0.5\nfinal = 1.8"} [results_case results_ok.txt]] "deck arc/test"
+} -returnCodes error -match glob -result {*switched is 0 or 1*}
+
+test measure-2.11 {a negative slew fails} -body {
+    pils::measure::parse [string map {"rise_slew = 2.43654E-11" "rise_slew = -2.43654E-11"} [results_case results_ok.txt]] "deck arc/test"
+} -returnCodes error -match glob -result {*a slew must be positive*}
+
+test measure-2.12 {a window of 0 s fails} -body {
+    set text [results_case results_ok.txt]
+    set i [string first "window = 6.01667E-09" $text]
+    pils::measure::parse [string replace $text $i [expr {$i + 19}] "window = 0"] "deck arc/test"
+} -returnCodes error -match glob -result {*a window must be positive*}
+
 cleanupTests

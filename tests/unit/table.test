@@ -140,10 +140,47 @@ test table-8.2 {a measured output level that the function does not give fails} -
     pils::table::leakage $c $corner $r
 } -returnCodes error -match glob -result {*at A X is 1.7 V; the function !A gives 0*}
 
+test table-8.4 {a DC level just inside settle_share (10% of 1.8 V) of a rail is that level; just outside is neither} -body {
+    set out {}
+    foreach v {0.179 0.181} {
+        lassign [leak_case $v] c corner r
+        lappend out [catch {pils::table::leakage $c $corner $r} e] [string match {*gives 0*} $e]
+    }
+    set out
+} -result {0 0 1 1}
+
 test table-8.3 {a state with no current of a rail fails} -body {
     lassign [leak_case 0.0] c corner r
     dict set r states [list [dict create state 0 current {VGND 3e-12 VPWR -2e-12} level {X 1.8}] [lindex [dict get $r states] 1]]
     pils::table::leakage $c $corner $r
 } -returnCodes error -match glob -result {*no current of VPB*}
+
+test table-6.3 {a measured point within 1e-6 of an index value lies on it; past that it does not} -body {
+    list [pils::table::Nearest {0.01 0.02 0.04} [expr {0.02 * (1 + 0.9e-6)}]] \
+         [catch {pils::table::Nearest {0.01 0.02 0.04} [expr {0.02 * (1 + 1.1e-6)}]}]
+} -result {1 1}
+
+# Measured figures of one arc A to X over N slews, capacitance at the lightest load given per slew.
+proc cap_case {rise fall} {
+    set m [dict create [list A X rise] [dict create input_edge rise capacitance $rise] \
+                       [list A X fall] [dict create input_edge fall capacitance $fall]]
+    return $m
+}
+
+test table-9.1 {input capacitance: the mean over every slew, rise and fall apart, with 2 and with 3 slews} -body {
+    set c [dict create inputs A]
+    list [pils::table::capacitances $c [cap_case {1.0 2.0} {3.0 5.0}] t] \
+         [pils::table::capacitances $c [cap_case {1.0 2.0 6.0} {3.0 5.0 7.0}] t]
+} -result {{A {rise 1.5 fall 4.0}} {A {rise 3.0 fall 5.0}}}
+
+test table-9.2 {a negative-unate arc's falling input gives the rise capacitance} -body {
+    set m [dict create [list B Y rise] [dict create input_edge fall capacitance {2.0}] \
+                       [list B Y fall] [dict create input_edge rise capacitance {1.0}]]
+    pils::table::capacitances [dict create inputs B] $m t
+} -result {B {rise 1.0 fall 2.0}}
+
+test table-9.3 {an input with no measured edge fails} -body {
+    pils::table::capacitances [dict create inputs {A SLEEP}] [cap_case {1.0} {2.0}] "cell at corner"
+} -returnCodes error -match glob -result {*no rise edge of input SLEEP was measured*}
 
 cleanupTests

@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1"
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain"
    Cell sky130_fd_sc_hd__lpflow_inputiso1p_1, corner tt_025C_1v80 (tt, 25 C), netlist flavour c:
    sky130_fd_sc_hd__lpflow_inputiso1p_1.spice sha256 daf38a0e1c469a5a4c49162aedf8dc8cdaf8bd4262b50db7ccaa14a71e014008
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -113,9 +113,9 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       input_signal_level : VPWR;
-      capacitance : 0.001614006;
-      rise_capacitance : 0.001614206;
-      fall_capacitance : 0.001613806;
+      capacitance : 0.001613823;
+      rise_capacitance : 0.001614168;
+      fall_capacitance : 0.001613478;
       max_transition : 1.5;
       isolation_cell_data_pin : true;
     }
@@ -124,9 +124,9 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       input_signal_level : VPWR;
-      capacitance : 0.001620329;
-      rise_capacitance : 0.001620497;
-      fall_capacitance : 0.001620161;
+      capacitance : 0.001620442;
+      rise_capacitance : 0.001620372;
+      fall_capacitance : 0.001620513;
       max_transition : 1.5;
       isolation_cell_enable_pin : true;
     }

@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1"
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain"
    Cell sky130_fd_sc_hd__lpflow_inputiso1p_1, corner tt_025C_1v80_lv1v10 (tt, 25 C), netlist flavour c:
    sky130_fd_sc_hd__lpflow_inputiso1p_1.spice sha256 daf38a0e1c469a5a4c49162aedf8dc8cdaf8bd4262b50db7ccaa14a71e014008
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -113,9 +113,9 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80_lv1v10) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       input_signal_level : VPWR;
-      capacitance : 0.001613161;
-      rise_capacitance : 0.001614206;
-      fall_capacitance : 0.001612117;
+      capacitance : 0.001613586;
+      rise_capacitance : 0.001614012;
+      fall_capacitance : 0.001613161;
       max_transition : 1.5;
       isolation_cell_data_pin : true;
     }
@@ -124,9 +124,9 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80_lv1v10) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       input_signal_level : VPWR;
-      capacitance : 0.001620742;
-      rise_capacitance : 0.001620706;
-      fall_capacitance : 0.001620778;
+      capacitance : 0.001620581;
+      rise_capacitance : 0.001620539;
+      fall_capacitance : 0.001620623;
       max_transition : 1.5;
       isolation_cell_enable_pin : true;
     }

@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1"
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain"
    Cell sky130_fd_sc_hd__lpflow_inputiso1p_1, corner tt_025C_1v80 (tt, 25 C), netlist flavour plain:
    sky130_fd_sc_hd.spice sha256 a1218c2711e9de2755f37f8dc0a1cf443485fd05ccfe9f28dccd1b27da13e4d4
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -113,9 +113,9 @@ library (pils_plain_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       input_signal_level : VPWR;
-      capacitance : 0.001089489;
-      rise_capacitance : 0.001090011;
-      fall_capacitance : 0.001088967;
+      capacitance : 0.001089559;
+      rise_capacitance : 0.00108997;
+      fall_capacitance : 0.001089148;
       max_transition : 1.5;
       isolation_cell_data_pin : true;
     }
@@ -124,9 +124,9 @@ library (pils_plain_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       input_signal_level : VPWR;
-      capacitance : 0.001077325;
-      rise_capacitance : 0.001077795;
-      fall_capacitance : 0.001076856;
+      capacitance : 0.00107696;
+      rise_capacitance : 0.001077048;
+      fall_capacitance : 0.001076873;
       max_transition : 1.5;
       isolation_cell_enable_pin : true;
     }

@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1"
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain"
    Cell sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2, corner tt_025C_1v80 (tt, 25 C), netlist flavour plain:
    sky130_fd_sc_hd.spice sha256 ec72686efa2d04fc034959295aa015179040c870d650199ad6238959357c9cc7
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -103,9 +103,9 @@ library (pils_plain_sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2_tt_025C_1v
       related_power_pin : VPWRIN;
       related_ground_pin : VGND;
       input_signal_level : VPWRIN;
-      capacitance : 0.005621361;
-      rise_capacitance : 0.005617889;
-      fall_capacitance : 0.005624833;
+      capacitance : 0.005620865;
+      rise_capacitance : 0.005620103;
+      fall_capacitance : 0.005621627;
       max_transition : 1.5;
       level_shifter_data_pin : true;
     }

@@ -33,9 +33,10 @@ only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that fai
 ## Commands
 
     bin/pils models ?-cells "..."? ?-corners "..."? ?-flavours "c plain"? ?-jobs N?
-    bin/pils decks -list          the filled decks and their cache keys
+    bin/pils decks                the filled decks and their cache keys
     bin/pils refine               grow spec/grids.tcl (a developer step, never run in CI)
-    bin/pils header               the kit header that the product corners measure with
+    bin/pils report               reports/first-cells.md from signoff's report.json files
+    bin/pils header ?-corner C?   the checked kit header that corner C measures with
 
 ## Layout
 

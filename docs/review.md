@@ -21,7 +21,7 @@ the row of signoff/pending that holds it until then.
 | R3.2 refinement re-simulated whole tables | spec/grids.tcl written by `pils refine` and committed, never refined in CI; energy and input charge integrated in the arc's own transient (decks/arc_loop.sp); every run's log must show one transient per point (lib/pils/run.tcl) and every arc deck as many points as grid x side states (lib/pils/models.tcl); tests/sim/arc.test arc-4.1 (8 and 16 transients for 4 and 8 points) |
 | R3.3 faults re-characterised the shifter at every corner | each [[fault]] of signoff/pils.toml builds with `make fault-lib` one cell (lpflow_lsbuf_lh_hl_isowell_tap_2) at one corner (tt_025C_1v80_lv1v10); signoff's faults check logs each fault's build under build/signoff/pils/faults/ |
 | R3.4 alterparam and reset in the loop | tests/unit/deck.test deck-1.4 (no reset or alterparam in a filled deck; sources and loads changed by alter); tests/sim/arc.test arc-2.1 (a point in the alter loop equals a fresh one-point session within 1e-3); `make bench` (three ways) is use case 1 |
-| R3.5 session memory grows with transients | .save of the measured nodes and rail currents, `destroy all` after each point, no rawfile (decks/arc.sp, decks/arc_loop.sp); tests/sim/arc.test arc-4.1 (peak RSS of 8 points within 10% of 4 points); .ci/run stage rss prints the largest session's peak RSS and fails at 2 GB |
+| R3.5 session memory grows with transients | `save` (in .control) of the measured nodes and rail currents only, `destroy all` after each point, no rawfile (decks/arc.sp, decks/arc_loop.sp); tests/sim/arc.test arc-4.1 (peak RSS of 8 points within 10% of 4 points); .ci/run stage rss prints the largest session's peak RSS and fails at 2 GB |
 
 ## Runs
 
