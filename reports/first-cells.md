@@ -1,11 +1,11 @@
 # First cells: worst arc error and kit median, as signoff measured them
 
 Generated file: written by `pils report` (lib/pils/report.tcl) from build/signoff/pils/report.json
-and build/signoff/pils_plain/report.json, on commit f82df30c87bc. Re-run `make signoff` and this command to renew it.
+and build/signoff/pils_plain/report.json, on commit 8bd8f326702c. Re-run `make signoff` and this command to renew it.
 
 Worst arc error: the largest |Liberty / ngspice - 1| of signoff's delay and slew items for the cell
 and corner (one grid point and one point between grid points per table and edge, and any sharp bend),
-against the bound of 5% or 2 ps. Kit median: signoff's reference check, the median error of every delay
+against signoff's bound of 5% or 2 ps. Kit median: signoff's reference check, the median error of every delay
 and slew entry of the corner's cells against the kit's own tables (10% extracted, 25% plain), one figure per corner.
 
 | cell | corner | flavour | worst arc error | at item | kit median | run |
