@@ -25,5 +25,8 @@ the row of signoff/pending that holds it until then.
 
 ## Runs
 
-- R3.1: see the closing figures of the most recent `.ci/run` on a clean clone, printed by its last
-  lines (total wall time, "N passed, N failed").
+- R3.1, R3.5: `git clone . /tmp/x && cd /tmp/x && env HOME= taskset -c 0,1 bash .ci/run` on commit
+  25bc55f, 2026-12-19: 195 s wall in all, "8 passed, 0 failed". Stages: test 83 s (140
+  transients), models 58 s (602 transients, 6 runs and 2 taken from the cache that the sim tests
+  filled), signoff 45 s (of which the faults check 35 s), plain 5 s. Peak RSS of the largest ngspice
+  session: 79,056 kB.
