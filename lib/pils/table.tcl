@@ -114,10 +114,11 @@ proc pils::table::slowest {candidates where} {
 # decides with it whether to measure; every point's flag is checked against it here.
 proc pils::table::switched_rule {edge start final lo hi} {
     set share [pils::corner::limit settle_share]
-    set l10 [expr {$lo + $share * ($hi - $lo)}]
-    set l90 [expr {$hi - $share * ($hi - $lo)}]
-    if {$edge eq "rise"} { return [expr {$start < $l10 && $final > $l90}] }
-    if {$edge eq "fall"} { return [expr {$start > $l90 && $final < $l10}] }
+    # volts within settle_share of the swing of the low rail, and of the high rail
+    set nearLow [expr {$lo + $share * ($hi - $lo)}]
+    set nearHigh [expr {$hi - $share * ($hi - $lo)}]
+    if {$edge eq "rise"} { return [expr {$start < $nearLow && $final > $nearHigh}] }
+    if {$edge eq "fall"} { return [expr {$start > $nearHigh && $final < $nearLow}] }
     error "pils: an edge is rise or fall, not '$edge'"
 }
 

@@ -89,4 +89,12 @@ test cell-6.1 {related_bias_pin from the netlist: VPWR of both cells on VPB, VGN
          [pils::netlist::bias_of $i VGND primary_ground]
 } -result {VPB {} {} VPB VNB}
 
+test cell-7.1 {area from the kit LEF's own MACRO: 2.30 x 2.72 um for inputiso1p_1} -body {
+    format %.4f [pils::liberty::area $ISO]
+} -result 6.2560
+
+test cell-7.2 {a cell the kit LEF lacks fails} -body {
+    pils::liberty::area sky130_fd_sc_hd__nokit_cell_1
+} -returnCodes error -match glob -result {*has no MACRO sky130_fd_sc_hd__nokit_cell_1*}
+
 cleanupTests
