@@ -1,23 +1,73 @@
-# PILS specification: the bounds that measurement and refinement work to.
-# Times are in the time_unit of the corner's Liberty header (ns in sky130_fd_sc_hd); pils scales them
-# by the unit it reads from that header.
+# ==================================================================================================
+# limits.tcl: the specification's bounds
+# ==================================================================================================
+# Times are in the time_unit, currents in the current_unit of the corner's Liberty header (ns and
+# mA in sky130_fd_sc_hd); voltages in V, temperatures in degrees C.
 
-# delay_limit CORNER T: the longest delay of any arc of a characterised cell at that corner, at the
-# grid's largest slew and load. A point's window after each input edge is the full input ramp plus
-# 1.5 x this limit; an output that has not passed 90% of its rail by then has not switched.
+# ---- arcs ----------------------------------------------------------------------------------------
+
+# delay_limit CORNER T: the longest delay of any arc at that corner, at the largest slew and load.
+# Each edge's window is the input ramp plus 1.5 x this limit.
 delay_limit tt_025C_1v80         4.0
 delay_limit tt_025C_1v80_lv1v10  5.0
 delay_limit ss_125C_1v60_lv1v20 10.0
 
-# settle_share S: an output has switched once it has gone from within S of its swing of one rail
-# to within S of the other by the end of its window; a DC output level is 0 or 1 within S of the
-# swing (and otherwise neither).
+# An output has switched once it has gone from within this share of its swing of one rail to within
+# it of the other by the end of its window; a DC level is 0 or 1 within it, else neither.
 settle_share 0.1
 
-# Grid refinement (pils refine): an index point is added where the direct ngspice value at a
-# midpoint differs from the table's bilinear interpolation by more than refine_margin of the direct
-# value and by more than refine_floor (time_unit); at most refine_max_points index values per axis.
-# The margin is 3/5 of signoff's between-points bound (5% or 2 ps).
+# ---- grid refinement -----------------------------------------------------------------------------
+
+# An index point is added where a midpoint misses bilinear interpolation by more than the margin
+# and the floor (time_unit). The margin is 3/5 of signoff's between-points bound (5% or 2 ps).
 refine_margin     0.03
 refine_floor      0.0012
 refine_max_points 12
+
+# ---- sessions ------------------------------------------------------------------------------------
+
+# Peak RSS of one ngspice session (kB): 2 GB.
+session_rss_limit 2097152
+
+# ---- level shifters and the EKV fit --------------------------------------------------------------
+
+# fit_range PROCESS TEMP LOW HIGH: the VDDL range (V) over which the fit is scored, fixed before
+# any fit and never narrowed by it.
+fit_range tt   25 1.00 1.80
+fit_range ss  125 0.95 1.60
+fit_range ss  -40 1.15 1.60
+
+# Unseen-point gate: 5% or 2 ps (time_unit), whichever is larger.
+fit_error_share 0.05
+fit_error_floor 0.002
+
+# VDDL sweep step and the floor's bisection resolution (V).
+vddl_step        0.025
+floor_resolution 0.010
+
+# A shifter's direction is run with its input rail this far (V) below VPWR (LH) and above it (HL).
+# Its floor and direction are timed at one slew (time_unit) and load (capacitive_load_unit).
+shifter_rail_step 0.3
+floor_slew        0.1
+floor_load        0.005
+
+# ---- leakage -------------------------------------------------------------------------------------
+
+# Direct-run check: 5% or 10 pA (current_unit), whichever is larger.
+leakage_check_share 0.05
+leakage_check_floor 1e-8
+
+# Second method at 125 C: each rail against the sum of its devices' terminal currents.
+second_method_share 0.05
+
+# A held latch state stands when its two nodes differ by at least this share of VPWR.
+held_state_share 0.9
+
+# Study temperatures; a figure above the device models' highest temperature is extrapolated.
+leakage_temperatures {-40 25 125 150}
+model_temperature_max 125
+
+# ---- isolation clamp -----------------------------------------------------------------------------
+
+# How long (time_unit) a clamped output is watched with its source domain off.
+clamp_window 100

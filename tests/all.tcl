@@ -1,11 +1,23 @@
-# Runs the tcltest files of tests/unit (no simulator) or tests/sim (ngspice): tclsh tests/all.tcl unit|sim
-# Exits 1 when a test fails, a test file cannot be sourced, or no test ran.
+# ==================================================================================================
+# all.tcl: runs one folder of tcltest files
+# ==================================================================================================
+# Usage: tclsh tests/all.tcl unit|sim|FOLDER
+
 package require tcltest 2.5
+
 set kind [lindex $argv 0]
-if {$kind ni {unit sim}} { puts stderr "usage: tclsh tests/all.tcl unit|sim"; exit 2 }
 set here [file dirname [file normalize [info script]]]
-tcltest::configure -testdir [file join $here $kind] -file *.test -singleproc 1 -verbose {error}
-# runAllTests resets its counts at the end; keep the last totals it reaches.
+if {$kind in {unit sim}} {
+    set suiteDir [file join $here $kind]
+} elseif {$kind ne "" && [file isdirectory $kind]} {
+    set suiteDir [file normalize $kind]
+} else {
+    puts stderr "usage: tclsh tests/all.tcl unit|sim|FOLDER"
+    exit 2
+}
+tcltest::configure -testdir $suiteDir -file *.test -singleproc 1 -verbose {error}
+
+# runAllTests resets its counts at the end; keep the last totals it reaches
 set ::totals {Total 0 Failed 0}
 rename ::tcltest::cleanupTests ::tcltest::CleanupTestsOriginal
 proc ::tcltest::cleanupTests {args} {
@@ -14,8 +26,10 @@ proc ::tcltest::cleanupTests {args} {
     }
     uplevel 1 [list ::tcltest::CleanupTestsOriginal {*}$args]
 }
-tcltest::runAllTests
-set bad [expr {[dict get $::totals Failed] + [llength $::tcltest::failFiles]}]
+
+# A file that fails while it is sourced counts only in runAllTests' own return value.
+set anyFailure [tcltest::runAllTests]
 if {[dict get $::totals Total] == 0} { puts stderr "no test ran"; exit 1 }
-puts "tests/$kind: [dict get $::totals Total] run, [dict get $::totals Failed] failed, [llength $::tcltest::failFiles] files with failures"
-exit [expr {$bad > 0}]
+puts "tests in [file tail $suiteDir]: [dict get $::totals Total] run, [dict get $::totals Failed] failed"
+if {$anyFailure} { puts stderr "a test failed, or a test file could not be sourced" }
+exit [expr {$anyFailure || [dict get $::totals Failed] > 0}]

@@ -5,6 +5,13 @@ namespace eval pils::corner {
     variable specs {}
     variable limits {}
     variable headerCache {}
+    # limits of one number each; the others take their own arguments
+    variable numberLimits {
+        settle_share refine_margin refine_floor refine_max_points session_rss_limit
+        fit_error_share fit_error_floor vddl_step floor_resolution shifter_rail_step floor_slew floor_load
+        leakage_check_share leakage_check_floor second_method_share held_state_share
+        model_temperature_max clamp_window
+    }
 }
 
 proc pils::corner::Source {file commands} {
@@ -34,6 +41,14 @@ proc pils::corner::Define {name body} {
 
 proc pils::corner::Limit {key args} {
     variable limits
+    variable numberLimits
+    if {$key in $numberLimits} {
+        if {[llength $args] != 1 || ![string is double -strict [lindex $args 0]]} {
+            error "$key takes one number"
+        }
+        dict set limits $key [lindex $args 0]
+        return
+    }
     switch -- $key {
         delay_limit {
             lassign $args corner value
@@ -42,11 +57,20 @@ proc pils::corner::Limit {key args} {
             }
             dict set limits delay_limit $corner $value
         }
-        refine_margin - refine_floor - refine_max_points - settle_share {
-            if {[llength $args] != 1 || ![string is double -strict [lindex $args 0]]} {
-                error "$key takes one number"
+        fit_range {
+            lassign $args process temp low high
+            if {[llength $args] != 4 || ![string is double -strict $temp] || ![string is double -strict $low] ||
+                ![string is double -strict $high] || $low <= 0 || $high <= $low} {
+                error "fit_range takes a process, a temperature and a rising pair of voltages"
             }
-            dict set limits $key [lindex $args 0]
+            dict set limits fit_range "$process [expr {int($temp)}]" [list $low $high]
+        }
+        leakage_temperatures {
+            if {[llength $args] != 1 || ![llength [lindex $args 0]]} { error "leakage_temperatures takes one list" }
+            foreach t [lindex $args 0] {
+                if {![string is double -strict $t]} { error "leakage_temperatures: '$t' is not a number" }
+            }
+            dict set limits leakage_temperatures [lindex $args 0]
         }
         default { error "unknown limit $key" }
     }
@@ -60,7 +84,8 @@ proc pils::corner::load_spec {{corners {}} {limitsFile {}}} {
     if {$limitsFile eq ""} { set limitsFile [file join $::pils::root spec limits.tcl] }
     Source $corners {corner pils::corner::Define}
     set cmds {}
-    foreach k {delay_limit refine_margin refine_floor refine_max_points settle_share} {
+    variable numberLimits
+    foreach k [concat delay_limit fit_range leakage_temperatures $numberLimits] {
         lappend cmds $k [list pils::corner::Limit $k]
     }
     Source $limitsFile $cmds

@@ -93,9 +93,7 @@ proc pils::deck::charges {c corner related edge from to results} {
         set s [source $port]
         lappend lines \
             "    meas tran q_p${k}_$sfx integ i($s) from=\$$from to=\$$to" \
-            "    meas tran i_p${k}_$sfx find i($s) at=\$$to" \
-            "    echo \"charge_$port = \$&q_p${k}_$sfx\" >> $results" \
-            "    echo \"standing_$port = \$&i_p${k}_$sfx\" >> $results"
+            "    echo \"charge_$port = \$&q_p${k}_$sfx\" >> $results"
         incr k
     }
     return [join $lines \n]

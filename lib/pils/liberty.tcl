@@ -48,7 +48,7 @@ proc pils::liberty::write {c corner fig command {out {}}} {
     set L {}
     lappend L "/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: $command"
     lappend L "   Cell $cell, corner $cn ([dict get $corner process], [dict get $corner temperature] C), netlist flavour $flavour:"
-    lappend L "   [file tail [dict get $nl file]] sha256 [sha2::sha256 -hex [dict get $nl text]]"
+    lappend L "   [file tail [dict get $nl file]] sha256 [pils::run::sha256_text [dict get $nl text]]"
     lappend L "   Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps"
     lappend L "   whose slew_lower..slew_upper share of the pin's own swing lasts the index value x slew_derate_from_library;"
     lappend L "   units, thresholds and derate are those of [file tail [dict get $h file]]. */"

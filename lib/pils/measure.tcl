@@ -1,7 +1,6 @@
-# pils::measure -- reads what a deck printed. Every line must be known: "name = value" with a name
-# of the bench's grammar and a finite number (or the word that name takes). A missing pils_done, an
-# unknown line, a NaN, a switched point without its delay or a delay where the output did not switch
-# each fail, naming the deck and its key. No value is ever defaulted.
+# ==================================================================================================
+# measure.tcl: readers of what the decks print
+# ==================================================================================================
 
 namespace eval pils::measure {}
 
@@ -14,37 +13,50 @@ proc pils::measure::Number {where line value} {
     return [expr {double($value)}]
 }
 
-# parse TEXT WHERE -> dict: bench; states (list of {state N current {PORT A} level {PIN V}});
-# points (list of {related_pin pin state input_net_transition total_output_net_capacitance
-# edges {rise {...} fall {...}}}); each edge: switched final ?delay slew? charge {PORT C} standing {PORT A}.
-# All values in SI units as ngspice printed them (s, F, V, A, C).
-proc pils::measure::parse {text where} {
-    set lines [split [string trimright $text \n] \n]
-    if {![llength $lines] || [lindex $lines 0] eq ""} { Fail $where "nothing was printed" }
-    set bench ""
-    set states {}
-    set points {}
-    set cur {}
-    set kind ""
-    set edge ""
+# ---- lines of any bench --------------------------------------------------------------------------
+
+# lines TEXT WHERE BENCH -> list of {N NAME VALUE}, the lines between "bench = BENCH" and
+# "pils_done = 1". A line of another form, another bench or a missing pils_done fails.
+proc pils::measure::lines {text where bench} {
+    set all [split [string trimright $text \n] \n]
+    if {![llength $all] || [lindex $all 0] eq ""} { Fail $where "nothing was printed" }
+    if {[lindex $all 0] ne "bench = $bench"} { Fail $where "line 1 '[lindex $all 0]' is not 'bench = $bench'" }
+    set out {}
+    set n 1
     set done 0
-    set n 0
-    foreach line $lines {
+    foreach line [lrange $all 1 end] {
         incr n
         if {$done} { Fail $where "line $n '$line' follows pils_done" }
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]} {
             Fail $where "line $n '$line' is not of the form 'name = value'"
         }
-        if {$n == 1} {
-            if {$name ne "bench" || $value ni {arc}} { Fail $where "line 1 '$line' does not name a known bench" }
-            set bench $value
+        if {$name eq "pils_done"} {
+            if {$value ne "1"} { Fail $where "pils_done is '$value'" }
+            set done 1
             continue
         }
+        lappend out [list $n $name $value]
+    }
+    if {!$done} { Fail $where "the deck ended without pils_done = 1" }
+    return $out
+}
+
+# ---- arc bench -----------------------------------------------------------------------------------
+
+# parse TEXT WHERE -> dict bench states points, in SI units as ngspice printed them.
+#   states: {state N current {PORT A} level {PIN V}}
+#   points: {related_pin pin state input_net_transition total_output_net_capacitance
+#            edges {rise EDGE fall EDGE}}, EDGE: window start switched final ?delay slew? charge {PORT C}
+proc pils::measure::parse {text where} {
+    set states {}
+    set points {}
+    set cur {}
+    set kind ""
+    set edge ""
+    foreach l [lines $text $where arc] {
+        lassign $l n name value
+        set line "$name = $value"
         switch -regexp -matchvar m -- $name {
-            {^pils_done$} {
-                if {$value ne "1"} { Fail $where "pils_done is '$value'" }
-                set done 1
-            }
             {^related_pin$} {
                 Close $where kind cur edge states points
                 set kind point
@@ -75,7 +87,7 @@ proc pils::measure::parse {text where} {
                     Fail $where "line $n '$line' is out of place"
                 }
                 set edge $value
-                dict set cur edges $edge [dict create charge {} standing {}]
+                dict set cur edges $edge [dict create charge {}]
             }
             {^switched$} {
                 if {$edge eq "" || [dict exists $cur edges $edge switched]} { Fail $where "line $n '$line' is out of place" }
@@ -88,13 +100,9 @@ proc pils::measure::parse {text where} {
                 if {$v <= 0} { Fail $where "line $n '$line': a window must be positive" }
                 dict set cur edges $edge window $v
             }
-            {^start$} {
-                if {$edge eq "" || [dict exists $cur edges $edge start]} { Fail $where "line $n '$line' is out of place" }
-                dict set cur edges $edge start [Number $where $line $value]
-            }
-            {^final$} {
-                if {$edge eq "" || [dict exists $cur edges $edge final]} { Fail $where "line $n '$line' is out of place" }
-                dict set cur edges $edge final [Number $where $line $value]
+            {^(start|final)$} {
+                if {$edge eq "" || [dict exists $cur edges $edge $name]} { Fail $where "line $n '$line' is out of place" }
+                dict set cur edges $edge $name [Number $where $line $value]
             }
             {^cell_(rise|fall)$} {
                 if {$edge ne [lindex $m 1] || [dict exists $cur edges $edge delay]} { Fail $where "line $n '$line' is out of place" }
@@ -112,11 +120,11 @@ proc pils::measure::parse {text where} {
                 if {$v <= 0} { Fail $where "line $n '$line': a slew must be positive" }
                 dict set cur edges $edge slew $v
             }
-            {^(charge|standing)_([A-Za-z0-9_]+)$} {
-                if {$edge eq "" || [dict exists $cur edges $edge [lindex $m 1] [lindex $m 2]]} {
+            {^charge_([A-Za-z0-9_]+)$} {
+                if {$edge eq "" || [dict exists $cur edges $edge charge [lindex $m 1]]} {
                     Fail $where "line $n '$line' is out of place"
                 }
-                dict set cur edges $edge [lindex $m 1] [lindex $m 2] [Number $where $line $value]
+                dict set cur edges $edge charge [lindex $m 1] [Number $where $line $value]
             }
             {^(current|level)_([A-Za-z0-9_]+)$} {
                 if {$kind ne "state" || [dict exists $cur [lindex $m 1] [lindex $m 2]]} {
@@ -129,12 +137,10 @@ proc pils::measure::parse {text where} {
             }
         }
     }
-    if {!$done} { Fail $where "the deck ended without pils_done = 1" }
     Close $where kind cur edge states points
-    return [dict create bench $bench states $states points $points]
+    return [dict create bench arc states $states points $points]
 }
 
-# Check and store the record being read.
 proc pils::measure::Close {where kv cv ev sv pv} {
     upvar 1 $kv kind $cv cur $ev edge $sv states $pv points
     if {$kind eq "state"} {
@@ -158,9 +164,7 @@ proc pils::measure::Close {where kv cv ev sv pv} {
                     if {![dict exists $d $k]} { Fail $where "$what $e switched and lacks its $k" }
                 }
             }
-            if {![dict size [dict get $d charge]] || [dict keys [dict get $d charge]] ne [dict keys [dict get $d standing]]} {
-                Fail $where "$what $e lacks charges"
-            }
+            if {![dict size [dict get $d charge]]} { Fail $where "$what $e lacks charges" }
         }
         lappend points $cur
     }
@@ -169,7 +173,28 @@ proc pils::measure::Close {where kv cv ev sv pv} {
     set edge ""
 }
 
-# The log of an ngspice run: lines that make its results worthless.
+# Every point is one transient analysis (design review R3.2), so the log must show as many.
+proc pils::measure::read_arc {text where log} {
+    set r [parse $text $where]
+    set n [transients $log]
+    if {$n != [llength [dict get $r points]]} {
+        Fail $where "the log shows $n transients for [llength [dict get $r points]] points"
+    }
+    return $r
+}
+
+proc pils::measure::arc_schema {} {
+    set edge {obj {window n start n switched n final n delay n slew n charge {map n}}}
+    return [list obj [dict create \
+        states {list {obj {state n current {map n} level {map n}}}} \
+        points [list list [list obj [dict create related_pin s pin s state n input_net_transition n \
+            total_output_net_capacitance n edges [list map $edge]]]]]]
+}
+
+pils::run::bench arc pils::measure::read_arc [pils::measure::arc_schema]
+
+# ---- ngspice logs --------------------------------------------------------------------------------
+
 proc pils::measure::log_errors {text} {
     set out {}
     foreach line [split $text \n] {
@@ -180,8 +205,7 @@ proc pils::measure::log_errors {text} {
     return $out
 }
 
-# The number of transient analyses a log shows.
-# (An .op prints one data row; a transient prints more.)
+# An .op prints one data row; a transient prints more.
 proc pils::measure::transients {text} {
     set n 0
     foreach {- rows} [regexp -all -inline -line {^No\. of Data Rows : (\d+)} $text] {

@@ -1,9 +1,9 @@
-# pils::models -- the main job: for each cell, corner and netlist flavour, fill the arc deck, run
-# it (cached), build the figures and write the Liberty library.
+# ==================================================================================================
+# models.tcl: characterise cells and write their Liberty
+# ==================================================================================================
 
 namespace eval pils::models {}
 
-# Cells that have a description in cells/.
 proc pils::models::described {} {
     return [lsort [lmap f [glob -nocomplain -directory [file join $::pils::root cells] *.tcl] { file rootname [file tail $f] }]]
 }
@@ -23,31 +23,66 @@ proc pils::models::triples {cells corners flavours} {
     return $out
 }
 
-# job CELL CORNER FLAVOUR -> {c corner job}
-proc pils::models::job {cell cn flavour} {
-    set corner [pils::corner::get $cn]
-    set c [pils::cell::load $cell $flavour]
-    set deck [pils::deck::arc $c $corner]
-    set job [dict create name "arc/$flavour/$cn/$cell" deck $deck netlist [dict get $c netlist text] \
-        process [dict get $corner process]]
-    return [list $c $corner $job]
+# ---- sessions ------------------------------------------------------------------------------------
+
+# Triples whose cell sees the same process, temperature and rails share one session. Returns a
+# list of {cell flavour corners}, in the order the triples first name them.
+proc pils::models::sessions {triples} {
+    set groups {}
+    foreach t $triples {
+        lassign $t cell cn fl
+        set corner [pils::corner::get $cn]
+        set c [pils::cell::load $cell $fl]
+        set rails [lsort -stride 2 -index 0 [pils::cell::rails $c $corner]]
+        set sig [list $cell $fl [dict get $corner process] [dict get $corner temperature] \
+            [lmap {k v} $rails { list $k [format %.6f $v] }]]
+        dict lappend groups $sig $cn
+    }
+    set out {}
+    dict for {sig corners} $groups {
+        lappend out [list [lindex $sig 0] [lindex $sig 1] $corners]
+    }
+    return $out
 }
 
-# build TRIPLES COMMAND ?WORKERS? ?OUT? -> list of written Liberty paths, under OUT (default
-# build/lib) as FLAVOUR/CORNER/CELL.lib.
+# The corner a shared session runs at: the first corner's, with the longest delay limit of all.
+proc pils::models::session_corner {corners} {
+    set corner [pils::corner::get [lindex $corners 0]]
+    foreach cn [lrange $corners 1 end] {
+        set limit [dict get [pils::corner::get $cn] delay_limit]
+        if {$limit > [dict get $corner delay_limit]} { dict set corner delay_limit $limit }
+    }
+    dict set corner name [join $corners " and "]
+    return $corner
+}
+
+# job CELL FLAVOUR CORNERS -> {c job}
+proc pils::models::job {cell flavour corners} {
+    set corner [session_corner $corners]
+    set c [pils::cell::load $cell $flavour]
+    set deck [pils::deck::arc $c $corner]
+    set job [dict create name "arc/$flavour/[join $corners +]/$cell" bench arc deck $deck \
+        netlist [dict get $c netlist text] process [dict get $corner process]]
+    return [list $c $job]
+}
+
+# ---- build ---------------------------------------------------------------------------------------
+
+# build TRIPLES COMMAND ?WORKERS? ?OUT? -> the written Liberty paths, OUT/FLAVOUR/CORNER/CELL.lib
 proc pils::models::build {triples command {workers {}} {out {}}} {
     set parts {}
     set jobs {}
-    foreach t $triples {
-        lassign [job {*}$t] c corner j
-        lappend parts [list $c $corner]
+    foreach s [sessions $triples] {
+        lassign $s cell flavour corners
+        lassign [job $cell $flavour $corners] c j
+        lappend parts [list $c $corners]
         lappend jobs $j
     }
     set results [pils::run::batch $jobs $workers]
     set written {}
     foreach p $parts r $results {
-        lassign $p c corner
-        # One transient per grid point, arc and side state, both edges in it (design review R3.2).
+        lassign $p c corners
+        # one transient per grid point, arc and side state, both edges in it (design review R3.2)
         set g [pils::table::grid [dict get $c name]]
         set states 0
         foreach a [dict get $c arcs] { incr states [llength [dict get $a states]] }
@@ -55,8 +90,11 @@ proc pils::models::build {triples command {workers {}} {out {}}} {
         if {[dict get $r transients] != $want} {
             error "pils: [dict get $r deck] ran [dict get $r transients] transients; its grid and arcs ask for $want"
         }
-        set fig [pils::table::figures $c $corner $r]
-        lappend written [pils::liberty::write $c $corner $fig $command $out]
+        foreach cn $corners {
+            set corner [pils::corner::get $cn]
+            set fig [pils::table::figures $c $corner $r]
+            lappend written [pils::liberty::write $c $corner $fig $command $out]
+        }
     }
     return $written
 }

@@ -3,7 +3,6 @@
 # source of its own, and writes multi-rail Liberty. One namespace per file.
 
 package require Tcl 8.6
-package require sha256
 package require json
 
 namespace eval pils {
@@ -12,7 +11,7 @@ namespace eval pils {
     variable root [expr {[info exists ::env(PILS_ROOT)] ? [file normalize $::env(PILS_ROOT)] : [file dirname [file dirname $here]]}]
 }
 
-foreach f {kit corner netlist cell deck measure run table liberty models refine report} {
+foreach f {kit corner netlist cell deck run measure table liberty shifter models refine report pending ekv leakage audit} {
     source [file join $pils::here $f.tcl]
 }
 

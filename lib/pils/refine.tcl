@@ -72,7 +72,7 @@ proc pils::refine::round {cell corners flavours workers} {
         set corner [pils::corner::get $cn]
         set c [pils::cell::load $cell $fl]
         foreach {kind axes} [list grid [list $slews $caps] slew [list $ms $caps] load [list $slews $mc]] {
-            lappend jobs [dict create name "refine/$kind/$fl/$cn/$cell" deck [pils::deck::arc $c $corner results.txt $axes] \
+            lappend jobs [dict create name "refine/$kind/$fl/$cn/$cell" bench arc deck [pils::deck::arc $c $corner results.txt $axes] \
                 netlist [dict get $c netlist text] process [dict get $corner process]]
             lappend parts [list $c $corner $kind $axes]
         }

@@ -1,10 +1,7 @@
-# pils::run -- runs filled decks in ngspice: N workers (default: the machine's cores), one run
-# folder each, `ngspice -b` with num_threads=1 from the .spiceinit that pils writes. Results are
-# cached under build/results by the sha256 of everything that decides them: the filled deck, the
-# netlist, the text of every model file the corner's .lib section includes, .spiceinit and the
-# ngspice version line (design review R2.6).
+# ==================================================================================================
+# run.tcl: ngspice workers, run folders and the result cache
+# ==================================================================================================
 
-package require sha256
 package require json
 package require json::write
 
@@ -14,6 +11,7 @@ json::write aligned 0
 namespace eval pils::run {
     variable digestMemo {}
     variable versionLine {}
+    variable benches {}
     variable pool
     variable stats [dict create transients 0 runs 0 cached 0 peak_rss_kb 0]
 }
@@ -21,21 +19,51 @@ namespace eval pils::run {
 proc pils::run::build_dir {args} { return [file join $::pils::root build {*}$args] }
 
 proc pils::run::read_file {path} {
-    set f [open $path r]; fconfigure $f -translation binary; set t [read $f]; close $f
+    set f [open $path r]
+    fconfigure $f -translation lf -encoding utf-8
+    set t [read $f]
+    close $f
     return $t
 }
 
+# Decks and netlists are written as UTF-8 with LF endings, so the bytes hashed are the bytes run.
 proc pils::run::write_file {path text} {
     file mkdir [file dirname $path]
-    set f [open $path w]; fconfigure $f -translation binary; puts -nonewline $f $text; close $f
+    set f [open $path w]
+    fconfigure $f -translation lf -encoding utf-8
+    puts -nonewline $f $text
+    close $f
 }
 
-# The .spiceinit every run reads: decks/spiceinit, copied to build/spice/.
+proc pils::run::relative {path} {
+    set root [file split $::pils::root]
+    set parts [file split [file normalize $path]]
+    if {[lrange $parts 0 [llength $root]-1] ne $root} { return $path }
+    return [file join {*}[lrange $parts [llength $root] end]]
+}
+
+# ---- benches -------------------------------------------------------------------------------------
+
+# Each bench registers the reader of its results.txt and the JSON schema of what the reader returns.
+# A reader is called as READER TEXT WHERE LOG and returns the result dict, or fails.
+proc pils::run::bench {name reader schema} {
+    variable benches
+    dict set benches $name [dict create reader $reader schema $schema]
+}
+
+proc pils::run::bench_of {name} {
+    variable benches
+    if {![dict exists $benches $name]} { error "pils: no bench '$name' is registered" }
+    return [dict get $benches $name]
+}
+
+# ---- cache key -----------------------------------------------------------------------------------
+
 proc pils::run::spiceinit {} {
     set text [read_file [file join $::pils::root decks spiceinit]]
     set path [build_dir spice .spiceinit]
     if {![file exists $path] || [read_file $path] ne $text} { write_file $path $text }
-    return [list $path $text]
+    return $path
 }
 
 proc pils::run::version_line {} {
@@ -52,39 +80,73 @@ proc pils::run::version_line {} {
     return $versionLine
 }
 
-# sha256 of a model file's text; the digest of each file is computed once per process.
-proc pils::run::file_digest {path} {
-    variable digestMemo
-    if {![dict exists $digestMemo $path]} {
-        dict set digestMemo $path [sha2::sha256 -hex [read_file $path]]
+# sha256 of files, in one coreutils sha256sum call over the bytes on disk.
+proc pils::run::sha256_files {paths} {
+    if {![llength $paths]} { return {} }
+    foreach p $paths {
+        if {![file isfile $p]} { error "pils: cannot hash $p: no such file" }
     }
-    return [dict get $digestMemo $path]
+    if {[catch {exec sha256sum -- {*}$paths} out]} { error "pils: sha256sum failed: $out" }
+    set sums [lmap line [split [string trim $out] \n] { lindex $line 0 }]
+    if {[llength $sums] != [llength $paths]} { error "pils: sha256sum gave [llength $sums] sums for [llength $paths] files" }
+    foreach s $sums {
+        if {![regexp {^[0-9a-f]{64}$} $s]} { error "pils: sha256sum printed '$s'" }
+    }
+    return $sums
+}
+
+# Model-file digests are kept for the life of the process.
+proc pils::run::file_digests {paths} {
+    variable digestMemo
+    set todo {}
+    foreach p $paths {
+        if {![dict exists $digestMemo $p] && $p ni $todo} { lappend todo $p }
+    }
+    foreach p $todo s [sha256_files $todo] { dict set digestMemo $p $s }
+    return [lmap p $paths { dict get $digestMemo $p }]
 }
 
 proc pils::run::forget_digests {} { variable digestMemo {} }
 
-# key DECK NETLIST MODELFILES SPICEINIT VERSION -> hex. Each model file enters by the sha256 of its
-# text, so a changed byte in any of them changes the key.
-proc pils::run::key {deck netlist modelFiles spiceinit version} {
-    set parts [list deck [sha2::sha256 -hex $deck] netlist [sha2::sha256 -hex $netlist]]
-    foreach f $modelFiles { lappend parts model [file_digest $f] }
-    lappend parts spiceinit [sha2::sha256 -hex $spiceinit] version $version
-    return [sha2::sha256 -hex [join $parts \n]]
+# key DECKFILE NETLISTFILE MODELFILES SPICEINITFILE VERSION -> hex
+proc pils::run::key {deckFile netlistFile modelFiles spiceinitFile version} {
+    lassign [sha256_files [list $deckFile $netlistFile $spiceinitFile]] deck netlist init
+    set lines [list "deck $deck" "netlist $netlist"]
+    foreach d [file_digests $modelFiles] { lappend lines "model $d" }
+    lappend lines "spiceinit $init" "version $version"
+    return [sha256_text "[join $lines \n]\n"]
 }
 
-# A job: dict name deck netlist process. Returns the job with its key.
+# sha256 of a text by the same route: the text is written as a file and hashed.
+proc pils::run::sha256_text {text} {
+    set path [build_dir keys [pid].txt]
+    write_file $path $text
+    set k [lindex [sha256_files [list $path]] 0]
+    file delete $path
+    return $k
+}
+
+# A job is a dict: name bench deck netlist process. keyed writes its deck and netlist under
+# build/decks/NAME/ (what an outside engine would run) and adds dir and key.
 proc pils::run::keyed {job} {
-    lassign [spiceinit] - init
+    foreach k {name bench deck netlist process} {
+        if {![dict exists $job $k]} { error "pils: a job lacks $k" }
+    }
+    bench_of [dict get $job bench]
+    set dir [build_dir decks {*}[split [dict get $job name] /]]
+    write_file [file join $dir deck.sp] [dict get $job deck]
+    write_file [file join $dir netlist.spice] [dict get $job netlist]
     set files [pils::corner::model_files [dict get $job process]]
-    dict set job key [key [dict get $job deck] [dict get $job netlist] $files $init [version_line]]
+    dict set job dir $dir
+    dict set job key [key [file join $dir deck.sp] [file join $dir netlist.spice] $files [spiceinit] [version_line]]
     return $job
 }
 
 proc pils::run::result_path {key} { return [build_dir results $key.json] }
 
-# ---------------------------------------------------------------- JSON
+# ---- JSON ----------------------------------------------------------------------------------------
 
-# Emit a value by a schema: n (number), s (string), {list T}, {map T}, {obj {key T ...}}.
+# Schemas: n (number), s (string), {list T}, {map T}, {obj {key T ...}}.
 proc pils::run::to_json {value schema} {
     switch -- [lindex $schema 0] {
         n {
@@ -113,12 +175,9 @@ proc pils::run::to_json {value schema} {
     error "pils: unknown schema $schema"
 }
 
-proc pils::run::schema {} {
-    set edge {obj {window n start n switched n final n delay n slew n charge {map n} standing {map n}}}
-    return [list obj [dict create bench s key s deck s transients n peak_rss_kb n \
-        states {list {obj {state n current {map n} level {map n}}}} \
-        points [list list [list obj [dict create related_pin s pin s state n input_net_transition n \
-            total_output_net_capacitance n edges [list map $edge]]]]]]
+proc pils::run::schema {bench} {
+    set own [lindex [dict get [bench_of $bench] schema] 1]
+    return [list obj [dict merge [dict create bench s key s deck s transients n peak_rss_kb n] $own]]
 }
 
 proc pils::run::load_result {key} {
@@ -128,7 +187,7 @@ proc pils::run::load_result {key} {
     return $d
 }
 
-# ---------------------------------------------------------------- workers
+# ---- workers -------------------------------------------------------------------------------------
 
 proc pils::run::cores {} {
     if {[info exists ::env(PILS_JOBS)] && [string is integer -strict $::env(PILS_JOBS)] && $::env(PILS_JOBS) > 0} {
@@ -138,8 +197,8 @@ proc pils::run::cores {} {
     return $n
 }
 
-# batch JOBS ?WORKERS? -> list of result dicts in the order of JOBS. A job whose key has a result
-# is not run again. Any failed run fails the batch after every worker has stopped.
+# batch JOBS ?WORKERS? -> result dicts in the order of JOBS. A key with a result is not run again;
+# any failed run fails the batch once every worker has stopped.
 proc pils::run::batch {jobs {workers {}}} {
     variable pool
     variable stats
@@ -178,9 +237,8 @@ proc pils::run::Start {w job} {
     set dir [build_dir runs w$w]
     file delete -force $dir
     file mkdir $dir
-    write_file [file join $dir deck.sp] [dict get $job deck]
-    write_file [file join $dir netlist.spice] [dict get $job netlist]
-    lassign [spiceinit] init -
+    file copy [file join [dict get $job dir] deck.sp] [file join [dict get $job dir] netlist.spice] $dir
+    set init [spiceinit]
     set cmd [list /usr/bin/time -v -o [file join $dir time.txt] env -C $dir \
         SPICE_USERINIT_DIR=[file dirname $init] ngspice -b deck.sp]
     set ch [open |[concat $cmd [list 2>@1]] r]
@@ -192,7 +250,6 @@ proc pils::run::Start {w job} {
 
 proc pils::run::Done {ch w job} {
     variable pool
-    variable stats
     append pool(log,$w) [read $ch]
     if {![eof $ch]} return
     fconfigure $ch -blocking 1
@@ -200,7 +257,10 @@ proc pils::run::Done {ch w job} {
     incr pool(running) -1
     lappend pool(free) $w
     set dir [build_dir runs w$w]
-    write_file [file join $dir ngspice.log] $pool(log,$w)
+    set f [open [file join $dir ngspice.log] w]
+    fconfigure $f -translation binary
+    puts -nonewline $f $pool(log,$w)
+    close $f
     unset pool(log,$w)
     set where "deck [dict get $job name] (key [string range [dict get $job key] 0 15])"
     if {[catch {Collect $dir $job $where $code $err} msg]} {
@@ -211,30 +271,27 @@ proc pils::run::Done {ch w job} {
 
 proc pils::run::Collect {dir job where code err} {
     variable stats
-    set log [expr {[file exists $dir/ngspice.log] ? [read_file $dir/ngspice.log] : ""}]
-    file mkdir [build_dir logs]
+    set log [read_file $dir/ngspice.log]
     set keep [build_dir logs [dict get $job key].log]
     write_file $keep $log
-    write_file [build_dir logs [dict get $job key].sp] [dict get $job deck]
+    file copy -force $dir/deck.sp [build_dir logs [dict get $job key].sp]
     if {$code} { error "pils: $where: ngspice failed ($err); see $keep" }
     set bad [pils::measure::log_errors $log]
     if {[llength $bad]} { error "pils: $where: [lindex $bad 0]; see $keep" }
     if {![file exists $dir/results.txt]} { error "pils: $where printed no results; see $keep" }
-    set r [pils::measure::parse [read_file $dir/results.txt] $where]
+    set bench [dict get $job bench]
+    set r [{*}[dict get [bench_of $bench] reader] [read_file $dir/results.txt] $where $log]
+    if {[dict get $r bench] ne $bench} { error "pils: $where printed bench [dict get $r bench], not $bench" }
     if {![file exists $dir/time.txt] ||
         ![regexp {Maximum resident set size \(kbytes\): (\d+)} [read_file $dir/time.txt] -> rss]} {
         error "pils: $where: GNU time gave no peak RSS ($dir/time.txt)"
     }
     set n [pils::measure::transients $log]
-    # Each point is one transient analysis (design review R3.2): the log must show as many.
-    if {$n != [llength [dict get $r points]]} {
-        error "pils: $where: the log shows $n transients for [llength [dict get $r points]] points; see $keep"
-    }
     dict set r key [dict get $job key]
     dict set r deck [dict get $job name]
     dict set r transients $n
     dict set r peak_rss_kb $rss
-    write_file [result_path [dict get $job key]] [to_json $r [schema]]
+    write_file [result_path [dict get $job key]] [to_json $r [schema $bench]]
     dict incr stats runs
     dict incr stats transients $n
     if {$rss > [dict get $stats peak_rss_kb]} { dict set stats peak_rss_kb $rss }

@@ -124,28 +124,54 @@ proc pils::table::switched_rule {edge start final lo hi} {
 
 # ---------------------------------------------------------------- from results to figures
 
-# Energy drawn from the rails over an edge's window, leakage taken out: sum over rails above 0 V of
-# V x (delivered charge - standing current x window). ngspice gives a source's current flowing
-# into its positive node, so a supply that delivers shows a negative current.
-proc pils::table::edge_energy {edge rails} {
+# ---- energy and pin capacitance ------------------------------------------------------------------
+
+# The DC state of the arc deck's states block at input LEVELS: {PORT A}, each source's current.
+proc pils::table::dc_currents {c result levels} {
+    set want [pils::cell::when_text [Ordered $c $levels]]
+    foreach st [dict get $c states] m [dict get $result states] {
+        if {[pils::cell::when_text $st] eq $want} { return [dict get $m current] }
+    }
+    error "pils: [dict get $c name]: no DC state $want was measured"
+}
+
+proc pils::table::Ordered {c levels} {
+    set out {}
+    foreach pin [dict get $c inputs] {
+        if {![dict exists $levels $pin]} { error "pils: [dict get $c name]: no level for input $pin" }
+        dict set out $pin [dict get $levels $pin]
+    }
+    return $out
+}
+
+# Internal energy of an edge (J): each rail above 0 V gives V x (charge delivered over the window
+# less its DC current in the state after the edge x the window); on a rising output the charge
+# that the load took from its rail, C x V_rail x (final - start), is taken off too. ngspice gives a
+# source's current into its positive node, so a supply that delivers shows a negative current.
+proc pils::table::edge_energy {edge rails dc {load {}}} {
     set e 0.0
     set dt [dict get $edge window]
     dict for {port v} $rails {
         if {$v <= 0} continue
         if {![dict exists $edge charge $port]} { error "pils: no charge of rail $port was measured" }
+        if {![dict exists $dc $port]} { error "pils: no DC current of rail $port was measured" }
         set q [dict get $edge charge $port]
-        set i [dict get $edge standing $port]
-        set e [expr {$e + $v * (-($q - $i * $dt))}]
+        set i [dict get $dc $port]
+        set e [expr {$e - $v * ($q - $i * $dt)}]
+    }
+    if {[dict size $load]} {
+        set rise [expr {[dict get $load final] - [dict get $load start]}]
+        set e [expr {$e - [dict get $load cap] * [dict get $rails [dict get $load rail]] * $rise}]
     }
     return $e
 }
 
-# Charge over swing of an input pin over an edge window, standing current out (F).
-proc pils::table::pin_capacitance {edge pin swing} {
+# Charge over swing of an input over an edge's window, its DC current out (F).
+proc pils::table::pin_capacitance {edge pin swing dc} {
     if {![dict exists $edge charge $pin]} { error "pils: no charge of pin $pin was measured" }
+    if {![dict exists $dc $pin]} { error "pils: no DC current of pin $pin was measured" }
     set q [dict get $edge charge $pin]
-    set i [dict get $edge standing $pin]
-    return [expr {abs($q - $i * [dict get $edge window]) / double($swing)}]
+    return [expr {abs($q - [dict get $dc $pin] * [dict get $edge window]) / double($swing)}]
 }
 
 # measured C CORNER RESULT SLEWS CAPS -> dict keyed {related pin edge} of
@@ -171,8 +197,13 @@ proc pils::table::measured {c corner result slews caps} {
         set pin [dict get $a pin]
         lassign [pils::cell::swing $c $corner $pin] olo ohi
         lassign [pils::cell::swing $c $corner $rel] ilo ihi
-        set vout [expr {$ohi - $olo}]
         set outRail [dict get $c pins $pin related_power_pin]
+        # the input's level after the edge that makes the output rise or fall
+        if {[dict get $a sense] eq "positive_unate"} {
+            array set inLevel {rise 1 fall 0}
+        } else {
+            array set inLevel {rise 0 fall 1}
+        }
         foreach edge {rise fall} {
             set D {}; set S {}; set P {}; set C {}
             for {set i 0} {$i < [llength $slews]} {incr i} {
@@ -196,15 +227,16 @@ proc pils::table::measured {c corner result slews caps} {
                     set e [dict get $w edge]
                     lappend dr [expr {[dict get $e delay] / $tu}]
                     lappend sr [expr {[dict get $e slew] / $derate / $tu}]
-                    set energy [edge_energy $e $rails]
+                    set side [lindex [dict get $a states] [dict get $w state]]
+                    set dc [dc_currents $c $result [dict merge $side [dict create $rel $inLevel($edge)]]]
+                    set load {}
                     if {$edge eq "rise"} {
-                        # the load's C V^2 comes from the output's rail on the rising edge
-                        set cl [expr {[lindex $caps $j] * $cu}]
-                        set energy [expr {$energy - $cl * $vout * [dict get $rails $outRail]}]
+                        set load [dict create rail $outRail cap [expr {[lindex $caps $j] * $cu}] \
+                            start [dict get $e start] final [dict get $e final]]
                     }
-                    lappend pr [expr {$energy / $eu}]
+                    lappend pr [expr {[edge_energy $e $rails $dc $load] / $eu}]
                     if {$j == 0} {
-                        lappend C [expr {[pin_capacitance $e $rel [expr {$ihi - $ilo}]] / $cu}]
+                        lappend C [expr {[pin_capacitance $e $rel [expr {$ihi - $ilo}] $dc] / $cu}]
                     }
                 }
                 lappend D $dr; lappend S $sr; lappend P $pr

@@ -2,15 +2,23 @@
 # of the deck gives another key; the same inputs give the same key.
 source [file join [file dirname [info script]] .. common.tcl]
 
+# The key of texts written as files in the test's folder.
 proc key_with {model deck netlist init} {
     pils::run::forget_digests
-    return [pils::run::key $deck $netlist [list $model] $init "** ngspice-45 : Circuit level simulation program"]
+    set paths {}
+    foreach {name text} [list deck.sp $deck netlist.spice $netlist spiceinit $init] {
+        set p [file join $::dir $name]
+        pils::run::write_file $p $text
+        lappend paths $p
+    }
+    lassign $paths d n i
+    return [pils::run::key $d $n [list $model] $i "** ngspice-45 : Circuit level simulation program"]
 }
 
 set dir [file join [tcltest::temporaryDirectory] pils_key]
 file mkdir $dir
 set model [file join $dir models_fet.spice]
-spit $model [slurp [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous parameters_fet_tt.spice]]
+file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous parameters_fet_tt.spice] $model
 
 test run-1.1 {the same inputs give the same key} -body {
     expr {[key_with $model deck net init] eq [key_with $model deck net init]}
@@ -32,9 +40,35 @@ test run-1.3 {one byte of .spiceinit, of the netlist or of the deck changes the 
 } -result {1 1 1}
 
 test run-1.4 {the ngspice version line is in the key} -body {
-    pils::run::forget_digests
-    expr {[pils::run::key d n [list $model] i "ngspice-45"] ne [pils::run::key d n [list $model] i "ngspice-44"]}
+    key_with $model deck net init
+    set d [file join $dir deck.sp]
+    set n [file join $dir netlist.spice]
+    set i [file join $dir spiceinit]
+    expr {[pils::run::key $d $n [list $model] $i "ngspice-45"] ne [pils::run::key $d $n [list $model] $i "ngspice-44"]}
 } -result 1
+
+test run-1.5 {a key computed in another process is equal, and so is the digest of a text outside ASCII} -body {
+    set here [key_with $model "* 25 \u00b0C\n" net init]
+    set script [file join $dir other.tcl]
+    spit $script [string map [list @LIB@ [file join [file dirname $::pils_tests] lib] @DIR@ $dir @MODEL@ $model] {
+        lappend auto_path @LIB@
+        package require pils
+        puts [pils::run::key @DIR@/deck.sp @DIR@/netlist.spice [list @MODEL@] @DIR@/spiceinit "** ngspice-45 : Circuit level simulation program"]
+    }]
+    set there [string trim [exec tclsh $script]]
+    list [expr {$here eq $there}] [string length $here]
+} -result {1 64}
+
+test run-1.6 {the deck is hashed as the bytes written: UTF-8, as sha256sum gives them} -body {
+    set p [file join $dir utf.txt]
+    pils::run::write_file $p "* 25 \u00b0C\n"
+    set f [open $p rb]; set bytes [read $f]; close $f
+    list [string length $bytes] [expr {[lindex [exec sha256sum $p] 0] eq [pils::run::sha256_text "* 25 \u00b0C\n"]}]
+} -result {9 1}
+
+test run-1.7 {a file that is not there cannot be hashed} -body {
+    pils::run::sha256_files [list [file join $dir no_such_file]]
+} -returnCodes error -match glob -result {*cannot hash*no such file*}
 
 test run-2.1 {the model files of a corner: the .lib section with every file it includes} -body {
     set files [pils::corner::model_files tt]

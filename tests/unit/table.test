@@ -64,21 +64,30 @@ test table-3.3 {no side state fails} -body {
     pils::table::slowest {} "arc A-X"
 } -returnCodes error -match glob -result {*no side state*}
 
-test table-4.1 {energy from the rails over a window, leakage out: 1.8 x (1e-13 - 1e-21) + 1.1 x (2e-14 - 1e-22) J} -body {
-    set edge [dict create window 1e-9 \
-        charge   [dict create VPWR -1e-13 VPWRIN -2e-14 VGND 5e-14] \
-        standing [dict create VPWR -1e-12 VPWRIN -1e-13 VGND 1e-12]]
-    set e [pils::table::edge_energy $edge [dict create VGND 0 VPWR 1.8 VPWRIN 1.1]]
+test table-4.1 {energy: 1.8 x (1e-13 - 1e-12 x 1e-9) + 1.1 x (2e-14 - 1e-13 x 1e-9) J from the rails, DC currents of the new state out} -body {
+    set edge [dict create window 1e-9 charge [dict create VPWR -1e-13 VPWRIN -2e-14 VGND 5e-14]]
+    set dc [dict create VPWR -1e-12 VPWRIN -1e-13 VGND 1e-12]
+    set e [pils::table::edge_energy $edge [dict create VGND 0 VPWR 1.8 VPWRIN 1.1] $dc]
     expr {abs($e - (1.8 * (1e-13 - 1e-21) + 1.1 * (2e-14 - 1e-22))) < 1e-27}
 } -result 1
 
-test table-4.2 {a rail with no measured charge fails} -body {
-    pils::table::edge_energy [dict create window 1e-9 charge {VPWR -1e-13} standing {VPWR 0}] [dict create VPWR 1.8 VPB 1.8]
-} -returnCodes error -match glob -result {*no charge of rail VPB*}
+test table-4.2 {a rail with no measured charge fails, and one with no DC current} -body {
+    list [catch {pils::table::edge_energy [dict create window 1e-9 charge {VPWR -1e-13}] [dict create VPWR 1.8 VPB 1.8] {VPWR 0 VPB 0}} e1] \
+         [string match {*no charge of rail VPB*} $e1] \
+         [catch {pils::table::edge_energy [dict create window 1e-9 charge {VPWR -1e-13}] [dict create VPWR 1.8] {}} e2] \
+         [string match {*no DC current of rail VPWR*} $e2]
+} -result {1 1 1 1}
 
-test table-4.3 {pin capacitance: |charge - standing x window| / swing} -body {
-    set edge [dict create window 6e-9 charge {A -2.9e-15} standing {A 1e-15}]
-    expr {abs([pils::table::pin_capacitance $edge A 1.8] - (2.9e-15 + 6e-24) / 1.8) < 1e-27}
+test table-4.3 {pin capacitance: |charge - DC current x window| / swing} -body {
+    set edge [dict create window 6e-9 charge {A -2.9e-15}]
+    expr {abs([pils::table::pin_capacitance $edge A 1.8 {A 1e-15}] - (2.9e-15 + 6e-24) / 1.8) < 1e-27}
+} -result 1
+
+test table-4.4 {the load's charge from its rail, C x V_rail x (final - start), comes off a rising edge only as measured} -body {
+    set edge [dict create window 1e-9 charge {VPWR -4e-13}]
+    set load [dict create rail VPWR cap 1e-13 start 0.01 final 1.79]
+    set e [pils::table::edge_energy $edge {VPWR 1.8} {VPWR 0} $load]
+    expr {abs($e - (1.8 * 4e-13 - 1e-13 * 1.8 * 1.78)) < 1e-27}
 } -result 1
 
 test table-5.1 {the switched rule: just past 10% and 90% of the swing, rise and fall} -body {
