@@ -1,19 +1,17 @@
+* ==================================================================================================
+* arc_loop.sp: one arc and side state over the grid
+* ==================================================================================================
 * arc @ARC@: @RELATED@ to @PIN@, @SENSE@; side state @STATE@ (@WHEN@)
 * @RELATED@ swings @IN_LOW@ to @IN_HIGH@ V (@IN_RAIL@); @PIN@ swings @OUT_LOW@ to @OUT_HIGH@ V (@OUT_RAIL@).
-* The first edge of @RELATED@ (@IN_FIRST@) makes @PIN@ rise, the second (@IN_SECOND@) makes it fall.
-* Delay: @RELATED@ at @TH_IN_FIRST@ V (input_threshold_pct_@IN_FIRST@ @PCT_IN_FIRST@% of @IN_RAIL@) or @TH_IN_SECOND@ V
-*   (input_threshold_pct_@IN_SECOND@ @PCT_IN_SECOND@% of @IN_RAIL@) to @PIN@ at @TH_OUT_RISE@ V (output_threshold_pct_rise
-*   @PCT_OUT_RISE@% of @OUT_RAIL@) or @TH_OUT_FALL@ V (output_threshold_pct_fall @PCT_OUT_FALL@% of @OUT_RAIL@).
-* Slew: @PIN@ from @SL_RISE_LO@ to @SL_RISE_HI@ V rising (slew_lower_threshold_pct_rise and slew_upper_threshold_pct_rise
-*   of @OUT_RAIL@), @SL_FALL_HI@ to @SL_FALL_LO@ V falling (slew_upper_threshold_pct_fall and slew_lower_threshold_pct_fall
-*   of @OUT_RAIL@); printed as measured (s), pils divides by slew_derate_from_library.
-* Switched: @PIN@ starts below @OUT_10@ V and ends its window above @OUT_90@ V (within settle_share @PCT_SETTLE@% of
-*   @OUT_RAIL@'s swing of each rail, spec/limits.tcl), and the reverse for the fall.
-* Window after each edge start: the full ramp plus 1.5 x delay_limit (@WINDOW@ s, spec/limits.tcl).
-* Times in s, loads in F. The first edge starts at t1 = @T_START@ s after the DC operating point. ngspice's
-* largest step (tran's first argument) is 1/800 of the two windows, so that a ramp of the shortest slew
-* is still resolved by the truncation-error control; the run goes on 1/1000 of that span past the last
-* window so that the final level at t3 lies inside the analysis.
+* Delay: @RELATED@ at @TH_IN_FIRST@ V or @TH_IN_SECOND@ V (input_threshold_pct_@IN_FIRST@ @PCT_IN_FIRST@%,
+*   input_threshold_pct_@IN_SECOND@ @PCT_IN_SECOND@% of @IN_RAIL@) to @PIN@ at @TH_OUT_RISE@ V or @TH_OUT_FALL@ V
+*   (output_threshold_pct_rise @PCT_OUT_RISE@%, output_threshold_pct_fall @PCT_OUT_FALL@% of @OUT_RAIL@).
+* Slew: @PIN@ between @SL_RISE_LO@ V and @SL_RISE_HI@ V rising, @SL_FALL_HI@ V and @SL_FALL_LO@ V falling (slew
+*   thresholds of @OUT_RAIL@), printed as measured; pils divides by slew_derate_from_library.
+* Switched: @PIN@ within settle_share @PCT_SETTLE@% of one rail at the edge and of the other at @OUT_10@ V or
+*   @OUT_90@ V by the window's end (ramp + 1.5 x delay_limit, @WINDOW@ s).
+* The largest step is 1/800 of the two windows, so that the shortest ramp is still resolved; the
+* run goes 1/1000 of that span past t3 so that the final level lies inside the analysis.
 @SIDE@
 foreach sl @SLEWS@
   foreach cl @CAPS@

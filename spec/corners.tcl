@@ -1,11 +1,12 @@
-# PILS specification: the product corners and their rails.
-#
+# ==================================================================================================
+# corners.tcl: the product corners and their rails
+# ==================================================================================================
 # A corner fixes the process section of combined/sky130.lib.spice, the temperature and every rail.
-# "rails voltage_map" takes each rail from the voltage_map of the kit's Liberty file of the same
-# name, read at run time. "header" names the kit Liberty file whose units, thresholds and slew
-# derate the corner measures with; pils checks first that all 18 sky130_fd_sc_hd headers agree.
-# The name follows the kit's form PROCESS_TEMPC_VvVV; _lvVvVV gives the low rail (LOWLVPWR,
-# VPWRIN), as the kit's hvl level shifters name theirs. pils checks the name against the values.
+# "rails voltage_map" reads each rail from the voltage_map of the kit's Liberty file of the same
+# name. "header" names the kit file whose units, thresholds and slew derate the corner measures
+# with, after a check that all 18 sky130_fd_sc_hd headers agree. Names take the kit's form
+# PROCESS_TEMPC_VvVV; a suffix _lvVvVV gives the low rail (LOWLVPWR, VPWRIN) in the same notation,
+# since the kit's own names have no place for a second rail. The name is checked against the values.
 
 corner tt_025C_1v80 {
     role       kit_reference

@@ -1,15 +1,14 @@
-# pils::cell -- a cell as PILS characterises it: the netlist's ports and devices, and cells/CELL.tcl
-# for what the netlist cannot say (function, source domain, level shifter type, isolation pin).
-# Everything the netlist can judge is derived from it and checked against the description.
+# ==================================================================================================
+# cell.tcl: cells from netlists and cells/ descriptions
+# ==================================================================================================
 
 namespace eval pils::cell {
     variable desc
 }
 
-# ---------------------------------------------------------------- Boolean functions (Liberty form)
+# ---- Boolean functions (Liberty form) ------------------------------------------------------------
 
-# Liberty expression -> Tcl expression over $v(PIN). Operators: ! and postfix ' (not), & * and
-# juxtaposition (and), | + (or), ^ (xor), parentheses, 0 and 1.
+# Liberty function to a Tcl expression over $v(PIN): ! & * juxtaposition | + ^ ( ) 0 1
 proc pils::cell::to_expr {text} {
     set toks [regexp -all -inline {[A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[!'&*|+^()]|\S} $text]
     set out {}
@@ -57,7 +56,7 @@ proc pils::cell::names_in {text} {
     return $names
 }
 
-# Value (0/1) of a Liberty function for levels given as a dict PIN -> 0/1.
+# evaluate FUNCTION {PIN 0|1 ...} -> 0|1
 proc pils::cell::evaluate {text levels} {
     set e [to_expr $text]
     foreach n [names_in $text] {
@@ -68,7 +67,7 @@ proc pils::cell::evaluate {text levels} {
     return [expr {$r ? 1 : 0}]
 }
 
-# Every assignment of the pins to 0/1, the first pin slowest; a list of dicts.
+# every assignment, the first pin slowest
 proc pils::cell::assignments {pins} {
     set out [list {}]
     foreach p $pins {
@@ -81,7 +80,7 @@ proc pils::cell::assignments {pins} {
     return $out
 }
 
-# Liberty `when` text of an assignment: !A&SLEEP
+# `when` text: !A&SLEEP
 proc pils::cell::when_text {levels} {
     set parts {}
     dict for {p v} $levels { lappend parts [expr {$v ? $p : "!$p"}] }
@@ -89,8 +88,7 @@ proc pils::cell::when_text {levels} {
     return [join $parts &]
 }
 
-# The arc of output OUT from input IN under FUNCTION: {sense S states {side-state ...}} where each
-# side state is a dict of the other inputs under which OUT follows IN.
+# arc_of FUNCTION INPUTS IN -> {sense S states {SIDE ...}}: the side states under which IN moves the output
 proc pils::cell::arc_of {function inputs in} {
     set others [lsearch -all -inline -not -exact $inputs $in]
     set states {}
@@ -107,7 +105,7 @@ proc pils::cell::arc_of {function inputs in} {
     return [dict create sense $sense states $states]
 }
 
-# ---------------------------------------------------------------- cells/CELL.tcl
+# ---- cells/CELL.tcl ------------------------------------------------------------------------------
 
 proc pils::cell::description {cell {file {}}} {
     if {$file eq ""} { set file [file join $::pils::root cells $cell.tcl] }
@@ -151,9 +149,9 @@ proc pils::cell::Record {file cmd n args} {
     return
 }
 
-# ---------------------------------------------------------------- the cell
+# ---- the cell ------------------------------------------------------------------------------------
 
-# The ports of PORTS that are supplies of pg_type TYPE (signal pins left out).
+# supplies of one pg_type
 proc pils::cell::Supplies {ports signals pg type} {
     set out {}
     foreach r $ports {
@@ -162,9 +160,7 @@ proc pils::cell::Supplies {ports signals pg type} {
     return $out
 }
 
-# load CELL FLAVOUR -> dict: name flavour netlist pg {PORT pg_type} inputs outputs
-# pins {PIN {direction related_power_pin related_ground_pin ?function?}} arcs (list of dicts:
-# related pin sense states) states (every input assignment) plus the description's entries.
+# load CELL FLAVOUR -> dict name flavour netlist pg inputs outputs pins arcs states, and the description
 proc pils::cell::load {cell flavour} {
     set d [description $cell]
     set nl [pils::netlist::load $cell $flavour]
@@ -194,7 +190,7 @@ proc pils::cell::build {cell d nl} {
             if {$dir eq "output" && [dict get $dev d] ne $p && [dict get $dev s] ne $p} continue
             set chan [expr {$dir eq "output" ? $p : ""}]
             if {$dir eq "input"} {
-                # the rail that sources the devices this input drives: walk from its channel
+                # the rails behind the channels this input gates
                 foreach end [list [dict get $dev d] [dict get $dev s]] {
                     if {$end in $ports} {
                         if {$pf} { lappend up $end } else { lappend down $end }
@@ -219,7 +215,7 @@ proc pils::cell::build {cell d nl} {
         if {$dir eq "output"} { dict set pd function [dict get $d function $p] }
         dict set pins $p $pd
     }
-    # The description's source domain must be the rail that the data inputs' devices are on.
+    # source domain against the data inputs' rail
     set src [dict get $d source_domain]
     if {$src eq ""} { error "pils: cells/$cell.tcl gives no source_domain" }
     set enable [expr {[dict size [dict get $d isolation]] ? [dict get $d isolation enable] : ""}]
@@ -256,7 +252,7 @@ proc pils::cell::build {cell d nl} {
         inputs $inputs outputs $outputs pins $pins arcs $arcs states [assignments $inputs]]]
 }
 
-# The rail each port of the cell sits at, at a corner: {PORT volts}.
+# rails C CORNER -> {PORT V}
 proc pils::cell::rails {c corner} {
     set rails [dict get $corner rails]
     set out {}
@@ -269,7 +265,7 @@ proc pils::cell::rails {c corner} {
     return $out
 }
 
-# The swing (low high) of a signal pin: its related ground and power rails.
+# swing C CORNER PIN -> {LOW HIGH} (V)
 proc pils::cell::swing {c corner pin} {
     set r [rails $c $corner]
     set p [dict get $c pins $pin]

@@ -1,5 +1,6 @@
-# pils::corner -- the specification's corners (spec/corners.tcl) and bounds (spec/limits.tcl).
-# A corner: process section, temperature, every rail, and the Liberty header it measures with.
+# ==================================================================================================
+# corner.tcl: the specification corners and limits
+# ==================================================================================================
 
 namespace eval pils::corner {
     variable specs {}
@@ -76,7 +77,7 @@ proc pils::corner::Limit {key args} {
     }
 }
 
-# load_spec ?CORNERS? ?LIMITS?: the specification's files (default spec/corners.tcl, spec/limits.tcl).
+# load_spec ?CORNERS? ?LIMITS? (default spec/corners.tcl, spec/limits.tcl)
 proc pils::corner::load_spec {{corners {}} {limitsFile {}}} {
     variable specs {}
     variable limits {}
@@ -109,8 +110,7 @@ proc pils::corner::limit {key {corner {}}} {
     return [dict get $limits $key]
 }
 
-# The header that all product corners measure with: the named kit file's, after checking that every
-# sky130_fd_sc_hd header agrees with it (thresholds, derate, units). Checked once per process.
+# the named kit header, once all 18 agree with it; once per process
 proc pils::corner::checked_header {name} {
     variable headerCache
     if {![dict exists $headerCache $name]} {
@@ -119,8 +119,7 @@ proc pils::corner::checked_header {name} {
     return [dict get $headerCache $name]
 }
 
-# get NAME -> dict: name process temperature rails {PORT volts} header flavours role; rails of a
-# kit corner from its voltage_map. The name must agree with process, temperature and rails.
+# get NAME -> dict: name process temperature rails {PORT V} header flavours role delay_limit
 proc pils::corner::get {name} {
     variable specs
     if {![dict size $specs]} { load_spec }
@@ -134,7 +133,7 @@ proc pils::corner::get {name} {
         set own [pils::kit::header [pils::kit::kit_file $name]]
         dict set c rails [dict get $own voltage_map]
         dict set c kit_file [pils::kit::kit_file $name]
-        # A kit corner measures with its own header, which header_check found equal in the shared part.
+        # its own header, equal in the shared part
         dict set c header $own
     } else {
         dict set c kit_file {}
@@ -171,8 +170,9 @@ proc pils::corner::get {name} {
     return $c
 }
 
-# The lines of combined/sky130.lib.spice's section for the corner's process, with the files each
-# includes (recursively, as ngspice reads them): the text that the cache key must hold.
+# ---- model files ---------------------------------------------------------------------------------
+
+# The section's files and every file they include, as ngspice reads them: part of the cache key.
 proc pils::corner::model_lib {} {
     if {![info exists ::env(PDK_ROOT)]} { error "pils: PDK_ROOT is not set" }
     return [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]

@@ -1,16 +1,20 @@
-# pils::deck -- fills the deck templates of decks/ for one cell, corner and netlist flavour.
-# A filled deck is plain text; its name and its cache key come from that text (pils::run).
+# ==================================================================================================
+# deck.tcl: deck templates filled for a cell and corner
+# ==================================================================================================
 
 namespace eval pils::deck {}
 
+# A fragment's banner (a template that opens with it, not with a title line) is left out: the
+# fragment is pasted once per arc and state.
 proc pils::deck::template {name} {
     set file [file join $::pils::root decks $name]
     if {![file exists $file]} { error "pils: no deck template decks/$name" }
     set f [open $file r]; set text [read $f]; close $f
+    regsub {\A\* =+\n\*[^\n]*\n\* =+\n} $text {} text
     return $text
 }
 
-# Replace every @KEY@; a key left over, or a value given that the template lacks, fails.
+# every @KEY@ filled, and no value without its key
 proc pils::deck::fill {name values} {
     set text [template $name]
     set map {}
@@ -26,13 +30,13 @@ proc pils::deck::fill {name values} {
 proc pils::deck::node {port} { return [string tolower $port] }
 proc pils::deck::source {port} { return "v[string tolower $port]" }
 
-# Numbers in decks: enough digits for 1e-6 relative, SI units.
+# SI numbers to 1e-6 relative
 proc pils::deck::num {x} { return [format %.9g $x] }
 
-# The swing of a pin as a share: THRESHOLD (0..1) of the rail from LOW to HIGH, in volts.
+# level LOW HIGH SHARE -> V
 proc pils::deck::level {low high share} { return [num [expr {$low + $share * ($high - $low)}]] }
 
-# The slews (s) and loads (F) of a cell's grid, from library units.
+# grid_si CELL CORNER ?AXES? -> {slews (s) loads (F)}
 proc pils::deck::grid_si {cell corner {axes {}}} {
     if {[llength $axes]} {
         set g [dict create input_net_transition [lindex $axes 0] total_output_net_capacitance [lindex $axes 1]]
@@ -45,26 +49,28 @@ proc pils::deck::grid_si {cell corner {axes {}}} {
     return [list $slews $caps]
 }
 
-# alter lines that hold each input of STATE (a dict PIN -> 0/1) at the rail of its level.
+# alter lines holding each input of STATE at its rail
 proc pils::deck::hold {c corner state} {
     set out {}
     dict for {pin lvl} $state {
         lassign [pils::cell::swing $c $corner $pin] lo hi
         set v [num [expr {$lvl ? $hi : $lo}]]
-        # a constant PWL: the level at 0 s and at 1 s, past every window
+        # constant PWL, past every window
         lappend out "alter @[source $pin]\[pwl\] = \[ 0 $v 1 $v \]"
     }
     return $out
 }
 
-# The DC states block: one .op per input assignment; each rail's current and each output's level.
+# ---- arc deck ------------------------------------------------------------------------------------
+
+# one .op per input assignment: every source's current, every output's level
 proc pils::deck::states_block {c corner results} {
     set out {}
     set n 0
     foreach st [dict get $c states] {
         set alters [hold $c $corner $st]
-        # Vectors are named by index: ngspice's echo drops the spaces around = after a vector whose
-        # name holds "gnd".
+        # Vectors are named by index, because ngspice's echo drops the spaces around = after a
+        # vector whose name holds "gnd".
         set prints {}
         set k 0
         foreach port [concat [dict keys [dict get $c pg]] [dict get $c inputs]] {
@@ -99,8 +105,7 @@ proc pils::deck::charges {c corner related edge from to results} {
     return [join $lines \n]
 }
 
-# The arc deck of a cell at a corner: text. results is the file name the deck writes; axes, when
-# given, are {slews loads} in library units in place of the cell's grid (pils refine's midpoints).
+# arc C CORNER ?RESULTS? ?AXES? -> deck text; AXES {slews loads} in library units replace the grid
 proc pils::deck::arc {c corner {results results.txt} {axes {}}} {
     set h [dict get $corner header]
     set th [dict get $h thresholds]
@@ -112,7 +117,7 @@ proc pils::deck::arc {c corner {results results.txt} {axes {}}} {
     }
     set inputs {}
     foreach pin [dict get $c inputs] {
-        # 0 V from 0 s to 1 s until a state or a point sets it by alter
+        # 0 V until a state or a point alters it
         lappend inputs "[source $pin] [node $pin] 0 pwl(0 0 1 0)"
     }
     set loads {}
@@ -140,7 +145,7 @@ proc pils::deck::arc {c corner {results results.txt} {axes {}}} {
         lassign [pils::cell::swing $c $corner $pin] olo ohi
         set irail [dict get $c pins $rel related_power_pin]
         set orail [dict get $c pins $pin related_power_pin]
-        # The output rises on the first edge: the input rises first when positive_unate.
+        # the output rises on the first edge
         if {$sense eq "positive_unate"} {
             lassign {rise fall} f s
             lassign [list $ilo $ihi] v0 v1
@@ -187,5 +192,5 @@ proc pils::deck::arc {c corner {results results.txt} {axes {}}} {
     return [fill arc.sp $values]
 }
 
-# A threshold share as the percentage the header gives.
+# threshold share as a percentage
 proc pils::deck::pct {th key} { return [format %g [expr {100 * [dict get $th $key]}]] }

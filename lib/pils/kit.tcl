@@ -1,11 +1,6 @@
-# pils::kit -- the kit's shipped Liberty: header (units, thresholds, slew derate, voltage_map,
-# operating_conditions), the check that all headers of a library agree, and a cell's index values.
-#
-# A Liberty text is parsed into a list of statements, each one of
-#   {attr NAME VALUE}            simple attribute     name : value ;
-#   {complex NAME ARGS}          complex attribute    name ( a, b ) ;
-#   {group NAME ARGS BODY}       group                name ( a ) { ... }
-# A text that does not follow that grammar fails with the line where it stopped.
+# ==================================================================================================
+# kit.tcl: the kit Liberty reader and header checks
+# ==================================================================================================
 
 namespace eval pils::kit {
     namespace export parse header header_check cell_group find_all find_one attr kit_files
@@ -19,8 +14,8 @@ namespace eval pils::kit {
     }
 }
 
-# The kit's Liberty files of sky130_fd_sc_hd, from $PDK_ROOT; a kit name other than the one on this
-# machine fails.
+# ---- kit files -----------------------------------------------------------------------------------
+
 proc pils::kit::lib_dir {{kit sky130_fd_sc_hd}} {
     if {$kit ni {sky130_fd_sc_hd}} {
         error "pils: unknown kit '$kit': this tool characterises sky130_fd_sc_hd only"
@@ -43,11 +38,11 @@ proc pils::kit::kit_file {corner {kit sky130_fd_sc_hd}} {
     return $f
 }
 
-# ---------------------------------------------------------------- parser
+# ---- parser --------------------------------------------------------------------------------------
 
+# parse TEXT ?SOURCE? -> statements {attr NAME VALUE}, {complex NAME ARGS}, {group NAME ARGS BODY}
 proc pils::kit::parse {text {source text}} {
-    # Comments out, each replaced by its own line breaks, and line continuations joined with a
-    # line break kept, so that an error names the line of the file.
+    # Comments and continuations keep their line breaks, so an error names the file's own line.
     set out {}
     set at 0
     foreach {from to} [join [regexp -all -indices -inline {/\*.*?\*/} $text]] {
@@ -105,15 +100,6 @@ proc pils::kit::Token {tv pv source} {
     return [list word $w]
 }
 
-proc pils::kit::Expect {tv pv source what} {
-    upvar 1 $tv text $pv pos
-    set at $pos
-    lassign [Token text pos $source] kind value
-    if {$kind ne "punct" || $value ne $what} {
-        error "pils: [Where $text $at $source]: expected '$what', found '$value'"
-    }
-}
-
 proc pils::kit::ParseBody {tv pv source depth} {
     upvar 1 $tv text $pv pos
     set out {}
@@ -145,7 +131,7 @@ proc pils::kit::ParseBody {tv pv source depth} {
                 if {$k3 eq "eof" || $k3 eq "punct"} {
                     error "pils: [Where $text $at3 $source]: attribute $name is not ended by ';'"
                 }
-                # A line break ends an attribute that has no ';' (the kit writes some so).
+                # the kit ends some attributes at the line break, with no ';'
                 lappend vals $v3
                 if {[regexp -start $pos {\A[ \t]*\r?\n} $text]} {
                     set save $pos
@@ -195,7 +181,7 @@ proc pils::kit::ParseBody {tv pv source depth} {
     }
 }
 
-# ---------------------------------------------------------------- queries on a parsed body
+# ---- queries on a parsed body --------------------------------------------------------------------
 
 proc pils::kit::attr {body name {default \x00}} {
     foreach s $body {
@@ -220,9 +206,9 @@ proc pils::kit::find_one {body kind name {arg {}}} {
     return {}
 }
 
-# ---------------------------------------------------------------- header
+# ---- header --------------------------------------------------------------------------------------
 
-# The part of a Liberty file before its first cell group, parsed as the library group's body.
+# header_text PATH -> {LIBNAME TEXT}: the library group up to its first cell
 proc pils::kit::header_text {path} {
     if {![file exists $path]} { error "pils: no Liberty file $path" }
     set f [open $path r]
@@ -241,12 +227,12 @@ proc pils::kit::header_text {path} {
     }
     regexp -indices {\{} $text m
     set body [string range $text [expr {[lindex $m 0] + 1}] end]
-    # A header with no cell group ends with the library's own closing brace.
+    # a header with no cell group ends with the library's own brace
     if {!$cell && ![regsub {\}\s*$} $body {} body]} { error "pils: $path: the library group is not closed" }
     return [list $libname $body]
 }
 
-# Units as numbers in SI; a unit that is absent or unreadable fails.
+# unit text to SI scale
 proc pils::kit::Unit {text what dimension} {
     set t [string tolower [string trim $text "\" "]]
     if {![regexp {^([0-9.]+)\s*([munpf]?)([a-z]+)$} $t -> n p u] || $u ne $dimension} {
@@ -256,9 +242,8 @@ proc pils::kit::Unit {text what dimension} {
     return [expr {$n * $scale}]
 }
 
-# header PATH -> dict: library, units (SI scale and text of each), thresholds (shares, 0..1),
-# slew_derate_from_library, voltage_map {NAME volts}, operating_conditions {name voltage temperature
-# process}, nom_voltage, nom_temperature. Every attribute named in headerAttrs must be present.
+# header PATH -> dict: library file raw units thresholds (shares) slew_derate_from_library
+# voltage_map {NAME V} operating_conditions {name voltage temperature process}
 proc pils::kit::header {path} {
     variable headerAttrs
     lassign [header_text $path] libname text
@@ -314,7 +299,7 @@ proc pils::kit::header {path} {
     return $h
 }
 
-# The values that every header must share: thresholds, derate, units.
+# thresholds, derate and units
 proc pils::kit::shared_part {h} {
     set out {}
     foreach k [lsort [dict keys [dict get $h raw]]] {
@@ -325,8 +310,7 @@ proc pils::kit::shared_part {h} {
     return $out
 }
 
-# header_check ?FILES? -> the header of the reference file, after checking that every file's
-# thresholds, derate and units agree with it. Any difference fails, naming file and attribute.
+# header_check FILES REFERENCE -> the reference's header once every file agrees with it
 proc pils::kit::header_check {files reference} {
     set ref [header $reference]
     set want [shared_part $ref]
@@ -342,7 +326,7 @@ proc pils::kit::header_check {files reference} {
     return $ref
 }
 
-# The group of one cell in a Liberty file, parsed; "" if the file has no such cell.
+# cell_group PATH CELL -> the cell's parsed group, or "" where the file lacks it
 proc pils::kit::cell_group {path cell} {
     set f [open $path r]
     set text [read $f]
@@ -362,8 +346,9 @@ proc pils::kit::cell_group {path cell} {
     return [list group cell [list $cell] $body]
 }
 
-# Corner name of the kit's form: PROCESS_TEMPC_VvVV with an optional _ccsnoise; anything else fails.
-# Returns {process P temperature T voltage V ccsnoise 0|1}.
+# ---- corner names --------------------------------------------------------------------------------
+
+# PROCESS_TEMPC_VvVV(_lvVvVV)(_ccsnoise) -> {process temperature voltage ?low_voltage? ccsnoise}
 proc pils::kit::parse_corner_name {name} {
     if {![regexp {^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]{2})(_lv([0-9])v([0-9]{2}))?(_ccsnoise)?$} $name -> p neg t vi vf - li lf cc]} {
         error "pils: corner name '$name' is not of the form PROCESS_TEMPC_VvVV(_lvVvVV)(_ccsnoise)"

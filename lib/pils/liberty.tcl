@@ -1,7 +1,6 @@
-# pils::liberty -- writes one multi-rail Liberty library per cell, corner and netlist flavour:
-# build/lib/FLAVOUR/CORNER/CELL.lib, library pils_FLAVOUR_CELL_CORNER (design review R1.2).
-# Units, thresholds and slew derate are the ones the corner measured with (its kit header); every
-# table entry is a measured ngspice value.
+# ==================================================================================================
+# liberty.tcl: the multi-rail Liberty writer
+# ==================================================================================================
 
 namespace eval pils::liberty {}
 
@@ -12,7 +11,7 @@ proc pils::liberty::path {flavour corner cell {out {}}} {
     return [file join $out $flavour $corner $cell.lib]
 }
 
-# Area from the kit LEF's SIZE (um2); a cell that the LEF lacks fails.
+# area from the kit LEF's SIZE (um2)
 proc pils::liberty::area {cell} {
     set lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
     set f [open $lef r]; set text [read $f]; close $f
@@ -31,7 +30,7 @@ proc pils::liberty::values_text {t indent} {
 
 proc pils::liberty::index_text {l} { return "\"[join [lmap v $l { num $v }] {, }]\"" }
 
-# write C CORNER FIGURES COMMAND ?OUT? -> path of the written file.
+# write C CORNER FIGURES COMMAND ?OUT? -> OUT/FLAVOUR/CORNER/CELL.lib, library pils_FLAVOUR_CELL_CORNER
 proc pils::liberty::write {c corner fig command {out {}}} {
     set cell [dict get $c name]
     set flavour [dict get $c flavour]
@@ -93,8 +92,13 @@ proc pils::liberty::write {c corner fig command {out {}}} {
     lappend L "  cell (\"$cell\") \{"
     lappend L "    area : [num [area $cell]];"
     if {[dict get $c level_shifter] ne ""} {
+        foreach k {level_shifter_type input_voltage_range} {
+            if {![dict exists $fig $k]} { error "pils: $cell at $cn: the level shifter's $k was not measured" }
+        }
+        lassign [dict get $fig input_voltage_range] vlow vhigh
         lappend L "    is_level_shifter : true;"
-        lappend L "    level_shifter_type : [dict get $c level_shifter];"
+        lappend L "    level_shifter_type : [dict get $fig level_shifter_type];"
+        lappend L "    input_voltage_range ([num $vlow], [num $vhigh]);"
     }
     set enable ""
     if {[dict size [dict get $c isolation]]} {
@@ -122,7 +126,7 @@ proc pils::liberty::write {c corner fig command {out {}}} {
         }
     }
     lappend L "    cell_leakage_power : [num [dict get $fig cell_leakage_power]];"
-    # power_down_function: the output is off when any power rail of the cell is off or its ground is on.
+    # power_down_function: any power rail off or its ground on
     set pdf {}
     dict for {port type} [dict get $c pg] {
         if {$type eq "primary_power"} { lappend pdf "!$port" }
@@ -142,7 +146,7 @@ proc pils::liberty::write {c corner fig command {out {}}} {
         lappend L "      capacitance : [num [expr {($cr + $cf) / 2}]];"
         lappend L "      rise_capacitance : [num $cr];"
         lappend L "      fall_capacitance : [num $cf];"
-        # the slews this pin was characterised over
+        # the characterised slews
         lappend L "      max_transition : [num [lindex [dict get $g input_net_transition] end]];"
         if {[dict get $c level_shifter] ne ""} { lappend L "      level_shifter_data_pin : true;" }
         if {$enable ne ""} {

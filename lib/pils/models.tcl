@@ -72,13 +72,28 @@ proc pils::models::job {cell flavour corners} {
 proc pils::models::build {triples command {workers {}} {out {}}} {
     set parts {}
     set jobs {}
+    set shifters {}
+    set shifterJobs {}
     foreach s [sessions $triples] {
         lassign $s cell flavour corners
         lassign [job $cell $flavour $corners] c j
         lappend parts [list $c $corners]
         lappend jobs $j
+        # a level shifter's direction and input-rail floor at each corner
+        if {[dict get $c level_shifter] ne ""} {
+            foreach cn $corners {
+                lappend shifterJobs [pils::shifter::job $c [pils::corner::get $cn]]
+                lappend shifters [list $c $cn]
+            }
+        }
     }
-    set results [pils::run::batch $jobs $workers]
+    set all [pils::run::batch [concat $jobs $shifterJobs] $workers]
+    set results [lrange $all 0 [llength $parts]-1]
+    set measured {}
+    foreach s $shifters r [lrange $all [llength $parts] end] {
+        lassign $s c cn
+        dict set measured [list [dict get $c name] [dict get $c flavour] $cn] [pils::shifter::judge $r $c [pils::corner::get $cn]]
+    }
     set written {}
     foreach p $parts r $results {
         lassign $p c corners
@@ -93,6 +108,15 @@ proc pils::models::build {triples command {workers {}} {out {}}} {
         foreach cn $corners {
             set corner [pils::corner::get $cn]
             set fig [pils::table::figures $c $corner $r]
+            set k [list [dict get $c name] [dict get $c flavour] $cn]
+            if {[dict exists $measured $k]} {
+                set m [dict get $measured $k]
+                if {[dict get $m level_shifter_type] eq ""} {
+                    error "pils: [dict get $c name] at $cn ([dict get $c flavour]) shifts in neither direction"
+                }
+                dict set fig level_shifter_type [dict get $m level_shifter_type]
+                dict set fig input_voltage_range [dict get $m input_voltage_range]
+            }
             lappend written [pils::liberty::write $c $corner $fig $command $out]
         }
     }

@@ -1,5 +1,6 @@
-# pils::netlist -- a cell's transistor netlist: the kit's .subckt (flavour plain) or Magic's C-only
-# extraction of the kit layout written by `signoff extract` (flavour c, build/extracted/CELL.spice).
+# ==================================================================================================
+# netlist.tcl: transistor netlists, plain and extracted
+# ==================================================================================================
 
 namespace eval pils::netlist {}
 
@@ -16,7 +17,7 @@ proc pils::netlist::path {cell flavour} {
     }
 }
 
-# The text of .subckt NAME ... .ends from a file, continuation lines kept as written.
+# .subckt NAME ... .ends, as written
 proc pils::netlist::subckt_text {file cell} {
     if {![file exists $file]} {
         error "pils: no netlist $file (for flavour c run: signoff extract signoff/pils.toml $cell)"
@@ -51,8 +52,7 @@ proc pils::netlist::Number {word} {
     return [expr {$n * $scale}]
 }
 
-# load CELL FLAVOUR -> dict: cell flavour file text ports devices; each device is a dict
-# {name d g s b model w l} with w and l in metres (the kit's scale option of 1e-6 applied).
+# load CELL FLAVOUR -> dict cell flavour file text ports devices {{name d g s b model w l} ...}, w and l in m
 proc pils::netlist::load {cell flavour} {
     set file [path $cell $flavour]
     set text [subckt_text $file $cell]
@@ -60,7 +60,7 @@ proc pils::netlist::load {cell flavour} {
 }
 
 proc pils::netlist::from_text {cell flavour file text} {
-    # Join continuation lines for reading; the text itself is simulated as written.
+    # continuations joined for reading only
     set joined [regsub -all {\n\+} $text " "]
     set ports {}
     set devices {}
@@ -82,7 +82,7 @@ proc pils::netlist::from_text {cell flavour file text} {
                    s [lindex $words 3] b [lindex $words 4] model $model]
         foreach p [lrange $words 6 end] {
             if {[regexp {^(\w+)=(\S+)$} $p -> k v] && [string tolower $k] in {w l}} {
-                # Kit netlists give 650000u with scale 1e-6: the metre value is 0.65 um.
+                # kit netlists give 650000u under scale 1e-6: 0.65 um
                 dict set d [string tolower $k] [expr {[Number $v] * 1e-6}]
             }
         }
@@ -98,8 +98,7 @@ proc pils::netlist::from_text {cell flavour file text} {
 
 proc pils::netlist::is_pfet {dev} { return [string match *pfet* [dict get $dev model]] }
 
-# The ports through which the channel of a device on NODE reaches, walking through devices of the
-# same polarity (series stacks), for pull-ups (pfet) or pull-downs (nfet). Returns a sorted list.
+# ports reached from NODE through channels of one polarity (series stacks)
 proc pils::netlist::rails_of {nl node polarity} {
     set ports [dict get $nl ports]
     set seen [list $node]
@@ -124,9 +123,7 @@ proc pils::netlist::rails_of {nl node polarity} {
     return [lsort $found]
 }
 
-# pg_type of each supply port, from what the devices do with it: a port on a channel of a pfet is
-# power, of an nfet ground; a port only on bodies is nwell (pfet bodies) or pwell (nfet bodies).
-# Ports that no device reaches get "none".
+# pg_type by use: pfet channel power, nfet channel ground, bodies only nwell or pwell, else none
 proc pils::netlist::pg_types {nl signals} {
     set out {}
     foreach port [dict get $nl ports] {
@@ -157,8 +154,7 @@ proc pils::netlist::pg_types {nl signals} {
     return $out
 }
 
-# The body pin of the devices whose channels a supply port feeds (pfets for power, nfets for
-# ground), if it is one other port for all of them: Liberty's related_bias_pin. "" otherwise.
+# related_bias_pin: the one body port of the devices a supply feeds, else ""
 proc pils::netlist::bias_of {nl port type} {
     set bodies {}
     foreach dev [dict get $nl devices] {

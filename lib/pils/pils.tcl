@@ -1,13 +1,13 @@
-# package pils -- Power-domain Isolation and Level-shifter Sign-off: characterises the
-# sky130_fd_sc_hd lpflow level shifters, isolation cells and KAPWR cells with ngspice, each rail a
-# source of its own, and writes multi-rail Liberty. One namespace per file.
+# ==================================================================================================
+# pils.tcl: package pils, one namespace a file
+# ==================================================================================================
 
 package require Tcl 8.6
 package require json
 
 namespace eval pils {
     variable here [file dirname [file normalize [info script]]]
-    # The project's root: two levels up from lib/pils, unless PILS_ROOT names another (a copy).
+    # two levels up, or PILS_ROOT for a copy
     variable root [expr {[info exists ::env(PILS_ROOT)] ? [file normalize $::env(PILS_ROOT)] : [file dirname [file dirname $here]]}]
 }
 

@@ -1,14 +1,6 @@
-# pils::refine -- grows a cell's grid where bilinear interpolation misses ngspice between points,
-# and writes spec/grids.tcl. A developer step (design review R3.2): builds and CI use the committed
-# grids and never refine.
-#
-# A cell's grid starts from the kit's index values for it (read from the shipped tt_025C_1v80
-# Liberty as index values only: the grid is a choice of points, no table is taken). Each round runs
-# the midpoint of every interval of each axis at every index value of the other axis, directly in
-# ngspice, for every arc, edge, corner and flavour asked for; where a delay or slew there differs
-# from the bilinear interpolation of the grid's table by more than refine_margin and refine_floor
-# (spec/limits.tcl), that midpoint joins its axis. At most refine_max_points values per axis: the
-# midpoints that miss most are taken first, and what still misses at the cap is reported.
+# ==================================================================================================
+# refine.tcl: grid refinement, a developer step never run in CI
+# ==================================================================================================
 
 namespace eval pils::refine {}
 
@@ -39,7 +31,7 @@ proc pils::refine::midpoints {index} {
     return $out
 }
 
-# write_grids GRIDS COMMAND: spec/grids.tcl, saying how it was made.
+# write_grids GRIDS COMMAND ?FILE?
 proc pils::refine::write_grids {grids command {file {}}} {
     if {$file eq ""} { set file [file join $::pils::root spec grids.tcl] }
     set L {}
@@ -58,7 +50,8 @@ proc pils::refine::write_grids {grids command {file {}}} {
     pils::run::write_file $file "[join $L \n]\n"
 }
 
-# One round for one cell: {addSlews addCaps worst} where worst lists what misses.
+# A round runs every interval's midpoint against the grid's interpolation, for every arc, edge,
+# corner and flavour, and returns the midpoints that miss: {slewMisses loadMisses report}.
 proc pils::refine::round {cell corners flavours workers} {
     set g [pils::table::grid $cell]
     set slews [dict get $g input_net_transition]

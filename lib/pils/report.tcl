@@ -1,5 +1,6 @@
-# pils::report -- short reports from what signoff measured (build/signoff/NAME/report.json): each
-# names the command, the signoff version and verdict, and the commit of the project it judged.
+# ==================================================================================================
+# report.tcl: short reports from signoff report.json files
+# ==================================================================================================
 
 namespace eval pils::report {}
 
@@ -20,8 +21,7 @@ proc pils::report::commit {} {
     return [expr {$dirty eq "" ? $head : "$head with uncommitted changes"}]
 }
 
-# worst ITEMS -> dict {cell corner} -> {err item}: the largest |table / ngspice - 1| of the delay and
-# slew items, over every ngspice value signoff gave for the item.
+# worst ITEMS -> {{CELL CORNER} {ERR% ITEM TABLE NGSPICE STATUS}}: largest |table / ngspice - 1|
 proc pils::report::worst {items} {
     set out {}
     foreach it $items {
@@ -39,9 +39,9 @@ proc pils::report::worst {items} {
     return $out
 }
 
-# signoff's standing bounds, as `signoff help limits` states them: {name value}.
-proc pils::report::limits {} {
-    if {[catch {exec signoff help limits} text]} { error "pils: signoff help limits failed: $text" }
+# limits ?TEXT? -> {NAME VALUE} of `signoff help limits`
+proc pils::report::limits {{text {}}} {
+    if {$text eq "" && [catch {exec signoff help limits} text]} { error "pils: signoff help limits failed: $text" }
     set out {}
     foreach k {arc_error_pct arc_error_ps reference_extracted_pct reference_plain_pct} {
         if {![regexp -line "^$k = (\\S+)" $text -> v] || ![string is double -strict $v]} {

@@ -228,16 +228,22 @@ proc pils::run::batch {jobs {workers {}}} {
         }
         vwait pils::run::pool(event)
     }
+    for {set w 0} {$w < $workers} {incr w} { file delete -force [run_dir $w] }
     if {[llength $pool(errors)]} { error [join $pool(errors) \n] }
     return [lmap j $keyed { load_result [dict get $j key] }]
 }
 
+# One run folder per worker of this process: other pils processes may run beside it.
+proc pils::run::run_dir {w} { return [build_dir runs [pid]-w$w] }
+
 proc pils::run::Start {w job} {
     variable pool
-    set dir [build_dir runs w$w]
+    set dir [run_dir $w]
     file delete -force $dir
     file mkdir $dir
-    file copy [file join [dict get $job dir] deck.sp] [file join [dict get $job dir] netlist.spice] $dir
+    # written again from the job, not copied: another process may rewrite build/decks/NAME meanwhile
+    write_file [file join $dir deck.sp] [dict get $job deck]
+    write_file [file join $dir netlist.spice] [dict get $job netlist]
     set init [spiceinit]
     set cmd [list /usr/bin/time -v -o [file join $dir time.txt] env -C $dir \
         SPICE_USERINIT_DIR=[file dirname $init] ngspice -b deck.sp]
@@ -256,7 +262,7 @@ proc pils::run::Done {ch w job} {
     set code [catch {close $ch} err]
     incr pool(running) -1
     lappend pool(free) $w
-    set dir [build_dir runs w$w]
+    set dir [run_dir $w]
     set f [open [file join $dir ngspice.log] w]
     fconfigure $f -translation binary
     puts -nonewline $f $pool(log,$w)

@@ -1,12 +1,12 @@
-# pils::table -- grids (spec/grids.tcl), tables built from measured points, the slowest side state,
-# bilinear interpolation, and the figures the Liberty writer needs (energy, pin capacitance,
-# leakage per state and pg_pin, the measured truth table).
+# ==================================================================================================
+# table.tcl: grids, tables and the figures Liberty needs
+# ==================================================================================================
 
 namespace eval pils::table {
     variable grids {}
 }
 
-# ---------------------------------------------------------------- grids
+# ---- grids ---------------------------------------------------------------------------------------
 
 proc pils::table::GridCmd {cell body} {
     variable grids
@@ -36,7 +36,7 @@ proc pils::table::load_grids {{file {}}} {
     pils::corner::Source $file {grid pils::table::GridCmd}
 }
 
-# grid CELL -> {input_net_transition {...} total_output_net_capacitance {...}} in library units.
+# grid CELL -> {input_net_transition {...} total_output_net_capacitance {...}}, library units
 proc pils::table::grid {cell} {
     variable grids
     if {![dict size $grids]} { load_grids }
@@ -56,10 +56,10 @@ proc pils::table::all_grids {} {
     return $grids
 }
 
-# ---------------------------------------------------------------- interpolation
+# ---- interpolation -------------------------------------------------------------------------------
 
-# A table: dict index_1 {...} index_2 {...} values {{row of index_2} ...} (rows by index_1).
-# bilinear TABLE X Y: Liberty's interpolation, and linear extrapolation past either end.
+# A table is {index_1 {...} index_2 {...} values {ROW ...}}, one row per index_1 value. Past
+# either end the last interval is extrapolated, as Liberty readers do.
 proc pils::table::Segment {index x} {
     set n [llength $index]
     if {$n < 2} { error "pils: an index needs two points or more" }
@@ -87,17 +87,15 @@ proc pils::table::bilinear {t x y} {
     return [expr {$a * (1 - $fx) * (1 - $fy) + $b * (1 - $fx) * $fy + $c * $fx * (1 - $fy) + $d * $fx * $fy}]
 }
 
-# The refinement rule: does a direct value at a midpoint differ from the interpolated one by more
-# than the margin (a share of the direct value) and by more than the floor (the same unit)?
+# refinement rule: past the margin (share of the direct value) and the floor
 proc pils::table::misses {direct interpolated margin floor} {
     set err [expr {abs($interpolated - $direct)}]
     return [expr {$err > $margin * abs($direct) && $err > $floor}]
 }
 
-# ---------------------------------------------------------------- the slowest side state
+# ---- the slowest side state ----------------------------------------------------------------------
 
-# slowest CANDIDATES -> the candidate (dict with delay) of greatest delay. Candidates that did not
-# switch fail: a table entry is never taken from a point where the output did not switch.
+# slowest CANDIDATES WHERE -> the candidate of greatest delay; one that did not switch fails
 proc pils::table::slowest {candidates where} {
     if {![llength $candidates]} { error "pils: $where: no side state was measured" }
     set best {}
@@ -108,13 +106,9 @@ proc pils::table::slowest {candidates where} {
     return $best
 }
 
-# The switched rule of decks/arc_loop.sp, again: an output edge switched when the output started
-# within settle_share (spec/limits.tcl, 10%) of its swing of the low rail and ended its window
-# within it of the high rail (rise), or the reverse (fall). The deck
-# decides with it whether to measure; every point's flag is checked against it here.
+# arc_loop.sp's switched rule, to check each point's flag
 proc pils::table::switched_rule {edge start final lo hi} {
     set share [pils::corner::limit settle_share]
-    # volts within settle_share of the swing of the low rail, and of the high rail
     set nearLow [expr {$lo + $share * ($hi - $lo)}]
     set nearHigh [expr {$hi - $share * ($hi - $lo)}]
     if {$edge eq "rise"} { return [expr {$start < $nearLow && $final > $nearHigh}] }
@@ -122,11 +116,9 @@ proc pils::table::switched_rule {edge start final lo hi} {
     error "pils: an edge is rise or fall, not '$edge'"
 }
 
-# ---------------------------------------------------------------- from results to figures
-
 # ---- energy and pin capacitance ------------------------------------------------------------------
 
-# The DC state of the arc deck's states block at input LEVELS: {PORT A}, each source's current.
+# dc_currents C RESULT LEVELS -> {PORT A} of that DC state
 proc pils::table::dc_currents {c result levels} {
     set want [pils::cell::when_text [Ordered $c $levels]]
     foreach st [dict get $c states] m [dict get $result states] {
@@ -166,7 +158,7 @@ proc pils::table::edge_energy {edge rails dc {load {}}} {
     return $e
 }
 
-# Charge over swing of an input over an edge's window, its DC current out (F).
+# charge over swing, DC current out (F)
 proc pils::table::pin_capacitance {edge pin swing dc} {
     if {![dict exists $edge charge $pin]} { error "pils: no charge of pin $pin was measured" }
     if {![dict exists $dc $pin]} { error "pils: no DC current of pin $pin was measured" }
@@ -174,9 +166,10 @@ proc pils::table::pin_capacitance {edge pin swing dc} {
     return [expr {abs($q - [dict get $dc $pin] * [dict get $edge window]) / double($swing)}]
 }
 
-# measured C CORNER RESULT SLEWS CAPS -> dict keyed {related pin edge} of
-#   {delay T slew T energy T capacitance {inputEdge C}} over the axes SLEWS x CAPS (library units);
-#   each entry is the slowest side state's, and comes from a point where the output switched.
+# ---- from results to figures ---------------------------------------------------------------------
+
+# measured C CORNER RESULT SLEWS CAPS -> {{RELATED PIN EDGE} {delay T slew T energy T input_edge E
+# capacitance {C ...}}}, tables in library units from the slowest side state
 proc pils::table::measured {c corner result slews caps} {
     set u [dict get $corner header units]
     set tu [dict get $u time]
@@ -198,7 +191,7 @@ proc pils::table::measured {c corner result slews caps} {
         lassign [pils::cell::swing $c $corner $pin] olo ohi
         lassign [pils::cell::swing $c $corner $rel] ilo ihi
         set outRail [dict get $c pins $pin related_power_pin]
-        # the input's level after the edge that makes the output rise or fall
+        # input level after the edge
         if {[dict get $a sense] eq "positive_unate"} {
             array set inLevel {rise 1 fall 0}
         } else {
@@ -252,9 +245,7 @@ proc pils::table::measured {c corner result slews caps} {
     return $out
 }
 
-# capacitances C MEASURED WHERE -> {PIN {rise C fall C}}: for each input, the mean of its charge over
-# swing at the lightest load over every slew of every arc it is the related pin of, for the input's
-# rising and falling edge apart. An input with no measured edge fails.
+# capacitances C MEASURED WHERE -> {PIN {rise C fall C}}: mean over slews at the lightest load
 proc pils::table::capacitances {c m where} {
     set by {}
     dict for {k t} $m {
@@ -272,12 +263,7 @@ proc pils::table::capacitances {c m where} {
     return $out
 }
 
-# figures C CORNER RESULT -> dict:
-#   arcs: list of {related pin sense tables {cell_rise T rise_transition T cell_fall T
-#         fall_transition T rise_power T fall_power T}} with T in library units
-#   capacitance: {PIN {rise C fall C}} (capacitive_load_unit): charge over swing at the lightest
-#         load, the mean over the grid's slews
-#   leakage: list of {when W pg {PORT power}} (leakage_power_unit), and cell_leakage_power
+# figures C CORNER RESULT -> dict arcs capacitance leakage cell_leakage_power, in library units
 proc pils::table::figures {c corner result} {
     set g [grid [dict get $c name]]
     set where "[dict get $c name] at [dict get $corner name] ([dict get $c flavour])"
@@ -315,8 +301,8 @@ proc pils::table::Nearest {index x} {
     return $best
 }
 
-# Leakage per state and pg_pin, and the measured truth table against the function.
-# Returns {list of {when W pg {PORT power}}} and cell_leakage_power, in leakage_power_unit.
+# leakage C CORNER RESULT -> {{when W pg {PORT P} total P} ...} and the mean, in leakage_power_unit;
+# each state's output levels are checked against the function on the way
 proc pils::table::leakage {c corner result} {
     set pu [dict get $corner header units leakage_power]
     set rails [pils::cell::rails $c $corner]

@@ -3,8 +3,10 @@
 * ramps. SLEEP_B falls (closes the latch) at 3 ns; D rises 1.0 ns and 0.5 ns before it, in two runs.
 * "Clock to Q" is Q at 50% of VPWR less SLEEP_B at 50% of VPWR: negative while the latch is still
 * transparent, so a push-out criterion on it measures D's offset, not capture.
-* Run: ngspice -b isolatch_clock_to_q_probe.sp, beside netlist.spice.
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+* Run beside netlist.spice, with the kit's model library filled in from $PDK_ROOT as pils fills its decks:
+*   sed "s|@MODELS@|$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice|" isolatch_clock_to_q_probe.sp > probe.sp
+*   ngspice -b probe.sp
+.lib "@MODELS@" tt
 .include "netlist.spice"
 .temp 25
 .option noinit method=gear reltol=1e-3 gmin=1e-15

@@ -10,7 +10,7 @@ set ISO sky130_fd_sc_hd__lpflow_inputiso1p_1
 proc run_arc {cell flavour corner slews loads name} {
     set c [pils::cell::load $cell $flavour]
     set deck [pils::deck::arc $c $corner results.txt [list $slews $loads]]
-    set job [dict create name "test/$name" deck $deck netlist [dict get $c netlist text] process [dict get $corner process]]
+    set job [dict create name "test/$name" bench arc deck $deck netlist [dict get $c netlist text] process [dict get $corner process]]
     return [list $c [lindex [pils::run::batch [list $job] 2] 0]]
 }
 
@@ -60,20 +60,52 @@ test arc-2.1 {a point inside the alter loop equals a fresh one-point session wit
     set out
 } -result {1 1}
 
-test arc-3.1 {energy: at 164.8 fF the rising edge draws C V^2 plus a little from the rails, the falling edge
-              almost nothing; the written rise_power is the rest (a swapped edge or a factor 2 fails)} -body {
+test arc-3.1 {internal energy of A rising to X at 164.8 fF: the written rise_power against a hand calculation from
+              the printed charges, the DC currents of state A&!SLEEP and the output's printed levels} -body {
     set corner [pils::corner::get tt_025C_1v80]
     lassign [run_arc $ISO c $corner {0.01} {0.164805} energy] c r
-    set rails [pils::cell::rails $c $corner]
-    set cv2 [expr {0.164805e-12 * 1.8 * 1.8}]
-    set p [lindex [dict get $r points] 0]
-    set rise [pils::table::edge_energy [dict get $p edges rise] $rails]
-    set fall [pils::table::edge_energy [dict get $p edges fall] $rails]
+    foreach p [dict get $r points] { if {[dict get $p related_pin] eq "A"} { set e [dict get $p edges rise] } }
+    # states in the order !A&!SLEEP, !A&SLEEP, A&!SLEEP, A&SLEEP: A&!SLEEP is the third
+    set dc [dict get [lindex [dict get $r states] 2] current]
+    set w [dict get $e window]
+    set rails 0.0
+    foreach port {VPWR VPB} {
+        set rails [expr {$rails + 1.8 * (-[dict get $e charge $port] + [dict get $dc $port] * $w)}]
+    }
+    set load [expr {0.164805e-12 * 1.8 * ([dict get $e final] - [dict get $e start])}]
+    set hand [expr {$rails - $load}]
     set m [pils::table::measured $c $corner $r {0.01} {0.164805}]
-    set internal [lindex [dict get $m {A X rise} energy values] 0 0]
-    list [expr {$rise / $cv2 > 1.0 && $rise / $cv2 < 1.15}] [expr {abs($fall) < 0.15 * $cv2}] \
-         [expr {abs($internal * 1e-12 - ($rise - $cv2)) < 1e-18}]
+    set written [expr {[lindex [dict get $m {A X rise} energy values] 0 0] * 1e-12}]
+    list [expr {abs($written - $hand) < 1e-4 * abs($hand)}] [expr {$hand > 0.002 * $load && $hand < 0.1 * $load}] \
+         [expr {abs($written - ($rails - 2 * $load)) > 0.5 * $hand}]
 } -result {1 1 1}
+
+# Energy entries of each arc at the heaviest load and shortest slew, at a delay limit SCALE times the corner's.
+proc energies {cell scale} {
+    set corner [pils::corner::get tt_025C_1v80]
+    dict set corner delay_limit [expr {$scale * [dict get $corner delay_limit]}]
+    set g [pils::table::grid $cell]
+    set slew [lindex [dict get $g input_net_transition] 0]
+    set load [lindex [dict get $g total_output_net_capacitance] end]
+    lassign [run_arc $cell c $corner [list $slew] [list $load] window$scale] c r
+    set out {}
+    dict for {k t} [pils::table::measured $c $corner $r [list $slew] [list $load]] {
+        dict set out $k [lindex [dict get $t energy values] 0 0]
+    }
+    return $out
+}
+
+test arc-3.2 {each arc's energy at the heaviest load and shortest slew is the same within 1% at two windows (6 and 15 ns)} -body {
+    set out {}
+    foreach cell [list $TAP $ISO] {
+        set a [energies $cell 1]
+        set b [energies $cell 2.5]
+        dict for {k v} $a {
+            lappend out [expr {$v > 0 && abs([dict get $b $k] - $v) <= 0.01 * $v}]
+        }
+    }
+    set out
+} -result {1 1 1 1 1 1}
 
 test arc-4.1 {a session's peak RSS stays flat when its number of points doubles (R3.5), and each point is one transient} -body {
     set corner [pils::corner::get tt_025C_1v80]
@@ -81,7 +113,7 @@ test arc-4.1 {a session's peak RSS stays flat when its number of points doubles 
     lassign [run_arc $ISO c $corner {0.01 0.05 0.1 0.2} {0.0005 0.005} rss8] c eight
     set a [dict get $four peak_rss_kb]
     set b [dict get $eight peak_rss_kb]
-    list [expr {$a > 0 && $b < 1.1 * $a}] [expr {$b < 2097152}] [dict get $four transients] [dict get $eight transients]
+    list [expr {$a > 0 && $b < 1.1 * $a}] [expr {$b < [pils::corner::limit session_rss_limit]}] [dict get $four transients] [dict get $eight transients]
 } -result {1 1 8 16}
 
 test arc-5.1 {both flavours at tt_025C_1v80 are written to their own files and name different netlists (R1.2)} -body {
@@ -93,5 +125,33 @@ test arc-5.1 {both flavours at tt_025C_1v80 are written to their own files and n
 } -cleanup {
     file delete -force $out
 } -result {{c plain} 1 1}
+
+test arc-6.1 {the window limit: X falling to settle_share just after ramp + 1.5 x delay_limit gives switched 0 and
+              no entry; just before gives a delay (kit SPICE, VPWRIN 1.0 V, 100 ps, 5 fF)} -body {
+    set c [pils::cell::load $TAP plain]
+    set ramp [expr {0.1e-9 / 0.6}]
+    set t1e [expr {1e-11 + $ramp}]
+    set t2 [expr {$t1e + 10e-9}]
+    set t2e [expr {$t2 + $ramp}]
+    set dir [file join [tcltest::temporaryDirectory] pils_window]
+    file mkdir $dir
+    spit [file join $dir netlist.spice] [dict get $c netlist text]
+    spit [file join $dir crossing.sp] [string map [list @VDDL@ 1.0 @RAMP@ $ramp @LOAD@ 5e-15 @LEVEL@ 0.18 \
+        @MODELS@ [pils::corner::model_lib] @NETLIST@ netlist.spice @T1E@ $t1e @T2@ $t2 @T2E@ $t2e \
+        @TEND@ [expr {$t2e + 10e-9}] @RESULTS@ crossing.txt] [slurp [case window_crossing.sp]]]
+    exec env -C $dir SPICE_USERINIT_DIR=[file dirname [pils::run::spiceinit]] ngspice -b crossing.sp
+    regexp {settle = (\S+)} [slurp [file join $dir crossing.txt]] -> settle
+    set out {}
+    foreach share {0.97 1.03} {
+        set corner [at_vddl 1.0]
+        dict set corner delay_limit [expr {$share * $settle / 1.5}]
+        lassign [run_arc $TAP plain $corner {0.1} {0.005} window$share] c r
+        set e [edge_of $r fall]
+        lappend out [dict get $e switched] [dict exists $e delay]
+    }
+    set out
+} -cleanup {
+    file delete -force $dir
+} -result {0 0 1 1}
 
 cleanupTests

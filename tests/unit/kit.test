@@ -36,6 +36,10 @@ test kit-2.4 {a missing file fails} -body {
     pils::kit::header [case no_such_header.lib]
 } -returnCodes error -match glob -result {*no Liberty file*}
 
+test kit-2.8 {a header without a voltage_map fails with the reader's own message} -body {
+    pils::kit::header [case header_no_voltage_map.lib]
+} -returnCodes error -match glob -result {pils: header_no_voltage_map.lib has no voltage_map}
+
 test kit-3.1 {headers that agree pass the check} -body {
     set h [pils::kit::header_check [list [fixture sky130_fd_sc_hd__tt_025C_1v80.header.lib]] \
         [fixture sky130_fd_sc_hd__tt_025C_1v80.header.lib]]

@@ -14,4 +14,10 @@ test report-1.2 {a missing report.json fails, naming the command that makes it} 
     pils::report::signoff_report no_such_configuration
 } -returnCodes error -match glob -result {*signoff run signoff/no_such_configuration.toml*}
 
+test report-2.1 {signoff's bounds: a garbled or cut "signoff help limits" fails; the machine's reads} -body {
+    set text [join [lrange [split [slurp [case signoff_limits_garbled.txt]] \n] 1 end] \n]
+    list [catch {pils::report::limits $text} e] [string match {*states no arc_error_pct*} $e] \
+         [dict get [pils::report::limits] arc_error_pct]
+} -result {1 1 5}
+
 cleanupTests

@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain"
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain" -jobs 2
    Cell sky130_fd_sc_hd__lpflow_inputiso1p_1, corner ss_125C_1v60_lv1v20 (ss, 125 C), netlist flavour c:
    sky130_fd_sc_hd__lpflow_inputiso1p_1.spice sha256 daf38a0e1c469a5a4c49162aedf8dc8cdaf8bd4262b50db7ccaa14a71e014008
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -124,8 +124,8 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_ss_125C_1v60_lv1v20) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       input_signal_level : VPWR;
-      capacitance : 0.001584763;
-      rise_capacitance : 0.001584762;
+      capacitance : 0.001585231;
+      rise_capacitance : 0.001585698;
       fall_capacitance : 0.001584765;
       max_transition : 1.5;
       isolation_cell_enable_pin : true;
@@ -247,15 +247,15 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_ss_125C_1v60_lv1v20) {
         related_pin : "A";
         rise_power (pils_power_9x7) {
           values ( \
-            "0.005785134, 0.005880829, 0.006042955, 0.006213059, 0.006297424, 0.006375478, 0.006396714", \
-            "0.005781582, 0.00587593, 0.006038518, 0.00621479, 0.006307889, 0.006377748, 0.00639566", \
-            "0.005745021, 0.005833471, 0.005984096, 0.006162583, 0.006260907, 0.006349879, 0.006367899", \
-            "0.005610175, 0.005680099, 0.005809901, 0.005988459, 0.006146272, 0.006253776, 0.006286485", \
-            "0.005433112, 0.005487112, 0.005585271, 0.005747816, 0.00592924, 0.006096291, 0.006159899", \
-            "0.005345663, 0.005389818, 0.005477976, 0.005615632, 0.005796923, 0.005989346, 0.006082898", \
-            "0.005313277, 0.005348743, 0.005430522, 0.005558306, 0.005701994, 0.005930147, 0.006042613", \
-            "0.005328356, 0.005351662, 0.005408417, 0.005512351, 0.005691241, 0.005875391, 0.00602228", \
-            "0.005402382, 0.005417493, 0.005455624, 0.005541066, 0.005686691, 0.00587292, 0.006050033" );
+            "0.005785134, 0.005880829, 0.006042955, 0.00621306, 0.006297426, 0.006375483, 0.006401723", \
+            "0.005781582, 0.00587593, 0.006038518, 0.00621479, 0.00630789, 0.006377752, 0.006400648", \
+            "0.005745021, 0.005833471, 0.005984096, 0.006162583, 0.006260909, 0.006349883, 0.00637284", \
+            "0.005610175, 0.005680099, 0.005809901, 0.00598846, 0.006146274, 0.00625378, 0.006291318", \
+            "0.005433112, 0.005487112, 0.005585271, 0.005747817, 0.005929242, 0.006096296, 0.006164432", \
+            "0.005345663, 0.005389818, 0.005477976, 0.005615633, 0.005796925, 0.00598935, 0.006087028", \
+            "0.005313277, 0.005348743, 0.005430522, 0.005558306, 0.005701995, 0.005930151, 0.006046336", \
+            "0.005328356, 0.005351662, 0.005408417, 0.005512352, 0.005691242, 0.005875395, 0.006025146", \
+            "0.005402383, 0.005417493, 0.005455624, 0.005541066, 0.005686693, 0.005872924, 0.006052198" );
         }
         fall_power (pils_power_9x7) {
           values ( \
@@ -274,15 +274,15 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_ss_125C_1v60_lv1v20) {
         related_pin : "SLEEP";
         rise_power (pils_power_9x7) {
           values ( \
-            "0.006333863, 0.00642103, 0.006569811, 0.006736617, 0.00683741, 0.006913747, 0.006938137", \
-            "0.0062999, 0.006386647, 0.006535648, 0.006706722, 0.006802944, 0.006884508, 0.006907281", \
-            "0.006249797, 0.006332294, 0.006473833, 0.006645236, 0.006752765, 0.006839143, 0.006860916", \
-            "0.006136126, 0.006203718, 0.006323441, 0.006490424, 0.006639076, 0.006751808, 0.006787671", \
-            "0.005977061, 0.006028311, 0.006123705, 0.006275421, 0.006448939, 0.006612082, 0.006676949", \
-            "0.005898129, 0.005942431, 0.006027094, 0.00615624, 0.006324401, 0.006518265, 0.00661149", \
-            "0.005864758, 0.005901837, 0.005979974, 0.006103506, 0.006235434, 0.006463371, 0.00657564", \
-            "0.005872951, 0.005897345, 0.005954229, 0.006055805, 0.00622415, 0.006407974, 0.006555228", \
-            "0.005935562, 0.005951302, 0.005992517, 0.00607748, 0.006218813, 0.006400797, 0.00657639" );
+            "0.006352953, 0.006440121, 0.006588904, 0.00675571, 0.006856499, 0.006932837, 0.006962274", \
+            "0.006319009, 0.006405757, 0.006554759, 0.006725835, 0.006822053, 0.006903618, 0.006931416", \
+            "0.006268952, 0.00635145, 0.00649299, 0.006664393, 0.006771919, 0.006858298, 0.006885047", \
+            "0.006155381, 0.006222974, 0.006342698, 0.006509682, 0.00665833, 0.006771063, 0.006811796", \
+            "0.005996537, 0.006047787, 0.006143183, 0.006294901, 0.006468415, 0.006631559, 0.006701008", \
+            "0.005917861, 0.005962162, 0.006046827, 0.006175974, 0.006344135, 0.006538, 0.006635415", \
+            "0.005884745, 0.005921824, 0.005999962, 0.006123496, 0.006255424, 0.006483362, 0.00659942", \
+            "0.005893525, 0.005917919, 0.005974805, 0.006076381, 0.006244727, 0.006428551, 0.006578739", \
+            "0.005956717, 0.005972457, 0.006013672, 0.006098636, 0.006239971, 0.006421956, 0.006599777" );
         }
         fall_power (pils_power_9x7) {
           values ( \

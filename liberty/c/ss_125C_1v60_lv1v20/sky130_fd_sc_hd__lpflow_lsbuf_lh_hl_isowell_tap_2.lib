@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain"
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain" -jobs 2
    Cell sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2, corner ss_125C_1v60_lv1v20 (ss, 125 C), netlist flavour c:
    sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2.spice sha256 d91c7c7820462e34ea1b3f7704af772d35362348b558ae564c28034fb8d31549
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -50,6 +50,7 @@ library (pils_c_sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2_ss_125C_1v60_l
     area : 35.0336;
     is_level_shifter : true;
     level_shifter_type : HL_LH;
+    input_voltage_range (0.878125, 1.9);
     pg_pin (VGND) {
       pg_type : primary_ground;
       voltage_name : VGND;
@@ -165,13 +166,13 @@ library (pils_c_sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2_ss_125C_1v60_l
         related_pin : "A";
         rise_power (pils_power_7x7) {
           values ( \
-            "0.04175136, 0.04184598, 0.04204587, 0.04237095, 0.04269491, 0.04301971, 0.04314639", \
-            "0.0416692, 0.04176225, 0.04196396, 0.04228817, 0.04260997, 0.04293761, 0.04306244", \
-            "0.04177961, 0.04187173, 0.04207343, 0.04239947, 0.04271899, 0.0430469, 0.04317282", \
-            "0.04283163, 0.04292403, 0.04312515, 0.04344916, 0.04377041, 0.04409701, 0.0442238", \
-            "0.0469466, 0.04703832, 0.04724106, 0.04756397, 0.04788392, 0.04820775, 0.04833579", \
-            "0.054695, 0.05478625, 0.05498618, 0.05530866, 0.05562146, 0.05595396, 0.05608692", \
-            "0.06865582, 0.06874727, 0.06895102, 0.06928572, 0.06957059, 0.06990257, 0.07004433" );
+            "0.04175136, 0.04184598, 0.04204587, 0.04237095, 0.04269492, 0.04301971, 0.04314918", \
+            "0.0416692, 0.04176225, 0.04196396, 0.04228817, 0.04260998, 0.04293762, 0.04306522", \
+            "0.04177961, 0.04187173, 0.04207343, 0.04239947, 0.04271899, 0.0430469, 0.04317558", \
+            "0.04283163, 0.04292403, 0.04312515, 0.04344916, 0.04377042, 0.04409701, 0.04422652", \
+            "0.0469466, 0.04703832, 0.04724106, 0.04756397, 0.04788392, 0.04820775, 0.0483384", \
+            "0.054695, 0.05478625, 0.05498618, 0.05530866, 0.05562146, 0.05595396, 0.05608926", \
+            "0.06865582, 0.06874727, 0.06895102, 0.06928572, 0.06957059, 0.06990257, 0.07004603" );
         }
         fall_power (pils_power_7x7) {
           values ( \

@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain"
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain" -jobs 2
    Cell sky130_fd_sc_hd__lpflow_inputiso1p_1, corner tt_025C_1v80 (tt, 25 C), netlist flavour c:
    sky130_fd_sc_hd__lpflow_inputiso1p_1.spice sha256 daf38a0e1c469a5a4c49162aedf8dc8cdaf8bd4262b50db7ccaa14a71e014008
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -113,9 +113,9 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       input_signal_level : VPWR;
-      capacitance : 0.001613823;
-      rise_capacitance : 0.001614168;
-      fall_capacitance : 0.001613478;
+      capacitance : 0.001613586;
+      rise_capacitance : 0.001614012;
+      fall_capacitance : 0.001613161;
       max_transition : 1.5;
       isolation_cell_data_pin : true;
     }
@@ -124,9 +124,9 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       input_signal_level : VPWR;
-      capacitance : 0.001620442;
-      rise_capacitance : 0.001620372;
-      fall_capacitance : 0.001620513;
+      capacitance : 0.001621037;
+      rise_capacitance : 0.001621451;
+      fall_capacitance : 0.001620623;
       max_transition : 1.5;
       isolation_cell_enable_pin : true;
     }
@@ -143,51 +143,51 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (pils_delay_9x7) {
           values ( \
-            "0.0588627, 0.0657625, 0.0828048, 0.125495, 0.234962, 0.521145, 1.27257", \
-            "0.0637608, 0.0706399, 0.0876456, 0.13037, 0.239866, 0.526082, 1.2775", \
-            "0.0750019, 0.0817959, 0.0986727, 0.141387, 0.251098, 0.537425, 1.2889", \
-            "0.0965238, 0.103395, 0.120264, 0.162914, 0.272798, 0.559376, 1.31098", \
-            "0.125151, 0.132386, 0.149543, 0.192217, 0.302242, 0.589014, 1.34082", \
-            "0.143785, 0.15161, 0.169362, 0.21197, 0.321989, 0.608917, 1.36079", \
-            "0.15485, 0.1634, 0.181927, 0.224722, 0.334448, 0.621585, 1.37349", \
-            "0.164895, 0.175035, 0.195953, 0.239795, 0.349142, 0.635961, 1.38816", \
-            "0.162508, 0.17405, 0.197457, 0.243211, 0.352278, 0.638804, 1.39112" );
+            "0.0588627, 0.0657625, 0.0828048, 0.125507, 0.235033, 0.521163, 1.27258", \
+            "0.0637608, 0.0706399, 0.0876456, 0.13045, 0.239947, 0.526091, 1.2775", \
+            "0.0750019, 0.0817959, 0.0986727, 0.141469, 0.251146, 0.537435, 1.28891", \
+            "0.0965238, 0.103395, 0.120264, 0.162942, 0.27278, 0.559394, 1.31099", \
+            "0.125156, 0.13239, 0.149558, 0.192202, 0.302276, 0.589039, 1.34084", \
+            "0.143793, 0.15162, 0.169356, 0.21196, 0.322024, 0.608936, 1.3608", \
+            "0.154842, 0.1634, 0.181951, 0.2247, 0.33446, 0.621611, 1.3735", \
+            "0.164865, 0.175005, 0.195912, 0.239782, 0.349094, 0.635957, 1.38815", \
+            "0.162464, 0.174044, 0.197412, 0.243181, 0.352328, 0.638793, 1.39112" );
         }
         rise_transition (pils_delay_9x7) {
           values ( \
-            "0.0243653, 0.0325179, 0.0544308, 0.113233, 0.268188, 0.675475, 1.74629", \
-            "0.0243656, 0.032525, 0.0544253, 0.113184, 0.268139, 0.675523, 1.7463", \
-            "0.024427, 0.0325642, 0.0544476, 0.113193, 0.26823, 0.67549, 1.7463", \
-            "0.0256451, 0.0335144, 0.054931, 0.113262, 0.26821, 0.675478, 1.7463", \
-            "0.0291127, 0.0363808, 0.0568166, 0.114294, 0.268688, 0.675543, 1.74629", \
-            "0.0334623, 0.040221, 0.0592618, 0.115024, 0.269134, 0.675848, 1.7463", \
-            "0.0377106, 0.0441175, 0.0621687, 0.116116, 0.269445, 0.67623, 1.74632", \
-            "0.046649, 0.0531199, 0.0695529, 0.119447, 0.269962, 0.676793, 1.74676", \
-            "0.0543099, 0.0612973, 0.0773664, 0.123954, 0.271023, 0.677101, 1.74716" );
+            "0.0243653, 0.0325179, 0.0544308, 0.113213, 0.268249, 0.675589, 1.74632", \
+            "0.0243656, 0.032525, 0.0544253, 0.113242, 0.268191, 0.675594, 1.74633", \
+            "0.024427, 0.0325642, 0.0544476, 0.113239, 0.268215, 0.675515, 1.74632", \
+            "0.0256451, 0.0335144, 0.054931, 0.113295, 0.268341, 0.675585, 1.74633", \
+            "0.0291178, 0.0364246, 0.0568002, 0.11428, 0.268745, 0.675608, 1.74634", \
+            "0.0334555, 0.040207, 0.0592699, 0.115041, 0.269169, 0.67585, 1.74635", \
+            "0.0377151, 0.0441677, 0.0621668, 0.116117, 0.269566, 0.676227, 1.74633", \
+            "0.0466401, 0.0531075, 0.0696262, 0.119474, 0.270115, 0.676853, 1.7468", \
+            "0.0542954, 0.0613075, 0.0773874, 0.123954, 0.271006, 0.677196, 1.74715" );
         }
         cell_fall (pils_delay_9x7) {
           values ( \
-            "0.196163, 0.204709, 0.222492, 0.256437, 0.321079, 0.456783, 0.785803", \
-            "0.198114, 0.206653, 0.224403, 0.258299, 0.323002, 0.458704, 0.78775", \
-            "0.207335, 0.215855, 0.233574, 0.267422, 0.332115, 0.467833, 0.796931", \
-            "0.234799, 0.243289, 0.26096, 0.294851, 0.359493, 0.495178, 0.824464", \
-            "0.303491, 0.311999, 0.329597, 0.363385, 0.428102, 0.563908, 0.893629", \
-            "0.381262, 0.390146, 0.408158, 0.442348, 0.507346, 0.64329, 0.973087", \
-            "0.448368, 0.457913, 0.477404, 0.513363, 0.58013, 0.716888, 1.04686", \
-            "0.576853, 0.587899, 0.610321, 0.650405, 0.720969, 0.861526, 1.19292", \
-            "0.685116, 0.697264, 0.721949, 0.765872, 0.840646, 0.983505, 1.31713" );
+            "0.196153, 0.204711, 0.222459, 0.256406, 0.321127, 0.456868, 0.786828", \
+            "0.1981, 0.206635, 0.224386, 0.258354, 0.323056, 0.458796, 0.788739", \
+            "0.207343, 0.21588, 0.233567, 0.267446, 0.332135, 0.467911, 0.797881", \
+            "0.234791, 0.243311, 0.260974, 0.29482, 0.359533, 0.49527, 0.82529", \
+            "0.303464, 0.311952, 0.329615, 0.363413, 0.428111, 0.563979, 0.894152", \
+            "0.381265, 0.390135, 0.40811, 0.442306, 0.507324, 0.643333, 0.973445", \
+            "0.448287, 0.457873, 0.477308, 0.513322, 0.580066, 0.716925, 1.04701", \
+            "0.576808, 0.587852, 0.610172, 0.650253, 0.720944, 0.861537, 1.19287", \
+            "0.685075, 0.69723, 0.721926, 0.765874, 0.840622, 0.983511, 1.31704" );
         }
         fall_transition (pils_delay_9x7) {
           values ( \
-            "0.0397783, 0.0450205, 0.0565842, 0.0820207, 0.14088, 0.292993, 0.713797", \
-            "0.0398143, 0.0450048, 0.0565777, 0.0820247, 0.140878, 0.292987, 0.713784", \
-            "0.0398206, 0.0450011, 0.0565754, 0.0820323, 0.140892, 0.292982, 0.713795", \
-            "0.0397831, 0.0450689, 0.0566821, 0.0820529, 0.140876, 0.293069, 0.713763", \
-            "0.0398226, 0.0451072, 0.0567184, 0.0821847, 0.140997, 0.293079, 0.7138", \
-            "0.0433128, 0.0482821, 0.0592589, 0.0837366, 0.141824, 0.293403, 0.713849", \
-            "0.0491018, 0.0542551, 0.0651842, 0.0892279, 0.145588, 0.294992, 0.714046", \
-            "0.0605087, 0.0661995, 0.0777781, 0.100986, 0.155178, 0.302041, 0.716276", \
-            "0.069761, 0.0759659, 0.0883674, 0.112222, 0.164368, 0.307247, 0.719688" );
+            "0.0398201, 0.0450153, 0.0566641, 0.0820322, 0.14096, 0.293079, 0.713762", \
+            "0.0398236, 0.0450198, 0.0566354, 0.082039, 0.140953, 0.293242, 0.713783", \
+            "0.0398208, 0.0450176, 0.0565742, 0.0819938, 0.140976, 0.293209, 0.713838", \
+            "0.0398203, 0.0450677, 0.0566808, 0.0820598, 0.140999, 0.29323, 0.713812", \
+            "0.0398329, 0.0450954, 0.0567499, 0.0821766, 0.141032, 0.293303, 0.71384", \
+            "0.0433065, 0.0482764, 0.0593187, 0.083762, 0.14188, 0.293446, 0.713813", \
+            "0.0491572, 0.0542633, 0.06525, 0.0892253, 0.145589, 0.295049, 0.71409", \
+            "0.0604497, 0.0662046, 0.0777608, 0.100815, 0.155184, 0.302011, 0.716352", \
+            "0.0697337, 0.075873, 0.0883406, 0.112253, 0.164213, 0.307351, 0.719726" );
         }
       }
       timing () {
@@ -196,105 +196,105 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (pils_delay_9x7) {
           values ( \
-            "0.0626837, 0.06959, 0.0866319, 0.129411, 0.23903, 0.525293, 1.27682", \
-            "0.0674755, 0.0743741, 0.0913982, 0.134174, 0.243825, 0.530105, 1.28163", \
-            "0.0787693, 0.0855917, 0.1025, 0.145193, 0.255013, 0.541439, 1.293", \
-            "0.101795, 0.108666, 0.125506, 0.168184, 0.278114, 0.564765, 1.31645", \
-            "0.133671, 0.140868, 0.15798, 0.200688, 0.310794, 0.597613, 1.3495", \
-            "0.155287, 0.16299, 0.18061, 0.223213, 0.333298, 0.620326, 1.3723", \
-            "0.168977, 0.17728, 0.195568, 0.238284, 0.348135, 0.635366, 1.38734", \
-            "0.184129, 0.193897, 0.214184, 0.25776, 0.367182, 0.654228, 1.40649", \
-            "0.186241, 0.197302, 0.219813, 0.264921, 0.374149, 0.660778, 1.41328" );
+            "0.0626837, 0.06959, 0.0866319, 0.129411, 0.239053, 0.525305, 1.27683", \
+            "0.0674755, 0.0743741, 0.0913982, 0.134174, 0.243843, 0.530121, 1.28164", \
+            "0.0787693, 0.0855917, 0.1025, 0.145193, 0.255004, 0.541451, 1.29301", \
+            "0.101795, 0.108666, 0.125506, 0.168184, 0.278137, 0.564779, 1.31646", \
+            "0.133674, 0.140869, 0.15798, 0.200698, 0.310815, 0.597643, 1.34951", \
+            "0.155284, 0.162981, 0.180608, 0.223217, 0.333366, 0.62033, 1.3723", \
+            "0.168938, 0.17726, 0.195543, 0.238281, 0.348169, 0.63537, 1.38733", \
+            "0.184096, 0.193866, 0.214142, 0.257735, 0.367172, 0.654223, 1.40651", \
+            "0.186197, 0.197261, 0.219759, 0.264846, 0.37413, 0.660778, 1.41322" );
         }
         rise_transition (pils_delay_9x7) {
           values ( \
-            "0.0246611, 0.0328044, 0.0546495, 0.113366, 0.268426, 0.67565, 1.74641", \
-            "0.0246586, 0.0327752, 0.0546468, 0.11338, 0.268424, 0.675648, 1.74641", \
-            "0.0246422, 0.0327992, 0.0546702, 0.11338, 0.268355, 0.675648, 1.74641", \
-            "0.0255917, 0.0334827, 0.0549904, 0.1134, 0.268385, 0.675593, 1.74641", \
-            "0.0286378, 0.0360841, 0.0566571, 0.114267, 0.268665, 0.675675, 1.74641", \
-            "0.0325079, 0.0393434, 0.0588053, 0.114961, 0.269271, 0.675949, 1.74643", \
-            "0.0362873, 0.0429051, 0.0612856, 0.115879, 0.269541, 0.676296, 1.74645", \
-            "0.0444374, 0.0508653, 0.0676975, 0.118758, 0.270102, 0.67695, 1.74691", \
-            "0.0514299, 0.0582936, 0.074563, 0.122431, 0.270846, 0.67725, 1.7473" );
+            "0.0246611, 0.0328044, 0.0546495, 0.113389, 0.268423, 0.675718, 1.74643", \
+            "0.0246586, 0.0327752, 0.0546468, 0.113377, 0.268391, 0.675719, 1.74643", \
+            "0.0246422, 0.0327992, 0.0546702, 0.113373, 0.268446, 0.675697, 1.74642", \
+            "0.0255917, 0.0334827, 0.0549904, 0.113422, 0.268443, 0.675729, 1.74642", \
+            "0.0286487, 0.0360823, 0.0566812, 0.114333, 0.268754, 0.675753, 1.74642", \
+            "0.0325099, 0.0393475, 0.0587944, 0.114962, 0.269205, 0.676043, 1.74647", \
+            "0.0363186, 0.0429006, 0.061288, 0.115884, 0.269681, 0.676427, 1.74648", \
+            "0.0444334, 0.0508665, 0.0677412, 0.118755, 0.270056, 0.676953, 1.74694", \
+            "0.0514306, 0.0583046, 0.0745, 0.122472, 0.270929, 0.677283, 1.74734" );
         }
         cell_fall (pils_delay_9x7) {
           values ( \
-            "0.211914, 0.220479, 0.238268, 0.272225, 0.336878, 0.472551, 0.80155", \
-            "0.214814, 0.223355, 0.241096, 0.275076, 0.339743, 0.475432, 0.804465", \
-            "0.22464, 0.233149, 0.250869, 0.2848, 0.34942, 0.485103, 0.814207", \
-            "0.249401, 0.25791, 0.275599, 0.309444, 0.374099, 0.509782, 0.839027", \
-            "0.307739, 0.316217, 0.333925, 0.367729, 0.432439, 0.568233, 0.89791", \
-            "0.371028, 0.379934, 0.398246, 0.432733, 0.497861, 0.633906, 0.96371", \
-            "0.426647, 0.435971, 0.45509, 0.491153, 0.55839, 0.69548, 1.02551", \
-            "0.539523, 0.549756, 0.57065, 0.609473, 0.680402, 0.821404, 1.15316", \
-            "0.63874, 0.64974, 0.672329, 0.713911, 0.788031, 0.932037, 1.26571" );
+            "0.212016, 0.220574, 0.238351, 0.272288, 0.336983, 0.472712, 0.802655", \
+            "0.214874, 0.22342, 0.241212, 0.275182, 0.339843, 0.475593, 0.805544", \
+            "0.224714, 0.233226, 0.250963, 0.284888, 0.349558, 0.485292, 0.815177", \
+            "0.2495, 0.258006, 0.275717, 0.309585, 0.374257, 0.509951, 0.839927", \
+            "0.30785, 0.316333, 0.334008, 0.367857, 0.432584, 0.568428, 0.898557", \
+            "0.371206, 0.380136, 0.398449, 0.432866, 0.498048, 0.634156, 0.964228", \
+            "0.426781, 0.436078, 0.455244, 0.491308, 0.558531, 0.695677, 1.02584", \
+            "0.539583, 0.549847, 0.570738, 0.609559, 0.680471, 0.821562, 1.15335", \
+            "0.638752, 0.649774, 0.672402, 0.713907, 0.788102, 0.932164, 1.26583" );
         }
         fall_transition (pils_delay_9x7) {
           values ( \
-            "0.0397837, 0.0450269, 0.0565571, 0.0820271, 0.140875, 0.293007, 0.713783", \
-            "0.0398182, 0.0450653, 0.0566614, 0.0819788, 0.140886, 0.293023, 0.71377", \
-            "0.0398149, 0.0449998, 0.0565657, 0.0820357, 0.140891, 0.292951, 0.713752", \
-            "0.0397815, 0.0449967, 0.0565893, 0.0820224, 0.140911, 0.29305, 0.713791", \
-            "0.0398422, 0.0451498, 0.0567238, 0.0821321, 0.140935, 0.293074, 0.7138", \
-            "0.0430892, 0.0482616, 0.0595237, 0.0840262, 0.141996, 0.29351, 0.71386", \
-            "0.0461693, 0.0515424, 0.0632802, 0.0884018, 0.145604, 0.295018, 0.714066", \
-            "0.0531526, 0.0587496, 0.0708966, 0.0965431, 0.153937, 0.301796, 0.716394", \
-            "0.0599038, 0.0658269, 0.0783335, 0.104102, 0.161111, 0.307218, 0.719267" );
+            "0.039802, 0.0450045, 0.0565748, 0.0820279, 0.140972, 0.293246, 0.713809", \
+            "0.0397956, 0.045054, 0.0565835, 0.0820025, 0.140906, 0.293246, 0.713837", \
+            "0.0398208, 0.0450265, 0.0565932, 0.0820323, 0.140971, 0.293219, 0.713843", \
+            "0.039819, 0.0450201, 0.0566199, 0.0820519, 0.140964, 0.293228, 0.713809", \
+            "0.0398809, 0.0451337, 0.0567489, 0.0821718, 0.141019, 0.293322, 0.713838", \
+            "0.0430784, 0.0482415, 0.05951, 0.0840308, 0.142011, 0.293678, 0.713906", \
+            "0.0461062, 0.0515542, 0.0632711, 0.0883941, 0.145571, 0.295043, 0.714117", \
+            "0.0531483, 0.0587614, 0.0708633, 0.0964904, 0.153944, 0.301931, 0.716484", \
+            "0.0598996, 0.0658106, 0.0782626, 0.104156, 0.161284, 0.307168, 0.719468" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (pils_power_9x7) {
           values ( \
-            "0.007004858, 0.007132267, 0.007352163, 0.007607583, 0.007763229, 0.007839041, 0.001855698", \
-            "0.006983319, 0.007103861, 0.007316123, 0.007565479, 0.007743509, 0.00782476, 0.001872479", \
-            "0.006866808, 0.006966714, 0.007148674, 0.007401398, 0.007625879, 0.007742982, 0.001874981", \
-            "0.006655177, 0.006732051, 0.006881325, 0.007123695, 0.007387526, 0.007569174, 0.001933553", \
-            "0.006477674, 0.006534534, 0.006648877, 0.006833725, 0.007110912, 0.007359176, 0.002374633", \
-            "0.006448595, 0.006491848, 0.006582112, 0.006748128, 0.006992995, 0.007272789, 0.003037652", \
-            "0.006496139, 0.006529184, 0.006606107, 0.006743067, 0.006994332, 0.007262986, 0.003710865", \
-            "0.006726729, 0.006743307, 0.006794481, 0.006886499, 0.007094264, 0.007373474, 0.005090835", \
-            "0.007034556, 0.007039888, 0.007068611, 0.007141266, 0.007300499, 0.007590196, 0.006180845" );
+            "0.007004785, 0.007132155, 0.007351715, 0.007596886, 0.007746927, 0.007835447, 0.007866651", \
+            "0.006983244, 0.007103747, 0.007315675, 0.007566496, 0.007727213, 0.007821166, 0.007849817", \
+            "0.006866768, 0.00696658, 0.007148225, 0.007400975, 0.00760716, 0.007739386, 0.007783098", \
+            "0.006655113, 0.006731949, 0.00688087, 0.007116222, 0.007368996, 0.007565582, 0.007639919", \
+            "0.006478287, 0.006534958, 0.006648829, 0.006834478, 0.007088069, 0.00735479, 0.00748376", \
+            "0.006448992, 0.006492349, 0.006582851, 0.006747609, 0.006970422, 0.007268815, 0.007437149", \
+            "0.006496813, 0.006530826, 0.006608231, 0.006743971, 0.006982828, 0.007259801, 0.007454588", \
+            "0.006728087, 0.006742814, 0.006795373, 0.006886384, 0.007072942, 0.007367946, 0.007598404", \
+            "0.007036129, 0.007041948, 0.007067546, 0.007140145, 0.007277964, 0.007586995, 0.007824337" );
         }
         fall_power (pils_power_9x7) {
           values ( \
-            "0.01225182, 0.01230225, 0.01244147, 0.0127051, 0.01296824, 0.013121, 0.01327684", \
-            "0.01209323, 0.01214345, 0.01228244, 0.01254487, 0.01280779, 0.01296091, 0.01312611", \
-            "0.01192644, 0.01197586, 0.01211149, 0.01236958, 0.01263173, 0.01278514, 0.0129753", \
-            "0.0118105, 0.01185772, 0.01198865, 0.01223348, 0.01249354, 0.01265334, 0.01289468", \
-            "0.01176475, 0.01180444, 0.01191077, 0.01212309, 0.01238229, 0.01257326, 0.01290211", \
-            "0.01181787, 0.01183699, 0.01191473, 0.01209463, 0.01234861, 0.01256447, 0.01293604", \
-            "0.01192532, 0.01192813, 0.01197995, 0.01213221, 0.01237325, 0.01260154, 0.01297825", \
-            "0.01224917, 0.01221706, 0.01221442, 0.01231301, 0.01252446, 0.01275895, 0.01309812", \
-            "0.01260322, 0.0125423, 0.01249736, 0.01254932, 0.01273315, 0.0129645, 0.01325687" );
+            "0.01224493, 0.01229661, 0.01243777, 0.01270222, 0.01296977, 0.01311818, 0.01319638", \
+            "0.01208936, 0.01213792, 0.01227872, 0.01254452, 0.01280941, 0.01295794, 0.01303791", \
+            "0.01192155, 0.01197038, 0.01210699, 0.01236813, 0.01263164, 0.01278207, 0.01286468", \
+            "0.01180393, 0.01185301, 0.01198561, 0.01223276, 0.01249336, 0.01265028, 0.01274599", \
+            "0.01175768, 0.01179511, 0.01190564, 0.0121223, 0.01238155, 0.01257, 0.01269597", \
+            "0.01181056, 0.0118319, 0.01191229, 0.01209371, 0.01234929, 0.01256223, 0.01271477", \
+            "0.01191908, 0.01192261, 0.01197658, 0.01213243, 0.01237348, 0.01259854, 0.01276953", \
+            "0.01224688, 0.01221364, 0.0122117, 0.0123121, 0.01252372, 0.01275664, 0.01294129", \
+            "0.0125996, 0.01253944, 0.01249395, 0.01254918, 0.01273427, 0.0129629, 0.01315328" );
         }
       }
       internal_power () {
         related_pin : "SLEEP";
         rise_power (pils_power_9x7) {
           values ( \
-            "0.007591155, 0.007703007, 0.007907608, 0.008146106, 0.008324386, 0.008411032, 0.002396151", \
-            "0.007536643, 0.007646716, 0.007842541, 0.00808229, 0.008269055, 0.008359531, 0.002375863", \
-            "0.00742899, 0.00752311, 0.007691563, 0.007923897, 0.008145369, 0.008267352, 0.002369453", \
-            "0.007235631, 0.007309965, 0.007449124, 0.007668619, 0.00792901, 0.008110376, 0.002433756", \
-            "0.007076586, 0.007134452, 0.00724229, 0.007419061, 0.007683036, 0.007925568, 0.002879182", \
-            "0.007048798, 0.007092405, 0.007181416, 0.007339889, 0.007569091, 0.007846432, 0.003538134", \
-            "0.007090396, 0.007124576, 0.007201886, 0.007336014, 0.007573674, 0.007835738, 0.004207124", \
-            "0.007306019, 0.007325137, 0.007378914, 0.007474997, 0.00767078, 0.007945198, 0.005589832", \
-            "0.007603985, 0.007611959, 0.00764481, 0.007722007, 0.007876169, 0.008158533, 0.006694979" );
+            "0.007616621, 0.00772843, 0.007932696, 0.008170199, 0.008332779, 0.008432874, 0.008467723", \
+            "0.007562155, 0.007672181, 0.007867986, 0.008106072, 0.008276756, 0.008381421, 0.008416392", \
+            "0.007454607, 0.007548697, 0.007716971, 0.00794714, 0.008150928, 0.008289343, 0.008336628", \
+            "0.007261437, 0.007335772, 0.007474748, 0.007693866, 0.007938403, 0.008132593, 0.008213394", \
+            "0.007104138, 0.007161182, 0.007268244, 0.007446259, 0.007685729, 0.007948887, 0.00807863", \
+            "0.007076322, 0.007119697, 0.007208478, 0.00736711, 0.007578457, 0.007868102, 0.008036894", \
+            "0.007117929, 0.007152484, 0.007229714, 0.007361414, 0.00758738, 0.007860197, 0.008050561", \
+            "0.007335387, 0.007355076, 0.007408627, 0.00750601, 0.007683279, 0.007968056, 0.008194387", \
+            "0.007634241, 0.007642315, 0.007673228, 0.007750189, 0.007884288, 0.008186484, 0.008418029" );
         }
         fall_power (pils_power_9x7) {
           values ( \
-            "0.0132669, 0.01331751, 0.01345894, 0.01372716, 0.01398902, 0.01412213, 0.014277", \
-            "0.0131054, 0.01315654, 0.01329544, 0.01356213, 0.01382238, 0.01395883, 0.0141254", \
-            "0.01293812, 0.01298832, 0.01312556, 0.01338826, 0.01364621, 0.01378477, 0.01397374", \
-            "0.01281337, 0.01286334, 0.01299697, 0.01324755, 0.01350382, 0.01364869, 0.01388557", \
-            "0.01271939, 0.01276135, 0.01287671, 0.01310406, 0.01336576, 0.01353593, 0.01384859", \
-            "0.01269459, 0.01272098, 0.01281117, 0.01301351, 0.01327683, 0.01347172, 0.01382096", \
-            "0.01270717, 0.01272401, 0.0127962, 0.01297586, 0.01323212, 0.01344349, 0.01379583", \
-            "0.01284137, 0.01283354, 0.01286648, 0.01300326, 0.01323812, 0.01346653, 0.01378568", \
-            "0.01306841, 0.01303926, 0.01303876, 0.01313827, 0.0133505, 0.01358443, 0.01385888" );
+            "0.01326425, 0.01331443, 0.01345589, 0.01372772, 0.01398999, 0.01412113, 0.01418586", \
+            "0.01310289, 0.01315333, 0.01329513, 0.01356478, 0.01382707, 0.01395915, 0.01402682", \
+            "0.01293578, 0.01298369, 0.01312291, 0.01338982, 0.01364875, 0.01378241, 0.01385374", \
+            "0.01281038, 0.01286008, 0.0129963, 0.01325085, 0.01350771, 0.01364831, 0.01372864", \
+            "0.01271399, 0.01275371, 0.01287167, 0.01310459, 0.01336801, 0.01353294, 0.01363856", \
+            "0.01269083, 0.01271821, 0.0128104, 0.01301603, 0.01328052, 0.01347299, 0.01359928", \
+            "0.01270516, 0.01272145, 0.01279289, 0.01297498, 0.01323488, 0.01344242, 0.01358521", \
+            "0.01283709, 0.01282865, 0.01286327, 0.01300232, 0.01323804, 0.01346383, 0.01362479", \
+            "0.01306284, 0.01303452, 0.01303417, 0.0131358, 0.01334954, 0.01358124, 0.01375164" );
         }
       }
     }

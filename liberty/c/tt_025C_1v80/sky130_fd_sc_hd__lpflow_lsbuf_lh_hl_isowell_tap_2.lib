@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain"
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain" -jobs 2
    Cell sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2, corner tt_025C_1v80 (tt, 25 C), netlist flavour c:
    sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2.spice sha256 d91c7c7820462e34ea1b3f7704af772d35362348b558ae564c28034fb8d31549
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -50,6 +50,7 @@ library (pils_c_sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2_tt_025C_1v80) 
     area : 35.0336;
     is_level_shifter : true;
     level_shifter_type : HL_LH;
+    input_voltage_range (0.935937, 2.1);
     pg_pin (VGND) {
       pg_type : primary_ground;
       voltage_name : VGND;
@@ -165,13 +166,13 @@ library (pils_c_sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2_tt_025C_1v80) 
         related_pin : "A";
         rise_power (pils_power_7x7) {
           values ( \
-            "0.05099069, 0.05110372, 0.05135118, 0.0517788, 0.05232622, 0.05273992, 0.04641823", \
-            "0.05118072, 0.05129248, 0.05154021, 0.05196484, 0.05251307, 0.05292834, 0.0466481", \
-            "0.05307338, 0.05318614, 0.05343288, 0.05386007, 0.05440474, 0.05482177, 0.04863483", \
-            "0.05865532, 0.0587691, 0.05901485, 0.05944088, 0.05998329, 0.06040111, 0.05445231", \
-            "0.06754176, 0.06765458, 0.06789945, 0.06832208, 0.06885903, 0.06928618, 0.06403165", \
-            "0.08017501, 0.08028471, 0.08052705, 0.08095448, 0.08145906, 0.08190415, 0.07822399", \
-            "0.09659752, 0.09670707, 0.09694751, 0.09736098, 0.09780652, 0.09833009, 0.09692739" );
+            "0.05099069, 0.05110372, 0.05135118, 0.0517788, 0.05232622, 0.05273992, 0.05291362", \
+            "0.05118072, 0.05129248, 0.05154021, 0.05196484, 0.05251307, 0.05292834, 0.05309608", \
+            "0.05307338, 0.05318614, 0.05343288, 0.05386007, 0.05440474, 0.05482177, 0.05499121", \
+            "0.05865532, 0.0587691, 0.05901485, 0.05944088, 0.05998329, 0.06040111, 0.06057061", \
+            "0.06754176, 0.06765458, 0.06789945, 0.06832208, 0.06885903, 0.06928618, 0.06945769", \
+            "0.08017501, 0.08028471, 0.08052705, 0.08095448, 0.08145906, 0.08190415, 0.08208422", \
+            "0.09659752, 0.09670707, 0.09694751, 0.09736098, 0.09780652, 0.0983301, 0.09850525" );
         }
         fall_power (pils_power_7x7) {
           values ( \

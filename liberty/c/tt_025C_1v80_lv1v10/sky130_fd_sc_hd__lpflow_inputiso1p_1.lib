@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain"
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain" -jobs 2
    Cell sky130_fd_sc_hd__lpflow_inputiso1p_1, corner tt_025C_1v80_lv1v10 (tt, 25 C), netlist flavour c:
    sky130_fd_sc_hd__lpflow_inputiso1p_1.spice sha256 daf38a0e1c469a5a4c49162aedf8dc8cdaf8bd4262b50db7ccaa14a71e014008
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -124,8 +124,8 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80_lv1v10) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       input_signal_level : VPWR;
-      capacitance : 0.001620581;
-      rise_capacitance : 0.001620539;
+      capacitance : 0.001621037;
+      rise_capacitance : 0.001621451;
       fall_capacitance : 0.001620623;
       max_transition : 1.5;
       isolation_cell_enable_pin : true;
@@ -247,15 +247,15 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80_lv1v10) {
         related_pin : "A";
         rise_power (pils_power_9x7) {
           values ( \
-            "0.007004785, 0.007132155, 0.007351715, 0.007596886, 0.007746927, 0.007835447, 0.00701413", \
-            "0.006983244, 0.007103747, 0.007315675, 0.007566496, 0.007727213, 0.007821166, 0.007001709", \
-            "0.006866768, 0.00696658, 0.007148225, 0.007400975, 0.00760716, 0.007739386, 0.006945029", \
-            "0.006655113, 0.006731949, 0.00688087, 0.007116222, 0.007368996, 0.007565581, 0.006835067", \
-            "0.006478287, 0.006534958, 0.006648829, 0.006834478, 0.007088069, 0.007354789, 0.006767888", \
-            "0.006448992, 0.006492349, 0.006582851, 0.006747609, 0.006970422, 0.007268815, 0.006824426", \
-            "0.006496813, 0.006530826, 0.006608231, 0.006743971, 0.006982828, 0.007259801, 0.006937236", \
-            "0.006728087, 0.006742814, 0.006795373, 0.006886384, 0.007072942, 0.007367945, 0.007256473", \
-            "0.007036129, 0.007041948, 0.007067546, 0.007140145, 0.007277964, 0.007586995, 0.00760278" );
+            "0.007004785, 0.007132155, 0.007351715, 0.007596886, 0.007746927, 0.007835447, 0.007866651", \
+            "0.006983244, 0.007103747, 0.007315675, 0.007566496, 0.007727213, 0.007821166, 0.007849817", \
+            "0.006866768, 0.00696658, 0.007148225, 0.007400975, 0.00760716, 0.007739386, 0.007783098", \
+            "0.006655113, 0.006731949, 0.00688087, 0.007116222, 0.007368996, 0.007565582, 0.007639919", \
+            "0.006478287, 0.006534958, 0.006648829, 0.006834478, 0.007088069, 0.00735479, 0.00748376", \
+            "0.006448992, 0.006492349, 0.006582851, 0.006747609, 0.006970422, 0.007268815, 0.007437149", \
+            "0.006496813, 0.006530826, 0.006608231, 0.006743971, 0.006982828, 0.007259801, 0.007454588", \
+            "0.006728087, 0.006742814, 0.006795373, 0.006886384, 0.007072942, 0.007367946, 0.007598404", \
+            "0.007036129, 0.007041948, 0.007067546, 0.007140145, 0.007277964, 0.007586995, 0.007824337" );
         }
         fall_power (pils_power_9x7) {
           values ( \
@@ -274,15 +274,15 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80_lv1v10) {
         related_pin : "SLEEP";
         rise_power (pils_power_9x7) {
           values ( \
-            "0.007596248, 0.007708058, 0.007912323, 0.008149828, 0.008312413, 0.008412507, 0.007589976", \
-            "0.007541743, 0.007651769, 0.007847572, 0.00808566, 0.008256349, 0.008361013, 0.007543176", \
-            "0.007434106, 0.007528196, 0.007696469, 0.007926639, 0.008130432, 0.008268847, 0.007473462", \
-            "0.007240741, 0.007315075, 0.007454051, 0.00767317, 0.007917711, 0.0081119, 0.007378969", \
-            "0.007082975, 0.00714002, 0.00724708, 0.007425094, 0.007664566, 0.007927725, 0.007333259", \
-            "0.007054608, 0.00709798, 0.007186762, 0.007345393, 0.007556741, 0.007846387, 0.007392975", \
-            "0.00709566, 0.007130215, 0.007207444, 0.007339144, 0.007565111, 0.007837929, 0.00750128", \
-            "0.007311861, 0.007331549, 0.007385101, 0.007482484, 0.007659752, 0.00794453, 0.007820382", \
-            "0.007609491, 0.007617565, 0.007648478, 0.007725438, 0.007859538, 0.008161732, 0.008165016" );
+            "0.007616621, 0.00772843, 0.007932696, 0.008170199, 0.008332779, 0.008432874, 0.008467723", \
+            "0.007562155, 0.007672181, 0.007867986, 0.008106072, 0.008276756, 0.008381421, 0.008416392", \
+            "0.007454607, 0.007548697, 0.007716971, 0.00794714, 0.008150928, 0.008289343, 0.008336628", \
+            "0.007261437, 0.007335772, 0.007474748, 0.007693866, 0.007938403, 0.008132593, 0.008213394", \
+            "0.007104138, 0.007161182, 0.007268244, 0.007446259, 0.007685729, 0.007948887, 0.00807863", \
+            "0.007076322, 0.007119697, 0.007208478, 0.00736711, 0.007578457, 0.007868102, 0.008036894", \
+            "0.007117929, 0.007152484, 0.007229714, 0.007361414, 0.00758738, 0.007860197, 0.008050561", \
+            "0.007335387, 0.007355076, 0.007408627, 0.00750601, 0.007683279, 0.007968056, 0.008194387", \
+            "0.007634241, 0.007642315, 0.007673228, 0.007750189, 0.007884288, 0.008186484, 0.008418029" );
         }
         fall_power (pils_power_9x7) {
           values ( \

@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain"
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain" -jobs 2
    Cell sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2, corner tt_025C_1v80_lv1v10 (tt, 25 C), netlist flavour c:
    sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2.spice sha256 d91c7c7820462e34ea1b3f7704af772d35362348b558ae564c28034fb8d31549
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -50,6 +50,7 @@ library (pils_c_sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2_tt_025C_1v80_l
     area : 35.0336;
     is_level_shifter : true;
     level_shifter_type : HL_LH;
+    input_voltage_range (0.925, 2.1);
     pg_pin (VGND) {
       pg_type : primary_ground;
       voltage_name : VGND;
@@ -104,7 +105,7 @@ library (pils_c_sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2_tt_025C_1v80_l
       related_ground_pin : VGND;
       input_signal_level : VPWRIN;
       capacitance : 0.006602123;
-      rise_capacitance : 0.006606207;
+      rise_capacitance : 0.006606206;
       fall_capacitance : 0.00659804;
       max_transition : 1.5;
       level_shifter_data_pin : true;
@@ -165,13 +166,13 @@ library (pils_c_sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2_tt_025C_1v80_l
         related_pin : "A";
         rise_power (pils_power_7x7) {
           values ( \
-            "0.04876045, 0.04886913, 0.04911223, 0.0495272, 0.05003049, 0.05049452, 0.04991093", \
-            "0.04868669, 0.0487964, 0.04903898, 0.04945435, 0.04995813, 0.05042323, 0.04983955", \
-            "0.04896933, 0.04907869, 0.04932021, 0.04973632, 0.05022184, 0.05070541, 0.05012606", \
-            "0.05065887, 0.0507695, 0.05101169, 0.05142771, 0.05192753, 0.05239517, 0.05182239", \
-            "0.05662323, 0.0567333, 0.05697666, 0.05739381, 0.05786471, 0.05835573, 0.05779815", \
-            "0.07071845, 0.07082916, 0.0710723, 0.07148793, 0.07193628, 0.07244535, 0.07192721", \
-            "0.1056882, 0.1057996, 0.1060463, 0.1064769, 0.1069055, 0.1074029, 0.1069862" );
+            "0.04876045, 0.04886913, 0.04911223, 0.0495272, 0.0500305, 0.05049452, 0.05067977", \
+            "0.04868669, 0.0487964, 0.04903898, 0.04945435, 0.04995813, 0.05042323, 0.05060669", \
+            "0.04896933, 0.04907869, 0.04932021, 0.04973632, 0.05022184, 0.05070541, 0.05088996", \
+            "0.05065887, 0.0507695, 0.05101169, 0.05142771, 0.05192753, 0.05239517, 0.0525807", \
+            "0.05662323, 0.0567333, 0.05697666, 0.05739381, 0.05786471, 0.05835573, 0.05854144", \
+            "0.07071845, 0.07082916, 0.0710723, 0.07148793, 0.07193628, 0.07244535, 0.0726335", \
+            "0.1056882, 0.1057996, 0.1060463, 0.1064769, 0.1069055, 0.1074029, 0.1075969" );
         }
         fall_power (pils_power_7x7) {
           values ( \

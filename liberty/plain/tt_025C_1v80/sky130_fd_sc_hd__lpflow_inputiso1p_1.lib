@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain"
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain" -jobs 2
    Cell sky130_fd_sc_hd__lpflow_inputiso1p_1, corner tt_025C_1v80 (tt, 25 C), netlist flavour plain:
    sky130_fd_sc_hd.spice sha256 a1218c2711e9de2755f37f8dc0a1cf443485fd05ccfe9f28dccd1b27da13e4d4
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -124,8 +124,8 @@ library (pils_plain_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       input_signal_level : VPWR;
-      capacitance : 0.00107696;
-      rise_capacitance : 0.001077048;
+      capacitance : 0.001077431;
+      rise_capacitance : 0.001077988;
       fall_capacitance : 0.001076873;
       max_transition : 1.5;
       isolation_cell_enable_pin : true;
@@ -247,15 +247,15 @@ library (pils_plain_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80) {
         related_pin : "A";
         rise_power (pils_power_9x7) {
           values ( \
-            "0.004158864, 0.004342278, 0.004607025, 0.004824939, 0.004961056, 0.005006285, -0.0005996477", \
-            "0.00412458, 0.00429411, 0.004536859, 0.004765982, 0.004924912, 0.004977079, -0.0005979771", \
-            "0.003996602, 0.004128078, 0.004333831, 0.004575429, 0.004793988, 0.004882838, -0.0006113804", \
-            "0.003839825, 0.003935638, 0.004088465, 0.004313555, 0.004583284, 0.004730028, -0.0005180528", \
-            "0.003743673, 0.003809143, 0.00392994, 0.004124158, 0.004373783, 0.004580886, -7.032607e-06", \
-            "0.003782925, 0.003829567, 0.003921467, 0.004073558, 0.004320404, 0.004553442, 0.0006954532", \
-            "0.003879646, 0.003908969, 0.003984922, 0.00410165, 0.00436656, 0.004589012, 0.001378987", \
-            "0.00418945, 0.004195465, 0.0042408, 0.004313368, 0.0045366, 0.004776875, 0.00275082", \
-            "0.004555663, 0.004543572, 0.004560256, 0.004612611, 0.004801543, 0.00504317, 0.003814478" );
+            "0.004158864, 0.004342278, 0.004607025, 0.004824939, 0.004961056, 0.00500629, 0.005019185", \
+            "0.00412458, 0.00429411, 0.004536859, 0.004765982, 0.004924912, 0.004977084, 0.00498983", \
+            "0.003996602, 0.004128078, 0.004333831, 0.004575429, 0.004793988, 0.004882843, 0.004905198", \
+            "0.003839825, 0.003935638, 0.004088465, 0.004313555, 0.004583284, 0.004730032, 0.004776995", \
+            "0.003743673, 0.003809143, 0.00392994, 0.004124158, 0.004373783, 0.004580889, 0.004678253", \
+            "0.003782925, 0.003829567, 0.003921467, 0.004073558, 0.004320404, 0.004553444, 0.004684813", \
+            "0.003879646, 0.003908969, 0.003984922, 0.00410165, 0.00436656, 0.004589013, 0.004738924", \
+            "0.00418945, 0.004195465, 0.0042408, 0.004313368, 0.004536601, 0.004776876, 0.004959934", \
+            "0.004555663, 0.004543572, 0.004560256, 0.004612611, 0.004801543, 0.00504317, 0.005237515" );
         }
         fall_power (pils_power_9x7) {
           values ( \
@@ -274,15 +274,15 @@ library (pils_plain_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80) {
         related_pin : "SLEEP";
         rise_power (pils_power_9x7) {
           values ( \
-            "0.00453171, 0.004691693, 0.004929562, 0.005151659, 0.005316679, 0.005384489, -0.0002368211", \
-            "0.004484735, 0.004639394, 0.004861675, 0.005081965, 0.00526143, 0.005335676, -0.000252987", \
-            "0.004389946, 0.004514415, 0.00470167, 0.004928735, 0.005147675, 0.005254441, -0.000254426", \
-            "0.004279833, 0.004371084, 0.004517114, 0.004725032, 0.004985442, 0.005140027, -0.0001333147", \
-            "0.004218738, 0.00428306, 0.004399422, 0.004578204, 0.004821675, 0.005028209, 0.0003884156", \
-            "0.004262374, 0.004309722, 0.004397617, 0.004546488, 0.004777263, 0.005009709, 0.001085752", \
-            "0.004353735, 0.004387956, 0.00446018, 0.004571249, 0.004828214, 0.005044778, 0.001769305", \
-            "0.00464906, 0.004659551, 0.004706012, 0.004778594, 0.004996773, 0.005228073, 0.003140409", \
-            "0.004999251, 0.004994191, 0.005018899, 0.005063905, 0.005253076, 0.005490883, 0.004213234" );
+            "0.004545174, 0.004705158, 0.004943028, 0.005165121, 0.00533014, 0.005397956, 0.00542017", \
+            "0.004498232, 0.004652893, 0.004875173, 0.005095459, 0.005274923, 0.005349175, 0.005375343", \
+            "0.004403514, 0.004527984, 0.00471524, 0.004942301, 0.00516124, 0.005268011, 0.005304363", \
+            "0.004293564, 0.004384817, 0.004530849, 0.004738764, 0.004999172, 0.005153763, 0.00521962", \
+            "0.004232875, 0.004297197, 0.004413559, 0.004592341, 0.004835813, 0.00504235, 0.005149306", \
+            "0.00427699, 0.004324339, 0.004412233, 0.004561105, 0.004791878, 0.005024328, 0.005159452", \
+            "0.004368827, 0.004403049, 0.004475272, 0.004586341, 0.004843307, 0.005059873, 0.005218835", \
+            "0.004665229, 0.00467572, 0.00472218, 0.004794763, 0.005012943, 0.005244245, 0.005429742", \
+            "0.00501646, 0.0050114, 0.005036107, 0.005081114, 0.005270285, 0.005508094, 0.005702156" );
         }
         fall_power (pils_power_9x7) {
           values ( \

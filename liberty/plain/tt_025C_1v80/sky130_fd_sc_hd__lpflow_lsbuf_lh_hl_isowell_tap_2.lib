@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain"
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain" -jobs 2
    Cell sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2, corner tt_025C_1v80 (tt, 25 C), netlist flavour plain:
    sky130_fd_sc_hd.spice sha256 ec72686efa2d04fc034959295aa015179040c870d650199ad6238959357c9cc7
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -50,6 +50,7 @@ library (pils_plain_sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2_tt_025C_1v
     area : 35.0336;
     is_level_shifter : true;
     level_shifter_type : HL_LH;
+    input_voltage_range (0.925, 2.1);
     pg_pin (VGND) {
       pg_type : primary_ground;
       voltage_name : VGND;
@@ -165,13 +166,13 @@ library (pils_plain_sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2_tt_025C_1v
         related_pin : "A";
         rise_power (pils_power_7x7) {
           values ( \
-            "0.03321699, 0.03338966, 0.03373431, 0.0342356, 0.0347706, 0.03505941, 0.02936254", \
-            "0.03374942, 0.03392259, 0.03426749, 0.03476783, 0.03530357, 0.03559233, 0.02993282", \
-            "0.03632613, 0.03649912, 0.03684309, 0.03734375, 0.03787934, 0.03816772, 0.03259511", \
-            "0.04174243, 0.04191482, 0.04225888, 0.04275697, 0.04328987, 0.04358053, 0.03824739", \
-            "0.04978226, 0.04995529, 0.05029692, 0.05077331, 0.05130978, 0.05161796, 0.04695257", \
-            "0.06052498, 0.06069202, 0.06102255, 0.06150924, 0.06206716, 0.06234962, 0.05912709", \
-            "0.07397016, 0.07413536, 0.07446618, 0.07494164, 0.07538872, 0.07580045, 0.07457507" );
+            "0.03321699, 0.03338966, 0.03373431, 0.0342356, 0.0347706, 0.03505941, 0.03514793", \
+            "0.03374942, 0.03392259, 0.03426749, 0.03476783, 0.03530357, 0.03559233, 0.03567976", \
+            "0.03632613, 0.03649912, 0.03684309, 0.03734375, 0.03787934, 0.03816772, 0.03825859", \
+            "0.04174243, 0.04191482, 0.04225888, 0.04275697, 0.04328987, 0.04358053, 0.04367152", \
+            "0.04978226, 0.04995529, 0.05029692, 0.05077331, 0.05130978, 0.05161796, 0.05171312", \
+            "0.06052498, 0.06069202, 0.06102255, 0.06150924, 0.06206716, 0.06234962, 0.0624552", \
+            "0.07397016, 0.07413536, 0.07446618, 0.07494164, 0.07538872, 0.07580045, 0.07590073" );
         }
         fall_power (pils_power_7x7) {
           values ( \
