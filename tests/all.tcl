@@ -15,7 +15,11 @@ if {$kind in {unit sim}} {
     puts stderr "usage: tclsh tests/all.tcl unit|sim|FOLDER"
     exit 2
 }
-tcltest::configure -testdir $suiteDir -file *.test -singleproc 1 -verbose {error}
+# tcltest skips l.*.test unless told otherwise, and its temporary folder is the working folder,
+# which two runs at once would share.
+set tmp [file join [file dirname $here] build tests [pid]]
+file mkdir $tmp
+tcltest::configure -testdir $suiteDir -file *.test -notfile {} -tmpdir $tmp -singleproc 1 -verbose {error}
 
 # runAllTests resets its counts at the end; keep the last totals it reaches
 set ::totals {Total 0 Failed 0}
@@ -32,4 +36,5 @@ set anyFailure [tcltest::runAllTests]
 if {[dict get $::totals Total] == 0} { puts stderr "no test ran"; exit 1 }
 puts "tests in [file tail $suiteDir]: [dict get $::totals Total] run, [dict get $::totals Failed] failed"
 if {$anyFailure} { puts stderr "a test failed, or a test file could not be sourced" }
+file delete -force $tmp
 exit [expr {$anyFailure || [dict get $::totals Failed] > 0}]

@@ -1,4 +1,6 @@
-# Shared set-up of the PILS tests: the package from lib/, the project root, and the test folders.
+# ==================================================================================================
+# common.tcl: shared set-up of the tests
+# ==================================================================================================
 set ::pils_tests [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $::pils_tests] lib]
 package require pils

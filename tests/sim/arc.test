@@ -1,6 +1,6 @@
-# arc.sp in ngspice (make test-sim runs signoff extract first): the VDDL cliff as a result, not an
-# error (design review R2.4); one point of the alter loop against a fresh one-point session; the
-# energy of an edge against C V^2 (a hand calculation).
+# ==================================================================================================
+# arc.test: arc.sp in ngspice
+# ==================================================================================================
 source [file join [file dirname [info script]] .. common.tcl]
 
 set TAP sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2

@@ -1,5 +1,6 @@
-# What PILS derives from the netlist (pg_type, related_power_pin, related_ground_pin, arcs and their
-# side states) and checks against cells/CELL.tcl. Reads the kit's plain SPICE; no simulator.
+# ==================================================================================================
+# cell.test: netlist-derived pins, rails and arcs
+# ==================================================================================================
 source [file join [file dirname [info script]] .. common.tcl]
 
 set TAP sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2

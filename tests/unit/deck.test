@@ -1,5 +1,6 @@
-# Filled decks, without a simulator: thresholds as shares of each pin's own rail, the stop time from
-# the specification's delay limit, and loops changed by alter only (design review R3.4).
+# ==================================================================================================
+# deck.test: filled decks and product corners
+# ==================================================================================================
 source [file join [file dirname [info script]] .. common.tcl]
 
 set TAP sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2

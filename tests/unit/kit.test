@@ -1,5 +1,6 @@
-# The kit header reader: units read (never typed in), thresholds, voltage_map, the check that all
-# headers agree, corner names. Design review R2.6.
+# ==================================================================================================
+# kit.test: kit header reader, header checks and corner names
+# ==================================================================================================
 source [file join [file dirname [info script]] .. common.tcl]
 
 test kit-1.1 {units are read from the header, in SI} -body {

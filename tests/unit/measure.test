@@ -1,5 +1,6 @@
-# The parser of what a deck prints: every line known, pils_done last, no NaN, a delay only where the
-# output switched, and the output's switched flag always there (design review R2.4).
+# ==================================================================================================
+# measure.test: the arc bench reader
+# ==================================================================================================
 source [file join [file dirname [info script]] .. common.tcl]
 
 # A case file without its first line, which says what the case is.

@@ -1,5 +1,6 @@
-# reports/first-cells.md: the worst arc error of signoff's items, in both orders, and a missing
-# report.json that fails.
+# ==================================================================================================
+# report.test: reports from signoff report.json
+# ==================================================================================================
 source [file join [file dirname [info script]] .. common.tcl]
 
 test report-1.1 {the worst |table / ngspice - 1| is found whichever item comes first} -body {

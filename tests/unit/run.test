@@ -1,5 +1,6 @@
-# The cache key (design review R2.6): a changed byte of a model file, of .spiceinit, of the netlist or
-# of the deck gives another key; the same inputs give the same key.
+# ==================================================================================================
+# run.test: the cache key and results JSON
+# ==================================================================================================
 source [file join [file dirname [info script]] .. common.tcl]
 
 # The key of texts written as files in the test's folder.

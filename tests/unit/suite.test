@@ -23,6 +23,16 @@ test suite-1.1 {a file that errors while it is sourced makes the test command ex
     file delete -force $planted
 } -result {1 0}
 
+test suite-1.3 {a test file whose name starts with l is run, not skipped} -setup {
+    file delete -force $planted
+    file mkdir $planted
+    spit [file join $planted leakage.test] "package require tcltest\nnamespace import ::tcltest::*\ntest l-1 {} -body {expr 1} -result 2\ncleanupTests\n"
+} -body {
+    run_suite $planted
+} -cleanup {
+    file delete -force $planted
+} -result 1
+
 test suite-1.2 {a failing test makes the test command exit non-zero} -setup {
     file delete -force $planted
     file mkdir $planted

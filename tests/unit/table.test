@@ -1,5 +1,6 @@
-# Tables: bilinear interpolation (the one refine uses), the refinement rule, the slowest side state,
-# and the energy and capacitance arithmetic, each against a hand calculation.
+# ==================================================================================================
+# table.test: interpolation, refinement rule, energy and leakage arithmetic
+# ==================================================================================================
 source [file join [file dirname [info script]] .. common.tcl]
 
 # A table whose four corners differ in every cell: index_1 {1 2 4}, index_2 {10 20 40}.
