@@ -6,6 +6,7 @@ namespace eval pils::corner {
     variable specs {}
     variable limits {}
     variable headerCache {}
+    variable modelFiles {}
     # limits of one number each; the others take their own arguments
     variable numberLimits {
         settle_share refine_margin refine_floor refine_max_points session_rss_limit
@@ -179,8 +180,10 @@ proc pils::corner::model_lib {} {
 }
 
 proc pils::corner::model_files {process {lib {}}} {
+    variable modelFiles
     if {$lib eq ""} { set lib [model_lib] }
-    return [Section $lib $process 0]
+    if {![dict exists $modelFiles $lib $process]} { dict set modelFiles $lib $process [Section $lib $process 0] }
+    return [dict get $modelFiles $lib $process]
 }
 
 proc pils::corner::Section {path section depth} {

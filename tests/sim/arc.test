@@ -154,4 +154,39 @@ test arc-6.1 {the window limit: X falling to settle_share just after ramp + 1.5 
     file delete -force $dir
 } -result {0 0 1 1}
 
+test arc-7.1 {A's rise_capacitance and fall_capacitance in the committed plain sample against each edge's charge
+              over 1.8 V in a deck of its own, within 1%} -body {
+    set c [pils::cell::load $ISO plain]
+    set ramp [expr {0.1e-9 / 0.6}]
+    set dir [file join [tcltest::temporaryDirectory] pils_pincap]
+    file mkdir $dir
+    spit [file join $dir netlist.spice] [dict get $c netlist text]
+    spit [file join $dir pincap.sp] [string map [list @RAMP@ $ramp @MODELS@ [pils::corner::model_lib] \
+        @NETLIST@ netlist.spice @T1E@ [expr {1e-11 + $ramp}] @T2E@ [expr {5.01e-9 + $ramp}] @RESULTS@ pincap.txt] \
+        [slurp [case pincap_second.sp]]]
+    exec env -C $dir SPICE_USERINIT_DIR=[file dirname [pils::run::spiceinit]] ngspice -b pincap.sp
+    set text [slurp [file join $dir pincap.txt]]
+    regexp {q_rise = (\S+)} $text -> qr
+    regexp {q_fall = (\S+)} $text -> qf
+    set lib [slurp [file join $::pils::root liberty plain tt_025C_1v80 $ISO.lib]]
+    regexp {pin \(A\) \{[^\}]*rise_capacitance : (\S+);\s*fall_capacitance : (\S+);} $lib -> cr cf
+    # pF in the sample, F and C here
+    set out {}
+    foreach {q w} [list $qr $cr $qf $cf] {
+        lappend out [expr {abs(abs($q) / 1.8 - $w * 1e-12) <= 0.01 * $w * 1e-12}]
+    }
+    lappend out [expr {$qr < 0 && $qf > 0}]
+} -cleanup {
+    file delete -force $dir
+} -result {1 1 1}
+
+test arc-5.2 {a cell with no low rail: the two tt corners come from one session and carry equal tables} -body {
+    set out [file join [tcltest::temporaryDirectory] pils_shared]
+    set paths [pils::models::build [list [list $ISO tt_025C_1v80 c] [list $ISO tt_025C_1v80_lv1v10 c]] "tests/sim/arc.test arc-5.2" {} $out]
+    set tables [lmap p $paths { regexp -all -inline {values \([^;]*\);} [slurp $p] }]
+    list [llength $paths] [expr {[lindex $tables 0] eq [lindex $tables 1]}] [llength [lindex $tables 0]]
+} -cleanup {
+    file delete -force $out
+} -result {2 1 12}
+
 cleanupTests
