@@ -12,6 +12,11 @@ delay_limit tt_025C_1v80         4.0
 delay_limit tt_025C_1v80_lv1v10  5.0
 delay_limit ss_125C_1v60_lv1v20 10.0
 
+# the VDDL sweeps' study corners (use case 1): their longest delay in the fit ranges is 2.36 ns
+delay_limit ss_n40C_1v60_vddl   10.0
+delay_limit tt_025C_1v80_vddl   10.0
+delay_limit ss_125C_1v60_vddl   10.0
+
 # An output has switched once it has gone from within this share of its swing of one rail to within
 # it of the other by the end of its window; a DC level is 0 or 1 within it, else neither.
 settle_share 0.1

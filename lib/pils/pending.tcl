@@ -123,3 +123,32 @@ proc pils::pending::check {path {configs {}}} {
     }
     return $bad
 }
+
+# ---- parts left out of a published model ---------------------------------------------------------
+
+# omitted_agree PENDING OMITTED PREFIX -> problems: every part that OMITTED (one "PART  reason" line
+# each, # comments) lists must stand as omitted:PREFIX/PART, and every such row must name one of them.
+proc pils::pending::omitted_agree {pendingPath omittedPath prefix} {
+    foreach p [list $pendingPath $omittedPath] {
+        if {![file exists $p]} { error "pils: no $p" }
+    }
+    set left {}
+    foreach line [split [pils::run::read_file $omittedPath] \n] {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        if {![regexp {^(\S+)\s+\S} $line -> part]} { error "pils: $omittedPath: '$line' names no part and error" }
+        lappend left "omitted:$prefix/$part"
+    }
+    set rows {}
+    foreach r [rows [pils::run::read_file $pendingPath]] {
+        lassign $r n key
+        if {[string match "omitted:$prefix/*" $key]} { lappend rows $key }
+    }
+    set out {}
+    foreach k $left {
+        if {$k ni $rows} { lappend out "$k is left out of the published model and does not stand on the list" }
+    }
+    foreach k $rows {
+        if {$k ni $left} { lappend out "$k stands on the list, and the model leaves out no such part" }
+    }
+    return $out
+}

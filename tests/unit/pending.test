@@ -54,4 +54,19 @@ test pending-3.1 {the committed list passes, line numbers name a bad row, and a 
     file delete -force $path
 } -match glob -result {{} {{line 4: pils:arcs: a row for the whole arcs check*}} 1}
 
+test pending-4.1 {left-out parts and omitted: rows: both ways, and a missing file fails} -body {
+    set dir [file join [tcltest::temporaryDirectory] pils_omitted]
+    file mkdir $dir
+    spit [file join $dir omitted.txt] "# generated\ncell/A-X/fall/tt  worst unseen error 8.20%\n"
+    spit [file join $dir ok] "omitted:ekv/cell/A-X/fall/tt  worst unseen error 8.20%\n"
+    spit [file join $dir missing] "unbuilt:x  not yet\n"
+    spit [file join $dir stale] "omitted:ekv/cell/A-X/fall/tt  8.20%\nomitted:ekv/cell/A-X/rise/tt  it passes now\n"
+    list [pils::pending::omitted_agree [file join $dir ok] [file join $dir omitted.txt] ekv] \
+         [llength [pils::pending::omitted_agree [file join $dir missing] [file join $dir omitted.txt] ekv]] \
+         [llength [pils::pending::omitted_agree [file join $dir stale] [file join $dir omitted.txt] ekv]] \
+         [catch {pils::pending::omitted_agree [file join $dir ok] [file join $dir none.txt] ekv}]
+} -cleanup {
+    file delete -force $dir
+} -result {{} 1 1 1}
+
 cleanupTests

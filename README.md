@@ -1,52 +1,88 @@
 # PILS: Power-domain Isolation and Level-shifter Sign-off
 
-PILS characterises the sky130_fd_sc_hd lpflow level shifters, isolation cells and KAPWR cells with
-ngspice, each supply rail a voltage source of its own, and writes multi-rail Liberty: one library
-per cell, corner and netlist flavour (`build/lib/FLAVOUR/CORNER/CELL.lib`, FLAVOUR `c` for Magic's
-C-only extraction of the kit layout, `plain` for the kit's SPICE). Every table entry is a measured
-ngspice value; units, thresholds and slew derate come from the kit's Liberty header.
+PILS characterises the sky130_fd_sc_hd lpflow level shifters and isolation cells with ngspice, each
+supply rail a voltage source of its own, and writes multi-rail Liberty. Every table entry, leakage
+figure and attribute it writes is a value from its own ngspice runs; units, thresholds and slew
+derate come from the kit's Liberty header. It also measures leakage per pg_pin and state with the
+source domain off, audits the kit's shipped Liberty attributes against measurement, and fits the
+near-threshold EKV current and delay model to the level shifter across its input rail.
 
-Built so far (issue 2, the method on the first cells): lpflow_lsbuf_lh_hl_isowell_tap_2 (A to X,
-A on VPWRIN) and lpflow_inputiso1p_1 (A to X and SLEEP to X) at tt_025C_1v80 (c and plain),
-tt_025C_1v80_lv1v10 and ss_125C_1v60_lv1v20 (c). What is not built yet is listed, with its reason,
-in `signoff/pending`.
+## 1. Function
 
-## Set up a fresh machine
+One library is written per cell, corner and netlist flavour, as `build/lib/FLAVOUR/CORNER/CELL.lib`
+(library `pils_FLAVOUR_CELL_CORNER`). FLAVOUR `c` is Magic's C-only extraction of the kit layout,
+the netlist signoff simulates; `plain` is the kit's SPICE. The corners are the specification's
+(spec/corners.tcl), listed in the table below.
 
-The machine's tools (ngspice, OpenSTA's `sta`, yosys, magic and `signoff`) must be on PATH;
-`make setup` adds Debian's tcllib and GNU time. Then:
+| corner | process | temperature | VPWR, VPB | VPWRIN, LOWLVPWR | flavours |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | tt | 25 °C | 1.80 V (kit voltage_map) | 1.80 V (kit voltage_map) | c, plain |
+| ss_125C_1v60_lv1v20 | ss | 125 °C | 1.60 V | 1.20 V | c |
+| tt_025C_1v80_lv1v10 | tt | 25 °C | 1.80 V | 1.10 V | c |
 
-    make setup models     # the main job: characterise the default cells and corners
-    make setup test       # the tests: tcltest, without and with ngspice
+The cells written so far are given below; the others stand in `signoff/pending` with their reason.
 
-`make signoff` then runs both sign-off configurations, and `make ci` (`bash .ci/run`) does all of
-it from a clean clone, as CI does.
+| cell | arcs | pg_pin |
+|---|---|---|
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | A to X (A on VPWRIN) | VPWR, VPWRIN, VGND, VPB |
+| lpflow_inputiso1p_1 | A to X, SLEEP to X | VPWR, VGND, VPB, VNB |
 
-## signoff
+The level shifter's `level_shifter_type` and `input_voltage_range` are measured at each written
+corner: the shifter is run with its input rail 0.3 V below and above VPWR, and the lowest input rail
+at which both edges switch within the corner's delay limit is found by bisection to 10 mV.
 
-PILS needs the sign-off tool `signoff` (`signoff help`), which simulates the written Liberty
-again and judges it: `signoff run signoff/pils.toml` (extracted netlists, three corners) and
+## 2. Setting up a fresh machine
+
+The machine's tools (ngspice, OpenSTA's `sta`, yosys, magic, `signoff`, coreutils `sha256sum`) must
+be on PATH. `make setup` adds Debian's tcllib and GNU time and makes `.venv` with numpy, scipy,
+lmfit and pytest. Two commands then do the work:
+
+    make setup models     # the main job: characterise the cells at the corners
+    make setup test       # the tests: tcltest without and with ngspice, and pytest
+
+`make ci` (`bash .ci/run`) runs everything CI runs, from a clean clone.
+
+## 3. Sign-off
+
+PILS needs the sign-off tool `signoff` (`signoff help`), which simulates the written Liberty again
+and judges it: `signoff run signoff/pils.toml` (extracted netlists, three corners) and
 `signoff run signoff/pils_plain.toml` (kit SPICE, tt_025C_1v80). Its last line is the verdict, and
 only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands on
-`signoff/pending`; that is not a sign-off. PILS writes no check that signoff makes.
+`signoff/pending`, which is not a sign-off. PILS writes no check that signoff makes.
 
-## Commands
+## 4. Commands
 
-    bin/pils models ?-cells "..."? ?-corners "..."? ?-flavours "c plain"? ?-jobs N?
-    bin/pils decks                the filled decks and their cache keys
-    bin/pils refine               grow spec/grids.tcl (a developer step, never run in CI)
-    bin/pils report               reports/first-cells.md from signoff's report.json files
-    bin/pils header ?-corner C?   the checked kit header that corner C measures with
+The commands of `bin/pils` are listed below; `make` targets of the same names call them.
 
-## Layout
+| command | does |
+|---|---|
+| `pils models ?-cells ..? ?-corners ..? ?-flavours ..? ?-jobs N?` | characterise and write `build/lib` |
+| `pils decks ...` | the filled arc decks and their cache keys, for an outside engine |
+| `pils refine ...` | grow `spec/grids.tcl`; a developer step, never in CI |
+| `pils devices`, `pils sweep`, `pils fit ?--check?` | device sweeps, VDDL sweeps, the EKV fit and its unseen-point gate |
+| `pils bench` | the same points three ways (`reports/bench.md`) |
+| `pils leakage ?--check?` | leakage per pg_pin and state (`reports/leakage.md`) and its direct-run check |
+| `pils audit ?-corners ..? ?-cells ..?` | the kit's Liberty attributes against measurement (`reports/audit.md`) |
+| `pils pending` | fails on a row of `signoff/pending` behind which an accuracy gate could stand |
+| `pils report` | `reports/first-cells.md` from signoff's report.json files |
+| `pils header ?-corner C?` | the checked kit header that a corner measures with |
+
+## 5. What OpenSTA reads of the written Liberty
+
+@OPENSTA@
+
+OpenSTA ignores `input_voltage_range`, `input_signal_level` and `power_down_function`; PILS writes
+them as measured, for tools that read them.
+
+## 6. Layout
 
     bin/pils, lib/pils/*.tcl      the tool (Tcl 8.6, tcllib), one namespace per file
     decks/*.sp                    deck templates; decks/spiceinit is every run's .spiceinit
-    spec/corners.tcl, limits.tcl  the specification's corners and bounds
-    spec/grids.tcl                the committed grids, written by pils refine
+    fit/ekv.py                    the EKV fitting helper (scipy, lmfit) and its pytest file
+    spec/                         the specification's corners, limits and committed grids
     cells/CELL.tcl                what the netlist cannot say about a cell
     signoff/                      the locked specification, the two configurations, pending
     liberty/                      committed samples of the written model ([[rebuilt]])
     tests/unit, tests/sim         tcltest files; tests/cases, tests/fixtures, tests/faults
     reports/                      short reports, each naming the run that made it
-    docs/review.md                the design review's findings and what covers each
+    doc/design_review.rst         the design review's findings and what covers each
