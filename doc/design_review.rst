@@ -1,26 +1,258 @@
-Design review: cases that held for the plan
-============================================
+Design review
+=============
 
-Cases from the second review of the plan that held when run or reasoned through, each in brief,
-with what was run and where the rule now stands.
+1. Scope
+--------
 
-Case 1: latch setup and hold by clock-to-Q
-------------------------------------------
+The plan of PILS was reviewed before design work by reviewers who had no part in it, each hunting one
+kind of failure (R1 ordinary operation, R2 limits and mode changes, R3 budgets); a fourth round (R4)
+reviewed the changes after the first landing. The first landing was then reviewed by second
+simulations and a read-only reading of the code (issues 7 and 8), and this project's own runs found
+more. Each finding below gives its failing case, its severity, the fix or the reason for none, and
+the test or run that covers it. Tests are named by file and test name; a run names its command.
 
-The plan's constraint bench (constraint.sp) passes a setup or hold point when Q settles within 10%
-of its rail and the clock-to-Q push-out stays under a limit. For lpflow_inputisolatch_1 that
-criterion measures nothing while the latch is transparent: Q follows D before SLEEP_B closes the
-latch, so "clock to Q" is negative and moves with D's offset, not with capture; for hold a correct Q
-has no edge at all. Nothing in the judging table checks constraints, and signoff leaves them to the
-project.
+2. Findings
+-----------
 
-Run: ``ngspice -b tests/cases/isolatch_clock_to_q_probe.sp`` beside the kit's .subckt of the cell
-(tt, 25 C, VPWR 1.8 V, 5 fF, 50 ps ramps; SLEEP_B falls at 3 ns). With D rising 1.0 ns and 0.5 ns
-before SLEEP_B falls, D to Q was 145.1 ps both times, and SLEEP_B to Q was -855.4 ps and -355.4 ps:
-it moved by the 0.5 ns of D's offset while the latch was no slower. The case holds.
+The table lists every finding in the order of its source.
 
-Rule for the constraint bench, which is not built yet (signoff/pending, brief:constraint-check):
-setup is the latest D edge for which the D to Q push-out, against a D edge well before the close,
-stays under the limit and Q still holds the new value after SLEEP_B has fallen; hold is the earliest
-D edge after the close for which Q keeps the old value. Each constraint and edge is checked at one
-point in a simulation of its own, apart from the bisection that found it.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 6 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1.1
+     - CI cannot finish in time (as R3.1).
+     - high
+     - As R3.1.
+     - As R3.1.
+   * - R1.2, R2.3
+     - Plain and extracted Liberty were written to one file, so the 25% plain gate could pass on
+       extracted numbers.
+     - high
+     - ``build/lib/FLAVOUR/CORNER/CELL.lib``, library ``pils_FLAVOUR_CELL_CORNER``, netlist sha256 in
+       the header comment.
+     - tests/sim/arc.test arc-5.1; signoff's arcs items at tt_025C_1v80 in both configurations (CI
+       stages signoff and plain).
+   * - R1.3
+     - tap_2 A to X fall, 5 fF, tt/25 °C: 388 ps at VDDL 1.2 V, 2.26 ns at 0.95 V; equation 5 allows
+       about 2.3x, the delay grows 5.8x.
+     - high
+     - The latch stage uses IS·IC(VDDL)/kfit − Ip(VPWR). Measured: it follows the rise at tt/25 °C
+       (1.56%) and both edges at ss/−40 °C (4.24% worst), but misses the tt/25 °C fall (8.20%) and
+       cannot be fitted at ss/125 °C; those three are left out and stand on signoff/pending (see F1).
+     - ``pils fit --check`` in CI (reports/ekv-fit.md, both forms side by side);
+       fit/test_ekv.py; tests/sim/arc.test arc-1.1.
+   * - R1.4
+     - The STA netlist's VDDL-side driver has no Liberty.
+     - medium
+     - A_L is a primary input with set_input_transition; not built yet (use case 4).
+     - signoff/pending unbuilt:use-case-4.
+   * - R1.5
+     - Every per-rail leakage at 25 °C is under the 10 pA floor, so a swapped rail passes.
+     - high
+     - Second method at 125 °C: each rail against the sum of its devices' terminal currents.
+     - @R15@
+   * - R2.1
+     - Shifter with VPWRIN = 0 V: ``.op`` can settle on the latch's symmetric point.
+     - high
+     - Two held states reached by a transient, end values as ``.nodeset``, latch nodes at least
+       0.9 × VPWR apart.
+     - @R21@
+   * - R2.2
+     - The fit's gate chose its own VDDL range.
+     - high
+     - fit_range in spec/limits.tcl, fixed before any fit and passed to fit/ekv.py.
+     - fit/test_ekv.py (an arc that stops switching inside the range fails; a sweep that leaves out
+       the bottom of the range fails; a model published over a narrowed range is refused); the gate
+       in CI.
+   * - R2.4
+     - Points past the VDDL cliff were deck errors; the stop time decided where the cliff was.
+     - high
+     - Each point prints switched and its final level, a delay only when switched; window = ramp +
+       1.5 × delay_limit; the floor by bisection inside a checked bracket.
+     - tests/sim/arc.test arc-1.1, 1.2, 1.3, 6.1 (just past and just before the window);
+       tests/unit/measure.test; tests/unit/shifter.test shifter-1.2; tests/sim/shifter.test
+       shifter-4.1; tests/unit/ekv.test.
+   * - R2.5
+     - CI from a clean clone on 2 cores (as R3.1).
+     - high
+     - As R3.1.
+     - As R3.1.
+   * - R2.6
+     - Product corners had no header of their own; _ccsnoise names; the cache key left out included
+       model files and .spiceinit.
+     - medium
+     - Checked tt_025C_1v80 header; names parse with an optional _ccsnoise; every included model
+       file and .spiceinit in the key.
+     - tests/unit/kit.test kit-2.x, 3.x, 5.x; tests/unit/run.test run-1.1 to 1.7, 2.1.
+   * - R3.1
+     - CI overruns: about 30,000 transients from an empty cache.
+     - high
+     - Committed grids, shared sessions (F3), one cell at one corner per fault build, stage times
+       and transient counts printed by .ci/run.
+     - Run: .ci/run on a clean clone under ``taskset -c 0,1`` (closing note of the landing).
+   * - R3.2
+     - Refinement re-simulated whole tables; a separate energy deck doubled them.
+     - medium
+     - ``pils refine`` is a developer step; energy and input charge come from the arc's own
+       transient.
+     - tests/sim/arc.test arc-4.1; lib/pils/models.tcl checks transients = grid × side states.
+   * - R3.3
+     - Faults re-characterised the shifter at every corner.
+     - medium
+     - Each fault's build remakes one cell at one corner.
+     - signoff's faults check in CI.
+   * - R3.4
+     - ``reset`` in the loop costs 0.15 s a point.
+     - medium
+     - ``alter`` for sources, loads and rails; ``option temp`` for temperature (equal to a fresh
+       session).
+     - tests/unit/deck.test deck-1.4; tests/unit/shifter.test shifter-3.1; tests/sim/arc.test
+       arc-2.1; tests/sim/ekv.test; ``make bench`` (reports/bench.md).
+   * - R3.5
+     - Session memory grew with the number of transients.
+     - medium
+     - ``save`` of measured nodes only, ``destroy all`` a point, no rawfile.
+     - tests/sim/arc.test arc-4.1; .ci/run stage rss against session_rss_limit (spec/limits.tcl).
+   * - R4.1
+     - Folding bias-pin leakage into a power pin makes inputiso1p_1's VPWR figure 15 times its
+       measurement.
+     - high
+     - leakage_power per pg_pin as measured; what OpenSTA counts is stated in the README.
+     - @R41@
+   * - R4.2
+     - "Any row under arcs fails CI" leaves a legitimate miss nowhere to stand.
+     - medium
+     - ``pils pending``: reference rows, whole-arcs rows and rows that could cover a delay or slew
+       item fail; capacitance, leakage, energy, constraint, present and omitted: rows stand.
+     - tests/unit/pending.test pending-1.1 to 1.6, 2.x, 3.1.
+   * - R4.3
+     - Internal energy depended on the window (4.44, 4.96, 5.02 fJ at 6.02, 7.52, 20 ns).
+     - high
+     - Subtract C·V_rail·(v_end − v_start) with the measured levels and each rail's DC current of
+       the state after the edge.
+     - tests/sim/arc.test arc-3.1 (hand calculation), arc-3.2 (two windows within 1%);
+       tests/unit/table.test table-4.x.
+   * - R4.4
+     - The leakage check's sessions were not in the budget.
+     - medium
+     - One check session per cell, corner and temperature, every state in it.
+     - @R44@
+   * - R4.5
+     - tcllib's sha256 of a Tcl string and sha256sum of the file differ for "* 25 °C".
+     - medium
+     - One route: coreutils sha256sum over the bytes written, checked present by .ci/run.
+     - tests/unit/run.test run-1.5 (two processes), run-1.6 (UTF-8 bytes), run-1.7.
+   * - Case 1 (second review)
+     - lpflow_inputisolatch_1: "clock to Q" is negative while the latch is transparent and moves with
+       D's offset (145.1 ps D to Q both times; −855.4 ps and −355.4 ps SLEEP_B to Q).
+     - medium
+     - Setup is the latest D edge whose push-out stays under the limit with Q holding the new value
+       after closing; hold the earliest D edge after closing that Q ignores. Not built yet.
+     - Run: tests/cases/isolatch_clock_to_q_probe.sp; signoff/pending unbuilt:constraint-check.
+   * - Issue 7.1
+     - inputiso1p_1 rise_power at 0.01 ns, 0.164805 pF, tt_025C_1v80: −0.0006 pJ (plain), 0.00186 pJ
+       (c); the end-of-window current was taken for leakage.
+     - high
+     - As R4.3. Now 0.00502 pJ (plain), 0.00786 pJ (c) for A to X.
+     - tests/sim/arc.test arc-3.1, 3.2; tests/unit/models.test models-3.1 (no negative entry in the
+       committed samples).
+   * - Issue 7.2
+     - OpenSTA counts 0.189 pW of inputiso1p_1's 2.929 pW: only primary_power pg_pins.
+     - high
+     - None in the library: the per-pin figures stay as measured; the README states OpenSTA's share.
+     - @I72@
+   * - Issue 7.3
+     - The CI pattern let ``pils:arcs``, ``pils*:arcs:*``, ``pils:arcs:CELL/*`` and
+       ``pils:arcs:CELL/CORNER/*/A-X/rise`` through.
+     - medium
+     - As R4.2.
+     - tests/unit/pending.test pending-1.1.
+   * - Issue 7.4
+     - tests/all.tcl exited 0 when a test file failed while being sourced.
+     - medium
+     - The exit status follows runAllTests' own failure flag.
+     - tests/unit/suite.test suite-1.1, 1.2.
+   * - Issue 7.5a
+     - rise_capacitance and fall_capacitance exchanged would pass.
+     - low
+     - Charge over swing is a difference of states, so both edges agree within 0.05% and an exchange
+       of the two measured figures moves neither by more; the writer's plumbing is tested with unequal
+       values, and each edge against a second simulation.
+     - tests/unit/models.test models-2.1; tests/unit/table.test table-9.2; tests/sim/arc.test
+       arc-7.1.
+   * - Issue 7.5b
+     - The window limit was tested only far past it.
+     - low
+     - A case just past and one just before ramp + 1.5 × delay_limit.
+     - tests/sim/arc.test arc-6.1.
+   * - Issue 7.5c
+     - ``pils::report::limits`` had no test with garbled ``signoff help limits``.
+     - low
+     - It reads a given text; a garbled one fails.
+     - tests/unit/report.test report-2.1.
+   * - Issue 7.6, mutants 07, 12, 04
+     - ``variable specs`` deleted in pils::corner::names; ``set vm {}`` deleted in pils::kit::header;
+       an argument swap in the uncalled pils::kit::Expect.
+     - low
+     - Tests for the default corners and a header without voltage_map; Expect removed. The two
+       equivalent survivors need nothing.
+     - tests/unit/deck.test deck-3.8; tests/unit/kit.test kit-2.8.
+   * - Issue 8.1
+     - The first cache key cost 9.8 s (15.8 s in the issue) in pure-Tcl sha256.
+     - medium
+     - sha256sum over the bytes on disk; model-file digests and the section's file list kept per
+       process. First key 0.84 s, later keys about 10 ms.
+     - tests/unit/run.test; .ci/run stage tools.
+   * - Issue 8.2
+     - inputiso1p_1 was simulated at tt_025C_1v80_lv1v10 though none of its rails differ.
+     - low
+     - Cells whose process, temperature and rails agree at two corners share one session with the
+       longer window; both files are written from it.
+     - tests/unit/models.test models-1.1 to 1.3; tests/sim/arc.test arc-5.2.
+   * - F1
+     - The specification's extension with the pull-up at the netlist's width cannot follow the
+       tt/25 °C fall (8.20%) and cannot be fitted at ss/125 °C (the pull-up's fitted current exceeds
+       the pull-down's where ngspice switched).
+     - high
+     - None in this release: the three entries are left out and listed. A candidate with the pull-up
+       current scaled by a share m fitted per arc (0.43 to 4.15) meets the gate (3.74% worst); it is
+       reported beside the published form and needs a review of its own before it replaces it.
+     - ``pils fit --check``; signoff/pending omitted:ekv/...; ``pils pending -omitted``
+       (tests/unit/pending.test pending-4.1).
+   * - F2
+     - Joint fit of nfet_01v8 and nfet_01v8_lvt: 53% and 37% mean squared error on 0.1 to 0.6 V at
+       tt/25 °C, against the reference's 1.5% (alone: 0.45% each).
+     - medium
+     - None: one shared σ with n solved from IC(VT) = 1 cannot serve both flavours; a second optimiser
+       found the same minimum. Reported.
+     - reports/ekv-fit.md section 1.
+   * - F3
+     - ``make bench``: 21.7x over one process per point (42.7x without the model load), against 100x;
+       a transient of the arc deck takes 0.22 s.
+     - medium
+     - None yet; stands on signoff/pending.
+     - ``pils bench`` (reports/bench.md).
+   * - F4
+     - Two pils processes at once (a test beside a build) shared build/runs/wN and deleted each other's
+       run folders: "printed no results".
+     - medium
+     - Run folders per process and worker; a run writes its deck from the job, not from build/decks.
+     - tests/sim/arc.test and tests/sim/shifter.test, run beside other pils processes.
+   * - F5
+     - tcltest skips files matching l.*.test by default (a leakage.test would never run) and keeps its
+       temporary files in the working folder.
+     - medium
+     - ``-notfile {}``; temporary files under build/tests/PID.
+     - tests/unit/suite.test suite-1.3.
+   * - F6
+     - pils::models::build paired shifter results with arc jobs by position after interleaving them.
+     - medium
+     - Arc and shifter jobs are batched as two lists; the shifter's own check of its rails stopped the
+       first build.
+     - tests/sim/arc.test arc-5.1; pils::shifter::judge checks every point's rail.

@@ -110,10 +110,10 @@ proc pils::cell::arc_of {function inputs in} {
 proc pils::cell::description {cell {file {}}} {
     if {$file eq ""} { set file [file join $::pils::root cells $cell.tcl] }
     if {![file exists $file]} { error "pils: no description cells/$cell.tcl" }
-    set d [dict create function {} source_domain {} level_shifter {} isolation {}]
+    set d [dict create function {} source_domain {} level_shifter {} isolation {} latch {}]
     set i [interp create -safe]
     foreach cmd [$i eval info commands] { if {$cmd ni {if expr set list}} { $i hide $cmd } }
-    foreach {cmd n} {function 2 source_domain 1 level_shifter 1 isolation 3} {
+    foreach {cmd n} {function 2 source_domain 1 level_shifter 1 isolation 3 latch 2} {
         $i alias $cmd pils::cell::Record $file $cmd $n
     }
     set f [open $file r]; set text [read $f]; close $f
@@ -144,6 +144,7 @@ proc pils::cell::Record {file cmd n args} {
             if {$active ni {0 1} || $level ni {0 1}} { error "isolation takes the enable pin, its active level and the clamp level (0 or 1)" }
             lappend rec isolation [dict create enable $en active $active level $level]
         }
+        latch         { lappend rec latch $args }
         default       { lappend rec $cmd [lindex $args 0] }
     }
     return

@@ -1,0 +1,6 @@
+* state @STATE@: @WHAT@, plain .op
+@ALTERS@
+op
+echo "state = @STATE@" >> @RESULTS@
+@PRINTS@
+destroy all

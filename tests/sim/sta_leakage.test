@@ -1,0 +1,87 @@
+# ==================================================================================================
+# sta_leakage.test: what OpenSTA counts of the written leakage
+# ==================================================================================================
+# OpenSTA's report_power counts only the leakage_power groups of primary_power pg_pins. For each
+# committed Liberty sample (the same files as build/lib) and each `when` state, set by case analysis,
+# OpenSTA's leakage must equal the sum of that state's primary_power groups within 1%, so that a change
+# in either is seen.
+source [file join [file dirname [info script]] .. common.tcl]
+
+proc samples {} {
+    set out {}
+    foreach path [lsort [glob -directory [file join $::pils::root liberty] */*/*.lib]] {
+        lappend out [list [lindex [file split $path] end-2] [file rootname [file tail $path]] $path]
+    }
+    return $out
+}
+
+# {OpenSTA primary total} per `when` state of the file, in W.
+proc sta_against_groups {flavour cell path} {
+    set c [pils::cell::load $cell $flavour]
+    set lib [pils::leakage::liberty $path $cell]
+    set pu [dict get $lib header units leakage_power]
+    set cases [dict get $c states]
+    set sta [pils::leakage::sta_leakage $path $c $cases]
+    set out {}
+    foreach st $cases v $sta {
+        set w [pils::cell::when_text $st]
+        set primary 0.0
+        set total 0.0
+        foreach l [dict get $lib leakage] {
+            if {[dict get $l when] ne $w} continue
+            set total [expr {$total + [dict get $l value] * $pu}]
+            if {[dict get $c pg [dict get $l pg_pin]] eq "primary_power"} { set primary [expr {$primary + [dict get $l value] * $pu}] }
+        }
+        lappend out [list $w $v $primary $total]
+    }
+    return $out
+}
+
+set n 0
+foreach s [samples] {
+    lassign $s flavour cell path
+    incr n
+    test sta-leakage-1.$n "$flavour [file tail [file dirname $path]] [string map {sky130_fd_sc_hd__ {}} $cell]: OpenSTA's leakage of each state is its primary_power groups' sum within 1%" -body {
+        set bad {}
+        foreach r [sta_against_groups $flavour $cell $path] {
+            lassign $r w v primary total
+            if {abs($v - $primary) > 0.01 * abs($primary)} { lappend bad [list $w $v $primary] }
+        }
+        set bad
+    } -result {}
+}
+
+test sta-leakage-2.1 {the n-well's groups are what OpenSTA leaves out: inputiso1p_1, c, tt_025C_1v80, A&!SLEEP} -body {
+    set path [file join $::pils::root liberty c tt_025C_1v80 sky130_fd_sc_hd__lpflow_inputiso1p_1.lib]
+    foreach r [sta_against_groups c sky130_fd_sc_hd__lpflow_inputiso1p_1 $path] {
+        if {[lindex $r 0] eq "A&!SLEEP"} { lassign $r w v primary total }
+    }
+    # VPWR 0.0002123604 nW is counted, VPB 0.004051746 nW is not
+    list [expr {abs($v - 0.0002123604e-9) < 1e-3 * 0.0002123604e-9}] [expr {$v < 0.1 * $total}]
+} -result {1 1}
+
+test sta-leakage-2.2 {VPB declared primary_power instead of nwell changes OpenSTA's figure, so the test sees a change in either} -body {
+    set src [file join $::pils::root liberty c tt_025C_1v80 sky130_fd_sc_hd__lpflow_inputiso1p_1.lib]
+    set path [file join [tcltest::temporaryDirectory] sky130_fd_sc_hd__lpflow_inputiso1p_1.lib]
+    set text [slurp $src]
+    set from "pg_pin (VPB) \{\n      pg_type : nwell;"
+    if {[string first $from $text] < 0} { error "the sample has no nwell pg_pin VPB" }
+    spit $path [string map [list $from "pg_pin (VPB) \{\n      pg_type : primary_power;"] $text]
+    set c [pils::cell::load sky130_fd_sc_hd__lpflow_inputiso1p_1 c]
+    set before [pils::leakage::sta_leakage $src $c [list {A 1 SLEEP 0}]]
+    set after [pils::leakage::sta_leakage $path $c [list {A 1 SLEEP 0}]]
+    # 0.0002123604 nW of VPWR alone, then 0.0042641064 nW with VPB's 0.004051746 nW
+    list [expr {abs($before - 0.2123604e-12) < 1e-3 * 0.2123604e-12}] [expr {abs($after - 4.2641064e-12) < 1e-3 * 4.2641064e-12}]
+} -cleanup {
+    file delete $path
+} -result {1 1}
+
+test sta-leakage-2.3 {sta on a Liberty file it cannot read fails} -body {
+    set path [file join [tcltest::temporaryDirectory] broken.lib]
+    spit $path "library (broken) \{\n  cell (\"x\") \{\n"
+    pils::leakage::sta_leakage $path [pils::cell::load sky130_fd_sc_hd__lpflow_inputiso1p_1 plain] [list {}]
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*sta*}
+
+cleanupTests

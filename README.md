@@ -69,7 +69,17 @@ The commands of `bin/pils` are listed below; `make` targets of the same names ca
 
 ## 5. What OpenSTA reads of the written Liberty
 
-@OPENSTA@
+The written Liberty gives one leakage_power group per `when` state and pg_pin as measured, VPB
+included. OpenSTA's `report_power` counts only the groups whose related_pg_pin is a primary_power
+pg_pin. It therefore leaves out VPB, which carries the n-well leakage of the off pfets and most of
+the total at 25 °C, and it would leave out a backup_power group as well. The shares it counts, with
+every input at duty 0.5, are given below (run: `pils leakage --check`; reports/leakage.md, section 3,
+gives each file's figures and names its commit). Add the VPB groups to a block's OpenSTA figure.
+
+| cell | tt_025C_1v80, c | tt_025C_1v80, plain | ss_125C_1v60_lv1v20 | tt_025C_1v80_lv1v10 |
+|---|---|---|---|---|
+| lpflow_inputiso1p_1 | 0.189 of 2.929 pW (6.5%) | 7.1% | 59.8% | 6.5% |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 2.549 of 9.189 pW (27.7%) | 28.5% | 80.9% | 15.0% |
 
 OpenSTA ignores `input_voltage_range`, `input_signal_level` and `power_down_function`; PILS writes
 them as measured, for tools that read them.
