@@ -4,12 +4,13 @@ Design review
 1. Scope
 --------
 
-The plan of PILS was reviewed before design work by reviewers who had no part in it, each hunting one
-kind of failure (R1 ordinary operation, R2 limits and mode changes, R3 budgets); a fourth round (R4)
-reviewed the changes after the first landing. The first landing was then reviewed by second
-simulations and a read-only reading of the code (issues 7 and 8), and this project's own runs found
-more. Each finding below gives its failing case, its severity, the fix or the reason for none, and
-the test or run that covers it. Tests are named by file and test name; a run names its command.
+Before design work, reviewers who had no part in the design worked concrete cases through it, each
+hunting one kind of failure (R1 ordinary operation, R2 limits and mode changes, R3 budgets); a
+fourth round (R4) took the changes made after the first landing. Second simulations of the first
+landing and a read-only reading of its code found the faults of issues 7 and 8, and this project's
+own runs found more (F1 onwards). Each finding below gives its failing case, its severity, the fix
+or the reason for none, and the test or run that covers it. Tests are named by file and test name; a
+run names its command.
 
 2. Findings
 -----------
@@ -56,13 +57,13 @@ The table lists every finding in the order of its source.
      - Every per-rail leakage at 25 °C is under the 10 pA floor, so a swapped rail passes.
      - high
      - Second method at 125 °C: each rail against the sum of its devices' terminal currents.
-     - @R15@
+     - tests/sim/leakage.test leakage-sim-2.1 (the second method at ss/125 °C, worst 0.00071% over 42 comparisons) and leakage-sim-2.2 (a patch that swaps the VPWR and VPWRIN reads fails it); ``pils leakage --check`` in CI.
    * - R2.1
      - Shifter with VPWRIN = 0 V: ``.op`` can settle on the latch's symmetric point.
      - high
      - Two held states reached by a transient, end values as ``.nodeset``, latch nodes at least
        0.9 × VPWR apart.
-     - @R21@
+     - tests/sim/leakage.test leakage-sim-1.1 (both held states stand at ss/125 °C and differ on VPWR, 92.0 and 79.0 pA), leakage-sim-1.2 (without ``.nodeset`` both land at 1.442 V and fail); tests/unit/leakage.test leakage-4.2, 4.3.
    * - R2.2
      - The fit's gate chose its own VDDL range.
      - high
@@ -124,7 +125,7 @@ The table lists every finding in the order of its source.
        measurement.
      - high
      - leakage_power per pg_pin as measured; what OpenSTA counts is stated in the README.
-     - @R41@
+     - tests/sim/sta_leakage.test (OpenSTA's leakage of each written cell and state equals the sum of its primary_power groups within 1%); README, section 5.
    * - R4.2
      - "Any row under arcs fails CI" leaves a legitimate miss nowhere to stand.
      - medium
@@ -142,7 +143,7 @@ The table lists every finding in the order of its source.
      - The leakage check's sessions were not in the budget.
      - medium
      - One check session per cell, corner and temperature, every state in it.
-     - @R44@
+     - CI stage leakage prints its sessions and wall time (14 sessions, 55 transients, about 80 s on 2 cores from an empty cache in the helper's run of ``pils leakage --check``).
    * - R4.5
      - tcllib's sha256 of a Tcl string and sha256sum of the file differ for "* 25 °C".
      - medium
@@ -166,7 +167,7 @@ The table lists every finding in the order of its source.
      - OpenSTA counts 0.189 pW of inputiso1p_1's 2.929 pW: only primary_power pg_pins.
      - high
      - None in the library: the per-pin figures stay as measured; the README states OpenSTA's share.
-     - @I72@
+     - As R4.1.
    * - Issue 7.3
      - The CI pattern let ``pils:arcs``, ``pils*:arcs:*``, ``pils:arcs:CELL/*`` and
        ``pils:arcs:CELL/CORNER/*/A-X/rise`` through.
@@ -256,3 +257,77 @@ The table lists every finding in the order of its source.
      - Arc and shifter jobs are batched as two lists; the shifter's own check of its rails stopped the
        first build.
      - tests/sim/arc.test arc-5.1; pils::shifter::judge checks every point's rail.
+   * - F7
+     - The shifter's held states with VPWRIN off: the lower latch node ends at 0.29 to 0.67 V, so the
+       nodes are 1.10 to 1.46 V apart, short of 0.9 × VPWR, at tt (all temperatures) and ss at −40
+       and 25 °C. Without ``.nodeset`` the ``.op`` lands on the symmetric point, so this is leakage
+       through the latch, not metastability.
+     - medium
+     - None: the rule is the specification's; no domain-off figure is given where it fails, and the
+       states stand on signoff/pending.
+     - reports/leakage.md, section 6; signoff/pending omitted:leakage-held-states.
+   * - F8
+     - A plain ``.op`` at the default abstol (1 pA) can leave source currents that do not sum to zero:
+       8.1 pA unaccounted on VGND (inputiso1p_1, c, tt, 25 °C, !A&SLEEP), and the arc deck's DC states
+       show the same on VGND.
+     - medium
+     - leakage.sp: abstol 1e-15 A, ``noopiter`` for plain ``.op``\ s and a per-state sum check. The arc
+       deck is left as it is: VGND is not written, the written rails agree with converged runs within
+       0.001 pA, and ``pils leakage --check`` compares every written value with a converged session.
+     - tests/sim/leakage.test leakage-sim-3.1, 3.2; tests/unit/leakage.test leakage-4.4.
+   * - F9
+     - lpflow_inputisolatch_1's three sky130_fd_pr__special_nfet_01v8 devices were skipped by the
+       netlist reader, so 13 of its 16 devices were judged.
+     - medium
+     - The reader takes ``special_`` fets; the audit stops where a subckt instance is not read as a
+       transistor.
+     - tests/unit/audit.test audit-2.5; tests/sim/audit.test audit-sim-1.5, 2.2.
+   * - F10
+     - The shipped corners had no delay_limit, so the shifter's floor could not be judged at 15 of
+       them.
+     - high
+     - delay_limit rows per shipped corner in spec/limits.tcl, from the kit's largest delay of the six
+       cells at that corner with margin; a ``_ccsnoise`` file takes its twin's.
+     - ``make audit`` (reports/audit.md).
+   * - F11
+     - The two ``_ccsnoise`` files carry their twin's library name and operating_conditions.
+     - low
+     - The corner is taken from the file name; runs are shared with the twin only where the headers
+       agree.
+     - tests/unit/audit.test audit-1.3; reports/audit.md.
+   * - F12
+     - A closed latch's ``.op`` can land at either level or between, so DC cannot tell hold from force.
+     - medium
+     - Hold runs preset through the open latch, judged per stored level.
+     - tests/unit/audit.test audit-4.2; tests/sim/audit.test audit-sim-2.2.
+   * - F13
+     - In inputiso1p_1 and isobufsrc_8 the data input also forces X, so measurement alone cannot single
+       out SLEEP as the enable.
+     - low
+     - The declared enable must be among the measured forcing pins; the wrong-enable case uses the
+       latch.
+     - tests/unit/audit.test audit-4.3; tests/sim/audit.test audit-sim-1.5.
+   * - F14
+     - A wrong function in the enabled states would give two findings.
+     - low
+     - The function rule leaves the enabled states to the clamp rule.
+     - tests/unit/audit.test audit-4.4; tests/sim/audit.test audit-sim-1.6.
+   * - F15
+     - A clamp inversion planted in the cell description is stopped by the truth-table check of
+       pils::table::leakage, so that build fails, and a crash is no catch.
+     - medium
+     - The fault is planted in what the writer emits (``(A | SLEEP) & !SLEEP``, SLEEP to X written
+       negative_unate).
+     - signoff's faults check, inputiso1p_clamp_inverted.
+   * - F16
+     - At ss_n40C_1v28 the LH point (VPWR − 0.3 V = 0.98 V) lies below the floor (1.039 V), so the
+       type is measured HL.
+     - low
+     - Kept as a finding; the measured text gives the VPWRIN of each point.
+     - reports/audit.md.
+   * - F17
+     - lpflow_lsbuf_lh_isowell_4's X does reach 0.02 to 0.10 V at ss_n40C_1v28 to 1v44, where the
+       finding "X never falls" was expected.
+     - low
+     - Reported as not found at those corners, with its runs.
+     - reports/audit.md.

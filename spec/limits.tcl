@@ -12,6 +12,23 @@ delay_limit tt_025C_1v80         4.0
 delay_limit tt_025C_1v80_lv1v10  5.0
 delay_limit ss_125C_1v60_lv1v20 10.0
 
+# the shipped corners the audit measures at; a _ccsnoise file takes its twin's
+delay_limit ff_100C_1v65          4.0
+delay_limit ff_100C_1v95          4.0
+delay_limit ff_n40C_1v56          4.0
+delay_limit ff_n40C_1v65          4.0
+delay_limit ff_n40C_1v76          4.0
+delay_limit ff_n40C_1v95          4.0
+delay_limit ss_100C_1v40         20.0
+delay_limit ss_100C_1v60         10.0
+delay_limit ss_n40C_1v28         10.0
+delay_limit ss_n40C_1v35         20.0
+delay_limit ss_n40C_1v40         20.0
+delay_limit ss_n40C_1v44         10.0
+delay_limit ss_n40C_1v60         10.0
+delay_limit ss_n40C_1v76         10.0
+delay_limit tt_100C_1v80          4.0
+
 # the VDDL sweeps' study corners (use case 1): their longest delay in the fit ranges is 2.36 ns
 delay_limit ss_n40C_1v60_vddl   10.0
 delay_limit tt_025C_1v80_vddl   10.0

@@ -77,7 +77,7 @@ proc pils::netlist::from_text {cell flavour file text} {
         if {[string index $head 0] ne "x"} continue
         # X name d g s b model params
         set model [lindex $words 5]
-        if {![regexp {sky130_fd_pr__(n|p)fet} $model]} continue
+        if {![regexp {sky130_fd_pr__(special_)?(n|p)fet} $model]} continue
         set d [dict create name [lindex $words 0] d [lindex $words 1] g [lindex $words 2] \
                    s [lindex $words 3] b [lindex $words 4] model $model]
         foreach p [lrange $words 6 end] {

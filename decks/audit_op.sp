@@ -1,0 +1,8 @@
+* state @STATE@ (@WHEN@), @MOVED_TEXT@
+@ALTERS@
+op
+echo "state = @STATE@" >> @RESULTS@
+echo "moved = @MOVED@" >> @RESULTS@
+@PRINTS@
+destroy all
+@RESTORE@

@@ -1,0 +1,352 @@
+# ==================================================================================================
+# audit.test: corner names, the shipped file reader, the judges and rules on made-up runs
+# ==================================================================================================
+source [file join [file dirname [info script]] .. common.tcl]
+
+set HEADER [pils::kit::header [fixture sky130_fd_sc_hd__tt_025C_1v80.header.lib]]
+set TT_FILE [pils::kit::kit_file tt_025C_1v80]
+set ISO sky130_fd_sc_hd__lpflow_inputiso1p_1
+
+# ---- made-up cells and runs ----------------------------------------------------------------------
+
+# A two-input cell X = A | S (or X = A & !S) on VPWR, with its netlist's rails, as plan gives it.
+proc or_plan {{and 0}} {
+    set pins {}
+    foreach p {A S} { dict set pins $p [dict create power VPWR ground VGND pnodes n_$p nnodes n_$p] }
+    dict set pins X [dict create power VPWR ground VGND pnodes x nnodes x]
+    set p [dict create name cell_or nl {ports {A S VGND VPWR X} text {}} pg {VGND primary_ground VPWR primary_power} \
+        inputs {A S} outputs X drives {A VPWR S VPWR} rails {VGND 0.0 VPWR 1.8} moved {VGND VPWR} \
+        probes {n_A n_S x} pins $pins states [pils::cell::assignments {A S}] latch {} holds {} \
+        declared_power {X VPWR}]
+    dict set p clamp [dict create enables S enable S active 1 data A cases {{- mid} {- floating}} out_level [list X [expr {!$and}]]]
+    return $p
+}
+
+proc or_declared {{function "(A) | (S)"} {enable S}} {
+    set pins [dict create A [dict create direction input related_power_pin VPWR related_ground_pin VGND] \
+        S [dict create direction input related_power_pin VPWR related_ground_pin VGND] \
+        X [dict create direction output related_power_pin VPWR related_ground_pin VGND function $function]]
+    if {$enable ne ""} { dict set pins $enable isolation_cell_enable_pin true }
+    return [dict create attrs {is_isolation_cell true} input_voltage_range {} \
+        pg {VGND {pg_type primary_ground voltage_name VGND} VPWR {pg_type primary_power voltage_name VPWR}} \
+        pins $pins latch {} sequential 0]
+}
+
+# DC levels of X at the four states (!A!S, !AS, A!S, AS)
+proc levels {a b c d} { return [lmap v [list $a $b $c $d] { dict create X $v }] }
+
+proc record {args} {
+    return [dict merge [dict create corner tt_025C_1v80 cell cell_or declared [or_declared] plan [or_plan] \
+        dc [dict create run dc0 levels [levels 0 1.8 1.8 1.8] follows {} moves {} holds {}] clamp {} shifter {} \
+        header $::HEADER audit {netlist_sha n0 shifter_skipped {}}] $args]
+}
+
+proc brief {fs} { return [lmap f $fs { list [dict get $f pin] [dict get $f attribute] [dict get $f declared] }] }
+
+# ---- corner names --------------------------------------------------------------------------------
+
+test audit-1.1 {every shipped file on this machine has a corner name of the kit's form; the two _ccsnoise files are among them} -body {
+    set f [pils::audit::files]
+    list [dict size $f] [llength [lsearch -all [dict keys $f] *_ccsnoise]]
+} -result {18 2}
+
+test audit-1.2 {nokit_025C_1v80, a missing temperature and a garbled suffix fail} -body {
+    list [catch {pils::audit::corner_of /x/sky130_fd_sc_hd__nokit_025C_1v80.lib} e1] [string match *nokit_025C_1v80* $e1] \
+         [catch {pils::audit::corner_of /x/sky130_fd_sc_hd__tt_1v80.lib} e2] [string match *tt_1v80* $e2] \
+         [catch {pils::audit::corner_of /x/sky130_fd_sc_hd__tt_025C_1v80_ccsnoize.lib} e3] [string match *ccsnoize* $e3] \
+         [catch {pils::audit::files nokit_025C_1v80}]
+} -result {1 1 1 1 1 1 1}
+
+test audit-1.3 {a _ccsnoise file is measured under its twin's name; the twin under its own} -body {
+    set f [pils::audit::files {ss_n40C_1v60_ccsnoise ss_n40C_1v60}]
+    set a [pils::audit::corner ss_n40C_1v60_ccsnoise [pils::kit::header [dict get $f ss_n40C_1v60_ccsnoise]] [dict get $f ss_n40C_1v60_ccsnoise]]
+    set b [pils::audit::corner ss_n40C_1v60 [pils::kit::header [dict get $f ss_n40C_1v60]] [dict get $f ss_n40C_1v60]]
+    list [dict get $a name] [dict get $a file_corner] [dict get $b name] [dict get $a process] [dict get $a temperature] [dict get $a rails VPWRIN]
+} -result {ss_n40C_1v60 ss_n40C_1v60_ccsnoise ss_n40C_1v60 ss -40.0 1.6}
+
+# ---- the shipped file ----------------------------------------------------------------------------
+
+# A copy of the tt file with one change, under the test's temporary folder.
+proc kit_copy {name script} {
+    set text [slurp $::TT_FILE]
+    set text [eval $script]
+    set path [file join [tcltest::temporaryDirectory] $name sky130_fd_sc_hd__tt_025C_1v80.lib]
+    spit $path $text
+    return $path
+}
+
+test audit-2.1 {the cell groups are read with the file's own line numbers} -body {
+    set l [pils::audit::library $TT_FILE [list $ISO]]
+    set line [dict get $l cells $ISO line]
+    set want [lindex [split [exec grep -n "cell (\"$ISO\")" $TT_FILE] :] 0]
+    list [expr {$line == $want}] [dict get [pils::audit::declared [dict get $l cells $ISO body]] pins X function]
+} -result {1 {(A) | (SLEEP)}}
+
+test audit-2.2 {a garbled line in an audited cell fails with that line of the file} -body {
+    set ::at [string first "cell (\"$ISO\")" [slurp $TT_FILE]]
+    set path [kit_copy garbled {
+        set i [string first {related_power_pin : "VPWR";} $text $::at]
+        set ::garbledLine [expr {[regexp -all {\n} [string range $text 0 $i]] + 1}]
+        string replace $text $i [expr {$i + 27}] {related_power_pin "VPWR" ;}
+    }]
+    list [catch {pils::audit::library $path [list $ISO]} e] [string match "*sky130_fd_sc_hd__tt_025C_1v80.lib: line $::garbledLine:*" $e]
+} -cleanup { file delete -force [file dirname $path] } -result {1 1}
+
+test audit-2.3 {a truncated file fails naming its last line, even when every audited cell is whole} -body {
+    set path [kit_copy truncated { string range $text 0 [expr {[string length $text] - 2000}] }]
+    set last [llength [split [string trimright [slurp $path] \n] \n]]
+    list [catch {pils::audit::library $path [list $ISO]} e] [string match "*line $last: the file ends with * groups open*" $e]
+} -cleanup { file delete -force [file dirname $path] } -result {1 1}
+
+test audit-2.4 {a file that closes a group it never opened fails with that line; a file without the cell fails} -body {
+    list [catch {pils::audit::Balanced "a \{\n\}\n\}\n" t.lib} e1] $e1 \
+         [catch {pils::audit::library [fixture sky130_fd_sc_hd__tt_025C_1v80.header.lib] [list $ISO]} e2] [string match "*has no cell $ISO" $e2]
+} -result [list 1 "pils: t.lib: line 3: '\}' closes no group" 1 1]
+
+test audit-2.5 {a subckt instance that the netlist reader does not take as a transistor stops the audit} -body {
+    set fets ".subckt c A Y VPWR VGND\nX0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\nX1 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends\n"
+    set more [string map {".ends" "X2 Y VGND sky130_fd_pr__res_generic_po w=1 l=1\n.ends"} $fets]
+    list [llength [dict get [pils::audit::whole [pils::netlist::from_text c plain f $fets]] devices]] \
+         [catch {pils::audit::whole [pils::netlist::from_text c plain f $more]} e] [string match "*3 instances*took 2*" $e]
+} -result {2 1 1}
+
+# ---- levels and the DC judge ---------------------------------------------------------------------
+
+test audit-3.1 {a level is logic just inside settle_share of a rail (0.18 V of 1.8 V), x just outside} -body {
+    lmap v {0.1799 0.1801 1.6201 1.6199 -0.1799} { pils::audit::logic $v 1.8 }
+} -result {0 x 1 x 0}
+
+# A made-up DC run of a one-input cell whose node n sits at V0 with A=0 and drops by DROPS {RAIL volts}.
+proc follow_run {v0 drops} {
+    set p [dict create name c inputs A outputs X states {{A 0} {A 1}} moved {VGND VPWR VPWRIN} probes {n x} \
+        rails {VGND 0.0 VPWR 1.8 VPWRIN 1.8} holds {} latch {} outputs X declared_power {X VPWR} \
+        pins [dict create A {power {} ground {} pnodes n nnodes n} X {power VPWR ground VGND pnodes x nnodes x}]]
+    set states {}
+    foreach k {0 1} {
+        set n [expr {$k ? 0.0 : $v0}]
+        set ops [list [dict create moved none probes [dict create 0 $n 1 1.8]]]
+        foreach r {VGND VPWR VPWRIN} {
+            set d [expr {$k ? ($r eq "VGND" ? 0.3 : 0.0) : [dict get $drops $r]}]
+            lappend ops [dict create moved $r probes [dict create 0 [expr {$n - $d}] 1 [expr {$r eq "VPWR" ? 1.5 : 1.8}]]]
+        }
+        lappend states [dict create state $k ops $ops]
+    }
+    return [list $p [dict create key k0 states $states holds {}]]
+}
+
+test audit-3.2 {a node follows the rail it drops with by half the step (0.15 V), whichever of two rails that is} -body {
+    lassign [follow_run 1.8 {VGND 0 VPWR 0.16 VPWRIN 0.14}] p r
+    set a [dict get [pils::audit::judge_dc $p $r] follows A]
+    lassign [follow_run 1.8 {VGND 0 VPWR 0.14 VPWRIN 0.16}] p r
+    set b [dict get [pils::audit::judge_dc $p $r] follows A]
+    list $a $b
+} -result {{power VPWR ground VGND} {power VPWRIN ground VGND}}
+
+test audit-3.3 {a node 0.181 V below its rail does not sit at it, however far it drops} -body {
+    lassign [follow_run 1.619 {VGND 0 VPWR 0.3 VPWRIN 0}] p r
+    dict get [pils::audit::judge_dc $p $r] follows A power
+} -result {}
+
+test audit-3.5 {the change a lowered rail makes is the largest over every probe and state, in either order} -body {
+    lassign [follow_run 1.8 {VGND 0 VPWR 0.2 VPWRIN 0.05}] p r
+    set a [dict get [pils::audit::judge_dc $p $r] moves]
+    lassign [follow_run 1.8 {VGND 0 VPWR 0.05 VPWRIN 0.2}] p r
+    set b [dict get [pils::audit::judge_dc $p $r] moves]
+    lmap m [list $a $b] { lmap {k v} $m { format %s=%.2f $k $v } }
+} -result {{VGND=0.30 VPWR=0.30 VPWRIN=0.05} {VGND=0.30 VPWR=0.30 VPWRIN=0.20}}
+
+test audit-3.4 {a run with a state missing, rails in another order or a probe missing fails} -body {
+    lassign [follow_run 1.8 {VGND 0 VPWR 0.3 VPWRIN 0}] p r
+    set short [dict replace $r states [lrange [dict get $r states] 0 0]]
+    set swapped $r
+    set s0 [lindex [dict get $r states] 0]
+    dict set s0 ops [lreplace [dict get $s0 ops] 1 2 [lindex [dict get $s0 ops] 2] [lindex [dict get $s0 ops] 1]]
+    dict set swapped states [lreplace [dict get $r states] 0 0 $s0]
+    set s0 [lindex [dict get $r states] 0]
+    set op [lindex [dict get $s0 ops] 0]
+    dict unset op probes 1
+    dict set s0 ops [lreplace [dict get $s0 ops] 0 0 $op]
+    set lacking [dict replace $r states [lreplace [dict get $r states] 0 0 $s0]]
+    lmap x [list $short $swapped $lacking] { catch {pils::audit::judge_dc $p $x} }
+} -result {1 1 1}
+
+# ---- isolation and the function ------------------------------------------------------------------
+
+test audit-4.1 {forcing: in A | S both inputs at 1 force X to 1; in A & !S, A=0 and S=1 force 0; one stuck state spoils a level} -body {
+    set or [pils::audit::forcing [or_plan] [dict create levels [levels 0 1.8 1.8 1.8]]]
+    set and [pils::audit::forcing [or_plan 1] [dict create levels [levels 0 0 1.8 0]]]
+    set stuck [pils::audit::forcing [or_plan] [dict create levels [levels 0 1.8 0.9 1.8]]]
+    list $or $and $stuck
+} -result {{{A 1 forces 1} {S 1 forces 1}} {{A 0 forces 0} {S 1 forces 0}} {{S 1 forces 1}}}
+
+test audit-4.2 {forcing in a latch: a pin that keeps each preset holds, one that gives one level forces it, else nothing} -body {
+    set p [dict create inputs {D E} outputs Q rails {VPWR 1.8} pins {Q {power VPWR}} holds x]
+    set h {}
+    foreach {pin level q samples} {
+        E 0 0 {0 0 0 0 0}   E 0 1 {1.8 1.8 1.8 1.8 1.8}
+        D 1 0 {0 0 0 1.8 1.8}   D 1 1 {1.8 1.8 1.8 1.8 1.8}
+        E 1 0 {0 0 0 1.8 0}   E 1 1 {1.8 1.8 1.8 1.8 0}
+        D 0 0 {0 0 0 0 0}   D 0 1 {1.8 1.8 1.8 0 0}
+    } { lappend h [dict create pin $pin level $level preset $q levels $samples] }
+    pils::audit::forcing $p [dict create holds $h]
+} -result {{E 0 holds {}}}
+
+test audit-4.3 {the isolation rule: a declared enable that forces X passes; one that does not, or none, is one finding} -body {
+    set dc [dict create run dc0 levels [levels 0 1.8 0 1.8]]
+    set ok [pils::audit::rule_isolation [record dc [dict create run dc0 levels [levels 0 1.8 1.8 1.8]]]]
+    set bad [pils::audit::rule_isolation [record dc $dc declared [or_declared "(A) | (S)" A]]]
+    set none [pils::audit::rule_isolation [record declared [or_declared "(A) | (S)" ""]]]
+    list $ok [brief $bad] [dict get [lindex $bad 0] measured] [brief $none]
+} -result {{} {{A isolation_cell_enable_pin {A true}}} {S=0 forces X to 0; S=1 forces X to 1} {{none isolation_cell_enable_pin (none)}}}
+
+test audit-4.4 {the function rule leaves the enabled states to the clamp rule and names each state that disagrees} -body {
+    set right [pils::audit::rule_function [record dc [dict create run dc0 levels [levels 0 0.2 1.8 0.1]]]]
+    set wrong [pils::audit::rule_function [record dc [dict create run dc0 levels [levels 0.4 1.8 0.1 1.8]]]]
+    list $right [dict get [lindex $wrong 0] declared] [dict get [lindex $wrong 0] measured]
+} -result {{} {(A) | (S): 0 at !A&!S, 1 at A&!S} {0.400 at !A&!S, 0.100 at A&!S}}
+
+# ---- related pins and pg pins --------------------------------------------------------------------
+
+test audit-5.1 {related pins: a declared rail that the netlist and the DC run both give passes; else one finding each} -body {
+    set follows [dict create A {power VPWR ground VGND} S {power VPWR ground VGND} X {power VPWR ground VGND}]
+    set dc [dict create run dc0 levels [levels 0 1.8 1.8 1.8] follows $follows]
+    set ok [pils::audit::rule_related [record dc $dc]]
+    set d [or_declared]
+    dict set d pins A related_power_pin VPB
+    set wrong [pils::audit::rule_related [record dc $dc declared $d]]
+    dict set follows X power {}
+    set unconfirmed [pils::audit::rule_related [record dc [dict replace $dc follows $follows]]]
+    list $ok [brief $wrong] [dict get [lindex $unconfirmed 0] measured]
+} -result {{} {{A related_power_pin VPB}} {none by the DC run, VPWR by the netlist}}
+
+test audit-5.2 {pg pins: one that reaches no device, one the subckt lacks, a voltage_name off the map, an undeclared port} -body {
+    set p [or_plan]
+    dict set p nl ports {A S VGND VPWR X KAPWR}
+    dict set p pg {VGND primary_ground VPWR none KAPWR primary_power}
+    set d [or_declared]
+    dict set d pg VPB {pg_type nwell voltage_name VPB}
+    dict set d pg VGND voltage_name VGNDX
+    set f [pils::audit::rule_pg [record plan $p declared $d dc [dict create run dc0 moves {VPWR 0.0}]]]
+    lmap x $f { list [dict get $x pin] [dict get $x attribute] [dict get $x run] }
+} -result {{VGND voltage_name header:sky130_fd_sc_hd__tt_025C_1v80.header.lib} {VPWR pg_pin audit_dc:dc0} {VPB pg_pin netlist:n0} {KAPWR pg_pin netlist:n0}}
+
+# ---- level shifter -------------------------------------------------------------------------------
+
+proc shifter_record {floorDeclared type} {
+    set pins [dict create A {power VPWRIN ground VGND pnodes n nnodes n} X {power VPWR ground VGND pnodes x nnodes x}]
+    set p [dict create name tap inputs A outputs X pins $pins rails {VPWR 1.8 VPWRIN 1.8 VGND 0.0} declared_power {X VPWR}]
+    set d [dict create attrs [list is_level_shifter true level_shifter_type $type] input_voltage_range [list $floorDeclared 2.1] \
+        pins {A {direction input} X {direction output function A}} pg {} latch {} sequential 0]
+    set s [dict create level_shifter_type HL_LH floor 0.925 bracket {0.920 0.925} lh 1 hl 1 run s0 \
+        points {{point 0 rail 1.5} {point 1 rail 2.1}}]
+    return [record cell tap plan $p declared $d shifter $s]
+}
+
+test audit-6.1 {the declared floor must lie in the last bracket (0.920, 0.925] or within floor_resolution above it} -body {
+    lmap d {0.920 0.9205 0.9349 0.9351} { llength [pils::audit::rule_shifter [shifter_record $d HL_LH]] }
+} -result {1 0 0 1}
+
+test audit-6.2 {level_shifter_type: LH only against a shifter that works both ways is one finding; a run that was not made names why} -body {
+    set f [pils::audit::rule_shifter [shifter_record 0.925 LH]]
+    set r [shifter_record 0.925 LH]
+    dict set r shifter {}
+    dict set r audit shifter_skipped "X does not reach both levels"
+    list [brief $f] [dict get [lindex $f 0] measured] [lmap x [pils::audit::rule_shifter $r] { dict get $x measured }]
+} -result {{{X level_shifter_type LH}} {HL_LH: switches with VPWRIN at 1.500 V, switches with VPWRIN at 2.100 V} {{none: X does not reach both levels} {none: X does not reach both levels}}}
+
+# ---- clamp ---------------------------------------------------------------------------------------
+
+proc clamp_case {k final held} { return [dict create case $k pin X start $final final $final low $final high $final held $held] }
+
+test audit-7.1 {the clamp rule: at the clamp level for all clamp_window passes; a case held 1 ps short, or at the other level, is one finding} -body {
+    set ok [pils::audit::rule_clamp [record clamp [dict create run c0 cases [list [clamp_case 0 1.8 1e-7] [clamp_case 1 1.79 1e-7]]]]]
+    set short [pils::audit::rule_clamp [record clamp [dict create run c0 cases [list [clamp_case 0 1.8 1e-7] [clamp_case 1 1.79 [expr {1e-7 - 1e-12}]]]]]]
+    set low [pils::audit::rule_clamp [record clamp [dict create run c0 cases [list [clamp_case 0 0.01 1e-7] [clamp_case 1 1.8 1e-7]]]]]
+    list $ok [llength $short] [brief $low] [dict get [lindex $low 0] measured]
+} -result {{} 1 {{X {clamp (S=1)} {1 (function (A) | (S))}}} {0.010 V held 100 ns with A at mid-rail; 1.800 V held 100 ns with A floating}}
+
+test audit-7.2 {the clamp cases start where the output is the other level of the clamp, and end with the data input at mid} -body {
+    lmap c [pils::audit::clamp_cases [or_plan] [or_declared]] { list [dict get $c how] [dict get $c expect] [dict get $c steps] }
+} -result {{mid 1 {{A 0 S 0} {A 0 S 1} {A mid S 1}}} {floating 1 {{A 0 S 0} {A 0 S 1} {A mid S 1}}}}
+
+# ---- voltage_map ---------------------------------------------------------------------------------
+
+proc vm_record {vpwrin floor} {
+    set r [shifter_record $floor HL_LH]
+    dict set r shifter bracket [list [expr {$floor - 0.005}] $floor]
+    return $r
+}
+
+test audit-8.1 {voltage_map against the name: a rail 10 mV off, a ground above 0 V and a rail the name cannot give} -body {
+    set h $HEADER
+    dict set h voltage_map KAPWR 1.79
+    dict set h voltage_map VSS 0.01
+    dict set h voltage_map VDDX 1.8
+    lmap f [pils::audit::rule_voltage_map tt_025C_1v80 $h {}] { list [dict get $f pin] [dict get $f measured] }
+} -result {{VSS {0.000 by the name}} {KAPWR {1.800 by the name}} {VDDX {a rail the name cannot give}}}
+
+test audit-8.2 {a shifter's input rail at VPWR, or below the floor, is a finding; between the floor and VPWR it is none} -body {
+    set out {}
+    foreach v {1.8 0.90 1.2} {
+        set h $HEADER
+        dict set h voltage_map VPWRIN $v
+        dict set h voltage_map LOWLVPWR $v
+        lappend out [llength [pils::audit::rule_voltage_map tt_025C_1v80_lv[string map {. v} [format %.2f $v]] $h [list [vm_record $v 0.925]]]]
+    }
+    set out
+} -result {1 1 0}
+
+# ---- decks and readers ---------------------------------------------------------------------------
+
+test audit-9.1 {a piecewise-constant wave: 0 V, then 1.8 V from 100 ns with a 0.1 ns ramp} -body {
+    pils::audit::Wave {0 1.8} 1e-7 1e-10
+} -result {[ 0 0 1e-07 0 1.001e-07 1.8 ]}
+
+test audit-9.2 {a latch's hold run: open with D at the preset, close, then the pin to its level, then the other input both ways} -body {
+    set l [dict create enable_pin E enable_on 1 data_in_pin D]
+    pils::audit::hold_steps [dict create inputs {D E}] $l D 1 0
+} -result {{D 0 E 1} {D 0 E 0} {D 1 E 0} {D 1 E 1} {D 1 E 0}}
+
+set DC_TEXT "bench = audit_dc\nstate = 0\nmoved = none\nprobe_0 = 1.8\nstate = 0\nmoved = VPWR\nprobe_0 = 1.5\nhold = 0\nlevel_0 = 0.0\nlevel_1 = 1.8\npils_done = 1\n"
+set DC_LOG "No. of Data Rows : 1\nNo. of Data Rows : 1\nNo. of Data Rows : 240\n"
+
+test audit-9.3 {the DC reader takes states, rails and hold runs} -body {
+    pils::audit::read_dc $DC_TEXT t $DC_LOG
+} -result {bench audit_dc states {{state 0 ops {{moved none probes {0 1.8}} {moved VPWR probes {0 1.5}}}}} holds {{hold 0 levels {0.0 1.8}}}}
+
+test audit-9.4 {the DC reader fails on a garbled line, a NaN, a missing pils_done, a state out of order and a hold the log lacks} -body {
+    lmap t [list [string map {"probe_0 = 1.5" "probe_0 1.5"} $DC_TEXT] [string map {"probe_0 = 1.5" "probe_0 = nan"} $DC_TEXT] \
+                 [string map {"pils_done = 1\n" ""} $DC_TEXT] [string map {"state = 0\nmoved = none" "state = 1\nmoved = none"} $DC_TEXT]] {
+        catch {pils::audit::read_dc $t t $DC_LOG}
+    } 
+} -result {1 1 1 1}
+
+test audit-9.5 {the clamp reader takes a case, and fails on a case that lacks held or a transient the log lacks} -body {
+    set t "bench = clamp\ncase = 0\npin = X\nstart = 1.8\nfinal = 1.8\nlow = 1.79\nhigh = 1.8\nheld = 1e-07\npils_done = 1\n"
+    set log "No. of Data Rows : 300\n"
+    list [expr {[dict get [lindex [dict get [pils::audit::read_clamp $t t $log] cases] 0] held] == 1e-7}] \
+         [catch {pils::audit::read_clamp [string map {"held = 1e-07\n" ""} $t] t $log}] [catch {pils::audit::read_clamp $t t ""}] \
+         [catch {pils::audit::read_dc $DC_TEXT t "No. of Data Rows : 1\n"}]
+} -result {1 1 1 1}
+
+# ---- findings file -------------------------------------------------------------------------------
+
+test audit-10.1 {the findings file keeps commas and quotes, and every column is checked filled} -body {
+    set f [pils::audit::Finding pg_pin c cell X attribute {a, "b"} m V r]
+    set path [file join [tcltest::temporaryDirectory] findings.csv]
+    pils::audit::write_csv $path [list $f $f]
+    set rows [pils::audit::Csv_rows [slurp $path] $path]
+    list [pils::audit::check_csv $path] [lindex $rows 1 1 4]
+} -cleanup { file delete $path } -result {2 {a, "b"}}
+
+test audit-10.2 {an empty column, a short row, a missing file and a finding made without its unit fail} -body {
+    set path [file join [tcltest::temporaryDirectory] findings.csv]
+    spit $path "corner,cell,pin,attribute,declared,measured,unit,run\nc,cell,X,a,d,m,,r\n"
+    set e1 [catch {pils::audit::check_csv $path} m1]
+    spit $path "corner,cell,pin,attribute,declared,measured,unit,run\nc,cell,X,a,d,m,V\n"
+    set e2 [catch {pils::audit::check_csv $path} m2]
+    file delete $path
+    list $e1 $m1 $e2 [catch {pils::audit::check_csv $path}] [catch {pils::audit::Finding pg_pin c cell X a d m "" r}]
+} -result [list 1 "pils: [file join [tcltest::temporaryDirectory] findings.csv]: line 2 has no unit" 1 1 1]
+
+cleanupTests
