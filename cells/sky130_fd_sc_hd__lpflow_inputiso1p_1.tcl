@@ -1,7 +1,10 @@
-# What the netlist cannot say about lpflow_inputiso1p_1.
+# ==================================================================================================
+# sky130_fd_sc_hd__lpflow_inputiso1p_1.tcl: what the netlist cannot say about the cell
+# ==================================================================================================
 
-# X = A | SLEEP: while SLEEP is 1, X is clamped to 1 whatever A does.
+# X is clamped to 1 while SLEEP is 1
 function X {A | SLEEP}
 source_domain VPWR
+
 # isolation ENABLE ACTIVE_LEVEL CLAMP_LEVEL
 isolation SLEEP 1 1

@@ -1,3 +1,6 @@
+* ==================================================================================================
+* audit_clamp_case.sp: one clamp case of clamp.sp
+* ==================================================================================================
 * case @CASE@: @TEXT@
 * @ENABLE@ reaches @ACTIVE@ at @T1@ s; @DATA@ leaves for @MID@ V at @T2@ s@RELEASE_TEXT@; watched to @TEND@ s.
 @WAVES@

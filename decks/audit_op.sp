@@ -1,3 +1,6 @@
+* ==================================================================================================
+* audit_op.sp: one DC state with a rail lowered
+* ==================================================================================================
 * state @STATE@ (@WHEN@), @MOVED_TEXT@
 @ALTERS@
 op

@@ -1,3 +1,6 @@
+* ==================================================================================================
+* leakage_nodeset.sp: one held state by .nodeset
+* ==================================================================================================
 * state @STATE@: @WHAT@
 * Reached by @ROUTE@.
 * The end value of each node of @INSTANCE@ becomes its .nodeset. Reset reloads the circuit with it,

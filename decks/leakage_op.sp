@@ -1,3 +1,6 @@
+* ==================================================================================================
+* leakage_op.sp: one leakage state by plain .op
+* ==================================================================================================
 * state @STATE@: @WHAT@, plain .op
 @ALTERS@
 op

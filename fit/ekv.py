@@ -1,10 +1,6 @@
 # ==================================================================================================
 # ekv.py: EKV current and delay fits of the level shifters
 # ==================================================================================================
-#
-# Usage (pils fit calls it with the JSON that lib/pils/ekv.tcl writes):
-#   ekv.py fit INPUT OUTDIR REPORT    fit, publish OUTDIR/model.json, write OUTDIR/omitted.txt and REPORT
-#   ekv.py check INPUT MODEL          score the published model at the unseen points; exit 1 on a miss
 
 import argparse
 import json
