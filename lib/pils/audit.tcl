@@ -696,9 +696,7 @@ proc pils::audit::read_dc {text where log} {
     if {[dict size $op]} { dict lappend st ops $op }
     if {[dict size $st]} { lappend states [Close_state $st $where] }
     if {[dict size $hold]} { lappend holds $hold }
-    if {[pils::measure::transients $log] != [llength $holds]} {
-        pils::measure::Fail $where "the log shows [pils::measure::transients $log] transients for [llength $holds] hold runs"
-    }
+    pils::measure::expect_transients $log [llength $holds] "hold runs" $where
     return [dict create bench audit_dc states $states holds $holds]
 }
 
@@ -735,9 +733,7 @@ proc pils::audit::read_clamp {text where log} {
         }
     }
     if {[dict size $cur]} { lappend cases [Close_case $cur $where] }
-    if {[pils::measure::transients $log] != [llength $cases]} {
-        pils::measure::Fail $where "the log shows [pils::measure::transients $log] transients for [llength $cases] cases"
-    }
+    pils::measure::expect_transients $log [llength $cases] cases $where
     return [dict create bench clamp cases $cases]
 }
 

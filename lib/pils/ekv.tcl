@@ -359,8 +359,7 @@ proc pils::ekv::read_vddl_sweep {text where log} {
         if {![dict exists $head $k]} { Fail $where "the results lack $k" }
     }
     if {![llength $points]} { Fail $where "no point was printed" }
-    set got [pils::measure::transients $log]
-    if {$got != [llength $points]} { Fail $where "the log shows $got transients for [llength $points] points" }
+    pils::measure::expect_transients $log [llength $points] points $where
     return [dict merge [dict create bench vddl_sweep] $head [dict create points $points]]
 }
 

@@ -173,13 +173,15 @@ proc pils::measure::Close {where kv cv ev sv pv} {
     set edge ""
 }
 
-# Every point is one transient analysis (design review R3.2), so the log must show as many.
+# Each point, case or run of a bench is one transient analysis (design review R3.2).
+proc pils::measure::expect_transients {log count what where} {
+    set n [transients $log]
+    if {$n != $count} { Fail $where "the log shows $n transients for $count $what" }
+}
+
 proc pils::measure::read_arc {text where log} {
     set r [parse $text $where]
-    set n [transients $log]
-    if {$n != [llength [dict get $r points]]} {
-        Fail $where "the log shows $n transients for [llength [dict get $r points]] points"
-    }
+    expect_transients $log [llength [dict get $r points]] points $where
     return $r
 }
 

@@ -99,9 +99,7 @@ proc pils::shifter::read {text where log} {
         }
     }
     if {[dict size $cur]} { lappend points [Close $cur $where] }
-    if {[pils::measure::transients $log] != [llength $points]} {
-        pils::measure::Fail $where "the log shows [pils::measure::transients $log] transients for [llength $points] points"
-    }
+    pils::measure::expect_transients $log [llength $points] points $where
     return [dict create bench shifter points $points]
 }
 

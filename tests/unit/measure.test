@@ -79,4 +79,10 @@ test measure-2.12 {a window of 0 s fails} -body {
     pils::measure::parse [string replace $text $i [expr {$i + 19}] "window = 0"] "deck arc/test"
 } -returnCodes error -match glob -result {*a window must be positive*}
 
+test measure-4.3 {a log with one transient fewer or one more than the points fails; an .op row is no transient} -body {
+    set log "No. of Data Rows : 1\nNo. of Data Rows : 900\nNo. of Data Rows : 901\n"
+    list [catch {pils::measure::expect_transients $log 3 points t} e] [string match {*shows 2 transients for 3 points*} $e] \
+         [catch {pils::measure::expect_transients $log 1 points t}] [catch {pils::measure::expect_transients $log 2 points t}]
+} -result {1 1 1 0}
+
 cleanupTests
