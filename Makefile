@@ -24,7 +24,8 @@ setup:
 
 test: test-unit test-fit test-sim
 
-test-unit:
+# a few unit tests read the extracted netlists' ports, so the extraction comes first
+test-unit: extract
 	tclsh tests/all.tcl unit
 
 test-fit:
