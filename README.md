@@ -21,6 +21,7 @@ the netlist signoff simulates; `plain` is the kit's SPICE. The corners are the s
 | tt_025C_1v80_lv1v10 | tt | 25 °C | 1.80 V | 1.10 V | c |
 
 The cells written so far are given below; the others stand in `signoff/pending` with their reason.
+`pils audit` (reports/audit.md) covers all six cells of the specification at every shipped corner.
 
 | cell | arcs | pg_pin |
 |---|---|---|
@@ -59,11 +60,12 @@ The commands of `bin/pils` are listed below; `make` targets of the same names ca
 | `pils models ?-cells ..? ?-corners ..? ?-flavours ..? ?-jobs N?` | characterise and write `build/lib` |
 | `pils decks ...` | the filled arc decks and their cache keys, for an outside engine |
 | `pils refine ...` | grow `spec/grids.tcl`; a developer step, never in CI |
-| `pils devices`, `pils sweep`, `pils fit ?--check?` | device sweeps, VDDL sweeps, the EKV fit and its unseen-point gate |
-| `pils bench` | the same points three ways (`reports/bench.md`) |
-| `pils leakage ?--check?` | leakage per pg_pin and state (`reports/leakage.md`) and its direct-run check |
-| `pils audit ?-corners ..? ?-cells ..?` | the kit's Liberty attributes against measurement (`reports/audit.md`) |
-| `pils pending` | fails on a row of `signoff/pending` behind which an accuracy gate could stand |
+| `pils devices ?-jobs N?`, `pils sweep ?-jobs N?` | device sweeps and VDDL sweeps of use case 1 |
+| `pils fit ?--check? ?-jobs N?` | the EKV fit (`build/fit/model.json`, `omitted.txt`, `reports/ekv-fit.md`); `--check` is the unseen-point gate |
+| `pils bench` | the same 40 points three ways (`reports/bench.md`); not in CI |
+| `pils leakage ?--check? ?-jobs N?` | leakage per pg_pin and state (`reports/leakage.md`, `build/leakage/leakage.csv`); `--check` is the direct-run check |
+| `pils audit ?-corners ..? ?-cells ..? ?-jobs N?` | the kit's Liberty attributes against measurement (`reports/audit.md` for all 18 corners, else `build/audit/audit.md`; `build/audit/findings.csv`) |
+| `pils pending ?-omitted FILE?` | fails on a row of `signoff/pending` behind which an accuracy gate could stand, or on left-out fit parts and `omitted:` rows that differ |
 | `pils report` | `reports/first-cells.md` from signoff's report.json files |
 | `pils header ?-corner C?` | the checked kit header that a corner measures with |
 
