@@ -21,12 +21,13 @@ the netlist signoff simulates; `plain` is the kit's SPICE. The corners are the s
 | tt_025C_1v80_lv1v10 | tt | 25 °C | 1.80 V | 1.10 V | c |
 
 The cells written so far are given below; the others stand in `signoff/pending` with their reason.
-`pils audit` (reports/audit.md) covers all six cells of the specification at every shipped corner.
 
 | cell | arcs | pg_pin |
 |---|---|---|
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | A to X (A on VPWRIN) | VPWR, VPWRIN, VGND, VPB |
 | lpflow_inputiso1p_1 | A to X, SLEEP to X | VPWR, VGND, VPB, VNB |
+
+`pils audit` (reports/audit.md) covers all six cells of the specification at every shipped corner.
 
 The level shifter's `level_shifter_type` and `input_voltage_range` are measured at each written
 corner: the shifter is run with its input rail 0.3 V below and above VPWR, and the lowest input rail
