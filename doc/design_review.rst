@@ -234,8 +234,8 @@ The table lists every finding in the order of its source.
        found the same minimum. Reported.
      - reports/ekv-fit.md section 1.
    * - F3
-     - ``make bench``: 21.7x over one process per point (42.7x without the model load), against 100x;
-       a transient of the arc deck takes 0.22 s.
+     - ``make bench``: 16.5x over one process per point (32.0x without the model load), against 100x;
+       a transient of the arc deck takes 0.24 s (``pils bench`` at commit e331ae6).
      - medium
      - None yet; stands on signoff/pending.
      - ``pils bench`` (reports/bench.md).

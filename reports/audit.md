@@ -1,6 +1,6 @@
 # Audit of the shipped sky130_fd_sc_hd Liberty attributes
 
-Generated file: written by `pils audit -jobs 2` (lib/pils/audit.tcl) at commit 7ddd9e3dfc75 with uncommitted changes; do not edit.
+Generated file: written by `pils audit -jobs 4` (lib/pils/audit.tcl) at commit e331ae6b472c; do not edit.
 Every run below is the project's own ngspice run on the kit's plain SPICE, at the process section, temperature
 and voltage_map rails of the audited corner. The same findings, with whole cache keys, are in build/audit/findings.csv.
 
@@ -467,4 +467,4 @@ Table 6.1 lists the 160 ngspice sessions behind the findings, each by its deck u
 | shifter:47c6b42304dc | shifter/plain/tt_100C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 12 |
 
 This command ran 160 sessions (438 transients) and found 0 in the
-cache, with 2 workers at most, in 865 s of wall time.
+cache, with 4 workers at most, in 375 s of wall time.
