@@ -208,7 +208,8 @@ The table lists every finding in the order of its source.
      - The first cache key cost 9.8 s (15.8 s in the issue) in pure-Tcl sha256.
      - medium
      - sha256sum over the bytes on disk; model-file digests and the section's file list kept per
-       process. First key 0.84 s, later keys about 10 ms.
+       process. First key 0.84 s, later keys about 10 ms (pils::run::keyed timed in one tclsh
+       process at commit 0869c01; before, 9.8 s at commit 9d62ee7).
      - tests/unit/run.test; .ci/run stage tools.
    * - Issue 8.2
      - inputiso1p_1 was simulated at tt_025C_1v80_lv1v10 though none of its rails differ.
