@@ -96,7 +96,9 @@ The table lists every finding in the order of its source.
      - high
      - Committed grids, shared sessions (F3), one cell at one corner per fault build, stage times
        and transient counts printed by .ci/run.
-     - Run: .ci/run on a clean clone under ``taskset -c 0,1`` (closing note of the landing).
+     - Run: .ci/run on a clean clone of commit 0f73505 with an empty HOME under ``taskset -c 0,1``:
+       757 s, 11 stages passed (test 303 s, models 50 s, signoff 75 s, fit 118 s, leakage 62 s,
+       audit 116 s).
    * - R3.2
      - Refinement re-simulated whole tables; a separate energy deck doubled them.
      - medium
@@ -143,7 +145,8 @@ The table lists every finding in the order of its source.
      - The leakage check's sessions were not in the budget.
      - medium
      - One check session per cell, corner and temperature, every state in it.
-     - CI stage leakage prints its sessions and wall time (14 sessions, 55 transients, about 80 s on 2 cores from an empty cache in the helper's run of ``pils leakage --check``).
+     - CI stage leakage prints its sessions and wall time: 13 sessions, 48 transients, 62 s on 2 cores
+       (.ci/run on a clean clone of commit 0f73505).
    * - R4.5
      - tcllib's sha256 of a Tcl string and sha256sum of the file differ for "* 25 °C".
      - medium
