@@ -163,7 +163,8 @@ The table lists every finding in the order of its source.
      - inputiso1p_1 rise_power at 0.01 ns, 0.164805 pF, tt_025C_1v80: −0.0006 pJ (plain), 0.00186 pJ
        (c); the end-of-window current was taken for leakage.
      - high
-     - As R4.3. Now 0.00502 pJ (plain), 0.00786 pJ (c) for A to X.
+     - As R4.3. Now 0.00502 pJ (plain) and 0.00787 pJ (c) for A to X, in the liberty/ samples that
+       ``make models`` wrote and signoff's rebuilt check held equal in the CI run of commit 0f73505.
      - tests/sim/arc.test arc-3.1, 3.2; tests/unit/models.test models-3.1 (no negative entry in the
        committed samples).
    * - Issue 7.2
