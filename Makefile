@@ -5,7 +5,7 @@
 # The cells and corners CI builds: everything written, cut only by a measured overrun that
 # signoff/pending records (design review R3.1).
 CI_CELLS   = sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1
-CI_CORNERS = tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10
+CI_CORNERS = tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60
 FLAVOURS   = c plain
 AUDIT_CI_CORNERS = tt_025C_1v80 ss_n40C_1v60 ff_100C_1v95
 JOBS      ?=

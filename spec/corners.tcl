@@ -34,3 +34,21 @@ corner tt_025C_1v80_lv1v10 {
     header     tt_025C_1v80
     flavours   {c}
 }
+
+corner tt_100C_1v80 {
+    role       kit_hot
+    process    tt
+    temperature 100
+    rails      voltage_map
+    header     tt_100C_1v80
+    flavours   {c plain}
+}
+
+corner ss_n40C_1v60 {
+    role       kit_cold
+    process    ss
+    temperature -40
+    rails      voltage_map
+    header     ss_n40C_1v60
+    flavours   {c plain}
+}

@@ -59,7 +59,7 @@ test deck-3.2 {the kit corner takes its rails from the voltage_map} -body {
 test deck-3.8 {with no corner named, every corner of spec/corners.tcl, in its order (what pils models and decks take)} -body {
     set pils::corner::specs {}
     pils::corner::names
-} -result {tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10}
+} -result {tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60}
 
 test deck-3.3 {a corner that spec/corners.tcl lacks fails} -body {
     pils::corner::get ff_n40C_1v95

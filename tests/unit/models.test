@@ -66,6 +66,6 @@ test models-3.1 {no internal_power entry of the committed Liberty samples is neg
         }
     }
     list [llength [glob [file join $::pils::root liberty * * *.lib]]] $neg
-} -result {8 {}}
+} -result {16 {}}
 
 cleanupTests

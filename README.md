@@ -19,6 +19,8 @@ the netlist signoff simulates; `plain` is the kit's SPICE. The corners are the s
 | tt_025C_1v80 | tt | 25 °C | 1.80 V (kit voltage_map) | 1.80 V (kit voltage_map) | c, plain |
 | ss_125C_1v60_lv1v20 | ss | 125 °C | 1.60 V | 1.20 V | c |
 | tt_025C_1v80_lv1v10 | tt | 25 °C | 1.80 V | 1.10 V | c |
+| tt_100C_1v80 | tt | 100 °C | 1.80 V (kit voltage_map) | 1.80 V (kit voltage_map) | c, plain |
+| ss_n40C_1v60 | ss | -40 °C | 1.60 V (kit voltage_map) | 1.60 V (kit voltage_map) | c, plain |
 
 The cells written so far are given below; the others stand in `signoff/pending` with their reason.
 
@@ -47,8 +49,9 @@ lmfit and pytest. Two commands then do the work:
 ## 3. Sign-off
 
 PILS needs the sign-off tool `signoff` (`signoff help`), which simulates the written Liberty again
-and judges it: `signoff run signoff/pils.toml` (extracted netlists, three corners) and
-`signoff run signoff/pils_plain.toml` (kit SPICE, tt_025C_1v80). Its last line is the verdict, and
+and judges it: `signoff run signoff/pils.toml` (extracted netlists, five corners) and
+`signoff run signoff/pils_plain.toml` (kit SPICE at the kit corners tt_025C_1v80, tt_100C_1v80 and
+ss_n40C_1v60). Its last line is the verdict, and
 only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands on
 `signoff/pending`, which is not a sign-off. PILS writes no check that signoff makes.
 
