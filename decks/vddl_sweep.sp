@@ -16,7 +16,10 @@
 *   @PCT_SETTLE@% of @OUT_RAIL@'s swing of each rail), and the reverse for the fall. A point past the cliff
 *   prints switched = 0 and its final level, and no delay: it is a result, never an error.
 * Window after each edge start: the full ramp plus 1.5 x the study corner's delay limit (@WINDOW@ s).
-* The largest step is 1/800 of the two windows, as in decks/arc_loop.sp.
+* The largest step is @MAX_STEP@ s, 1/@STEPS_PER_RAMP@ of the input ramp. A step of 1/800 of the two windows
+*   (38 ps) read the slow latch fall at VDDL 1.0 V, tt, 25 C 0.22% short of a converged run. The ramp
+*   sets the cap because it is shorter than every delay the sweep measures. A delay under the ramp
+*   would need a finer cap, so the deck prints delay_under_ramp for it and pils fails the run.
 * Times in s, loads in F, voltages in V. Results go to @RESULTS@; the last line is "pils_done = 1".
 .lib "@MODELS@" @PROCESS@
 .include "@NETLIST@"
@@ -56,7 +59,8 @@ foreach t @TEMPERATURES@
       let t2e = t2 + ramp
       let t3 = t2e + @WINDOW@
       let tend = t3 + (t3 - t1) / 1000
-      let tstep = (t3 - t1) / 800
+      let tstep = @MAX_STEP@
+      set ramp = "$&ramp"
       set t1 = "$&t1"
       set t2 = "$&t2"
       set t3 = "$&t3"
@@ -77,6 +81,9 @@ foreach t @TEMPERATURES@
       if sw_r
         meas tran d_r trig v(@RELNODE@) val=$th_in_r td=$t1 rise=1 targ v(@PINNODE@) val=@TH_OUT_RISE@ td=$t1 rise=1
         echo "cell_rise = $&d_r" >> @RESULTS@
+        if d_r lt $ramp
+          echo "delay_under_ramp = $&d_r" >> @RESULTS@
+        end
       end
 
 * ---- fall of the output --------------------------------------------------------------------------
@@ -89,6 +96,9 @@ foreach t @TEMPERATURES@
       if sw_f
         meas tran d_f trig v(@RELNODE@) val=$th_in_f td=$t2 fall=1 targ v(@PINNODE@) val=@TH_OUT_FALL@ td=$t2 fall=1
         echo "cell_fall = $&d_f" >> @RESULTS@
+        if d_f lt $ramp
+          echo "delay_under_ramp = $&d_f" >> @RESULTS@
+        end
       end
       destroy all
     end

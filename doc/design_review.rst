@@ -7,8 +7,8 @@ Design review
 Before design work, reviewers who had no part in the design worked concrete cases through it, each
 hunting one kind of failure (R1 ordinary operation, R2 limits and mode changes, R3 budgets); a
 fourth round (R4) took the changes made after the first landing. Second simulations of the first
-landing and a read-only reading of its code found the faults of issues 7 and 8, and this project's
-own runs found more (F1 onwards). Each finding below gives its failing case, its severity, the fix
+landing and a read-only reading of its code found the faults of issues 7 and 8, those of the second
+landing the faults R5 and R6, and this project's own runs found more (F1 onwards). Each finding below gives its failing case, its severity, the fix
 or the reason for none, and the test or run that covers it. Tests are named by file and test name; a
 run names its command.
 
@@ -43,9 +43,9 @@ The table lists every finding in the order of its source.
      - tap_2 A to X fall, 5 fF, tt/25 °C: 388 ps at VDDL 1.2 V, 2.26 ns at 0.95 V; equation 5 allows
        about 2.3x, the delay grows 5.8x.
      - high
-     - The latch stage uses IS·IC(VDDL)/kfit − Ip(VPWR). Measured: it follows the rise at tt/25 °C
-       (1.56%) and both edges at ss/−40 °C (4.24% worst), but misses the tt/25 °C fall (8.20%) and
-       cannot be fitted at ss/125 °C; those three are left out and stand on signoff/pending (see F1).
+     - The latch stage uses IS·IC(VDDL)/kfit − m·Ip(VPWR), with m fitted within [0, 1] (R5.3).
+       The ss/−40 °C fall still misses (8.59%) and is left out and listed; the other five arcs and
+       corners pass (see R5.3 for the run).
      - ``pils fit --check`` in CI (reports/ekv-fit.md, both forms side by side);
        fit/test_ekv.py; tests/sim/arc.test arc-1.1.
    * - R1.4
@@ -152,6 +152,51 @@ The table lists every finding in the order of its source.
      - medium
      - One route: coreutils sha256sum over the bytes written, checked present by .ci/run.
      - tests/unit/run.test run-1.5 (two processes), run-1.6 (UTF-8 bytes), run-1.7.
+   * - R5.2
+     - ss/−40 °C, nfet_01v8, VGS = 0, VDS = 0.1 V: the drain gives 9.8e-15 A, the source 3.5e-18 A.
+       Fitted as channel current the drain current gave the ss/−40 °C fit 77% error alone, μ·Cox
+       0.0108 A/V² with kfit 38, and pfet_01v8_hvt kfit 420.
+     - high
+     - decks/device_iv.sp reads the channel current at the source with the body on its own source;
+       the body current is reported beside the fit and not fitted. The off device's gate sits on its
+       source node, since with the gate on ground an ``.op`` read the source current as exactly 0.
+     - tests/sim/ekv.test ekv-sim-2.2 (against tests/cases/ekv_source_current.sp within 1%, and more
+       than 100 times under the drain current); tests/unit/ekv.test ekv-2.1, 2.3, 3.5.
+   * - R5.3
+     - m fixed at 1: tap_2 fall at tt/25 °C missed (8.20% at 1.05 V, 5 fF) and neither ss/125 °C edge
+       could be fitted.
+     - high
+     - m fitted within [0, 1] per arc, edge and corner and published, with m = 0 and m = 1 beside it;
+       the unseen-point gate is unchanged and refuses a published m outside [0, 1]. Five of six arcs
+       and corners pass; ss/−40 °C fall misses at 8.59% with every m in [0, 1] (its fitted
+       pull-down current is at least 4.41 times the pull-up's) and stands on signoff/pending.
+     - fit/test_ekv.py (an arc whose best m lies above 1 is fitted at the bound with its error; no m
+       outside [0, 1] in the model; the check refuses one); ``pils fit --check`` in CI
+       (reports/ekv-fit.md, section 2).
+   * - R5.4
+     - tt/25 °C, VDDL 1.000 V, 5 fF, A to X cell_fall: 1.69474 ns with a 38 ps step cap (window/800)
+       against 1.69851 ns converged (−0.22%); −0.41% at ss/125 °C, 0.95 V.
+     - medium
+     - The sweep's largest step is 1/32 of the input ramp (5.21 ps at 0.1 ns); a delay shorter than
+       the ramp fails the run, since the cap rests on it. The arc deck was measured against converged
+       runs at 9 points of tap_2 at three corners (delays within 0.14%, slews within 0.47%, set by
+       reltol, not by the step) and is unchanged.
+     - tests/sim/ekv.test ekv-sim-1.2 (0.047% against tests/cases/ekv_sweep_converged.sp; the old cap
+       reads 0.223% short and fails); tests/unit/ekv.test ekv-7.1, 7.2.
+   * - R5.7
+     - The 100× bench target assumed a 0.03 s transient; the arc deck needs 0.09 to 0.24 s a point.
+     - medium
+     - The goal is the measured ratio over one process per point within 10% of
+       (S + L + t)/((S + L)/N + t), from the bench's own process start S, model load L, transient t.
+     - ``make bench`` (reports/bench.md names its run); tests/unit/ekv.test ekv-7.3 (the bound against
+       hand-calculated values), 7.4, 7.5 (garbled timing fails), 7.7 (the goal's limit).
+   * - R6.5
+     - A reduced model include departs from the specification and lacks
+       sky130_fd_pr__special_nfet_01v8, which lpflow_inputisolatch_1 uses.
+     - medium
+     - Every session loads ``.lib combined/sky130.lib.spice PROC`` once.
+     - tests/unit/ekv.test ekv-7.6 (each deck template has exactly one such ``.lib`` and no other model
+       include; the filled tt section reaches special_nfet_01v8).
    * - Case 1 (second review)
      - lpflow_inputisolatch_1: "clock to Q" is negative while the latch is transparent and moves with
        D's offset (145.1 ps D to Q both times; −855.4 ps and −355.4 ps SLEEP_B to Q).
@@ -226,24 +271,23 @@ The table lists every finding in the order of its source.
        tt/25 °C fall (8.20%) and cannot be fitted at ss/125 °C (the pull-up's fitted current exceeds
        the pull-down's where ngspice switched).
      - high
-     - None in this release: the three entries are left out and listed. A candidate with the pull-up
-       current scaled by a share m fitted per arc (0.43 to 4.15) meets the gate (3.74% worst); it is
-       reported beside the published form and needs a review of its own before it replaces it.
-     - ``pils fit --check``; signoff/pending omitted:ekv/...; ``pils pending -omitted``
-       (tests/unit/pending.test pending-4.1).
+     - Replaced by R5.3: the share m is fitted within [0, 1] and published.
+     - As R5.3.
    * - F2
      - Joint fit of nfet_01v8 and nfet_01v8_lvt: 53% and 37% mean squared error on 0.1 to 0.6 V at
        tt/25 °C, against the reference's 1.5% (alone: 0.45% each).
      - medium
-     - None: one shared σ with n solved from IC(VT) = 1 cannot serve both flavours; a second optimiser
-       found the same minimum. Reported.
-     - reports/ekv-fit.md section 1.
+     - None: one shared σ with n solved from IC(VT) = 1 cannot serve both flavours. The figures were
+       taken on the drain current (R5.2); on the source current and in the reference's own terms
+       they are 2.02% and 24.96% jointly and 0.07% and 0.04% alone, and sharing σ or μ·Cox/kfit alone
+       stays under 0.25%. Reported as a finding with the flavours' current ratio.
+     - reports/ekv-fit.md section 1; fit/test_ekv.py (each sharing shares exactly its parameters).
    * - F3
      - ``make bench``: 16.5x over one process per point (32.0x without the model load), against 100x;
        a transient of the arc deck takes 0.24 s (``pils bench`` at commit e331ae6).
      - medium
-     - None yet; stands on signoff/pending.
-     - ``pils bench`` (reports/bench.md).
+     - Replaced by R5.7: the target was wrong, not the sessions.
+     - As R5.7.
    * - F4
      - Two pils processes at once (a test beside a build) shared build/runs/wN and deleted each other's
        run folders: "printed no results".

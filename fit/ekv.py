@@ -16,6 +16,17 @@ BOLTZMANN_OVER_Q = 8.617333262e-5
 LN_E_MINUS_1 = math.log(math.e - 1.0)
 HISTOGRAM_BINS = (0.005, 0.01, 0.02, 0.03, 0.04, 0.05, 0.10)
 
+# VGS = VDS ranges (V) of the on-current fits: the reference's comparison, and the range where the
+# shifter works, whose fit feeds the delay model
+REFERENCE_RANGE = (0.1, 0.6)
+DELAY_RANGE     = (0.85, 1.8)
+
+# parameters that the flavours of the joint fit share, one set at a time
+SHARINGS = (("alone", ()), ("sigma", ("sigma",)), ("ratio", ("ratio",)), ("joint", ("sigma", "ratio")))
+
+# contention share of the latch stage: the pull-up's current as a share of its full drive
+SHARE_BOUNDS = (0.0, 1.0)
+
 
 class InputError(Exception):
     pass
@@ -32,11 +43,17 @@ def inversion_coefficient(vdd, vt, sigma, n, phit):
     return np.logaddexp(0.0, x) ** 2
 
 
+def scalar_inversion_coefficient(vdd, vt, sigma, n, phit):
+    """inversion_coefficient for one bias, in plain floats: the fits call it for every n they try."""
+    x = ((1.0 + sigma) * vdd - vt) / (2.0 * n * phit)
+    return (x + math.log1p(math.exp(-x)) if x > 0 else math.log1p(math.exp(x))) ** 2
+
+
 def solve_n(sigma, vt, phit):
     """n from IC(VDD = VT) = 1, found on the IC-VDD relation itself."""
     if sigma <= 0 or vt <= 0:
         raise ValueError(f"n needs sigma > 0 and VT > 0 (sigma {sigma}, VT {vt})")
-    return brentq(lambda n: float(inversion_coefficient(vt, vt, sigma, n, phit)) - 1.0,
+    return brentq(lambda n: scalar_inversion_coefficient(vt, vt, sigma, n, phit) - 1.0,
                   1e-6, 1e6, xtol=1e-14, rtol=1e-13, maxiter=500)
 
 
@@ -49,13 +66,19 @@ def specific_current(n, mu_cox, w, l, phit):
 
 
 class Device:
-    """One fitted flavour at one process and temperature; w and l are the sweep's."""
+    """One fitted flavour at one process and temperature; w and l are the sweep's. A fit of the on
+    current alone sees mu_cox and kfit only as their ratio: it is built with kfit 1 and lumped set,
+    and has no leakage."""
 
-    def __init__(self, mu_cox, sigma, kfit, vt, temperature, w, l):
+    def __init__(self, mu_cox, sigma, kfit, vt, temperature, w, l, lumped=False):
         self.mu_cox, self.sigma, self.kfit, self.vt = mu_cox, sigma, kfit, vt
-        self.temperature, self.w, self.l = temperature, w, l
+        self.temperature, self.w, self.l, self.lumped = temperature, w, l, lumped
         self.phit = thermal_voltage(temperature)
         self.n = solve_n(sigma, vt, self.phit)
+
+    @property
+    def ratio(self):
+        return self.mu_cox / self.kfit
 
     def i_s(self, w=None, l=None):
         return specific_current(self.n, self.mu_cox, self.w if w is None else w, self.l if l is None else l, self.phit)
@@ -67,29 +90,39 @@ class Device:
         return self.i_s(w, l) * self.ic(vdd) / self.kfit
 
     def leakage(self, vdd, w=None, l=None):
+        if self.lumped:
+            raise ValueError("a fit of the on current alone gives no leakage")
         return self.i_s(w, l) * np.exp((self.sigma * np.asarray(vdd, float) - self.vt) / (self.n * self.phit))
 
     def as_dict(self):
-        return {"mu_cox": self.mu_cox, "sigma": self.sigma, "kfit": self.kfit, "vt": self.vt, "n": self.n,
-                "phit": self.phit, "temperature": self.temperature, "w": self.w, "l": self.l, "i_s": self.i_s()}
+        common = {"sigma": self.sigma, "vt": self.vt, "n": self.n, "phit": self.phit,
+                  "temperature": self.temperature, "w": self.w, "l": self.l}
+        if self.lumped:
+            return dict(common, mu_cox_over_kfit=self.ratio, i_s_over_kfit=self.i_s() / self.kfit)
+        return dict(common, mu_cox=self.mu_cox, kfit=self.kfit, i_s=self.i_s())
 
     @classmethod
     def from_dict(cls, d):
+        if "mu_cox_over_kfit" in d:
+            return cls(d["mu_cox_over_kfit"], d["sigma"], 1.0, d["vt"], d["temperature"], d["w"], d["l"], lumped=True)
         return cls(d["mu_cox"], d["sigma"], d["kfit"], d["vt"], d["temperature"], d["w"], d["l"])
 
 
 # ---- device fits ---------------------------------------------------------------------------------
 
-def relative_errors(device, curve):
+def in_range(curve, bounds):
+    """The on curve's bias points inside bounds (V): v and the channel current."""
     v = np.asarray(curve["on"]["v"], float)
-    on = device.current(v) / np.asarray(curve["on"]["id"], float) - 1.0
-    off = device.leakage(np.asarray(curve["off"]["v"], float)) / np.asarray(curve["off"]["id"], float) - 1.0
-    return on, off
+    keep = (v >= bounds[0] - 1e-9) & (v <= bounds[1] + 1e-9)
+    if np.count_nonzero(keep) < 3:
+        raise InputError(f"the device sweep has {np.count_nonzero(keep)} points from {bounds[0]} to {bounds[1]} V")
+    return v[keep], np.asarray(curve["on"]["is"], float)[keep]
 
 
 def fit_flavours(curves, temperature):
-    """Joint fit of one or more flavours: mu_cox, sigma and kfit shared, one VT each. curves is a
-    list of (w, l, curve); residuals are log ratios of on and off currents, so every decade counts."""
+    """Current and leakage over the whole sweep: mu_cox, sigma and kfit shared, one VT each. curves
+    is a list of (w, l, curve); residuals are log ratios of on and off currents, so every decade
+    counts."""
     phit = thermal_voltage(temperature)
 
     def residual(p):
@@ -102,8 +135,8 @@ def fit_flavours(curves, temperature):
             v = np.asarray(c["on"]["v"], float)
             on = i_s * inversion_coefficient(v, vt, sigma, n, phit) / kfit
             off = i_s * np.exp((sigma * np.asarray(c["off"]["v"], float) - vt) / (n * phit))
-            out.append(np.log(on / np.asarray(c["on"]["id"], float)))
-            out.append(np.log(off / np.asarray(c["off"]["id"], float)))
+            out.append(np.log(on / np.asarray(c["on"]["is"], float)))
+            out.append(np.log(off / np.asarray(c["off"]["is"], float)))
         return np.concatenate(out)
 
     best = None
@@ -124,45 +157,120 @@ def fit_flavours(curves, temperature):
                    p[f"vt{k}"].value, temperature, w, l) for k, (w, l, c) in enumerate(curves)]
 
 
-def error_summary(device, curve, reference_top=0.6):
-    on, off = relative_errors(device, curve)
+def fit_on_current(curves, temperature, bounds, shared=("sigma", "ratio")):
+    """The reference's terms: the on current inside bounds (V) on relative error, a VT each, n from
+    the constraint, and sigma and mu_cox/kfit shared between the flavours as shared says. Returns
+    lumped devices in the order of curves."""
+    phit = thermal_voltage(temperature)
+    points = [(w, l) + in_range(c, bounds) for (w, l, c) in curves]
+
+    def key(name, k):
+        return name if name in shared else f"{name}{k}"
+
+    # the parameter ratio holds log(mu_cox / kfit)
+    def unpack(p, k):
+        return p[f"vt{k}"].value, p[key("sigma", k)].value, math.exp(p[key("ratio", k)].value)
+
+    def residual(p):
+        out = []
+        for k, (w, l, v, i) in enumerate(points):
+            vt, sigma, ratio = unpack(p, k)
+            n = solve_n(sigma, vt, phit)
+            out.append(specific_current(n, ratio, w, l, phit) * inversion_coefficient(v, vt, sigma, n, phit) / i - 1.0)
+        return np.concatenate(out)
+
+    best = None
+    for vt0 in (0.3, 0.5, 0.7, 0.9):
+        for sigma0 in (0.05, 0.1):
+            p = lmfit.Parameters()
+            for k in range(len(curves)):
+                if key("sigma", k) not in p:
+                    p.add(key("sigma", k), value=sigma0, min=1e-3, max=1.0)
+                if key("ratio", k) not in p:
+                    p.add(key("ratio", k), value=math.log(3e-4), min=math.log(1e-9), max=math.log(1.0))
+                p.add(f"vt{k}", value=vt0, min=0.05, max=1.5)
+            r = lmfit.minimize(residual, p, method="least_squares")
+            cost = float(np.sum(residual(r.params) ** 2))
+            if best is None or cost < best[0]:
+                best = (cost, r.params)
+    out = []
+    for k, (w, l, c) in enumerate(curves):
+        vt, sigma, ratio = unpack(best[1], k)
+        out.append(Device(ratio, sigma, 1.0, vt, temperature, w, l, lumped=True))
+    return out
+
+
+def on_errors(device, curve, bounds):
+    """Mean squared and worst relative error of the on current inside bounds (V)."""
+    v, i = in_range(curve, bounds)
+    e = device.current(v) / i - 1.0
+    return {"mse": float(np.mean(e ** 2)), "worst": float(np.max(np.abs(e)))}
+
+
+def full_errors(device, curve):
+    """Mean squared relative error of the on and off currents over the whole sweep."""
+    on = device.current(np.asarray(curve["on"]["v"], float)) / np.asarray(curve["on"]["is"], float) - 1.0
+    off = device.leakage(np.asarray(curve["off"]["v"], float)) / np.asarray(curve["off"]["is"], float) - 1.0
+    return {"mse_on": float(np.mean(on ** 2)), "mse_off": float(np.mean(off ** 2))}
+
+
+def current_at(curve, v0):
     v = np.asarray(curve["on"]["v"], float)
-    low = v <= reference_top + 1e-9
-    return {"mse_on": float(np.mean(on ** 2)), "mse_on_reference_range": float(np.mean(on[low] ** 2)),
-            "mse_off": float(np.mean(off ** 2)), "worst_on": float(np.max(np.abs(on))),
-            "worst_off": float(np.max(np.abs(off)))}
+    k = int(np.argmin(np.abs(v - v0)))
+    if abs(v[k] - v0) > 1e-9:
+        raise InputError(f"the device sweep has no point at {v0} V")
+    return float(curve["on"]["is"][k])
 
 
 def fit_devices(data):
-    """Per process and temperature: the joint flavours fitted together and each alone, and every
-    other device alone. Returns {key: {"device": Device, "alone": Device, errors...}}."""
+    """Per process and temperature, three fits. full: current and leakage over the whole sweep.
+    reference: the joint flavours in the reference's terms, once per sharing. delay: the on current
+    where the shifter works, the joint flavours together and every other device alone; its devices
+    are the delay model's."""
     joint = data["joint"]
     by = {}
     for d in data["devices"]:
         for c in d["curves"]:
             by[(d["process"], float(c["temperature"]), d["device"])] = (float(d["w"]), float(d["l"]), c, d["run"])
-    out = {}
+    full, reference, delay = {}, {}, {}
     for (process, temperature) in sorted({(p, t) for (p, t, _) in by}):
-        present = [name for (p, t, name) in by if (p, t) == (process, temperature)]
+        present = sorted(name for (p, t, name) in by if (p, t) == (process, temperature))
         missing = [name for name in joint if name not in present]
         if missing:
             raise InputError(f"no device sweep of {', '.join(missing)} at {process}, {temperature:g} C for the joint fit")
-        together = fit_flavours([by[(process, temperature, name)][:3] for name in joint], temperature)
-        for name in sorted(present):
-            w, l, c, run = by[(process, temperature, name)]
-            alone = fit_flavours([(w, l, c)], temperature)[0]
-            device = together[joint.index(name)] if name in joint else alone
-            out[(process, temperature, name)] = {
-                "device": device, "alone": alone, "joint": name in joint, "run": run,
-                "errors": error_summary(device, c), "errors_alone": error_summary(alone, c)}
-    return out
+        others = [name for name in present if name not in joint]
+        groups = ([joint] if joint else []) + [[name] for name in others]
+        for group in groups:
+            curves = [by[(process, temperature, name)][:3] for name in group]
+            for name, f, d in zip(group, fit_flavours(curves, temperature), fit_on_current(curves, temperature, DELAY_RANGE)):
+                c, run = by[(process, temperature, name)][2:]
+                full[(process, temperature, name)] = {"device": f, "joint": name in joint, "run": run,
+                                                      "errors": full_errors(f, c)}
+                delay[(process, temperature, name)] = {"device": d, "joint": name in joint, "run": run,
+                                                       "errors": on_errors(d, c, DELAY_RANGE)}
+        if joint:
+            curves = [by[(process, temperature, name)][:3] for name in joint]
+            entry = {"flavours": list(joint), "sharing": {}}
+            for label, shared in SHARINGS:
+                if label == "alone":
+                    devices = [fit_on_current([c], temperature, REFERENCE_RANGE)[0] for c in curves]
+                else:
+                    devices = fit_on_current(curves, temperature, REFERENCE_RANGE, shared)
+                entry["sharing"][label] = [dict(on_errors(d, c, REFERENCE_RANGE), device=d)
+                                           for d, (_, _, c) in zip(devices, curves)]
+            if len(joint) == 2:
+                entry["ratio"] = {"measured": [current_at(curves[1][2], v) / current_at(curves[0][2], v) for v in REFERENCE_RANGE],
+                                  "joint": [float(entry["sharing"]["joint"][1]["device"].current(v) /
+                                                  entry["sharing"]["joint"][0]["device"].current(v)) for v in REFERENCE_RANGE]}
+            reference[(process, temperature)] = entry
+    return {"full": full, "reference": reference, "delay": delay}
 
 
 # ---- delay model ---------------------------------------------------------------------------------
 
 def stage_current(stage, devices, vddl, vpwr, share):
     """The current that moves a stage's node: its drive device at its bias, less the contention
-    device's current times share (the latch of the extension; share 0 gives the reference form)."""
+    device's current times share (the latch's contention; share 0 gives the reference form)."""
     def one(side):
         d = devices[side["device"]]
         bias = vddl if side["bias"] == "vddl" else np.full_like(vddl, vpwr)
@@ -206,9 +314,9 @@ def predict(params, stages, devices, vddl, load, vpwr):
 
 
 def fit_edge(stages, devices, vddl, load, delay, vpwr, form):
-    """ktp, the stage capacitances and, for the extension, the contention share, on relative error.
-    For a given share the delay is linear in ktp x C, so each share gets its non-negative least
-    squares answer and lmfit refines the best one."""
+    """ktp, the stage capacitances and, for the fitted share, the contention share within
+    SHARE_BOUNDS, on relative error. For a given share the delay is linear in ktp x C, so each share
+    gets its non-negative least squares answer and lmfit refines the best one."""
     delay = np.asarray(delay, float)
 
     def linear(share):
@@ -225,10 +333,10 @@ def fit_edge(stages, devices, vddl, load, delay, vpwr, form):
 
     if form == "reference":
         shares = [0.0]
-    elif form == "extension":
+    elif form == "full_share":
         shares = [1.0]
     else:
-        shares = list(np.linspace(0.0, 8.0, 161))
+        shares = list(np.linspace(SHARE_BOUNDS[0], SHARE_BOUNDS[1], 41))
     starts = [(share, linear(share)) for share in shares]
     starts = [(share, r) for share, r in starts if r is not None]
     if not starts:
@@ -245,7 +353,7 @@ def fit_edge(stages, devices, vddl, load, delay, vpwr, form):
 
     def values(p):
         v = {k: p[k].value * scale[k] for k in start}
-        if form == "extension":
+        if form == "full_share":
             v["contention_share"] = 1.0
         return v
 
@@ -270,14 +378,15 @@ def fit_edge(stages, devices, vddl, load, delay, vpwr, form):
 
 
 def share_limit(stages, devices, vddl, vpwr):
-    """The greatest contention share that leaves every fitted point's latch current positive."""
-    top = math.inf
+    """The greatest contention share within SHARE_BOUNDS that leaves every fitted point's latch
+    current positive."""
+    top = SHARE_BOUNDS[1]
     for s in stages:
         if s.get("against"):
             drive = stage_current({"drive": s["drive"]}, devices, np.asarray(vddl, float), vpwr, 0.0)
             against = stage_current({"drive": s["against"]}, devices, np.asarray(vddl, float), vpwr, 0.0)
-            top = min(top, float(np.min(drive / against)))
-    return 8.0 if math.isinf(top) else top * (1.0 - 1e-9)
+            top = min(top, float(np.min(drive / against)) * (1.0 - 1e-9))
+    return top
 
 
 # ---- gate ----------------------------------------------------------------------------------------
@@ -350,10 +459,10 @@ def load_input(path):
         for d in data["devices"]:
             for c in d["curves"]:
                 for side in ("on", "off"):
-                    v, i = c[side]["v"], c[side]["id"]
-                    if not v or len(v) != len(i):
+                    v, i, j = c[side]["v"], c[side]["is"], c[side]["ib"]
+                    if not v or len(v) != len(i) or len(v) != len(j):
                         raise InputError(f"{path}: {d['device']} {d['process']} {side} curve is empty or ragged")
-                    if any(not (math.isfinite(float(x)) and float(x) > 0) for x in list(v) + list(i)):
+                    if any(not (math.isfinite(float(x)) and float(x) > 0) for x in list(v) + list(i) + list(j)):
                         raise InputError(f"{path}: {d['device']} {d['process']} {side} curve holds a value that is not a positive number")
         for s in data["sweeps"]:
             for k in ("corner", "process", "temperature", "vpwr", "fit_range", "stages", "points"):
@@ -381,7 +490,7 @@ def edge_points(sweep, edge):
 
 
 def devices_at(fits, process, temperature):
-    return {name: f["device"] for (p, t, name), f in fits.items() if p == process and t == float(temperature)}
+    return {name: f["device"] for (p, t, name), f in fits["delay"].items() if p == process and t == float(temperature)}
 
 
 def evaluate(params, stages, devices, sweep, points):
@@ -394,11 +503,10 @@ def evaluate(params, stages, devices, sweep, points):
 
 # ---- fit -----------------------------------------------------------------------------------------
 
-# The delay forms: the reference's equation 5 stage by stage (no contention), the specification's
-# extension with the contention device at the netlist's widths (m = 1), which is the one published,
-# and the extension with m fitted, which is reported beside it and not published.
-FORMS = ("reference", "extension", "fitted_share")
-PUBLISHED_FORM = "extension"
+# The delay forms: the reference's equation 5 stage by stage (m = 0), the pull-up at full drive
+# through the whole edge (m = 1), and m fitted within SHARE_BOUNDS, which is the one published.
+FORMS = ("reference", "full_share", "fitted_share")
+PUBLISHED_FORM = "fitted_share"
 
 
 def judge_edge(stages, devices, points, fit_range, vpwr, form, share, floor, step):
@@ -434,6 +542,10 @@ def fit_all(data):
     step = float(data["limits"]["vddl_step"])
     arcs = []
     for s in data["sweeps"]:
+        lo, hi = float(s["fit_range"][0]), max(float(s["fit_range"][1]), float(s["vpwr"]))
+        if lo < DELAY_RANGE[0] - 1e-9 or hi > DELAY_RANGE[1] + 1e-9:
+            raise InputError(f"{s['corner']}: the delay model would be used from {lo} to {hi} V, outside its device "
+                             f"fit from {DELAY_RANGE[0]} to {DELAY_RANGE[1]} V")
         devices = devices_at(fits, s["process"], s["temperature"])
         for edge in ("rise", "fall"):
             stages = s["stages"][edge]
@@ -469,6 +581,16 @@ def worst_text(result, units):
             f"{w['vddl']:.3f} V, {w['load'] / cu:g} {cname}")
 
 
+def share_text(result):
+    """The fitted m; where the latch capacitance is fitted at 0, m has no effect and says so."""
+    p = result["params"]
+    if not p:
+        return "none"
+    if "c_latch" in p and p["c_latch"] <= 0.0:
+        return f"{p['contention_share']:.3f} (latch capacitance 0)"
+    return f"{p['contention_share']:.3f}"
+
+
 def histogram(scored):
     """Counts of unseen points by relative error in fixed bins, and of points that did not switch."""
     edges = (0.0,) + HISTOGRAM_BINS
@@ -500,17 +622,18 @@ def omitted_lines(data, arcs):
 
 def model_json(data, fits, arcs):
     devices = []
-    for (process, temperature, name), f in sorted(fits.items()):
-        devices.append(dict(f["device"].as_dict(), device=name, process=process, joint=f["joint"], run=f["run"]))
+    for (process, temperature, name), f in sorted(fits["delay"].items()):
+        devices.append(dict(f["device"].as_dict(), device=name, process=process, joint=f["joint"], run=f["run"],
+                            fit=f"on current, VGS = VDS from {DELAY_RANGE[0]:g} to {DELAY_RANGE[1]:g} V"))
     published = []
     for a in arcs:
         if not a["published"]:
             continue
-        ext = a["forms"][PUBLISHED_FORM]
+        form = a["forms"][PUBLISHED_FORM]
         published.append({k: a[k] for k in ("cell", "related_pin", "pin", "edge", "corner", "process", "temperature",
                                              "vpwr", "fit_range", "run", "stages")}
-                         | {"form": PUBLISHED_FORM, "params": ext["params"],
-                            "worst_unseen_relative_error": ext["worst"]["relative"]})
+                         | {"form": PUBLISHED_FORM, "params": form["params"],
+                            "worst_unseen_relative_error": form["worst"]["relative"]})
     return {"generated_by": "pils fit (fit/ekv.py); do not edit", "run": data["run"], "units": data["units"],
             "limits": data["limits"], "devices": devices, "arcs": published}
 
@@ -520,6 +643,14 @@ def model_json(data, fits, arcs):
 def unit_name(text):
     """The unit of a Liberty unit text such as 1ns."""
     return text[1:] if text.startswith("1") and not text[1:2].isdigit() else text
+
+
+def short(name):
+    return name.split("__")[-1]
+
+
+def percent(x):
+    return f"{100 * x:.2f}%"
 
 
 def write_report(path, data, fits, arcs):
@@ -537,43 +668,15 @@ def write_report(path, data, fits, arcs):
     r.append("")
     r.append("The model follows \"Ultralow-Power Design in Near-Threshold Region\", Section II-A (equations 1 to 4) "
              "for the device currents and Section II-B (equation 5) for the delay, applied stage by stage. "
-             "The shifter's latch stage is ratioed: its pull-down, driven at VDDL, fights a pull-up on VPWR. "
-             "The project's extension of equation 5 gives that stage the net current "
-             "IS·IC(VDDL)/kfit − Ip(VPWR), both currents from the fitted devices at the netlist's widths; it is the "
-             "form published. The reference's form is the same sum without the pull-up (m = 0 below). A third form, "
-             "with the pull-up's current scaled by a share m fitted per arc, edge and corner, is reported beside "
-             "them as a candidate and is not published.")
+             "The shifter's latch stage is ratioed: its pull-down, driven at VDDL, fights a pull-up on VPWR whose "
+             "gate is the other latch node. The project's extension of equation 5 gives that stage the net current "
+             "IS·IC(VDDL)/kfit − m·Ip(VPWR), both currents from the fitted devices at the netlist's widths, where m "
+             "is the share of the pull-up's full-drive current that the pull-down meets on average during the edge. "
+             "The pull-up's gate moves during the edge, so m lies between 0 and 1. The published form fits m within "
+             "those bounds per arc, edge and corner. The reference's form (m = 0) and the pull-up at full drive for "
+             "the whole edge (m = 1) are reported beside it.")
     r.append("")
-    r.append("## 1. Device fits")
-    r.append("")
-    r.append("Each device is swept in its own ngspice session per process (decks/device_iv.sp): ID at VGS = VDS "
-             "from 0.1 to 1.8 V and ID at VGS = 0 over the same VDS, at -40, 25 and 125 °C. nfet_01v8 and "
-             "nfet_01v8_lvt are fitted jointly (μ·Cox, σ and kfit shared, a VT each); pfet_01v8_hvt is fitted "
-             "alone. n is solved from IC(VDD = VT) = 1 for each flavour. The fit minimises the log ratio of "
-             "model to simulated current, on and off curves alike. The table below gives the parameters.")
-    r.append("")
-    r.append("| process | temp (°C) | device | W/L (µm) | VT (V) | n | σ | μ·Cox (A/V²) | kfit | IS (A) |")
-    r.append("|---|---|---|---|---|---|---|---|---|---|")
-    for (process, temperature, name), f in sorted(fits.items(), key=lambda kv: (kv[0][0], kv[0][1], kv[0][2])):
-        d = f["device"]
-        r.append(f"| {process} | {temperature:g} | {name.split('__')[-1]}{' (joint)' if f['joint'] else ''} | "
-                 f"{d.w * 1e6:g}/{d.l * 1e6:g} | {d.vt:.4f} | {d.n:.3f} | {d.sigma:.4f} | {d.mu_cox:.4g} | "
-                 f"{d.kfit:.4g} | {d.i_s():.4g} |")
-    r.append("")
-    r.append("The mean squared relative error of the on current, over the whole sweep and over the reference's "
-             "0.1 to 0.6 V, and that of the off current, are given below for the joint fit and for each flavour "
-             "fitted alone (the reference reports 0.5% alone and about 1.5% jointly on 0.1 to 0.6 V).")
-    r.append("")
-    r.append("| process | temp (°C) | device | MSE on, joint | MSE on, alone | MSE on 0.1–0.6 V, joint | MSE on 0.1–0.6 V, alone | MSE off, joint | MSE off, alone |")
-    r.append("|---|---|---|---|---|---|---|---|---|")
-    for (process, temperature, name), f in sorted(fits.items(), key=lambda kv: (kv[0][0], kv[0][1], kv[0][2])):
-        if not f["joint"]:
-            continue
-        j, a = f["errors"], f["errors_alone"]
-        r.append(f"| {process} | {temperature:g} | {name.split('__')[-1]} | {100 * j['mse_on']:.2f}% | "
-                 f"{100 * a['mse_on']:.2f}% | {100 * j['mse_on_reference_range']:.2f}% | "
-                 f"{100 * a['mse_on_reference_range']:.2f}% | {100 * j['mse_off']:.2f}% | {100 * a['mse_off']:.2f}% |")
-    r.append("")
+    r.extend(device_section(data, fits))
     r.append("## 2. Delay model")
     r.append("")
     sweep = data["sweeps"][0] if data["sweeps"] else None
@@ -589,24 +692,30 @@ def write_report(path, data, fits, arcs):
     r.append(f"Each edge's delay is the sum over its stages of ktp·C·V/I: the stages driven at VDDL (the input "
              f"inverter and the latch half that the edge pulls down) with their own capacitance and swing, and the "
              f"stages on VPWR, whose currents do not change with VDDL, lumped into one capacitance on the output "
-             f"stage's current, to which the load is added. ktp and the stage capacitances are fitted on every "
-             f"other VDDL point of the fit range (from its low end) at the outer loads, and scored at every other "
-             f"point of the range against the direct ngspice delay of decks/vddl_sweep.sp. The bound is {share:g}% "
-             f"or {floor:g} {unit}, whichever is larger. The fit ranges are fixed in spec/limits.tcl. An arc, edge "
-             f"and corner whose extension misses is left out of build/fit/model.json and stands on signoff/pending "
-             f"with its worst error. The table below gives the worst unseen error of the reference's form (m = 0), "
-             f"of the extension (m = 1, published) and of the candidate with m fitted ({unit} in parentheses).")
+             f"stage's current, to which the load is added. The currents are those of section 1.3. ktp, the stage "
+             f"capacitances and m are fitted on every other VDDL point of the fit range (from its low end) at the "
+             f"outer loads, and scored at every other point of the range against the direct ngspice delay of "
+             f"decks/vddl_sweep.sp. The bound is {share:g}% or {floor:g} {unit}, whichever is larger. The fit ranges "
+             f"are fixed in spec/limits.tcl. An arc, edge and corner whose published form misses is left out of "
+             f"build/fit/model.json and stands on signoff/pending with its worst error.")
     r.append("")
-    r.append("| arc | edge | corner | fit range (V) | reference form (m = 0) | extension (m = 1) | candidate, m fitted | fitted m | published |")
+    r.append(f"The table below gives the worst unseen error of each form, with the error and the direct delay in "
+             f"{unit} in parentheses.")
+    r.append("")
+    r.append("| arc | edge | corner | fit range (V) | m = 0 (reference's form) | m = 1 | m fitted within [0, 1] | fitted m | published |")
     r.append("|---|---|---|---|---|---|---|---|---|")
     for a in arcs:
-        ref, net, ext = (a["forms"][f] for f in FORMS)
-        m = ext["params"]["contention_share"] if ext["params"] else float("nan")
+        ref, full, fitted = (a["forms"][f] for f in FORMS)
         r.append(f"| {a['related_pin']} to {a['pin']} | {a['edge']} | {a['corner']} | "
-                 f"{a['fit_range'][0]:.2f} to {a['fit_range'][1]:.2f} | {worst_text(ref, data['units'])} | {worst_text(net, data['units'])} | "
-                 f"{worst_text(ext, data['units'])} | {m:.3f} | {'yes' if a['published'] else 'no'} |")
+                 f"{a['fit_range'][0]:.2f} to {a['fit_range'][1]:.2f} | {worst_text(ref, data['units'])} | "
+                 f"{worst_text(full, data['units'])} | {worst_text(fitted, data['units'])} | {share_text(fitted)} | "
+                 f"{'yes' if a['published'] else 'no'} |")
     r.append("")
-    r.append(f"The fitted parameters of the published extension follow (ktp dimensionless, capacitances in {cname}).")
+    for line in left_out_reasons(data, fits, arcs):
+        r.append(line)
+        r.append("")
+    r.append(f"The fitted parameters of the published form follow for every arc, edge and corner, including those "
+             f"left out of build/fit/model.json (ktp dimensionless, capacitances in {cname}).")
     r.append("")
     r.append(f"| arc | edge | corner | ktp | stage capacitances ({cname}) | m |")
     r.append("|---|---|---|---|---|---|")
@@ -624,7 +733,9 @@ def write_report(path, data, fits, arcs):
     r.append("")
     r.append("## 4. Error histogram")
     r.append("")
-    r.append("Unseen points of the published extension over every arc, edge and corner, by relative error:")
+    left = sum(1 for a in arcs if not a["published"])
+    r.append(f"The unseen points of the published form over every arc, edge and corner, including those left out "
+             f"({left}), are counted below by relative error.")
     r.append("")
     r.append("```")
     r.extend(histogram([q for a in arcs for q in a["forms"][PUBLISHED_FORM].get("scored", [])]))
@@ -634,27 +745,230 @@ def write_report(path, data, fits, arcs):
         f.write("\n".join(r))
 
 
+def left_out_reasons(data, fits, arcs):
+    """For each arc left out with a fit: how far m within its bounds can lower the latch's current."""
+    step = float(data["limits"]["vddl_step"])
+    sweeps = {(s["related_pin"], s["pin"], s["corner"]): s for s in data["sweeps"]}
+    out = []
+    for a in arcs:
+        p = a["forms"][PUBLISHED_FORM]["params"]
+        s = sweeps.get((a["related_pin"], a["pin"], a["corner"]))
+        if a["published"] or not p or s is None:
+            continue
+        devices = devices_at(fits, a["process"], a["temperature"])
+        fitted, _ = split(edge_points(s, a["edge"]), s["fit_range"], step)
+        vddl = np.array([q["vddl"] for q in fitted])
+        ratios = [float(np.min(stage_current({"drive": st["drive"]}, devices, vddl, float(a["vpwr"]), 0.0) /
+                               stage_current({"drive": st["against"]}, devices, vddl, float(a["vpwr"]), 0.0)))
+                  for st in a["stages"] if st.get("against")]
+        if not ratios:
+            continue
+        low = min(ratios)
+        text = (f"{a['related_pin']} to {a['pin']} {a['edge']} at {a['corner']} is left out. Over its fitted points "
+                f"the modelled pull-down current is at least {low:.2f} times the pull-up's full drive, so m within "
+                f"[0, 1] can lower the latch's net current by at most {percent(1.0 / low)}")
+        if p.get("c_latch", 1.0) <= 0.0:
+            text += ", and the fit sets the latch capacitance to 0, which leaves m without effect"
+        out.append(text + ".")
+    return out
+
+
+def device_section(data, fits):
+    by = {(d["process"], float(c["temperature"]), d["device"]): c for d in data["devices"] for c in d["curves"]}
+    keys = sorted(by)
+    r = []
+    r.append("## 1. Device currents")
+    r.append("")
+    r.append("Each device is swept in its own ngspice session per process (decks/device_iv.sp) at -40, 25 and "
+             "125 °C: the on curve with the gate on the drain, VGS = VDS from 0.1 to 1.8 V in 25 mV steps, and the "
+             "off curve with VGS = 0 over the same VDS. The channel current is read at the source, with the body "
+             "on a source of its own, so the current that leaves through the body (the drain-to-body junction "
+             "current and, at high VDS, the substrate current) is not in it. Every fit below solves n from "
+             "IC(VDD = VT) = 1 for each flavour.")
+    r.append("")
+
+    # body current
+    r.append("### 1.1 Body current")
+    r.append("")
+    worst = max(keys, key=lambda k: by[k]["on"]["ib"][0] / by[k]["on"]["is"][0])
+    c = by[worst]
+    times = float(f"{c['on']['ib'][0] / c['on']['is'][0]:.3g}")
+    r.append(f"The body current is reported and not fitted. Read at the drain, it would have added up to "
+             f"{times:.0f} times the channel current at VGS = VDS = "
+             f"{c['on']['v'][0]:g} V ({short(worst[2])}, {worst[0]}, {worst[1]:g} °C). The table below gives both "
+             f"currents in A at the lowest bias of each curve and the body current at the highest.")
+    r.append("")
+    lo, hi = by[keys[0]]["on"]["v"][0], by[keys[0]]["on"]["v"][-1]
+    r.append(f"| process | temp (°C) | device | channel, VGS = 0, VDS = {lo:g} V | body, VGS = 0, VDS = {lo:g} V | "
+             f"channel, VGS = VDS = {lo:g} V | body, VGS = VDS = {lo:g} V | body, VGS = VDS = {hi:g} V |")
+    r.append("|---|---|---|---|---|---|---|---|")
+    for k in keys:
+        c = by[k]
+        r.append(f"| {k[0]} | {k[1]:g} | {short(k[2])} | {c['off']['is'][0]:.3g} | {c['off']['ib'][0]:.3g} | "
+                 f"{c['on']['is'][0]:.3g} | {c['on']['ib'][0]:.3g} | {c['on']['ib'][-1]:.3g} |")
+    r.append("")
+
+    # reference's terms
+    reference = fits["reference"]
+    if reference:
+        names = next(iter(reference.values()))["flavours"]
+        lo, hi = REFERENCE_RANGE
+        r.append("### 1.2 Comparison in the reference's terms")
+        r.append("")
+        r.append(f"The reference gives the mean squared relative error of the on current over VGS = VDS from {lo:g} "
+                 f"to {hi:g} V: 0.5% for a flavour fitted alone and about 1.5% for flavours fitted jointly. The same "
+                 f"figure is given below for {' and '.join(short(n) for n in names)}, each fit made on it: each "
+                 f"flavour alone, σ alone shared, μ·Cox/kfit alone shared, and jointly with both shared, always with "
+                 f"a VT each and n from the constraint. The last two columns give the ratio of the two flavours' "
+                 f"on currents ({short(names[-1])} over {short(names[0])}) at {lo:g} and {hi:g} V, measured and from "
+                 f"the joint fit.")
+        r.append("")
+        heads = {"alone": "alone", "sigma": "σ shared", "ratio": "μ·Cox/kfit shared", "joint": "joint"}
+        cols = [f"{heads[label]}, {short(n)}" for label, _ in SHARINGS for n in names]
+        r.append(f"| process | temp (°C) | {' | '.join(cols)} | ratio, measured | ratio, joint fit |")
+        r.append("|---|---|" + "---|" * (len(cols) + 2))
+        for (process, temperature), e in sorted(reference.items()):
+            cells = [percent(x["mse"]) for label, _ in SHARINGS for x in e["sharing"][label]]
+            ratio = e.get("ratio")
+            measured = " to ".join(f"{x:.1f}" for x in ratio["measured"]) if ratio else "n/a"
+            model = " to ".join(f"{x:.1f}" for x in ratio["joint"]) if ratio else "n/a"
+            r.append(f"| {process} | {temperature:g} | {' | '.join(cells)} | {measured} | {model} |")
+        r.append("")
+        r.extend(reference_finding(reference, names))
+        r.append("")
+
+    # delay model's devices
+    delay = fits["delay"]
+    lo, hi = DELAY_RANGE
+    r.append("### 1.3 Device currents of the delay model")
+    r.append("")
+    joint = [short(n) for n in data["joint"]]
+    alone = sorted({short(name) for (_, _, name), f in delay.items() if not f["joint"]})
+    r.append(f"The delay model takes its device currents from a fit of the on current over VGS = VDS from {lo:g} to "
+             f"{hi:g} V on relative error, with the same model and constraint: {' with '.join(joint)} jointly (σ and "
+             f"μ·Cox/kfit shared, a VT each){', ' + ' and '.join(alone) + ' alone' if alone else ''}. "
+             f"{delay_range_reason(data)} The table below gives the parameters and the mean squared and worst "
+             f"relative error of the on current over that range.")
+    r.append("")
+    r.append("| process | temp (°C) | device | W/L (µm) | VT (V) | n | σ | μ·Cox/kfit (A/V²) | IS/kfit (A) | MSE on | worst on |")
+    r.append("|---|---|---|---|---|---|---|---|---|---|---|")
+    for (process, temperature, name), f in sorted(delay.items()):
+        d = f["device"]
+        r.append(f"| {process} | {temperature:g} | {short(name)}{' (joint)' if f['joint'] else ''} | "
+                 f"{d.w * 1e6:g}/{d.l * 1e6:g} | {d.vt:.4f} | {d.n:.3f} | {d.sigma:.4f} | {d.ratio:.4g} | "
+                 f"{d.i_s() / d.kfit:.4g} | {percent(f['errors']['mse'])} | {percent(f['errors']['worst'])} |")
+    r.append("")
+
+    # current and leakage
+    full = fits["full"]
+    r.append("### 1.4 Current and leakage over the whole sweep")
+    r.append("")
+    r.append("Equations 1 to 4 are also fitted over the whole sweep, on and off curves alike, on the log ratio of "
+             "model to simulated current, with μ·Cox, σ and kfit shared by the joint flavours. The off current "
+             "separates μ·Cox from kfit and gives the leakage of equation 4. The delay model does not use this fit. "
+             "The table below gives its parameters and mean squared relative errors.")
+    r.append("")
+    r.append("| process | temp (°C) | device | VT (V) | n | σ | μ·Cox (A/V²) | kfit | IS (A) | MSE on | MSE off |")
+    r.append("|---|---|---|---|---|---|---|---|---|---|---|")
+    for (process, temperature, name), f in sorted(full.items()):
+        d = f["device"]
+        r.append(f"| {process} | {temperature:g} | {short(name)}{' (joint)' if f['joint'] else ''} | {d.vt:.4f} | "
+                 f"{d.n:.3f} | {d.sigma:.4f} | {d.mu_cox:.4g} | {d.kfit:.4g} | {d.i_s():.4g} | "
+                 f"{percent(f['errors']['mse_on'])} | {percent(f['errors']['mse_off'])} |")
+    r.append("")
+    return r
+
+
+def reference_finding(reference, names):
+    """The finding of section 1.2, in figures of the run."""
+    alone = max(x["mse"] for e in reference.values() for x in e["sharing"]["alone"])
+    single = max(x["mse"] for e in reference.values() for label in ("sigma", "ratio") for x in e["sharing"][label])
+    joint = [[e["sharing"]["joint"][k]["mse"] for e in reference.values()] for k in range(len(names))]
+    text = (f"Each flavour alone reaches {percent(alone)} or less, and sharing σ alone or μ·Cox/kfit alone keeps "
+            f"both flavours at {percent(single)} or less. Jointly the error is "
+            + " and ".join(f"{percent(min(j))} to {percent(max(j))} ({short(n)})" for n, j in zip(names, joint))
+            + ". The joint error is above the reference's 1.5% for "
+            + " and ".join(f"{short(n)} at {sum(x > 0.015 for x in j)} of {len(j)}" for n, j in zip(names, joint))
+            + " processes and temperatures.")
+    key = ("tt", 25.0) if ("tt", 25.0) in reference else sorted(reference)[0]
+    ratio = reference[key].get("ratio")
+    if ratio:
+        m, j = ratio["measured"], ratio["joint"]
+        text += (f" The error comes from sharing both: with σ and μ·Cox/kfit shared and n tied to σ·VT by the "
+                 f"constraint, a VT each is all that is left to the flavours, and the model cannot follow their "
+                 f"current ratio. At {key[0]}/{key[1]:g} °C the measured ratio falls from {m[0]:.1f} at "
+                 f"{REFERENCE_RANGE[0]:g} V to {m[1]:.1f} at {REFERENCE_RANGE[1]:g} V, and the joint fit gives "
+                 f"{j[0]:.1f} and {j[1]:.1f}. This is reported as a finding of the model on these devices and is "
+                 f"not tuned away.")
+    return [text]
+
+
+def lowest_rail(points, works):
+    """Per load, the lowest VDDL from which every point up to the top of the sweep works, and whether
+    that is the sweep's lowest point. points are sweep points; works(point) says whether one works."""
+    by_load = {}
+    for p in points:
+        by_load.setdefault(float(p["total_output_net_capacitance"]), []).append((float(p["vddl"]), works(p)))
+    out = {}
+    for load, pts in sorted(by_load.items()):
+        pts.sort()
+        low = None
+        for v, ok in reversed(pts):
+            if not ok:
+                break
+            low = v
+        out[load] = (low, low is not None and low == pts[0][0])
+    return out
+
+
+def switches(p):
+    return all(int(p["edges"][e]["switched"]) == 1 for e in ("rise", "fall"))
+
+
+def within_limit(limit):
+    return lambda p: switches(p) and all(float(p["edges"][e]["delay"]) <= limit for e in ("rise", "fall"))
+
+
+def delay_range_reason(data):
+    """Why the delay model's device fit starts where it does, in figures of the sweeps. The range
+    must hold every fit range, where the model is evaluated."""
+    lo = DELAY_RANGE[0]
+    fit_low = min((float(s["fit_range"][0]) for s in data["sweeps"]), default=None)
+    if fit_low is None:
+        return f"The lower end is {lo:g} V."
+    if fit_low < lo - 1e-9:
+        raise InputError(f"a fit range begins at {fit_low} V, below the delay model's device range from {lo} V")
+    found = [(v, s["corner"]) for s in data["sweeps"]
+             for v, _ in lowest_rail(s["points"], switches).values() if v is not None]
+    if not found:
+        return f"The lower end is {lo:g} V, below every fit range (the lowest begins at {fit_low:g} V)."
+    v, corner = min(found)
+    if v >= lo - 1e-9:
+        return (f"The lower end, {lo:g} V, lies {1000 * (v - lo):.0f} mV below the lowest VDDL at which the output "
+                f"still switched within the window in these sweeps ({v:.3f} V at {corner}), so the fit covers every "
+                f"gate drive at which the shifter works and every fit range (the lowest begins at {fit_low:g} V).")
+    return (f"The lower end is {lo:g} V, below every fit range (the lowest begins at {fit_low:g} V); the output "
+            f"still switched within the window at {v:.3f} V ({corner}), below this range.")
+
+
 def floor_section(data):
     cu = float(data["units"]["capacitive_load"])
     cname = unit_name(data["units"]["capacitive_load_text"])
-    lines = []
+
+    def text(rails):
+        out = []
+        for load, (low, bottom) in rails.items():
+            at = f"{load / cu:g} {cname}"
+            if low is None:
+                out.append(f"none at {at}")
+            else:
+                out.append(f"{low:.3f} V at {at}{' (the lowest point swept)' if bottom else ''}")
+        return "; ".join(out)
+
     rows = []
     for s in data["sweeps"]:
-        limit = float(s["delay_limit"])
-        by_load = {}
-        for p in s["points"]:
-            ok = all(int(p["edges"][e]["switched"]) == 1 and float(p["edges"][e]["delay"]) <= limit for e in ("rise", "fall"))
-            by_load.setdefault(float(p["total_output_net_capacitance"]), []).append((float(p["vddl"]), ok))
-        swept = []
-        for load, pts in sorted(by_load.items()):
-            pts.sort()
-            low = None
-            for v, ok in reversed(pts):
-                if not ok:
-                    break
-                low = v
-            at = f"{load / cu:g} {cname}"
-            swept.append(f"{low:.3f} V at {at}" if low is not None else f"none at {at}")
+        limited = lowest_rail(s["points"], within_limit(float(s["delay_limit"])))
+        switching = lowest_rail(s["points"], switches)
         bisected = s.get("floor")
         if bisected:
             low, high = bisected["bracket"]
@@ -663,13 +977,17 @@ def floor_section(data):
             bisection = "not run"
         kit = s.get("kit_input_voltage_range")
         declared = f"{kit[0]:g} V ({s.get('kit_file', '')})" if kit else "not read"
-        rows.append(f"| {s['corner']} | {'; '.join(swept)} | {bisection} | {declared} |")
-    lines.append("The lowest VDDL at which both edges switch within the study corner's delay limit, from the 25 mV "
-                 "sweep at each load (every point above it works as well) and from the bisection to 10 mV at "
-                 "floor_slew and floor_load, against the kit's declared input_voltage_range, is given below.")
+        rows.append(f"| {s['corner']} | {text(limited)} | {text(switching)} | {bisection} | {declared} |")
+    lines = []
+    lines.append("The lowest working VDDL is the lowest input rail at which both edges switch within the study "
+                 "corner's delay limit, with every point above it working as well. The same 25 mV sweep also gives, "
+                 "at each load, the lowest rail at which the output still switches within the window (the input "
+                 "ramp plus 1.5 times the delay limit), which shows how much of the margin the delay limit takes. "
+                 "The table below gives both, the bisection to 10 mV at floor_slew and floor_load, and the kit's "
+                 "declared input_voltage_range.")
     lines.append("")
-    lines.append("| corner | lowest working VDDL of the sweep | bisection | kit input_voltage_range, low end |")
-    lines.append("|---|---|---|---|")
+    lines.append("| corner | lowest working VDDL (both edges within the delay limit) | lowest VDDL that still switches within the window | bisection | kit input_voltage_range, low end |")
+    lines.append("|---|---|---|---|---|")
     lines.extend(rows)
     return "\n".join(lines)
 
@@ -696,6 +1014,10 @@ def check(data, model):
             continue
         if [float(x) for x in a["fit_range"]] != [float(x) for x in s["fit_range"]]:
             failures.append(f"{key}: published over {a['fit_range']} V, the specification's range is {s['fit_range']} V")
+            continue
+        m = a["params"].get("contention_share")
+        if m is None or not SHARE_BOUNDS[0] <= m <= SHARE_BOUNDS[1]:
+            failures.append(f"{key}: contention share {m} is outside [{SHARE_BOUNDS[0]:g}, {SHARE_BOUNDS[1]:g}]")
             continue
         devs = devices.get((a["process"], float(a["temperature"])), {})
         _, unseen = split(edge_points(s, a["edge"]), s["fit_range"], step)
@@ -731,10 +1053,11 @@ def main(argv=None):
                 out.write("\n".join(omitted_lines(data, arcs)) + "\n")
             write_report(args.report, data, fits, arcs)
             for a in arcs:
-                print(f"{arc_key(a)}: reference {worst_text(a['forms']['reference'], data['units'])}; "
-                      f"extension (m = 1) {worst_text(a['forms']['extension'], data['units'])}; "
-                      f"candidate, m fitted {worst_text(a['forms']['fitted_share'], data['units'])}; {'published' if a['published'] else 'left out'}")
-            print("unseen points of the published extension, every arc, edge and corner:")
+                print(f"{arc_key(a)}: m = 0 {worst_text(a['forms']['reference'], data['units'])}; "
+                      f"m = 1 {worst_text(a['forms']['full_share'], data['units'])}; "
+                      f"m fitted {worst_text(a['forms']['fitted_share'], data['units'])}; "
+                      f"m {share_text(a['forms']['fitted_share'])}; {'published' if a['published'] else 'left out'}")
+            print("unseen points of the published form, every arc, edge and corner:")
             print("\n".join(histogram([q for a in arcs for q in a["forms"][PUBLISHED_FORM].get("scored", [])])))
             return 0
         with open(args.model, encoding="utf-8") as m:

@@ -39,6 +39,13 @@ def test_ic_is_one_at_vt(sigma, vt):
     assert float(ekv.inversion_coefficient(vt, vt, sigma, n, phit)) == pytest.approx(1.0, rel=1e-10)
 
 
+@pytest.mark.parametrize("vdd", [0.0, 0.3, 0.45, 0.9, 1.8, 40.0])
+def test_the_scalar_inversion_coefficient_equals_the_vector_one(vdd):
+    phit = ekv.thermal_voltage(T25)
+    assert ekv.scalar_inversion_coefficient(vdd, 0.45, 0.08, 1.29, phit) == pytest.approx(
+        float(ekv.inversion_coefficient(vdd, 0.45, 0.08, 1.29, phit)), rel=1e-12)
+
+
 def test_n_needs_positive_sigma_and_vt():
     with pytest.raises(ValueError):
         ekv.solve_n(0.0, 0.45, 0.0257)
@@ -60,12 +67,18 @@ def test_is_ic_and_currents_against_a_hand_calculation():
     assert float(d.leakage(0.9)) == pytest.approx(1.71207e-11, rel=1e-5)
 
 
+BIAS = [round(0.1 + 0.025 * k, 4) for k in range(69)]
+
+
+def curve_of(device, v=BIAS, junction=1e-14):
+    return {"on": {"v": v, "is": list(device.current(v)), "ib": [junction] * len(v)},
+            "off": {"v": v, "is": list(device.leakage(v)), "ib": [junction] * len(v)}}
+
+
 def test_device_fit_recovers_known_parameters():
     # two flavours made from one set of shared parameters and a VT each
     truth = [ekv.Device(3e-4, 0.07, 1.2, vt, T25, 0.65e-6, 0.15e-6) for vt in (0.55, 0.42)]
-    v = [round(0.1 + 0.025 * k, 4) for k in range(69)]
-    curves = [(d.w, d.l, {"on": {"v": v, "id": list(d.current(v))}, "off": {"v": v, "id": list(d.leakage(v))}})
-              for d in truth]
+    curves = [(d.w, d.l, curve_of(d)) for d in truth]
     fitted = ekv.fit_flavours(curves, T25)
     for f, t in zip(fitted, truth):
         assert f.vt == pytest.approx(t.vt, rel=1e-4)
@@ -74,16 +87,100 @@ def test_device_fit_recovers_known_parameters():
         assert f.kfit == pytest.approx(t.kfit, rel=1e-3)
 
 
+def test_the_on_current_fit_recovers_known_parameters_over_its_range_only():
+    # above 0.6 V the curves are scaled by 3, which a fit over 0.1 to 0.6 V must not see
+    truth = [ekv.Device(3e-4, 0.07, 1.2, vt, T25, 0.65e-6, 0.15e-6) for vt in (0.55, 0.42)]
+    curves = []
+    for d in truth:
+        c = curve_of(d)
+        c["on"]["is"] = [i * (3.0 if v > 0.6 else 1.0) for v, i in zip(BIAS, c["on"]["is"])]
+        curves.append((d.w, d.l, c))
+    fitted = ekv.fit_on_current(curves, T25, ekv.REFERENCE_RANGE)
+    for f, t in zip(fitted, truth):
+        assert f.lumped
+        assert f.vt == pytest.approx(t.vt, rel=1e-4)
+        assert f.sigma == pytest.approx(t.sigma, rel=1e-4)
+        assert f.ratio == pytest.approx(t.mu_cox / t.kfit, rel=1e-3)
+        assert ekv.on_errors(f, curves[fitted.index(f)][2], ekv.REFERENCE_RANGE)["mse"] < 1e-8
+
+
+@pytest.mark.parametrize("shared, same_sigma, same_ratio", [
+    ((), False, False), (("sigma",), True, False), (("ratio",), False, True), (("sigma", "ratio"), True, True)])
+def test_each_sharing_shares_exactly_its_parameters(shared, same_sigma, same_ratio):
+    # two flavours of unlike sigma and mu_cox/kfit: a shared parameter comes out equal, a free one
+    # comes out as each flavour's own
+    truth = [ekv.Device(3e-4, 0.07, 1.2, 0.55, T25, 0.65e-6, 0.15e-6),
+             ekv.Device(6e-4, 0.10, 1.2, 0.42, T25, 0.65e-6, 0.15e-6)]
+    curves = [(d.w, d.l, curve_of(d)) for d in truth]
+    a, b = ekv.fit_on_current(curves, T25, ekv.REFERENCE_RANGE, shared)
+    assert (a.sigma == b.sigma) is same_sigma
+    assert (a.ratio == b.ratio) is same_ratio
+    if not shared:
+        assert a.sigma == pytest.approx(0.07, rel=1e-3) and b.sigma == pytest.approx(0.10, rel=1e-3)
+        assert b.ratio / a.ratio == pytest.approx(2.0, rel=1e-3)
+
+
+def test_a_lumped_device_has_no_leakage_and_keeps_its_form_in_the_model():
+    d = ekv.Device(2e-4 / 1.5, 0.08, 1.0, 0.45, T25, 0.65e-6, 0.15e-6, lumped=True)
+    with pytest.raises(ValueError):
+        d.leakage(0.5)
+    back = ekv.Device.from_dict(d.as_dict())
+    assert back.lumped and "mu_cox" not in d.as_dict()
+    assert float(back.current(0.9)) == pytest.approx(6.08286e-5, rel=1e-5)
+
+
 def test_mean_squared_error_against_a_hand_calculation():
     # the simulated on current is the model's / 1.1 and the off current the model's / 0.8, so the
-    # relative errors are 0.1 and -0.2 and the mean squared errors 0.01 and 0.04
+    # relative errors are 0.1 and -0.2 and the mean squared errors 0.01 and 0.04; over 0.1 to 0.6 V
+    # the point at 1.0 V, whose current is the model's / 2 (error 1.0), is left out
     d = device_a()
     v = [0.2, 0.4, 0.6, 1.0]
-    curve = {"on": {"v": v, "id": list(d.current(v) / 1.1)}, "off": {"v": v, "id": list(d.leakage(v) / 0.8)}}
-    e = ekv.error_summary(d, curve)
-    assert e["mse_on"] == pytest.approx(0.01, rel=1e-9)
-    assert e["mse_on_reference_range"] == pytest.approx(0.01, rel=1e-9)
+    on = list(d.current(v) / np.array([1.1, 1.1, 1.1, 2.0]))
+    curve = {"on": {"v": v, "is": on, "ib": [1e-14] * 4}, "off": {"v": v, "is": list(d.leakage(v) / 0.8), "ib": [1e-14] * 4}}
+    e = ekv.full_errors(d, curve)
+    assert e["mse_on"] == pytest.approx((3 * 0.01 + 1.0) / 4, rel=1e-9)
     assert e["mse_off"] == pytest.approx(0.04, rel=1e-9)
+    r = ekv.on_errors(d, curve, ekv.REFERENCE_RANGE)
+    assert r["mse"] == pytest.approx(0.01, rel=1e-9) and r["worst"] == pytest.approx(0.1, rel=1e-9)
+
+
+def test_a_range_with_too_few_bias_points_fails():
+    with pytest.raises(ekv.InputError, match="2 points from 0.1 to 0.6 V"):
+        ekv.on_errors(device_a(), curve_of(device_a(), v=[0.2, 0.4, 0.8, 1.0]), ekv.REFERENCE_RANGE)
+
+
+def device_input(devices, joint):
+    """A fit input of synthetic device sweeps at tt, 25 C: devices is {name: Device}."""
+    data = minimal_input()
+    data["joint"] = joint
+    data["devices"] = [{"device": name, "process": "tt", "w": d.w, "l": d.l, "run": "k",
+                        "curves": [dict(curve_of(d), temperature=T25)]} for name, d in devices.items()]
+    return data
+
+
+def test_the_device_fits_of_one_corner():
+    # two joint flavours of one shared sigma and mu_cox/kfit and a third device alone; the measured
+    # ratio of the flavours' currents at 0.1 and 0.6 V is that of their own models
+    n1 = ekv.Device(3e-4, 0.07, 1.2, 0.55, T25, 0.65e-6, 0.15e-6)
+    n2 = ekv.Device(3e-4, 0.07, 1.2, 0.42, T25, 0.65e-6, 0.15e-6)
+    p = ekv.Device(1e-4, 0.05, 2.0, 0.60, T25, 0.79e-6, 0.15e-6)
+    fits = ekv.fit_devices(device_input({"n1": n1, "n2": n2, "p": p}, ["n1", "n2"]))
+    ref = fits["reference"][("tt", T25)]
+    assert [label for label, _ in ekv.SHARINGS] == list(ref["sharing"])
+    assert ref["ratio"]["measured"] == pytest.approx([float(n2.current(0.1) / n1.current(0.1)),
+                                                      float(n2.current(0.6) / n1.current(0.6))], rel=1e-9)
+    assert ref["ratio"]["joint"] == pytest.approx(ref["ratio"]["measured"], rel=1e-3)
+    delay = fits["delay"]
+    assert delay[("tt", T25, "n1")]["joint"] and not delay[("tt", T25, "p")]["joint"]
+    assert delay[("tt", T25, "n1")]["device"].sigma == delay[("tt", T25, "n2")]["device"].sigma
+    assert delay[("tt", T25, "p")]["device"].vt == pytest.approx(0.60, rel=1e-3)
+    assert all(f["device"].lumped for f in delay.values()) and not any(f["device"].lumped for f in fits["full"].values())
+    assert ekv.devices_at(fits, "tt", 25)["n1"] is delay[("tt", T25, "n1")]["device"]
+
+
+def test_a_joint_flavour_without_its_sweep_fails():
+    with pytest.raises(ekv.InputError, match="no device sweep of n2"):
+        ekv.fit_devices(device_input({"n1": device_a()}, ["n1", "n2"]))
 
 
 # ---- delay model ---------------------------------------------------------------------------------
@@ -152,9 +249,9 @@ def test_a_point_the_model_says_never_switches_is_the_worst_and_a_miss():
         assert worst["vddl"] == 1.1 and worst["miss"] and "no switching" in worst["reason"]
 
 
-def synthetic_points(lo=1.0, hi=1.8, step=0.025, loads=(5e-16, 5e-15, 5e-14)):
+def synthetic_points(lo=1.0, hi=1.8, step=0.025, loads=(5e-16, 5e-15, 5e-14), share=1.0):
     devices = {"n": device_a(), "p": device_b()}
-    params = {"ktp": 0.6, "c_latch": 12e-15, "c_fixed": 50e-15, "contention_share": 1.0}
+    params = {"ktp": 0.6, "c_latch": 12e-15, "c_fixed": 50e-15, "contention_share": share}
     vddl = [round(lo + step * k, 4) for k in range(int(round((hi - lo) / step)) + 1)]
     points = []
     for load in loads:
@@ -165,8 +262,65 @@ def synthetic_points(lo=1.0, hi=1.8, step=0.025, loads=(5e-16, 5e-15, 5e-14)):
 
 def test_an_arc_of_the_model_itself_passes_the_gate():
     devices, points = synthetic_points()
-    r = ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], 1.8, "extension", SHARE, FLOOR, 0.025)
+    for form in ("full_share", "fitted_share"):
+        r = ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], 1.8, form, SHARE, FLOOR, 0.025)
+        assert r["misses"] == 0 and r["worst"]["relative"] < 1e-3
+
+
+def test_an_arc_whose_best_share_is_under_one_is_fitted_inside_the_bounds():
+    devices, points = synthetic_points(share=0.4)
+    r = ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], 1.8, "fitted_share", SHARE, FLOOR, 0.025)
+    assert r["params"]["contention_share"] == pytest.approx(0.4, rel=1e-3)
     assert r["misses"] == 0 and r["worst"]["relative"] < 1e-3
+
+
+def test_an_arc_whose_best_share_lies_above_one_is_fitted_at_the_bound_and_its_error_reported():
+    # made with m = 1.6, which m = 1 cannot follow: the fit stops at 1 and keeps the error it has there
+    devices, points = synthetic_points(share=1.6)
+    r = ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], 1.8, "fitted_share", SHARE, FLOOR, 0.025)
+    assert r["params"]["contention_share"] == pytest.approx(1.0, abs=1e-9)
+    assert r["params"]["contention_share"] <= 1.0
+    full = ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], 1.8, "full_share", SHARE, FLOOR, 0.025)
+    assert r["worst"]["relative"] == pytest.approx(full["worst"]["relative"], rel=1e-3)
+    assert r["worst"]["relative"] > 0.01
+    text = ekv.worst_text(r, minimal_input()["units"])
+    assert text.startswith(f"{100 * r['worst']['relative']:.2f}% (")
+
+
+def test_the_reason_given_for_an_arc_left_out():
+    # at VDDL 1.2 V the latch pull-down carries 6.390354e-4 A and the pull-up at full drive
+    # 2.031560e-4 A (test_delay_against_a_hand_calculation): 3.1455 times, so m within [0, 1] takes
+    # at most 1 / 3.1455 = 31.79% off the latch current
+    devices = {"n": device_a(), "p": device_b()}
+    fits = {"delay": {("tt", T25, name): {"device": d} for name, d in devices.items()}}
+    _, points = synthetic_points(lo=1.2, hi=1.25)
+    data, _ = published_case(0.0)
+    for q, p in zip(data["sweeps"][0]["points"], points):
+        q.update(vddl=p["vddl"], total_output_net_capacitance=p["load"])
+    data["sweeps"][0]["fit_range"] = [1.2, 1.25]
+    data["sweeps"][0]["points"] = data["sweeps"][0]["points"][:len(points)]
+    arc = {"related_pin": "A", "pin": "X", "edge": "fall", "corner": "c", "process": "tt", "temperature": 25,
+           "vpwr": 1.8, "stages": shifter_stages(), "published": False,
+           "forms": {ekv.PUBLISHED_FORM: {"params": {"ktp": 0.6, "c_latch": 0.0, "c_fixed": 5e-14, "contention_share": 0.0}}}}
+    lines = ekv.left_out_reasons(data, fits, [arc, dict(arc, published=True)])
+    assert lines == ["A to X fall at c is left out. Over its fitted points the modelled pull-down current is at least "
+                     "3.15 times the pull-up's full drive, so m within [0, 1] can lower the latch's net current by at "
+                     "most 31.79%, and the fit sets the latch capacitance to 0, which leaves m without effect."]
+
+
+def test_the_model_holds_no_share_outside_zero_to_one():
+    devices, points = synthetic_points(share=1.6)
+    arcs = []
+    for edge in ("rise", "fall"):
+        forms = {form: ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], 1.8, form, SHARE, FLOOR, 0.025)
+                 for form in ekv.FORMS}
+        arcs.append({"cell": "cell", "related_pin": "A", "pin": "X", "edge": edge, "corner": "c", "process": "tt",
+                     "temperature": 25, "vpwr": 1.8, "fit_range": [1.0, 1.8], "run": "k",
+                     "stages": shifter_stages(), "forms": forms, "published": True})
+    model = ekv.model_json(minimal_input(), {"delay": {}}, arcs)
+    assert ekv.PUBLISHED_FORM == "fitted_share"
+    assert [a["form"] for a in model["arcs"]] == ["fitted_share", "fitted_share"]
+    assert all(0.0 <= a["params"]["contention_share"] <= 1.0 for a in model["arcs"])
 
 
 def test_an_arc_that_stops_switching_inside_the_range_fails_instead_of_narrowing_it():
@@ -174,7 +328,7 @@ def test_an_arc_that_stops_switching_inside_the_range_fails_instead_of_narrowing
     for p in points:
         if p["vddl"] <= 1.05:
             p["sim"] = None
-    r = ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], 1.8, "extension", SHARE, FLOOR, 0.025)
+    r = ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], 1.8, "fitted_share", SHARE, FLOOR, 0.025)
     assert r["misses"] > 0
     assert r["params"] is None
     assert "no switching at 1.000 V inside the range" in r["reason"]
@@ -184,7 +338,7 @@ def test_a_sweep_that_leaves_out_the_bottom_of_the_range_fails():
     devices, points = synthetic_points()
     points = [p for p in points if p["vddl"] > 1.0]
     with pytest.raises(ekv.InputError, match="does not cover 1.0 to 1.8 V"):
-        ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], 1.8, "extension", SHARE, FLOOR, 0.025)
+        ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], 1.8, "fitted_share", SHARE, FLOOR, 0.025)
 
 
 def test_the_split_fits_every_other_vddl_at_the_outer_loads():
@@ -250,10 +404,22 @@ def test_a_delay_on_a_point_that_did_not_switch_fails(tmp_path):
 def test_a_negative_current_fails(tmp_path):
     data = minimal_input()
     data["devices"] = [{"device": "n", "process": "tt", "w": 6.5e-7, "l": 1.5e-7, "run": "k", "curves": [
-        {"temperature": 25, "on": {"v": [0.1, 0.2], "id": [1e-12, -1e-11]}, "off": {"v": [0.1, 0.2], "id": [1e-13, 1e-13]}}]}]
+        {"temperature": 25, "on": {"v": [0.1, 0.2], "is": [1e-12, -1e-11], "ib": [1e-14, 1e-14]},
+         "off": {"v": [0.1, 0.2], "is": [1e-13, 1e-13], "ib": [1e-14, 1e-14]}}]}]
     path = tmp_path / "fit.json"
     path.write_text(json.dumps(data))
     with pytest.raises(ekv.InputError, match="not a positive number"):
+        ekv.load_input(str(path))
+
+
+def test_a_curve_without_its_junction_current_fails(tmp_path):
+    data = minimal_input()
+    data["devices"] = [{"device": "n", "process": "tt", "w": 6.5e-7, "l": 1.5e-7, "run": "k", "curves": [
+        {"temperature": 25, "on": {"v": [0.1, 0.2], "is": [1e-12, 1e-11], "ib": [1e-14]},
+         "off": {"v": [0.1, 0.2], "is": [1e-13, 1e-13], "ib": [1e-14, 1e-14]}}]}]
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ekv.InputError, match="on curve is empty or ragged"):
         ekv.load_input(str(path))
 
 
@@ -272,15 +438,39 @@ def test_the_check_refuses_a_model_published_over_a_narrowed_range():
     assert failures and "specification's range is [1.0, 1.8]" in failures[0]
 
 
-def test_the_lowest_working_vddl_of_the_sweep():
-    # works at 1.0 V and above, except that 0.95 V works too but 0.975 V does not: the answer is 1.0 V
-    def point(v, ok):
-        e = {"switched": 1, "delay": 1e-9, "final": 1.8} if ok else {"switched": 0, "final": 0.0}
-        return {"vddl": v, "total_output_net_capacitance": 5e-15, "edges": {"rise": e, "fall": e}}
-    sweep = {"corner": "c", "delay_limit": 1e-8,
-             "points": [point(0.95, True), point(0.975, False), point(1.0, True), point(1.025, True)]}
+def floor_point(v, delay, load=5e-15):
+    e = {"switched": 1, "delay": delay, "final": 1.8} if delay else {"switched": 0, "final": 0.0}
+    return {"vddl": v, "total_output_net_capacitance": load, "edges": {"rise": dict(e), "fall": dict(e)}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_lowest_working_vddl_of_the_sweep(order):
+    # within the 10 ns limit from 1.0 V up, except that 0.95 V works too but 0.975 V does not: the
+    # answer is 1.0 V; the output still switches within the window (15 ns late) down to 0.975 V
+    points = [floor_point(0.925, None), floor_point(0.95, 1e-9), floor_point(0.975, 1.2e-8),
+              floor_point(1.0, 9.9e-9), floor_point(1.025, 1e-9)][::order]
+    sweep = {"corner": "c", "delay_limit": 1e-8, "points": points}
     text = ekv.floor_section({"sweeps": [sweep], "units": minimal_input()["units"]})
-    assert "| c | 1.000 V at 0.005 pf | not run | not read |" in text
+    assert "| c | 1.000 V at 0.005 pf | 0.950 V at 0.005 pf | not run | not read |" in text
+
+
+def test_a_sweep_that_still_switches_at_its_lowest_point_says_so():
+    sweep = {"corner": "c", "delay_limit": 1e-8, "points": [floor_point(0.95, 1.2e-8), floor_point(1.0, 1e-9)]}
+    text = ekv.floor_section({"sweeps": [sweep], "units": minimal_input()["units"]})
+    assert "| c | 1.000 V at 0.005 pf | 0.950 V at 0.005 pf (the lowest point swept) |" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_delay_range_reason_takes_the_lowest_switching_rail_of_every_sweep(order):
+    a = {"corner": "a", "fit_range": [1.0, 1.8], "points": [floor_point(0.9, None), floor_point(0.925, 1e-9)]}
+    b = {"corner": "b", "fit_range": [0.95, 1.6], "points": [floor_point(0.85, None), floor_point(0.875, 2e-9)]}
+    text = ekv.delay_range_reason({"sweeps": [a, b][::order]})
+    assert "25 mV below the lowest VDDL" in text and "(0.875 V at b)" in text and "begins at 0.95 V" in text
+
+
+def test_a_fit_range_below_the_delay_models_device_range_fails():
+    with pytest.raises(ekv.InputError, match="below the delay model's device range"):
+        ekv.delay_range_reason({"sweeps": [{"corner": "a", "fit_range": [0.8, 1.6], "points": []}]})
 
 
 # ---- publication ---------------------------------------------------------------------------------
@@ -318,6 +508,17 @@ def test_the_check_fails_a_published_arc_with_an_unseen_point_past_the_bound():
     assert len(failures) == 1 and "cell/A-X/fall/c" in failures[0] and "at 1.025 V" in failures[0]
 
 
+@pytest.mark.parametrize("share", [1.0001, -0.0001, None])
+def test_the_check_fails_a_published_share_outside_zero_to_one(share):
+    data, model = published_case(0.0)
+    if share is None:
+        del model["arcs"][0]["params"]["contention_share"]
+    else:
+        model["arcs"][0]["params"]["contention_share"] = share
+    _, failures = ekv.check(data, model)
+    assert len(failures) == 1 and f"contention share {share} is outside [0, 1]" in failures[0]
+
+
 def test_a_missed_arc_is_left_out_of_the_model_and_listed_with_its_error():
     miss = {"worst": {"error": 6e-11, "relative": 0.06, "sim": 1e-9, "vddl": 1.025, "load": 5e-15,
                       "reason": ""}, "params": {"ktp": 1.0}}
@@ -325,10 +526,10 @@ def test_a_missed_arc_is_left_out_of_the_model_and_listed_with_its_error():
                       "reason": ""}, "params": {"ktp": 1.0}}
     base = {"cell": "cell", "related_pin": "A", "pin": "X", "corner": "c", "process": "tt", "temperature": 25,
             "vpwr": 1.8, "fit_range": [1.0, 1.8], "run": "k", "stages": []}
-    arcs = [dict(base, edge="rise", forms={"extension": good}, published=True),
-            dict(base, edge="fall", forms={"extension": miss}, published=False)]
+    arcs = [dict(base, edge="rise", forms={ekv.PUBLISHED_FORM: good}, published=True),
+            dict(base, edge="fall", forms={ekv.PUBLISHED_FORM: miss}, published=False)]
     data = minimal_input()
-    model = ekv.model_json(data, {}, arcs)
+    model = ekv.model_json(data, {"delay": {}}, arcs)
     lines = ekv.omitted_lines(data, arcs)
     assert [a["edge"] for a in model["arcs"]] == ["rise"]
     assert lines[1:] == ["cell/A-X/fall/c  worst unseen error 6.00% (0.0600 of 1.0000) at 1.025 V, 0.005 pf"]

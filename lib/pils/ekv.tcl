@@ -30,6 +30,8 @@ namespace eval pils::ekv {
     variable loads {0.0005 0.005 0.05}
     # the sweep starts this far (V) below the lowest fit range, so that the cliff lies inside it
     variable below 0.15
+    # the sweep's largest step, as a share of its input ramp (decks/vddl_sweep.sp)
+    variable stepsPerRamp 32
 
     variable python [file join $::pils::root .venv bin python]
 }
@@ -82,13 +84,14 @@ proc pils::ekv::device_job {device process {temps {}} {bias {}}} {
         V_FIRST $first V_LAST $last V_STEP $step \
         DC_FIRST [pils::deck::num [expr {$sign * $first}]] DC_LAST [pils::deck::num [expr {$sign * $last}]] \
         DC_STEP [pils::deck::num [expr {$sign * $step}]] \
-        POLARITY $sign CURRENT_SIGN [expr {-$sign}] RESULTS results.txt]]
+        POLARITY $sign RESULTS results.txt]]
     return [dict create name "ekv/device/$process/$device" bench device_iv deck $deck \
         netlist "* device_iv.sp places its own devices\n" process $process]
 }
 
 # read_device_iv TEXT WHERE LOG -> dict bench device process w l curves, each curve
-# {temperature T on {v {...} id {...}} off {v {...} id {...}}}; v in V, id in A.
+# {temperature T on {v {...} is {...} ib {...}} off {...}}: v in V, is (channel, at the source) and
+# ib (drain-to-body junction and substrate, at the body) in A.
 proc pils::ekv::read_device_iv {text where log} {
     set head {}
     set curves {}
@@ -116,21 +119,30 @@ proc pils::ekv::read_device_iv {text where log} {
             curve {
                 if {![dict size $cur] || $value ni {on off} || [dict exists $cur $value]} { Fail $where "line $n '$line' is out of place" }
                 set curve $value
-                dict set cur $curve [dict create v {} id {}]
+                dict set cur $curve [dict create v {} is {} ib {}]
             }
-            v - id {
+            v - is - ib {
                 if {$curve eq ""} { Fail $where "line $n '$line' is out of place" }
                 set x [pils::measure::Number $where $line $value]
                 set vs [dict get $cur $curve v]
-                set is [dict get $cur $curve id]
-                if {$name eq "v"} {
-                    if {[llength $vs] != [llength $is]} { Fail $where "line $n '$line' follows a v without its id" }
-                    if {[llength $vs] && $x <= [lindex $vs end]} { Fail $where "line $n '$line' does not rise" }
-                    dict set cur $curve v [linsert $vs end $x]
-                } else {
-                    if {[llength $is] != [llength $vs] - 1} { Fail $where "line $n '$line' has no v before it" }
-                    if {$x <= 0} { Fail $where "line $n '$line': a drain current must be positive" }
-                    dict set cur $curve id [linsert $is end $x]
+                set is [dict get $cur $curve is]
+                set ib [dict get $cur $curve ib]
+                switch -- $name {
+                    v {
+                        if {[llength $is] != [llength $vs] || [llength $ib] != [llength $vs]} { Fail $where "line $n '$line' follows a v without its is and ib" }
+                        if {[llength $vs] && $x <= [lindex $vs end]} { Fail $where "line $n '$line' does not rise" }
+                        dict set cur $curve v [linsert $vs end $x]
+                    }
+                    is {
+                        if {[llength $is] != [llength $vs] - 1 || [llength $ib] != [llength $is]} { Fail $where "line $n '$line' has no v before it" }
+                        if {$x <= 0} { Fail $where "line $n '$line': a channel current must be positive" }
+                        dict set cur $curve is [linsert $is end $x]
+                    }
+                    ib {
+                        if {[llength $ib] != [llength $vs] - 1 || [llength $is] != [llength $vs]} { Fail $where "line $n '$line' has no v and is before it" }
+                        if {$x <= 0} { Fail $where "line $n '$line': a body current must be positive" }
+                        dict set cur $curve ib [linsert $ib end $x]
+                    }
                 }
             }
             default { Fail $where "line $n '$line' is not a line this bench prints" }
@@ -151,14 +163,16 @@ proc pils::ekv::CloseCurve {where cur} {
     set t [dict get $cur temperature]
     foreach k {on off} {
         if {![dict exists $cur $k] || ![llength [dict get $cur $k v]]} { Fail $where "temperature $t lacks its $k curve" }
-        if {[llength [dict get $cur $k v]] != [llength [dict get $cur $k id]]} { Fail $where "temperature $t: the $k curve ends on a v without its id" }
+        foreach i {is ib} {
+            if {[llength [dict get $cur $k v]] != [llength [dict get $cur $k $i]]} { Fail $where "temperature $t: the $k curve ends on a v without its $i" }
+        }
     }
     if {[dict get $cur on v] ne [dict get $cur off v]} { Fail $where "temperature $t: the on and off curves have different voltages" }
     return $cur
 }
 
 pils::run::bench device_iv pils::ekv::read_device_iv {obj {device s process s w n l n curves {list {obj {
-    temperature n on {obj {v {list n} id {list n}}} off {obj {v {list n} id {list n}}}}}}}}
+    temperature n on {obj {v {list n} is {list n} ib {list n}}} off {obj {v {list n} is {list n} ib {list n}}}}}}}}
 
 # devices ?WORKERS? -> the device results, one per device and process; each is checked to hold the
 # temperatures and bias points asked for.
@@ -270,6 +284,8 @@ proc pils::ekv::sweep_job {c names {vddls {}} {loads {}}} {
         error "pils: rise and fall slew thresholds span different shares; one ramp cannot serve both"
     }
     set settle [pils::corner::limit settle_share]
+    set slew [expr {[pils::corner::limit floor_slew] * [dict get $u time]}]
+    set rampPerSlew [expr {[dict get $h slew_derate_from_library] / $span}]
     set deck [pils::deck::fill vddl_sweep.sp [dict create \
         CELL [dict get $c name] FLAVOUR [dict get $c flavour] PROCESS [dict get $corner process] \
         MODELS [pils::corner::model_lib] NETLIST netlist.spice TEMPERATURES [join $temps] \
@@ -277,8 +293,9 @@ proc pils::ekv::sweep_job {c names {vddls {}} {loads {}}} {
         RAILS [join $railLines \n] NODES [join [lmap p [dict get $c netlist ports] { pils::deck::node $p }]] \
         RELSRC [pils::deck::source $rel] RELNODE [pils::deck::node $rel] PINNODE [pils::deck::node $pin] \
         INSRC [pils::deck::source $inRail] \
-        SLEW [pils::deck::num [expr {[pils::corner::limit floor_slew] * [dict get $u time]}]] \
-        RAMP_PER_SLEW [pils::deck::num [expr {[dict get $h slew_derate_from_library] / $span}]] \
+        SLEW [pils::deck::num $slew] RAMP_PER_SLEW [pils::deck::num $rampPerSlew] \
+        MAX_STEP [pils::deck::num [expr {$slew * $rampPerSlew / $pils::ekv::stepsPerRamp}]] \
+        STEPS_PER_RAMP $pils::ekv::stepsPerRamp \
         SHARE_IN_RISE [pils::deck::num [dict get $th input_threshold_pct_rise]] \
         SHARE_IN_FALL [pils::deck::num [dict get $th input_threshold_pct_fall]] \
         PCT_IN_RISE [pils::deck::pct $th input_threshold_pct_rise] PCT_IN_FALL [pils::deck::pct $th input_threshold_pct_fall] \
@@ -350,6 +367,9 @@ proc pils::ekv::read_vddl_sweep {text where log} {
                 set v [pils::measure::Number $where $line $value]
                 if {$v <= 0} { Fail $where "line $n '$line': a delay must be positive" }
                 dict set cur edges $edge delay $v
+            }
+            {^delay_under_ramp$} {
+                Fail $where "line $n '$line': a delay shorter than the input ramp, which sets the largest step; decks/vddl_sweep.sp's step cap does not resolve it"
             }
             default { Fail $where "line $n '$line' is not a line this bench prints" }
         }
@@ -531,7 +551,7 @@ proc pils::ekv::kit_range {cell corner} {
 }
 
 proc pils::ekv::input_schema {} {
-    set curve {obj {v {list n} id {list n}}}
+    set curve {obj {v {list n} is {list n} ib {list n}}}
     set side {obj {device s w n l n bias s}}
     set stage [list obj [dict create kind s swing s drive $side against $side]]
     set edge {obj {start n switched n final n delay n}}
@@ -602,6 +622,10 @@ namespace eval pils::ekv::bench {
     # the point whose delays the three ways must agree on, within reltol
     variable probe {0.05 0.005}
     variable reltol 1e-3
+    # runs of decks/bench_start.sp, whose mean wall time is the process start
+    variable startRuns 5
+    # goal: the measured speed-up as a share of the bound
+    variable goal 0.9
 }
 
 # Run one filled deck in a folder of its own with a fresh ngspice; returns {wall_s log results}.
@@ -622,20 +646,49 @@ proc pils::ekv::bench::Run {dir deck netlist} {
     return [list $wall $log [pils::run::read_file [file join $dir results.txt]]]
 }
 
+proc pils::ekv::bench::Seconds {where what value} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || $value < 0} {
+        error "pils bench: $where: the $what '$value' is not a time in s"
+    }
+    return [expr {double($value)}]
+}
+
 # ngspice's own figures from a log: netlist loading time (s) and the sum of transient analysis times
 # (s). rusage prints a running total that a reset starts again, so a drop begins a new sum.
 proc pils::ekv::bench::Times {log where} {
-    if {![regexp {Netlist loading time = ([0-9.eE+-]+)} $log -> load]} { error "pils bench: $where: the log gives no netlist loading time" }
+    if {![regexp {Netlist loading time = (\S*)} $log -> load]} { error "pils bench: $where: the log gives no netlist loading time" }
+    set load [Seconds $where "netlist loading time" $load]
     set total 0.0
     set last 0.0
     set seen 0
-    foreach {- v} [regexp -all -inline {Transient analysis time = ([0-9.eE+-]+)} $log] {
+    foreach {- v} [regexp -all -inline {Transient analysis time = (\S*)} $log] {
+        set v [Seconds $where "transient analysis time" $v]
         set total [expr {$v >= $last ? $total + $v - $last : $total + $v}]
         set last $v
         incr seen
     }
     if {!$seen} { error "pils bench: $where: the log gives no transient analysis time" }
     return [list $load $total]
+}
+
+# bound START LOAD TRAN POINTS -> (S + L + t)/((S + L)/N + t), the most that one session of N points
+# can gain over one process per point: both pay every transient t, and the session pays the process
+# start S and the model load L once instead of N times.
+proc pils::ekv::bench::bound {start load tran points} {
+    set start [Seconds bound "process start" $start]
+    set load [Seconds bound "model load" $load]
+    set tran [Seconds bound "transient time" $tran]
+    if {$tran <= 0} { error "pils bench: bound: a transient time of 0 s leaves no bound" }
+    if {![string is integer -strict $points] || $points < 1} { error "pils bench: bound: '$points' is not a count of points" }
+    return [expr {($start + $load + $tran) / (($start + $load) / double($points) + $tran)}]
+}
+
+proc pils::ekv::bench::verdict {share} {
+    variable goal
+    if {![string is double -strict $share] || [regexp -nocase {nan|inf} $share] || $share <= 0} {
+        error "pils bench: '$share' is not a share of the bound"
+    }
+    return [expr {$share >= $goal ? "met" : "not met"}]
 }
 
 # The delays {cell_rise cell_fall} (s) of every point of an arc deck's results, keyed {slew load} (s, F).
@@ -710,7 +763,9 @@ proc pils::ekv::bench::main {argv command} {
     variable loads
     variable probe
     variable reltol
+    variable startRuns
     if {[llength $argv]} { error "pils bench takes no options" }
+    set loadAverage [list [LoadAverage]]
     set cn $corner
     set corner [pils::corner::get $cn]
     set c [pils::cell::load $pils::ekv::cell $pils::ekv::flavour]
@@ -721,6 +776,16 @@ proc pils::ekv::bench::main {argv command} {
     set dir [pils::run::build_dir bench]
     set netlist [dict get $c netlist text]
     set ways {}
+
+    # process start, no model
+    set starts {}
+    for {set k 0} {$k < $startRuns} {incr k} {
+        lassign [Run [file join $dir start [format %02d $k]] [pils::deck::fill bench_start.sp [dict create RESULTS results.txt]] "* no cell\n"] wall log text
+        pils::measure::lines $text "bench start $k" bench_start
+        lappend starts $wall
+    }
+    set start [expr {[tcl::mathop::+ {*}$starts] / $startRuns}]
+    puts [format "process start: %.3f s, mean of %d" $start $startRuns]
 
     # one session, alter
     lassign [Run [file join $dir alter] [ArcDeck $c $corner $slews $loads] $netlist] wall log text
@@ -738,6 +803,7 @@ proc pils::ekv::bench::main {argv command} {
 
     # one process per point
     set sum [dict create wall 0.0 load 0.0 tran 0.0 transients 0]
+    set loadTimes {}
     set delays {}
     set k 0
     foreach s $slews {
@@ -746,6 +812,7 @@ proc pils::ekv::bench::main {argv command} {
             lassign [Times $log "process $k"] load tran
             dict set sum wall [expr {[dict get $sum wall] + $wall}]
             dict set sum load [expr {[dict get $sum load] + $load}]
+            lappend loadTimes $load
             dict set sum tran [expr {[dict get $sum tran] + $tran}]
             dict incr sum transients [pils::measure::transients $log]
             set delays [dict merge $delays [ArcDelays $text "bench process $k"]]
@@ -770,14 +837,32 @@ proc pils::ekv::bench::main {argv command} {
         lassign $d r f
         set worst [expr {max($worst, abs($r - $r0) / $r0, abs($f - $f0) / $f0)}]
     }
-    set path [Report $ways $agree $worst $points $cn $command]
+    lappend loadAverage [LoadAverage]
+    set load [expr {[dict get $ways process load] / $points}]
+    set tran [expr {[dict get $ways alter tran] / $points}]
+    set limit [bound $start $load $tran $points]
+    set measured [expr {[dict get $ways process wall] / [dict get $ways alter wall]}]
+    set b [dict create starts $starts start $start loads $loadTimes load $load tran $tran bound $limit \
+        measured $measured share [expr {$measured / $limit}] load_average $loadAverage]
+    puts [format "bound %.1f, measured %.1f, share %.1f%%" $limit $measured [expr {100 * $measured / $limit}]]
+    set path [Report $ways $agree $worst $points $cn $command $b]
     puts "wrote [pils::run::relative $path]"
     if {$worst > $reltol} { error "pils bench: the three ways differ by [format %.2e $worst] at $key, more than reltol $reltol" }
 }
 
-proc pils::ekv::bench::Report {ways agree worst points corner command} {
+# The 1, 5 and 15 minute load averages of the machine.
+proc pils::ekv::bench::LoadAverage {} {
+    if {[catch {pils::run::read_file /proc/loadavg} text] || ![regexp {^(\S+) (\S+) (\S+) } $text -> a b c]} {
+        error "pils bench: /proc/loadavg gives no load average"
+    }
+    return [list $a $b $c]
+}
+
+proc pils::ekv::bench::Report {ways agree worst points corner command b} {
     variable probe
     variable reltol
+    variable startRuns
+    variable goal
     set u [dict get [pils::corner::get $corner] header units]
     set tu [pils::ekv::unit_name [dict get $u time_text]]
     set cu [pils::ekv::unit_name [dict get $u capacitive_load_text]]
@@ -787,12 +872,12 @@ proc pils::ekv::bench::Report {ways agree worst points corner command} {
     set r {}
     lappend r "# make bench: one session against one process per point" ""
     lappend r "Generated by `$command` (make bench) at commit [pils::ekv::commit]; do not edit." ""
-    lappend r "The same $points points of $pils::ekv::cell ($pils::ekv::flavour netlist, $corner, A to X, both edges: input_net_transition [join $pils::ekv::bench::slews {, }] $tu by total_output_net_capacitance [join $pils::ekv::bench::loads {, }] $cu) were run three ways, one ngspice process at a time: the product's arc deck with alter in one session, decks/bench_reset.sp with alterparam and reset in one session, and the product's arc deck with one point in a process of its own. Wall time is measured around each process; model load and transient time are ngspice's own figures (rusage)." ""
+    lassign [dict get $b load_average] before after
+    lappend r "The same $points points of $pils::ekv::cell ($pils::ekv::flavour netlist, $corner, A to X, both edges: input_net_transition [join $pils::ekv::bench::slews {, }] $tu by total_output_net_capacitance [join $pils::ekv::bench::loads {, }] $cu) were run three ways, one ngspice process at a time. The product's arc deck ran them with alter in one session, decks/bench_reset.sp with alterparam and reset in one session, and the product's arc deck again with one point in a process of its own. Wall time is measured around each process. Model load and transient time are ngspice's own figures (rusage). The machine's load averages over 1, 5 and 15 minutes (/proc/loadavg) were [join $before {, }] at the start of the run and [join $after {, }] at its end." ""
     lappend r "## 1. Time per point" "" "The table below gives each way's times and its speed-up over one process per point." ""
     lappend r "| way | sessions | transients | wall (s) | model load (s) | transient time (s) | wall per point (s) | wall per point less the load (s) | speed-up, wall | speed-up, less the load | wall less the load over transient time |"
     lappend r "|---|---|---|---|---|---|---|---|---|---|---|"
     set base [dict get $per process]
-    set baseNet [expr {([dict get $ways process wall] - [dict get $ways process load]) / $points}]
     dict for {way w} $ways {
         set net [expr {([dict get $w wall] - [dict get $w load]) / $points}]
         lappend r [format "| %s | %d | %d | %.2f | %.2f | %.2f | %.4f | %.4f | %.1f | %.1f | %.2f |" [dict get $names $way] \
@@ -800,8 +885,25 @@ proc pils::ekv::bench::Report {ways agree worst points corner command} {
             [dict get $per $way] $net [expr {$base / [dict get $per $way]}] [expr {$base / $net}] \
             [expr {([dict get $w wall] - [dict get $w load]) / [dict get $w tran]}]]
     }
-    lappend r "" "The specification's target is a speed-up of at least 100 over one process per point. Speed-up, less the load, divides one process per point's whole wall time per point by the session's wall time per point after its one model load." ""
-    lappend r "## 2. One delay three ways" "" [format "At input_net_transition %g %s and total_output_net_capacitance %g %s the delays (%s) below agree within %.2e of the alter session's (reltol %g)." [lindex $probe 0] $tu [lindex $probe 1] $cu $tu $worst $reltol] ""
+    lappend r "" "Speed-up, wall divides the wall time per point of one process per point by the way's. Speed-up, less the load, divides it by the way's wall time per point after the way's model load." ""
+    set starts [dict get $b starts]
+    set loads [dict get $b loads]
+    set share [dict get $b share]
+    set reset [expr {$base / [dict get $per reset] / [dict get $b bound]}]
+    lappend r "## 2. Bound of one session" "" "One session cannot gain more over one process per point than (S + L + t)/((S + L)/N + t), since both pay every transient t and only the session saves the process start S and the model load L of all points but one. The table below gives the terms as measured in this run and the alter session's speed-up as a share of the bound. The goal is a share of at least [format %g [expr {100 * $goal}]]%." ""
+    lappend r "| term | value | measured as |" "|---|---|---|"
+    lappend r [format "| process start S | %.3f s | mean wall time of %d runs of decks/bench_start.sp, which loads no model (%.3f to %.3f s) |" \
+        [dict get $b start] $startRuns [tcl::mathfunc::min {*}$starts] [tcl::mathfunc::max {*}$starts]]
+    lappend r [format "| model load L | %.2f s | mean netlist loading time of the %d one-point processes (%.2f to %.2f s) |" \
+        [dict get $b load] [llength $loads] [tcl::mathfunc::min {*}$loads] [tcl::mathfunc::max {*}$loads]]
+    lappend r [format "| transient t | %.4f s | transient time of the alter session over its %d points |" [dict get $b tran] $points]
+    lappend r "| points N | $points | |"
+    lappend r [format "| bound | %.1f | |" [dict get $b bound]]
+    lappend r [format "| measured speed-up | %.1f | wall time of one process per point over that of the alter session |" [dict get $b measured]]
+    lappend r [format "| share of the bound | %.1f%% | goal %g%%, %s |" [expr {100 * $share}] [expr {100 * $goal}] [verdict $share]]
+    lappend r "" [format "The bound takes one transient time t for both ways. The one-point processes took %.4f s a transient against the alter session's %.4f s, so a share above 100%% is possible. The alterparam and reset session reaches %.1f%% of the same bound." \
+        [expr {[dict get $ways process tran] / $points}] [dict get $b tran] [expr {100 * $reset}]] ""
+    lappend r "## 3. One delay three ways" "" [format "At input_net_transition %g %s and total_output_net_capacitance %g %s the delays (%s) below agree within %.2e of the alter session's (reltol %g)." [lindex $probe 0] $tu [lindex $probe 1] $cu $tu $worst $reltol] ""
     lappend r "| way | cell_rise ($tu) | cell_fall ($tu) |" "|---|---|---|"
     foreach {way d} $agree {
         lappend r [format "| %s | %.6f | %.6f |" [dict get $names $way] [expr {[lindex $d 0] / [dict get $u time]}] [expr {[lindex $d 1] / [dict get $u time]}]]

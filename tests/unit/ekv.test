@@ -48,12 +48,12 @@ test ekv-1.7 {an empty results file fails} -body {
 
 # ---- device reader -------------------------------------------------------------------------------
 
-test ekv-2.1 {device curves: on and off per temperature, in V and A} -body {
+test ekv-2.1 {device curves: on and off per temperature, channel and body currents in A} -body {
     set r [pils::ekv::read_device_iv [slurp [case ekv_device_ok.txt]] t [log_of 4]]
     set c [lindex [dict get $r curves] 1]
     list [dict get $r device] [dict get $r w] [llength [dict get $r curves]] [dict get $c temperature] \
-        [dict get $c on id] [dict get $c off v]
-} -result {sky130_fd_pr__nfet_01v8 6.5e-7 2 125.0 {2.1e-10 9.5e-10} {0.1 0.2}}
+        [dict get $c on is] [dict get $c off v] [dict get $c off ib] [dict get [lindex [dict get $r curves] 0] off is]
+} -result {sky130_fd_pr__nfet_01v8 6.5e-7 2 125.0 {2.1e-10 9.5e-10} {0.1 0.2} {8.9e-15 1e-14} {3.5e-18 5.1e-18}}
 
 test ekv-2.2 {a negative current, a missing off curve, a voltage that does not rise and a wrong count of sweeps fail} -body {
     list [catch {pils::ekv::read_device_iv [slurp [case ekv_device_negative.txt]] t [log_of 4]} e1] [string match {*must be positive*} $e1] \
@@ -61,6 +61,11 @@ test ekv-2.2 {a negative current, a missing off curve, a voltage that does not r
          [catch {pils::ekv::read_device_iv [slurp [case ekv_device_not_rising.txt]] t [log_of 4]} e3] [string match {*does not rise*} $e3] \
          [catch {pils::ekv::read_device_iv [slurp [case ekv_device_ok.txt]] t [log_of 3]} e4] [string match {*3 sweeps for 4 curves*} $e4]
 } -result {1 1 1 1 1 1 1 1}
+
+test ekv-2.3 {a missing or negative body current fails} -body {
+    list [catch {pils::ekv::read_device_iv [slurp [case ekv_device_no_body.txt]] t [log_of 4]} e1] [string match {*125.0: the on curve ends on a v without its ib*} $e1] \
+         [catch {pils::ekv::read_device_iv [slurp [case ekv_device_negative_body.txt]] t [log_of 4]} e2] [string match {*line 17 'ib = -9.8e-15': a body current must be positive*} $e2]
+} -result {1 1 1 1}
 
 # ---- decks ---------------------------------------------------------------------------------------
 
@@ -89,13 +94,16 @@ test ekv-3.4 {study corners of one session must share process and VPWR} -body {
     pils::ekv::sweep_job [pils::cell::load $TAP plain] {tt_025C_1v80_vddl ss_125C_1v60_vddl} {1.0} {0.005}
 } -returnCodes error -match glob -result {*differ in process or VPWR*}
 
-test ekv-3.5 {the device deck: a pfet is swept at negative voltages and printed as magnitudes} -body {
+test ekv-3.5 {the device deck: channel current at the source, junction current at the body, a pfet swept at negative
+                voltages and printed as magnitudes} -body {
     set n [dict get [pils::ekv::device_job sky130_fd_pr__nfet_01v8 tt] deck]
     set p [dict get [pils::ekv::device_job sky130_fd_pr__pfet_01v8_hvt ss {25} {0.1 0.3 0.1}] deck]
-    list [regexp {dc von 0.1 1.8 0.025} $n] [regexp {let is = -1 \* i\(von\)} $n] [regexp {foreach t -40 25 125} $n] \
-        [regexp {dc voff -0.1 -0.3 -0.1} $p] [regexp {let vs = -1 \* v\(doff\)} $p] [regexp {let is = 1 \* i\(voff\)} $p] \
-        [regexp {xon  don  don  0 0 sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15} $p]
-} -result {1 1 1 1 1 1 1}
+    list [regexp {dc von 0.1 1.8 0.025} $n] [regexp {let is = 1 \* i\(vson\)} $n] [regexp {let ib = 1 \* i\(vbon\)} $n] \
+        [regexp {foreach t -40 25 125} $n] \
+        [regexp {dc voff -0.1 -0.3 -0.1} $p] [regexp {let vs = -1 \* v\(doff\)} $p] [regexp {let is = -1 \* i\(vsof\)} $p] \
+        [regexp {xon  don  don  son  bon  sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15} $p] \
+        [regexp {xoff doff soff soff boff sky130_fd_pr__pfet_01v8_hvt} $p]
+} -result {1 1 1 1 1 1 1 1 1}
 
 test ekv-3.6 {the bias points of the device sweep: 0.1 to 1.8 V in 25 mV steps} -body {
     set b [pils::ekv::bias_points]
@@ -177,5 +185,73 @@ test ekv-6.3 {bench times: netlist loading time and the transient total, a reset
     set log "Netlist loading time = 7.5\nTransient analysis time = 0.2\nTransient analysis time = 0.45\nTransient analysis time = 0.3\nNetlist loading time = 0.01\nTransient analysis time = 0.3\n"
     list [pils::ekv::bench::Times $log t] [catch {pils::ekv::bench::Times "Transient analysis time = 0.2" t} e] [string match {*no netlist loading time*} $e]
 } -result {{7.5 0.75} 1 1}
+
+# ---- step cap and bench bound --------------------------------------------------------------------
+
+test ekv-7.1 {the sweep deck's largest step is 1/32 of the input ramp (0.1 ns / 0.6), and every delay is checked against the ramp} -body {
+    set deck [dict get [pils::ekv::sweep_job [pils::cell::load $TAP plain] tt_025C_1v80_vddl {1.0} {0.005}] deck]
+    list [regexp {let tstep = 5.20833333e-12\n} $deck] [regexp {let ramp = 1e-10 \* 1.66666667\n} $deck] \
+        [regexp {if d_r lt \$ramp\n\s+echo "delay_under_ramp = \$&d_r"} $deck] \
+        [regexp {if d_f lt \$ramp\n\s+echo "delay_under_ramp = \$&d_f"} $deck] [regexp {/ 800} $deck]
+} -result {1 1 1 1 0}
+
+test ekv-7.2 {a delay shorter than the ramp fails the sweep, since the step cap does not resolve it} -body {
+    pils::ekv::read_vddl_sweep [slurp [case ekv_sweep_delay_under_ramp.txt]] t [log_of 2]
+} -returnCodes error -match glob -result {*line 14 'delay_under_ramp = 1.5e-10': a delay shorter than the input ramp*}
+
+test ekv-7.3 {the bench's bound (S + L + t)/((S + L)/N + t) at two hand-calculated points, and 1 at one point} -body {
+    list [format %.6f [pils::ekv::bench::bound 0.1 7.5 0.2 40]] [format %.6f [pils::ekv::bench::bound 0 9 0.09 100]] \
+        [format %.6f [pils::ekv::bench::bound 0.1 7.5 0.2 1]]
+} -result {20.000000 50.500000 1.000000}
+
+test ekv-7.4 {the bound refuses a garbled or negative time, no transient time and a point count that is not a count} -body {
+    set out {}
+    foreach args {{x 7.5 0.2 40} {0.1 -7.5 0.2 40} {0.1 7.5 nan 40} {0.1 7.5 0 40} {0.1 7.5 0.2 0} {0.1 7.5 0.2 2.5}} {
+        lappend out [catch {pils::ekv::bench::bound {*}$args}]
+    }
+    set out
+} -result {1 1 1 1 1 1}
+
+test ekv-7.5 {bench times: a garbled, negative or empty timing line fails, as does a log without a transient time} -body {
+    set ok "Netlist loading time = 7.5\nTransient analysis time = 0.2\n"
+    set out {}
+    foreach log [list "Netlist loading time = 7.5s\nTransient analysis time = 0.2\n" \
+            "Netlist loading time = -1\nTransient analysis time = 0.2\n" \
+            "Netlist loading time = 7.5\nTransient analysis time = nan\n" \
+            "Netlist loading time = 7.5\nTransient analysis time = \n" \
+            "Netlist loading time = 7.5\n"] {
+        lappend out [catch {pils::ekv::bench::Times $log t} e] [string match {pils bench: t: *} $e]
+    }
+    lappend out [pils::ekv::bench::Times $ok t]
+} -result {1 1 1 1 1 1 1 1 1 1 {7.5 0.2}}
+
+test ekv-7.6 {every deck with a title line loads the models once, by the process section of combined/sky130.lib.spice, and
+              that section reaches sky130_fd_pr__special_nfet_01v8 through corners/tt.spice} -body {
+    set out {}
+    foreach path [lsort [glob [file join $::pils::root decks *.sp]]] {
+        set text [slurp $path]
+        if {[string match {\* ===*} $text] || [file tail $path] eq "bench_start.sp"} { continue }
+        set libs [regexp -all -inline -line {^\.(?:lib|include)\s.*$} $text]
+        if {[lsearch -exact $libs {.lib "@MODELS@" @PROCESS@}] < 0 || [llength [lsearch -all -glob $libs {.lib*}]] != 1 ||
+            [llength [lsearch -all -inline -not -exact $libs {.include "@NETLIST@"}]] != 1} {
+            lappend out [file tail $path]
+        }
+    }
+    set c [pils::cell::load $TAP plain]
+    set arc [pils::deck::arc $c [pils::corner::get tt_025C_1v80] results.txt {{0.05} {0.005}}]
+    set sweep [dict get [pils::ekv::sweep_job $c tt_025C_1v80_vddl {1.0} {0.005}] deck]
+    set want ".lib \"[file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt"
+    foreach deck [list $arc $sweep] {
+        lappend out [llength [regexp -all -inline -line {^\.lib\s.*$} $deck]] [expr {[string first "\n$want\n" $deck] >= 0}]
+    }
+    set files [pils::corner::model_files tt]
+    lappend out [expr {[lsearch -glob $files */combined/corners/tt.spice] >= 0}] \
+        [expr {[lsearch -glob $files *sky130_fd_pr__special_nfet_01v8__tt.pm3.spice] >= 0}]
+} -result {1 1 1 1 1 1}
+
+test ekv-7.7 {the bench's goal: a share of the bound of 90% is met, just under it is not, and a garbled share fails} -body {
+    list [pils::ekv::bench::verdict 0.9] [pils::ekv::bench::verdict 0.8999] [pils::ekv::bench::verdict 1.02] \
+        [catch {pils::ekv::bench::verdict nan}] [catch {pils::ekv::bench::verdict 0}]
+} -result {met {not met} met 1 1}
 
 cleanupTests
