@@ -188,7 +188,9 @@ The table lists every finding in the order of its source.
      - medium
      - The goal is the measured ratio over one process per point within 10% of
        (S + L + t)/((S + L)/N + t), from the bench's own process start S, model load L, transient t.
-     - ``make bench`` (reports/bench.md names its run); tests/unit/ekv.test ekv-7.3 (the bound against
+     - ``pils bench`` on a clone of commit ef97f8d: 20.5x against a bound of 18.1 (113%; the
+       one-point processes ran their transients faster than the session, and the load average was
+       about 3); tests/unit/ekv.test ekv-7.3 (the bound against
        hand-calculated values), 7.4, 7.5 (garbled timing fails), 7.7 (the goal's limit).
    * - R6.5
      - A reduced model include departs from the specification and lacks
