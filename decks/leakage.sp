@@ -12,7 +12,8 @@
 .option noinit klu
 * gmin of 1e-15 S: the default 1e-12 S would carry 1.8 pA per node at 1.8 V, more than the leakage.
 .option gmin=@GMIN@
-* abstol of 1e-15 A: at the default 1 pA Newton may stop at the size of the currents measured.
+* abstol of 1e-17 A: at the default 1 pA Newton may stop at the size of the currents measured, and at
+* -40 C these are fA.
 .option abstol=@ABSTOL@
 * reltol as ngspice's default, stated: pils checks each state's sources against it.
 .option reltol=@RELTOL@

@@ -9,8 +9,9 @@
 * Switched: @PIN@ within settle_share @PCT_SETTLE@% of one rail at the edge and of the other at the end of its
 *   window (ramp + 1.5 x delay_limit, @WINDOW@ s). A point works when both edges switched and both
 *   delays are within delay_limit (@LIMIT@ s).
-* Points: 0 runs @IN_RAIL@ at @RAIL_LH@ V (below @OUT_RAIL@, LH), 1 at @RAIL_HL@ V (above, HL), 2 and 3 the floor's
-*   bracket ends, then the bisection's midpoints.
+* Points: 0 and 1 run @IN_RAIL@ at the floor's bracket ends (@BRACKET_LOW@ V and @OUT_RAIL@), then the bisection's
+*   midpoints, then LH halfway between the floor and @OUT_RAIL@, last HL at @RAIL_HL@ V. A bracket that the
+*   ends do not decide stops the session after point 1, where @OUT_RAIL@ at or below the floor is the usual cause.
 .lib "@MODELS@" @PROCESS@
 .include "@NETLIST@"
 .temp @TEMPERATURE@
@@ -30,23 +31,26 @@ save v(@RELNODE@) v(@PINNODE@)
 echo "bench = shifter" > @RESULTS@
 set vlo = "@BRACKET_LOW@"
 set vhi = "@BRACKET_HIGH@"
+let n = @POINTS@
+let low_works = 0
 let k = 0
-while k < @POINTS@
+while k < n
   if k = 0
-    set v = "@RAIL_LH@"
-  end
-  if k = 1
-    set v = "@RAIL_HL@"
-  end
-  if k = 2
     set v = "$vlo"
   end
-  if k = 3
+  if k = 1
     set v = "$vhi"
   end
-  if k > 3
+  if k > 1
     let mid = ($vlo + $vhi) / 2
     set v = "$&mid"
+  end
+  if k = (n - 2)
+    let mid = ($vhi + @OUT_HIGH@) / 2
+    set v = "$&mid"
+  end
+  if k = (n - 1)
+    set v = "@RAIL_HL@"
   end
 
   * rail, ramp and thresholds of this point
@@ -96,12 +100,22 @@ while k < @POINTS@
   end
   echo "works = $&works" >> @RESULTS@
 
-  * bisection: the bracket closes on the working side
-  if k > 3
-    if works
-      set vhi = "$v"
-    else
-      set vlo = "$v"
+  * bracket ends, then the bisection, which closes on the working side
+  if k = 0
+    let low_works = works
+  end
+  if k = 1
+    if low_works or (not works)
+      let n = 2
+    end
+  end
+  if k > 1
+    if k < (n - 2)
+      if works
+        set vhi = "$v"
+      else
+        set vlo = "$v"
+      end
     end
   end
   destroy all

@@ -61,8 +61,8 @@ The table lists every finding in the order of its source.
    * - R2.1
      - Shifter with VPWRIN = 0 V: ``.op`` can settle on the latch's symmetric point.
      - high
-     - Two held states reached by a transient, end values as ``.nodeset``, latch nodes at least
-       0.9 × VPWR apart.
+     - Two held states reached by a transient, end values as ``.nodeset``; the rule that judges them
+       is R5.1's and R6.1's.
      - tests/sim/leakage.test leakage-sim-1.1 (both held states stand at ss/125 °C and differ on VPWR, 92.0 and 79.0 pA), leakage-sim-1.2 (without ``.nodeset`` both land at 1.442 V and fail); tests/unit/leakage.test leakage-4.2, 4.3.
    * - R2.2
      - The fit's gate chose its own VDDL range.
@@ -152,6 +152,17 @@ The table lists every finding in the order of its source.
      - medium
      - One route: coreutils sha256sum over the bytes written, checked present by .ci/run.
      - tests/unit/run.test run-1.5 (two processes), run-1.6 (UTF-8 bytes), run-1.7.
+   * - R5.1
+     - tap_2 extracted, tt/25 °C, VPWRIN off, X held at 0: X 2.1 nV, the latch node set low at
+       0.369 V, VPWR 1611 pA, refused by "latch nodes 0.9 × VPWR apart"; every held state at tt and
+       at ss −40 and 25 °C was reported not reached.
+     - high
+     - A held state stands when X is within settle_share of its rail and the node set high stays above
+       the node set low by settle_share of VPWR at each gmin, and the time-domain test of R6.1 holds.
+       The low node and the current of the stage it drives are reported. 36 of 40 held states stand
+       (1613 pA at that point); the four at −40 °C stand on signoff/pending with their figures.
+     - tests/sim/leakage.test leakage-sim-1.3, 1.5; tests/unit/leakage.test leakage-4.2, 4.3, 4.7,
+       4.11.
    * - R5.2
      - ss/−40 °C, nfet_01v8, VGS = 0, VDS = 0.1 V: the drain gives 9.8e-15 A, the source 3.5e-18 A.
        Fitted as channel current the drain current gave the ss/−40 °C fit 77% error alone, μ·Cox
@@ -183,6 +194,27 @@ The table lists every finding in the order of its source.
        reltol, not by the step) and is unchanged.
      - tests/sim/ekv.test ekv-sim-1.2 (0.047% against tests/cases/ekv_sweep_converged.sp; the old cap
        reads 0.223% short and fails); tests/unit/ekv.test ekv-7.1, 7.2.
+   * - R5.5
+     - inputiso1p_1, tt/−40 °C: every VNB figure and 86 to 100% of each VPWR figure at gmin 1e-15 S
+       is gmin current.
+     - medium
+     - Three solves per state at 1e-15, 1e-16 and 1e-17 S in the same session (loop, check and the
+       arc deck's DC states); extrapolated to gmin = 0 where collinear within 5%, else the last where
+       the last two agree within 5%, else no value. Each value's gmin share is reported and the
+       Liberty takes the extrapolated values. signoff simulates at its own gmin, so one leakage item
+       at ss_n40C_1v60 stands on signoff/pending as a tool row.
+     - tests/sim/leakage.test leakage-sim-1.7 (0.2845 fA extrapolated against 0.2888 fA at 1e-18 S);
+       tests/unit/leakage.test leakage-8.1 to 8.9; tests/unit/table.test table-8.5, 8.6.
+   * - R5.6
+     - tap_2 at ss_n40C_1v28 was run LH at VPWR − 0.3 V = 0.98 V, under its floor of 1.039 V, and
+       reported HL against the declared HL_LH.
+     - medium
+     - shifter.sp finds the floor first, then runs LH at (floor + VPWR)/2 and HL at VPWR + 0.3 V in
+       the same session; a cell that fails with its input rail at VPWR gives the reason instead of a
+       direction. That corner now reports HL_LH (LH at 1.160 V: 0.802 and 1.678 ns).
+     - tests/sim/shifter.test shifter-4.2, 4.3; tests/sim/audit.test audit-sim-1.7;
+       tests/unit/shifter.test shifter-1.1, 1.7 to 1.9; tests/unit/audit.test audit-6.4, 8.2;
+       tests/unit/ekv.test ekv-5.2, 5.3.
    * - R5.7
      - The 100× bench target assumed a 0.03 s transient; the arc deck needs 0.09 to 0.24 s a point.
      - medium
@@ -192,6 +224,35 @@ The table lists every finding in the order of its source.
        one-point processes ran their transients faster than the session, and the load average was
        about 3); tests/unit/ekv.test ekv-7.3 (the bound against
        hand-calculated values), 7.4, 7.5 (garbled timing fails), 7.7 (the goal's limit).
+   * - R5.8
+     - Mutant 20261221-05: the arguments of the ``lappend`` that writes the header's provenance
+       sentence exchanged; every written file loses it and no test read the header.
+     - low
+     - A test of the written header.
+     - tests/unit/models.test models-2.3 (fails with that mutant applied to a copy).
+   * - R5.10
+     - reports/audit.md held 176 per-corner rows for about a dozen findings and did not say which make
+       STA optimistic.
+     - low
+     - The report opens with one row per distinct finding (cell, pin, attribute, declared value) with
+       its sense, corners, measured range and row count; the per-corner tables and findings.csv are
+       unchanged. lpflow_lsbuf_lh_isowell_4's undriven X is stated from its DC runs.
+     - tests/unit/audit.test audit-6.1, 6.3, 11.1 to 11.3; reports/audit.md (``pils audit``).
+   * - R6.1
+     - tap_2 plain, tt/25 °C: a plain ``.op`` lands at 1.5946 V on both latch nodes with X at 1.8 V,
+       and four ``.op`` runs with a ``.nodeset`` moved by ±50 mV come back within 0.093 mV.
+     - high
+     - 0.5 fC into the node set low (50 pA for 10 µs) and a 5 ms transient in the same session: the
+       node must fall back from its peak and the other stay within settle_share of its own value.
+     - tests/sim/leakage.test leakage-sim-1.4, 1.9; tests/unit/leakage.test leakage-4.8 to 4.10.
+   * - R6.2
+     - tap_2 plain, tt/25 °C, VPWRIN off, X held at 0: X flips to 1.8 V at A = 0.75 V and VPWR draws
+       11.7 µA at 0.70 V.
+     - high
+     - A is swept from 0 to VPWR in 50 mV steps from each held state in the same session; the peak
+       current per rail, its A level and the A level at which X leaves its held value are reported.
+     - tests/sim/leakage.test leakage-sim-1.6 (flip at 0.75 V against a transient ramp of A crossing
+       at 0.745 V); tests/unit/leakage.test leakage-9.1 to 9.3.
    * - R6.5
      - A reduced model include departs from the specification and lacks
        sky130_fd_pr__special_nfet_01v8, which lpflow_inputisolatch_1 uses.
@@ -199,6 +260,13 @@ The table lists every finding in the order of its source.
      - Every session loads ``.lib combined/sky130.lib.spice PROC`` once.
      - tests/unit/ekv.test ekv-7.6 (each deck template has exactly one such ``.lib`` and no other model
        include; the filled tt section reaches special_nfet_01v8).
+   * - R6.6
+     - tap_2 extracted, ss/−40 °C, X held at 0: VPWR 1.36 nA at gmin 1e-15 S, 83 nA at 1e-18 S; a
+       transient reaches 14 nA only after about 1,000 s.
+     - medium
+     - Such a state is gmin-limited and gets no value; the report gives the three solves and a
+       transient's currents at 1 ms, 1 s and 1,000 s (stopped after 4,000 points).
+     - tests/sim/leakage.test leakage-sim-1.8; tests/unit/leakage.test leakage-8.6.
    * - Case 1 (second review)
      - lpflow_inputisolatch_1: "clock to Q" is negative while the latch is transparent and moves with
        D's offset (145.1 ps D to Q both times; −855.4 ps and −355.4 ps SLEEP_B to Q).
@@ -314,9 +382,8 @@ The table lists every finding in the order of its source.
        and 25 °C. Without ``.nodeset`` the ``.op`` lands on the symmetric point, so this is leakage
        through the latch, not metastability.
      - medium
-     - None: the rule is the specification's; no domain-off figure is given where it fails, and the
-       states stand on signoff/pending.
-     - reports/leakage.md, section 6; signoff/pending omitted:leakage-held-states.
+     - Replaced by R5.1: the rule refused valid states.
+     - As R5.1.
    * - F8
      - A plain ``.op`` at the default abstol (1 pA) can leave source currents that do not sum to zero:
        8.1 pA unaccounted on VGND (inputiso1p_1, c, tt, 25 °C, !A&SLEEP), and the arc deck's DC states
@@ -374,8 +441,8 @@ The table lists every finding in the order of its source.
      - At ss_n40C_1v28 the LH point (VPWR − 0.3 V = 0.98 V) lies below the floor (1.039 V), so the
        type is measured HL.
      - low
-     - Kept as a finding; the measured text gives the VPWRIN of each point.
-     - reports/audit.md.
+     - Replaced by R5.6: the LH point now lies between the floor and VPWR.
+     - As R5.6.
    * - F17
      - lpflow_lsbuf_lh_isowell_4's X does reach 0.02 to 0.10 V at ss_n40C_1v28 to 1v44, where the
        finding "X never falls" was expected.

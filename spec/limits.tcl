@@ -82,8 +82,26 @@ leakage_check_floor 1e-8
 # Second method at 125 C: each rail against the sum of its devices' terminal currents.
 second_method_share 0.05
 
-# A held latch state stands when its two nodes differ by at least this share of VPWR.
-held_state_share 0.9
+# Each state is solved at gmin 1e-15, 1e-16 and 1e-17 S. A rail's current is taken to gmin = 0
+# along the least-squares line of the three when that line passes within gmin_line_share of each,
+# else the last solve is taken when the last two agree within gmin_converged_share, else the state
+# is gmin-limited and gives no value.
+gmin_line_share      0.05
+gmin_converged_share 0.05
+
+# A held latch state must ride out a kick of held_kick_current for held_kick_time into the latch
+# node set low, watched for held_watch_time (0.5 fC, 5 ms).
+held_kick_current 5e-8
+held_kick_time    1e4
+held_watch_time   5e6
+
+# From each held state the shifter's input is swept from 0 to VPWR in held_sweep_step (V). The
+# settling transient from the set latch runs to held_settle_stop (1,000 s), read each decade from 1 us.
+held_sweep_step   0.05
+held_settle_stop  1e12
+
+# The settling transient stops after this many time points, wherever it has got to.
+held_settle_points 4000
 
 # Study temperatures; a figure above the device models' highest temperature is extrapolated.
 leakage_temperatures {-40 25 125 150}

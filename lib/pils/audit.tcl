@@ -296,6 +296,14 @@ proc pils::audit::plan {cell declared corner} {
         foreach n [concat [dict get $r pnodes] [dict get $r nnodes]] { if {$n ni $probes} { lappend probes $n } }
     }
     foreach p $outputs { if {[pils::deck::node $p] ni $probes} { lappend probes [pils::deck::node $p] } }
+    # output-stage gates, so the report can say what drives an output
+    foreach p $outputs {
+        foreach dev [dict get $nl devices] {
+            if {$p ni [list [dict get $dev d] [dict get $dev s]] || [dict get $dev g] in $ports} continue
+            set n [node $nl [dict get $dev g]]
+            if {$n ni $probes} { lappend probes $n }
+        }
+    }
     # input high levels: the netlist's rail, else the declared one
     set drives {}
     foreach p $inputs {
@@ -839,7 +847,8 @@ proc pils::audit::judge_dc {p r} {
         }
         lappend holds [dict create pin $pin level $level preset $q levels [dict get $h levels]]
     }
-    return [dict create run [dict get $r key] levels $levels follows $follows moves $moves holds $holds]
+    set nodes [lmap row $v { dict get $row none }]
+    return [dict create run [dict get $r key] levels $levels follows $follows moves $moves holds $holds nodes $nodes]
 }
 
 # forcing PLAN DC -> {pin level forces|holds value}: input levels that hold every output
@@ -942,12 +951,43 @@ proc pils::audit::shifts {p} {
 
 # ---- rules ---------------------------------------------------------------------------------------
 
-proc pils::audit::Finding {rule corner cell pin attribute declared measured unit run} {
+# Finding ... ?SENSE? ?VALUE?: VALUE is the declared value as it reads at every corner (the grouping
+# key), SENSE unsafe or conservative.
+proc pils::audit::Finding {rule corner cell pin attribute declared measured unit run {sense unsafe} {value {}}} {
     foreach k {pin declared measured unit run} {
         if {[string trim [set $k]] eq ""} { error "pils: a $rule finding of $cell at $corner has no $k" }
     }
+    if {$sense ni {unsafe conservative}} { error "pils: a $rule finding of $cell at $corner has sense '$sense'" }
     return [dict create rule $rule corner $corner cell $cell pin $pin attribute $attribute \
-        declared $declared measured $measured unit $unit run $run]
+        declared $declared measured $measured unit $unit run $run sense $sense value [expr {$value eq "" ? $declared : $value}]]
+}
+
+# floor_sense DECLARED LO HI -> "" where the declared floor lies in the last bracket (LO, HI] or within
+# floor_resolution above it, unsafe where it lies at or below LO, conservative above
+proc pils::audit::floor_sense {declared lo hi} {
+    set res [pils::corner::limit floor_resolution]
+    if {$declared <= $lo} { return unsafe }
+    if {$declared > $hi + $res + 1e-9} { return conservative }
+    return ""
+}
+
+# type_sense DECLARED MEASURED -> "" when equal, conservative when the cell shifts in every declared
+# direction and more, else unsafe
+proc pils::audit::type_sense {declared measured} {
+    set d [Directions_of $declared]
+    set m [Directions_of $measured]
+    if {$d eq $m} { return "" }
+    if {[llength $d] && [llength [lmap x $d { expr {$x in $m ? [continue] : $x} }]] == 0} { return conservative }
+    return unsafe
+}
+
+proc pils::audit::Directions_of {type} {
+    switch -- $type {
+        "" - "(none)" { return {} }
+        LH - HL { return [list $type] }
+        HL_LH { return {HL LH} }
+        default { error "pils: level_shifter_type '$type' is not LH, HL or HL_LH" }
+    }
 }
 
 proc pils::audit::Names {list} { return [expr {[llength $list] ? [join $list " and "] : "none"}] }
@@ -1055,7 +1095,7 @@ proc pils::audit::rule_function {a} {
         }
         if {[llength $bad]} {
             lappend out [Finding function $corner $cell $o function "[dict get $declared pins $o function]: [join $want {, }]" \
-                [join $bad ", "] V "audit_dc:[dict get $dc run]"]
+                [join $bad ", "] V "audit_dc:[dict get $dc run]" unsafe [dict get $declared pins $o function]]
         }
     }
     return $out
@@ -1087,31 +1127,39 @@ proc pils::audit::rule_shifter {a} {
         return $out
     }
     set srun "shifter:[dict get $shifter run]"
+    set declaredRange [expr {[llength $range] ? "[V [lindex $range 0]] to [V [lindex $range 1]]" : "(none)"}]
+
+    # no direction where the shifter fails with its input rail at VPWR
+    set why [dict get $shifter reason]
+    if {$why ne ""} {
+        if {$type ne ""} { lappend out [Finding level_shifter $corner $cell $o level_shifter_type $type "none: $why" type $srun] }
+        lappend out [Finding level_shifter $corner $cell $in input_voltage_range $declaredRange "none: $why" $unit $srun]
+        return $out
+    }
+
     set mt [dict get $shifter level_shifter_type]
     if {$type ne $mt} {
         lappend out [Finding level_shifter $corner $cell $o level_shifter_type [expr {$type eq "" ? "(none)" : $type}] \
-            "[expr {$mt eq "" ? "none" : $mt}]: [Directions $shifter [dict get $plan pins $in power]]" type $srun]
+            "[expr {$mt eq "" ? "none" : $mt}]: [Directions $shifter [dict get $plan pins $in power]]" type $srun [type_sense $type $mt]]
     }
     lassign [dict get $shifter bracket] lo hi
-    set res [pils::corner::limit floor_resolution]
     set m "floor [V $hi] (fails at [V $lo])"
     if {![llength $range]} {
         lappend out [Finding level_shifter $corner $cell $in input_voltage_range "(none)" $m $unit $srun]
     } else {
-        set d [lindex $range 0]
-        if {$d <= $lo || $d > $hi + $res + 1e-9} {
-            lappend out [Finding level_shifter $corner $cell $in input_voltage_range \
-                "[V $d] to [V [lindex $range 1]]" $m $unit $srun]
+        set sense [floor_sense [lindex $range 0] $lo $hi]
+        if {$sense ne ""} {
+            lappend out [Finding level_shifter $corner $cell $in input_voltage_range $declaredRange $m $unit $srun $sense]
         }
     }
     return $out
 }
 
 proc pils::audit::Directions {s rail} {
-    lassign [lmap p [lrange [dict get $s points] 0 1] { V [dict get $p rail] }] lh hl
     set out {}
-    foreach {ok v} [list [dict get $s lh] $lh [dict get $s hl] $hl] {
-        lappend out "[expr {$ok ? "switches" : "fails"}] with $rail at $v V"
+    foreach what {lh hl} {
+        set ok [dict get $s $what]
+        lappend out "[string toupper $what] [expr {$ok ? "switches" : "fails"}] with $rail at [V [dict get $s ${what}_rail]] V"
     }
     return [join $out ", "]
 }
@@ -1234,18 +1282,25 @@ proc pils::audit::rule_voltage_map {corner header audits} {
         set dv [dict get $header voltage_map $rail]
         set ov [dict get $header voltage_map $orail]
         set s [dict get $a shifter]
-        if {[dict size $s]} {
+        set below 0
+        if {[dict size $s] && [dict get $s reason] eq ""} {
             lassign [dict get $s bracket] lo hi
             set m "$rail from [V $hi] (floor) to below $orail ([V $ov]) for a shift up"
             set srun "shifter:[dict get $s run]"
+            set below [expr {$dv < $hi}]
+        } elseif {[dict size $s]} {
+            # the shifter fails with its input rail at VPWR, so also below it
+            set m "none: [dict get $s reason]"
+            set srun "shifter:[dict get $s run]"
+            set below 1
         } else {
             set m "none: [dict get $a audit shifter_skipped]"
             set srun "audit_dc:[dict get $a dc run]"
-            set hi Inf
         }
-        if {$dv >= $ov - 1e-9 || ([dict size $s] && $dv < $hi)} {
+        if {$dv >= $ov - 1e-9 || $below} {
+            set value [expr {abs($dv - $ov) <= 1e-9 ? "$rail = $orail" : ($dv > $ov ? "$rail above $orail" : "$rail below the floor")}]
             lappend out [Finding voltage_map $corner [dict get $a cell] $rail "voltage_map ($rail)" \
-                "[V $dv] ($orail [V $ov])" $m $unit $srun]
+                "[V $dv] ($orail [V $ov])" $m $unit $srun unsafe $value]
         }
     }
     return $out
@@ -1445,6 +1500,162 @@ proc pils::audit::Csv_rows {text path} {
     return $rows
 }
 
+# ---- distinct findings ---------------------------------------------------------------------------
+
+# grouped FINDINGS -> one dict per distinct finding: rule cell pin attribute value sense unit corners
+# rows measured. Unsafe findings come first, then by rule, cell, pin and attribute.
+proc pils::audit::grouped {findings} {
+    variable rules
+    set order [dict keys $rules]
+    set groups {}
+    foreach f $findings {
+        set k [lmap x {cell pin attribute value sense unit} { dict get $f $x }]
+        if {![dict exists $groups $k]} {
+            dict set groups $k [dict create rule [dict get $f rule] cell [dict get $f cell] pin [dict get $f pin] \
+                attribute [dict get $f attribute] value [dict get $f value] sense [dict get $f sense] unit [dict get $f unit] \
+                corners {} rows 0 texts {}]
+        }
+        set g [dict get $groups $k]
+        if {[dict get $f corner] ni [dict get $g corners]} { dict lappend g corners [dict get $f corner] }
+        dict incr g rows
+        dict lappend g texts [dict get $f measured]
+        dict set groups $k $g
+    }
+    set out {}
+    foreach g [dict values $groups] {
+        dict set g corners [lsort [dict get $g corners]]
+        dict set g measured [measured_range [dict get $g texts]]
+        lappend out [dict remove $g texts]
+    }
+    return [lsort -command [list pils::audit::Group_order $order] $out]
+}
+
+proc pils::audit::Group_order {order x y} {
+    set c [expr {([dict get $x sense] eq "unsafe" ? 0 : 1) - ([dict get $y sense] eq "unsafe" ? 0 : 1)}]
+    if {$c != 0} { return $c }
+    set c [expr {[lsearch $order [dict get $x rule]] - [lsearch $order [dict get $y rule]]}]
+    if {$c != 0} { return $c }
+    foreach k {cell pin attribute value} {
+        set c [string compare [dict get $x $k] [dict get $y $k]]
+        if {$c != 0} { return $c }
+    }
+    return 0
+}
+
+# measured_range TEXTS -> the texts with each number that differs between them given as its least
+# to its greatest value. Texts that differ in more than their numbers are listed apart, each with
+# its count of rows.
+proc pils::audit::measured_range {texts} {
+    set forms {}
+    foreach t $texts {
+        set form {}
+        set numbers {}
+        set at 0
+        foreach {whole number} [regexp -all -indices -inline {(?:^|[^A-Za-z0-9_.])(-?[0-9]+(?:\.[0-9]+)?)(?![A-Za-z0-9_.])} $t] {
+            lassign $number a b
+            lappend form [string range $t $at [expr {$a - 1}]]
+            lappend numbers [string range $t $a $b]
+            set at [expr {$b + 1}]
+        }
+        lappend form [string range $t $at end]
+        dict lappend forms $form $numbers
+    }
+    set out {}
+    dict for {form lists} $forms {
+        set text [lindex $form 0]
+        for {set i 0} {$i < [llength $form] - 1} {incr i} {
+            set values [lmap l $lists { lindex $l $i }]
+            set least [lindex $values 0]
+            set most $least
+            foreach v $values {
+                if {$v < $least} { set least $v }
+                if {$v > $most} { set most $v }
+            }
+            # as printed, not as expr would reformat them
+            if {$least == $most} { append text $least } else { append text "$least to $most" }
+            append text [lindex $form $i+1]
+        }
+        if {[dict size $forms] > 1} { append text " ([Count [llength $lists] row])" }
+        lappend out $text
+    }
+    return [join $out "; "]
+}
+
+# What drives isowell_4's X, from its DC runs: the output stage's gate and the net its nfets reach.
+proc pils::audit::Undriven {r} {
+    set iso4 sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4
+    set audits [lmap a [dict get $r audits] { expr {[dict get $a cell] eq $iso4 ? $a : [continue]} }]
+    if {![llength $audits]} { return {} }
+    set p [dict get [lindex $audits 0] plan]
+    set nl [dict get $p nl]
+    set o [lindex [dict get $p outputs] 0]
+    set gates {}
+    set through {}
+    foreach dev [dict get $nl devices] {
+        if {$o ni [list [dict get $dev d] [dict get $dev s]]} continue
+        if {[dict get $dev g] ni $gates} { lappend gates [dict get $dev g] }
+        if {![pils::netlist::is_pfet $dev]} {
+            set other [expr {[dict get $dev d] eq $o ? [dict get $dev s] : [dict get $dev d]}]
+            if {$other ni $through} { lappend through $other }
+        }
+    }
+    if {[llength $gates] != 1 || [llength $through] != 1 || [lindex $through 0] in [dict get $nl ports]} { return {} }
+    set gate [lindex $gates 0]
+    set net [lindex $through 0]
+    set share [pils::corner::limit settle_share]
+    set gateOff 0.0
+    set off {}
+    # per corner: does X stay nearer the net than VPWR at every state
+    set follows {}
+    set held {}
+    foreach a $audits {
+        set rail [dict get $a plan rails VPWR]
+        set near 1
+        set gap 0.0
+        set top 0.0
+        set xs {}
+        set ns {}
+        foreach nodes [dict get $a dc nodes] {
+            set g [dict get $nodes [node $nl $gate]]
+            set x [dict get $nodes [pils::deck::node $o]]
+            set v [dict get $nodes [node $nl $net]]
+            set gateOff [expr {max($gateOff, $rail - $g)}]
+            if {$rail - $g > $share * $rail && [dict get $a corner] ni $off} { lappend off [dict get $a corner] }
+            if {abs($x - $v) >= abs($rail - $x)} { set near 0 }
+            set gap [expr {max($gap, abs($x - $v))}]
+            set top [expr {max($top, $rail - $x)}]
+            lappend xs $x
+            lappend ns $v
+        }
+        set d [dict create corner [dict get $a corner] gap $gap top $top xs $xs ns $ns]
+        if {$near} { lappend follows $d } else { lappend held $d }
+    }
+    set ground [lmap x [pils::netlist::rails_of $nl $net n] { expr {[dict exists $p pg $x] ? $x : [continue]} }]
+    if {[llength $off] || [llength $ground]} {
+        return [list "The output stage of [Cell $iso4] was found driven: its gate $gate leaves VPWR at [Names $off], and the" \
+            "nfets from $o reach [Names $ground]." ""]
+    }
+    set gate [string trimright $gate #]
+    set net [string trimright $net #]
+    set L [list "$o of [Cell $iso4] is driven by neither rail at any audited corner. The gate of its output stage ($gate)" \
+        "sits at VPWR at both levels of A at every corner (at most [format %.3f [expr {1000 * $gateOff}]] mV below it), so the" \
+        "pfets from VPWR to $o are off and the nfets tie $o to $net, from which no nfet path reaches a ground pin."]
+    if {[llength $follows]} {
+        set xs [concat {*}[lmap d $follows { dict get $d xs }]]
+        lappend L "At [Count [llength $follows] corner] $o follows $net within\
+            [format %.1f [expr {1000 * [tcl::mathfunc::max {*}[lmap d $follows { dict get $d gap }]]}]] mV, at levels from\
+            [V [tcl::mathfunc::min {*}$xs]] to [V [tcl::mathfunc::max {*}$xs]] V that leakage and the A-gated pass devices set."
+    }
+    if {[llength $held]} {
+        set ns [concat {*}[lmap d $held { dict get $d ns }]]
+        lappend L "At [join [lmap d $held { dict get $d corner }] {, }] it sits within\
+            [format %.1f [expr {1000 * [tcl::mathfunc::max {*}[lmap d $held { dict get $d top }]]}]] mV of VPWR instead, held there by\
+            the leakage of the off pfets, while $net sits at [V [tcl::mathfunc::min {*}$ns]] to [V [tcl::mathfunc::max {*}$ns]] V."
+    }
+    lappend L "The function rows of the per-corner tables give the levels of $o with their audit_dc runs." ""
+    return $L
+}
+
 # ---- report --------------------------------------------------------------------------------------
 
 proc pils::audit::Short {run} {
@@ -1482,7 +1693,26 @@ proc pils::audit::report {r command seconds} {
         "pils::shifter), netlist (the sha256 of the kit's .subckt as pils::netlist reads it) or name (the corner's name)." ""
 
     lappend L "## 1 Findings" ""
-    set n 0
+    lappend L "A finding is unsafe where the shipped file promises what the cell does not do (a function, a rail, a shift" \
+        "direction or an input_voltage_range that fails), so a tool that trusts the file is optimistic. It is conservative" \
+        "where the cell does better than declared (an input_voltage_range floor above the measured one, or fewer shift" \
+        "directions than the cell has)." ""
+    set groups [grouped $findings]
+    set tables [llength [lsort -unique [lmap f $findings { dict get $f rule }]]]
+    lappend L "### 1.1 Distinct findings" ""
+    lappend L "Table 1.1 gives one row per distinct finding (cell, pin, attribute and declared value) with its sense, the" \
+        "corners where it holds and the measured value over them. Where a measured number differs between corners, its" \
+        "range is given. The [Count [llength $groups] row] stand for the [Count [llength $findings] row] of the per-corner" \
+        "tables [expr {$tables > 1 ? "1.2 to 1.[expr {$tables + 1}]" : "1.2"}], each of which names its run." ""
+    lappend L "| sense | cell | pin | attribute | declared | corners | measured over those corners | unit | rows |" \
+        "|---|---|---|---|---|---|---|---|---|"
+    foreach g $groups {
+        set at [expr {[llength [dict get $g corners]] == [llength [dict keys [dict get $r files]]] ? "all [llength [dict get $g corners]]" : [join [dict get $g corners] {, }]}]
+        lappend L "| [dict get $g sense] | [Cell [dict get $g cell]] | [dict get $g pin] | [Md [dict get $g attribute]] | [Md [dict get $g value]] | $at | [Md [dict get $g measured]] | [dict get $g unit] | [dict get $g rows] |"
+    }
+    lappend L ""
+    lappend L {*}[Undriven $r]
+    set n 1
     set quiet {}
     dict for {rule title} $rules {
         set rows [lmap f $findings { expr {[dict get $f rule] eq $rule ? $f : [continue]} }]
@@ -1535,10 +1765,11 @@ proc pils::audit::report {r command seconds} {
             half the step when that rail alone is lowered"
         function "the DC level of each output at every input assignment against the declared function; enabled
             isolation states belong to the clamp rule and a closed latch holds"
-        level_shifter "a cell whose input and output devices sit on different rails; pils::shifter runs it with its
-            input rail below and above VPWR (LH, HL) and bisects the lowest input rail at which both edges switch within
-            the corner's delay_limit, inside a bracket whose ends are checked first; the declared floor must lie in the
-            last bracket (within floor_resolution)"
+        level_shifter "a cell whose input and output devices sit on different rails; pils::shifter bisects the lowest
+            input rail at which both edges switch within the corner's delay_limit, inside a bracket whose ends are checked
+            first, then runs LH with the input rail halfway between that floor and VPWR and HL with it shifter_rail_step
+            above VPWR; the declared floor must lie in the last bracket (within floor_resolution). A shifter that fails
+            with its input rail at VPWR has no floor below VPWR, and its findings give that run instead of a direction"
         isolation "the input levels that hold every output at one level whatever the other inputs do (DC states; a
             latch by hold runs from each stored level); the declared enable pin must be one of them. In inputiso1p and
             isobufsrc the data input forces the output too (X = A or SLEEP, X = A and not SLEEP), so the measurement
@@ -1621,7 +1852,9 @@ proc pils::audit::Named {r} {
             set d [dict get $a declared input_voltage_range]
             set dt [attr [dict get $a declared] level_shifter_type]
             set s [dict get $a shifter]
-            if {[dict size $s]} {
+            if {[dict size $s] && [dict get $s reason] ne ""} {
+                lappend L "| [dict get $a corner] | [V [lindex $d 0]] to [V [lindex $d 1]] | none: [Md [dict get $s reason]] | - | $dt, none | [Short shifter:[dict get $s run]] |"
+            } elseif {[dict size $s]} {
                 lassign [dict get $s bracket] lo hi
                 lappend L "| [dict get $a corner] | [V [lindex $d 0]] to [V [lindex $d 1]] | [V $hi] | [V $lo] | $dt, [dict get $s level_shifter_type] | [Short shifter:[dict get $s run]] |"
             } else {

@@ -963,6 +963,7 @@ proc pils::ekv::floors {workers} {
     set names [dict keys $studies]
     set out {}
     foreach name $names r [pils::shifter::measure $c [lmap n $names { study $n }] $workers] {
+        if {[dict get $r reason] ne ""} { error "pils: the input-rail floor of $cell at $name: [dict get $r reason]" }
         dict set out $name [dict create floor [dict get $r floor] bracket [dict get $r bracket] run [dict get $r run]]
     }
     return $out

@@ -9,8 +9,14 @@ namespace eval pils::leakage {
     variable secondMethod {ss 125}
     # what the second method reads of every BSIM4 device: its currents and its own vds
     variable deviceValues {vds id ibd ibs isub igidl igisl igs igd igb igcs igcd}
+    # every state is solved at these gmin (S), in this order; the decks' own gmin is the first
+    variable gmins {1e-15 1e-16 1e-17}
     variable gmin 1e-15
-    variable abstol 1e-15
+    variable abstol 1e-17
+    # The smallest current difference the solves resolve (A): ten times abstol. At -40 C the source
+    # currents come out in steps of 2^-56 A (1.4e-17 A) and more, so a 5% test on currents of that
+    # size would judge rounding.
+    variable resolution [expr {10 * $abstol}]
     variable reltol 1e-3
 }
 
@@ -177,9 +183,10 @@ proc pils::leakage::Ramps {inst from to t0 t1} {
     return $out
 }
 
-# Prints of a state on INST: each source's current, each output's level, each node's voltage and,
-# for the second method, the BSIM4 currents of each device.
-proc pils::leakage::Prints {c inst results devices} {
+# Prints of a state on INST: each source's current, each output's level, each node's voltage, the
+# BSIM4 currents of each device where DEVICES asks (second method, kit comparison), and the drain
+# current of the STAGE devices (indexes into the netlist's devices).
+proc pils::leakage::Prints {c inst results devices {stage {}}} {
     variable deviceValues
     set out {}
     set k 0
@@ -201,19 +208,41 @@ proc pils::leakage::Prints {c inst results devices} {
     if {$devices} {
         set k 0
         foreach dev [dict get $c netlist devices] {
-            set path "@m.$inst.[string tolower [dict get $dev name]].m[string tolower [dict get $dev model]]"
             foreach p $deviceValues {
-                lappend out "let d_${k}_$p = $path\[$p\]" "echo \"device_${k}_$p = \$&d_${k}_$p\" >> $results"
+                lappend out "let d_${k}_$p = [Device $inst $dev]\[$p\]" "echo \"device_${k}_$p = \$&d_${k}_$p\" >> $results"
             }
             incr k
         }
     }
+    foreach k $stage {
+        set dev [lindex [dict get $c netlist devices] $k]
+        lappend out "let g_$k = [Device $inst $dev]\[id\]" "echo \"stage_$k = \$&g_$k\" >> $results"
+    }
     return [join $out \n]
 }
 
+proc pils::leakage::Device {inst dev} {
+    return "@m.$inst.[string tolower [dict get $dev name]].m[string tolower [dict get $dev model]]"
+}
+
+# The devices that a latch node drives outside the latch: gate on a latch node, neither drain nor
+# source on one. With the source domain off the low node sits above 0 V and half opens them.
+proc pils::leakage::stage_devices {c} {
+    set nodes [latch_nodes $c]
+    set out {}
+    set k 0
+    foreach dev [dict get $c netlist devices] {
+        if {[dict get $dev g] in $nodes && [dict get $dev d] ni $nodes && [dict get $dev s] ni $nodes} { lappend out $k }
+        incr k
+    }
+    return $out
+}
+
 # Lines that read the nodes of INST after the set analysis (tran ends at END, op has no END) and
-# make them the .nodeset of the next .op; and the lines that print them.
-proc pils::leakage::Nodeset {c inst results {end {}}} {
+# make them the .nodeset of the next .op; and the lines that print them. With LATCH (the latch
+# nodes) the lines also read each latch node as set, before the source domain goes off (at SET of
+# the transient), and name the one set low in the variable lowside (0 or 1).
+proc pils::leakage::Nodeset {c inst results {end {}} {latch {}} {set {}}} {
     set lines {}
     set prints {}
     set k 0
@@ -227,7 +256,112 @@ proc pils::leakage::Nodeset {c inst results {end {}}} {
         lappend prints "echo \"nodeset_$k = \$s_$k\" >> $results"
         incr k
     }
+    if {[llength $latch]} {
+        set k 0
+        foreach n $latch {
+            if {$end eq ""} {
+                lappend lines "let set_$k = v($inst.$n)"
+            } else {
+                lappend lines "meas tran set_$k find v($inst.$n) at=[pils::deck::num $set]"
+            }
+            lappend lines "set t_$k = \"\$&set_$k\""
+            lappend prints "echo \"set_$k = \$t_$k\" >> $results"
+            incr k
+        }
+        lappend lines "if set_0 < set_1" "  set lowside = 0" "else" "  set lowside = 1" "end"
+    }
     return [list [join $lines \n] [join $prints \n]]
+}
+
+# HeldTests C CORNER STATE INST SET_ALTERS RESULTS -> {TEXT INPUT TIMES}: the held state's
+# time-domain test, input sweep and settling transient (leakage_held.sp) on INST, the input swept
+# and the settling transient's read times. SET_ALTERS take the rails and inputs from the set state
+# to the state's own.
+proc pils::leakage::HeldTests {c corner s inst setAlters results} {
+    set u [dict get $corner header units]
+    set latch [dict get $s held latch]
+    set rails [dict get $s rails]
+    set top [dict get $rails [dict get $c pins [lindex [dict get $c outputs] 0] related_power_pin]]
+
+    # kick into the node set low, one branch per side
+    set amps [expr {[pils::corner::limit held_kick_current] * [dict get $u current]}]
+    set width [expr {[pils::corner::limit held_kick_time] * [dict get $u time]}]
+    set watch [expr {[pils::corner::limit held_watch_time] * [dict get $u time]}]
+    set on 1e-6
+    set edge 1e-9
+    set pulse [Pwl [list 0 0 $on 0 [expr {$on + $edge}] $amps [expr {$on + $edge + $width}] $amps [expr {$on + 2 * $edge + $width}] 0]]
+    foreach k {0 1} {
+        set low "$inst.[lindex $latch $k]"
+        set other "$inst.[lindex $latch [expr {1 - $k}]]"
+        set kick($k) [join [list "  alter @ik_$k\[pwl\] = $pulse" \
+            "  tran [pils::deck::num [expr {$watch / 20}]] [pils::deck::num $watch]" \
+            "  meas tran kick_peak max v($low)" \
+            "  meas tran kick_end find v($low) at=[pils::deck::num $watch]" \
+            "  meas tran kick_other_max max v($other)" \
+            "  meas tran kick_other_min min v($other)" \
+            "  alter @ik_$k\[pwl\] = [Pwl {0 0 1 0}]"] \n]
+    }
+    set kickPrints [join [lmap q {peak end other_max other_min} { string cat "echo \"kick_$q = \$&kick_$q\" >> $results" }] \n]
+
+    # the input on the source domain, swept by continuation
+    set src [dict get $c source_domain]
+    set swept {}
+    foreach p [dict get $c inputs] {
+        if {[dict get $c pins $p related_power_pin] eq $src} { lappend swept $p }
+    }
+    if {[llength $swept] != 1} { error "pils: [dict get $c name]: a held state sweeps one input on $src; the cell has [llength $swept]" }
+    set input [lindex $swept 0]
+    set vectors [list "let sw_in = v([Net $inst $input])"]
+    set prints [list "  let t_in = sw_in\[sk\]" "  echo \"sweep_input_\$&sk = \$&t_in\" >> $results"]
+    set k 0
+    foreach port [dict keys [dict get $c pg]] {
+        lappend vectors "let sw_p$k = i([Src $inst $port])"
+        lappend prints "  let t_p$k = sw_p$k\[sk\]" "  echo \"sweep_current_${port}_\$&sk = \$&t_p$k\" >> $results"
+        incr k
+    }
+    set k 0
+    foreach o [dict get $c outputs] {
+        lappend vectors "let sw_o$k = v([Net $inst $o])"
+        lappend prints "  let t_o$k = sw_o$k\[sk\]" "  echo \"sweep_level_${o}_\$&sk = \$&t_o$k\" >> $results"
+        incr k
+    }
+
+    # settling, read each decade from 1 us
+    set stop [expr {[pils::corner::limit held_settle_stop] * [dict get $u time]}]
+    set times {}
+    for {set t 1e-6} {$t <= $stop * (1 + 1e-9)} {set t [expr {$t * 10}]} { lappend times $t }
+    set settle {}
+    set j 0
+    foreach t $times {
+        set at [pils::deck::num $t]
+        lappend settle "if st_end >= $at" "  echo \"settle_time_$j = $at\" >> $results"
+        set k 0
+        foreach port [dict keys [dict get $c pg]] {
+            lappend settle "  meas tran st_p${k}_$j find i([Src $inst $port]) at=$at" "  echo \"settle_current_${port}_$j = \$&st_p${k}_$j\" >> $results"
+            incr k
+        }
+        set k 0
+        foreach n $latch {
+            lappend settle "  meas tran st_l${k}_$j find v($inst.$n) at=$at" "  echo \"settle_latch_${k}_$j = \$&st_l${k}_$j\" >> $results"
+            incr k
+        }
+        set k 0
+        foreach o [dict get $c outputs] {
+            lappend settle "  meas tran st_o${k}_$j find v([Net $inst $o]) at=$at" "  echo \"settle_level_${o}_$j = \$&st_o${k}_$j\" >> $results"
+            incr k
+        }
+        lappend settle "end"
+        incr j
+    }
+
+    set text [pils::deck::fill leakage_held.sp [dict create KICK_CURRENT [pils::deck::num $amps] \
+        KICK_TIME [pils::deck::num $width] KICK_0 $kick(0) KICK_1 $kick(1) KICK_PRINTS $kickPrints RESULTS $results \
+        INPUT $input TOP [pils::deck::num $top] STEP [pils::corner::limit held_sweep_step] \
+        INPUT_SOURCE [Src $inst $input] SWEEP_VECTORS [join $vectors \n] SWEEP_PRINTS [join $prints \n] \
+        SETTLE_STOP [pils::deck::num $stop] SET_ALTERS [join $setAlters \n] ABSTOL $pils::leakage::abstol \
+        SETTLE_POINTS [format %d [pils::corner::limit held_settle_points]] \
+        SETTLE_STEP [pils::deck::num [expr {$stop / 50}]] SETTLE_PRINTS [join $settle \n]]]
+    return [list $text $input $times]
 }
 
 # The set transient: the ramp (floor_slew) and the time to settle after it (1.5 x delay_limit, as
@@ -270,6 +404,16 @@ proc pils::leakage::deck {c corner temperatures states mode {results results.txt
             lappend cellLines "[Src $inst $pin] [Net $inst $pin] 0 pwl(0 0 1 0)"
         }
     }
+    set stage {}
+    if {$held} {
+        # the time-domain test's current into each latch node, 0 A but during the kick
+        set k 0
+        foreach n [latch_nodes $c] {
+            lappend cellLines "ik_$k 0 xheld.$n pwl(0 0 1 0)"
+            incr k
+        }
+        set stage [stage_devices $c]
+    }
     set nodesets "* none: every state of this deck is a plain .op"
     if {$nodesetInst ne ""} {
         set ns [Held $c $nodesetInst]
@@ -285,7 +429,10 @@ proc pils::leakage::deck {c corner temperatures states mode {results results.txt
         set title "* ---- [format %g $T] C "
         lappend blocks "$title[string repeat - [expr {100 - [string length $title]}]]" "option temp=$T" \
             "echo \"temperature = $T\" >> $results"
-        set devices [expr {[dict get $corner process] eq [lindex $secondMethod 0] && $T == [lindex $secondMethod 1] && $mode eq "loop"}]
+        set second [expr {[dict get $corner process] eq [lindex $secondMethod 0] && $T == [lindex $secondMethod 1] && $mode eq "loop"}]
+        # the kit's reference process and temperature: each device's body current, to name what the
+        # kit's shipped figures leave out
+        set devices [expr {$second || ([dict get $corner process] eq "tt" && $T == 25 && $mode eq "loop")}]
         set n 0
         foreach s $states {
             set inputs [dict get $s inputs]
@@ -307,18 +454,24 @@ proc pils::leakage::deck {c corner temperatures states mode {results results.txt
                 if {$isHeld} {
                     set setValues [dict merge $rails [dict get $s held inputs]]
                 }
+                set tests "* no time-domain test, input sweep or settling transient: not a held state of the loop"
+                set latch {}
                 if {$mode eq "loop"} {
                     # held: set the latch with the source domain on, then take it to 0 V
                     set route "a transient that sets the latch and then takes the source domain to 0 V"
                     set setAlters [Ramps $inst $setValues $finalValues $t0 $t1]
                     set analysis [Tran $end]
-                    lassign [Nodeset $c $inst $results $end] setLines nsPrints
-                    incr transients
+                    set latch [dict get $s held latch]
+                    lassign [Nodeset $c $inst $results $end $latch $t0] setLines nsPrints
+                    lassign [HeldTests $c $corner $s $inst $setAlters $results] tests input times
+                    # the set transient, the kick, the sweep and the settling transient
+                    incr transients 4
                 } elseif {$isHeld} {
                     set route "the .op of the state that sets the latch, with the source domain on"
                     set setAlters [Alters $inst $setValues]
                     set analysis op
-                    lassign [Nodeset $c $inst $results] setLines nsPrints
+                    set latch [dict get $s held latch]
+                    lassign [Nodeset $c $inst $results {} $latch] setLines nsPrints
                 } else {
                     # each input starts at the other rail (mid-rail from the low one) and ramps to its level
                     set route "a transient from the other input levels"
@@ -332,13 +485,32 @@ proc pils::leakage::deck {c corner temperatures states mode {results results.txt
                     lassign [Nodeset $c $inst $results $end] setLines nsPrints
                     incr transients
                 }
-                lappend blocks [pils::deck::fill leakage_nodeset.sp [dict create STATE $n WHAT [dict get $s name] \
+                set fromLast "destroy all"
+                if {$isHeld} {
+                    set k 0
+                    set fromLast {}
+                    foreach node [Held $c $inst] {
+                        lappend fromLast "let c_$k = v($node)" "set s_$k = \"\$&c_$k\"" "alterparam ns_$k = \$s_$k"
+                        incr k
+                    }
+                    lappend fromLast "destroy all" "reset" "option temp=$T" {*}[Alters $inst $finalValues]
+                    set fromLast [join $fromLast \n]
+                }
+                lappend blocks [pils::deck::fill leakage_nodeset.sp [dict create STATE $n WHAT [dict get $s name] FROM_LAST $fromLast \
                     ROUTE $route INSTANCE $inst SET_ALTERS [join $setAlters \n] SET_ANALYSIS $analysis \
                     SET_VALUES $setLines TEMPERATURE $T ALTERS [join [Alters $inst $finalValues] \n] \
-                    NODESET_PRINTS $nsPrints PRINTS [Prints $c $inst $results $devices] RESULTS $results]]
+                    NODESET_PRINTS $nsPrints PRINTS [Prints $c $inst $results $devices [expr {$inst eq "xheld" ? $stage : {}}]] \
+                    HELD_TESTS $tests RESULTS $results]]
             }
-            lappend plan [dict create temperature $T state $n name [dict get $s name] instance $inst \
-                route $route devices $devices]
+            set p [dict create temperature $T state $n name [dict get $s name] instance $inst \
+                route $route devices $devices second $second tests 0]
+            if {$mode eq "loop" && $isHeld} {
+                dict set p tests 1
+                dict set p input $input
+                dict set p settle_times $times
+                dict set p stage $stage
+            }
+            lappend plan $p
             incr n
         }
     }
@@ -353,8 +525,11 @@ proc pils::leakage::deck {c corner temperatures states mode {results results.txt
 
 # ---- results -------------------------------------------------------------------------------------
 
-# read BENCH TEXT WHERE LOG -> dict bench temperatures {{temperature T states {{state N current
-# {PORT A} level {PIN V} node {K V} nodeset {K V} device {K_PARAM A}} ...}} ...}
+# read BENCH TEXT WHERE LOG -> dict bench temperatures {{temperature T states {STATE ...}} ...}. A
+# STATE: state N, nodeset {K V}, set {K V}, kick {peak V end V other_max V other_min V node K},
+# sweep {K {input V current {PORT A} level {PIN V}}}, settle {K {time s current {PORT A} level {PIN V}
+# latch {K V}}}, run {points N end s} (of the settling transient),
+# solves {{gmin G current {PORT A} level {PIN V} node {K V} device {K_PARAM A} stage {K A}} ...}.
 proc pils::leakage::read {bench text where log} {
     set temps {}
     set block {}
@@ -364,28 +539,58 @@ proc pils::leakage::read {bench text where log} {
         set line "$name = $value"
         switch -regexp -matchvar m -- $name {
             {^temperature$} {
-                Close block cur
+                Close block cur $where
                 if {[dict size $block]} { lappend temps $block }
                 set block [dict create temperature [pils::measure::Number $where $line $value] states {}]
             }
             {^state$} {
                 if {![dict size $block]} { pils::measure::Fail $where "line $n '$line' comes before any temperature" }
                 if {![string is integer -strict $value] || $value < 0} { pils::measure::Fail $where "line $n '$line': a state is a count" }
-                Close block cur
+                Close block cur $where
                 if {$value != [llength [dict get $block states]]} {
                     pils::measure::Fail $where "line $n '$line' stands where state [llength [dict get $block states]] belongs"
                 }
-                set cur [dict create state $value current {} level {} node {} nodeset {} device {}]
+                set cur [dict create state $value nodeset {} set {} kick {} sweep {} settle {} run {} solves {}]
             }
-            {^(current|level|node|nodeset|device)_([A-Za-z0-9_]+)$} {
+            {^solve$} {
+                if {![dict size $cur]} { pils::measure::Fail $where "line $n '$line' is out of place" }
+                dict lappend cur solves [dict create gmin [pils::measure::Number $where $line $value] \
+                    current {} level {} node {} device {} stage {}]
+            }
+            {^(current|level|node|device|stage)_([A-Za-z0-9_]+)$} {
+                lassign $m - kind key
+                if {![dict size $cur] || ![llength [dict get $cur solves]]} { pils::measure::Fail $where "line $n '$line' is out of place" }
+                set solve [lindex [dict get $cur solves] end]
+                if {[dict exists $solve $kind $key]} { pils::measure::Fail $where "line $n '$line' is out of place" }
+                dict set solve $kind $key [pils::measure::Number $where $line $value]
+                dict set cur solves [lreplace [dict get $cur solves] end end $solve]
+            }
+            {^(nodeset|set)_([0-9]+)$} {
                 lassign $m - kind key
                 if {![dict size $cur] || [dict exists $cur $kind $key]} { pils::measure::Fail $where "line $n '$line' is out of place" }
                 dict set cur $kind $key [pils::measure::Number $where $line $value]
             }
+            {^settle_(points|end)$} {
+                set key [lindex $m 1]
+                if {![dict size $cur] || [dict exists $cur run $key]} { pils::measure::Fail $where "line $n '$line' is out of place" }
+                dict set cur run $key [pils::measure::Number $where $line $value]
+            }
+            {^kick_(peak|end|other_max|other_min|node)$} {
+                set key [lindex $m 1]
+                if {![dict size $cur] || [dict exists $cur kick $key]} { pils::measure::Fail $where "line $n '$line' is out of place" }
+                dict set cur kick $key [pils::measure::Number $where $line $value]
+            }
+            {^(sweep|settle)_(input|time|current_(.+)|level_(.+)|latch_([0-9]+))_([0-9]+)$} {
+                lassign $m - kind what port pin node k
+                set field [expr {$port ne "" ? "current $port" : ($pin ne "" ? "level $pin" : ($node ne "" ? "latch $node" : $what))}]
+                set ok [expr {$kind eq "sweep" ? $what in {input} || $port ne "" || $pin ne "" : $what in {time} || $port ne "" || $pin ne "" || $node ne ""}]
+                if {![dict size $cur] || !$ok || [dict exists $cur $kind $k {*}$field]} { pils::measure::Fail $where "line $n '$line' is out of place" }
+                dict set cur $kind $k {*}$field [pils::measure::Number $where $line $value]
+            }
             default { pils::measure::Fail $where "line $n '$line' is not a line this bench prints" }
         }
     }
-    Close block cur
+    Close block cur $where
     if {[dict size $block]} { lappend temps $block }
     if {![llength $temps]} { pils::measure::Fail $where "no temperature was printed" }
     foreach b $temps {
@@ -394,18 +599,26 @@ proc pils::leakage::read {bench text where log} {
     return [dict create bench $bench temperatures $temps]
 }
 
-proc pils::leakage::Close {bv cv} {
+proc pils::leakage::Close {bv cv where} {
     upvar 1 $bv block $cv cur
     if {![dict size $cur]} return
-    foreach k {current level node} {
-        if {![dict size [dict get $cur $k]]} { error "pils: state [dict get $cur state] printed no $k" }
+    if {![llength [dict get $cur solves]]} { pils::measure::Fail $where "state [dict get $cur state] printed no solve" }
+    foreach solve [dict get $cur solves] {
+        foreach k {current level node} {
+            if {![dict size [dict get $solve $k]]} {
+                pils::measure::Fail $where "state [dict get $cur state] printed no $k at gmin [dict get $solve gmin] S"
+            }
+        }
     }
     dict lappend block states $cur
     set cur {}
 }
 
 proc pils::leakage::schema {} {
-    set st {obj {state n current {map n} level {map n} node {map n} nodeset {map n} device {map n}}}
+    set solve {obj {gmin n current {map n} level {map n} node {map n} device {map n} stage {map n}}}
+    set st [list obj [dict create state n nodeset {map n} set {map n} kick {map n} \
+        sweep {map {obj {input n current {map n} level {map n}}}} \
+        settle {map {obj {time n current {map n} level {map n} latch {map n}}}} run {map n} solves [list list $solve]]]
     return [list obj [dict create temperatures [list list [list obj [dict create temperature n states [list list $st]]]]]]
 }
 
@@ -422,13 +635,198 @@ proc pils::leakage::rail_current {measured port} {
     return [expr {-[dict get $measured current $port]}]
 }
 
+# pick GMINS CURRENTS -> dict method value share: one current solved at three gmin (falling). The
+# least-squares line through the three is taken to gmin = 0 when it passes within gmin_line_share
+# of each solve's own current (extrapolated); else the last solve is taken when the last two agree
+# within gmin_converged_share of the last (converged); else the current is gmin-limited and has no
+# value. Either share has the solves' resolution as its floor. share is the part of the first
+# solve's current that the value leaves out.
+proc pils::leakage::pick {gmins currents} {
+    variable resolution
+    if {[llength $gmins] != 3 || [llength $currents] != 3} { error "pils: a gmin series takes three solves, not [llength $currents]" }
+    foreach v [concat $gmins $currents] {
+        if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} { error "pils: '$v' is not a finite number" }
+    }
+    lassign $gmins g1 g2 g3
+    lassign $currents i1 i2 i3
+    if {!($g1 > $g2 && $g2 > $g3 && $g3 > 0)} { error "pils: the gmin series $gmins does not fall" }
+
+    # least squares, in units of the first gmin to keep the sums near 1
+    set gs [lmap g $gmins { expr {$g / $g1} }]
+    set gm [expr {([lindex $gs 0] + [lindex $gs 1] + [lindex $gs 2]) / 3.0}]
+    set im [expr {($i1 + $i2 + $i3) / 3.0}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach g $gs i $currents {
+        set sxx [expr {$sxx + ($g - $gm) ** 2}]
+        set sxy [expr {$sxy + ($g - $gm) * ($i - $im)}]
+    }
+    set slope [expr {$sxy / $sxx}]
+    set zero [expr {$im - $slope * $gm}]
+    set line 1
+    foreach g $gs i $currents {
+        if {abs($i - ($zero + $slope * $g)) > max([pils::corner::limit gmin_line_share] * abs($i), $resolution)} { set line 0 }
+    }
+
+    if {$line} {
+        set out [dict create method extrapolated value $zero]
+    } elseif {abs($i3 - $i2) <= max([pils::corner::limit gmin_converged_share] * abs($i3), $resolution)} {
+        set out [dict create method converged value $i3]
+    } else {
+        return [dict create method limited value {} share {}]
+    }
+    dict set out share [expr {$i1 == 0 ? 0.0 : ($i1 - [dict get $out value]) / $i1}]
+    return $out
+}
+
+# gmin_figures GMINS SERIES LIVE -> dict status (ok or limited) current method share limited: each
+# rail of SERIES ({PORT {I1 I2 I3}}) picked; the state is gmin-limited when a rail of LIVE is. A rail
+# outside LIVE (at 0 V) keeps its last solve.
+proc pils::leakage::gmin_figures {gmins series live} {
+    set out [dict create status ok current {} method {} share {} limited {}]
+    dict for {port currents} $series {
+        if {$port ni $live} {
+            dict set out current $port [lindex $currents end]
+            dict set out method $port off
+            dict set out share $port 0.0
+            continue
+        }
+        set p [pick $gmins $currents]
+        dict set out method $port [dict get $p method]
+        dict set out share $port [dict get $p share]
+        if {[dict get $p method] eq "limited"} {
+            dict set out status limited
+            dict lappend out limited $port
+        } else {
+            dict set out current $port [dict get $p value]
+        }
+    }
+    return $out
+}
+
+# kick_test KICK LOW OTHER VPWR -> {} or the reason the held state failed its time-domain test. LOW
+# and OTHER are the latch nodes' .op values; the low node must have moved up under the kick and be
+# lower at the end than at its peak, and the other node must stay within settle_share of VPWR of
+# its .op value throughout.
+proc pils::leakage::kick_test {kick low other vpwr} {
+    foreach k {peak end other_max other_min} {
+        if {![dict exists $kick $k]} { return "the time-domain test printed no $k" }
+    }
+    set share [pils::corner::limit settle_share]
+    set reasons {}
+    lassign [list [dict get $kick peak] [dict get $kick end]] peak end
+    if {$peak <= $low} {
+        lappend reasons [format "the kick did not move the low latch node from %.4g V" $low]
+    } elseif {$end >= $peak} {
+        lappend reasons [format "the low latch node did not come back after the kick: %.4g V at the .op, %.4g V at its peak, %.4g V at the end" $low $peak $end]
+    }
+    set moved [expr {max([dict get $kick other_max] - $other, $other - [dict get $kick other_min])}]
+    if {$moved > $share * $vpwr} {
+        lappend reasons [format "the high latch node moved %.4g V from its .op value of %.4g V after the kick, over %g x %g V" $moved $other $share $vpwr]
+    }
+    return [join $reasons "; "]
+}
+
+# sweep_figures SWEEP C RAILS HELD -> dict points peaks {PORT {current A level V}} flip V|{} held0: the
+# input sweep of a held state. peaks: per rail the delivered current of greatest magnitude and its
+# input level; flip: the first input level at which an output leaves the level HELD ({PIN 0|1});
+# held0: whether every output holds at the sweep's first point.
+proc pils::leakage::sweep_figures {sweep c rails held} {
+    set share [pils::corner::limit settle_share]
+    set points [lsort -integer [dict keys $sweep]]
+    if {![llength $points]} { error "pils: the input sweep printed no point" }
+    if {[lindex $points end] != [llength $points] - 1} { error "pils: the input sweep's points are not 0 to [expr {[llength $points] - 1}]" }
+    set peaks {}
+    set flip {}
+    set held0 1
+    foreach k $points {
+        set pt [dict get $sweep $k]
+        foreach f {input current level} {
+            if {![dict exists $pt $f]} { error "pils: point $k of the input sweep printed no $f" }
+        }
+        set a [dict get $pt input]
+        dict for {port v} $rails {
+            if {![dict exists $pt current $port]} { error "pils: point $k of the input sweep printed no current of $port" }
+            set i [expr {-[dict get $pt current $port]}]
+            if {![dict exists $peaks $port] || abs($i) > abs([dict get $peaks $port current])} {
+                dict set peaks $port [dict create current $i level $a]
+            }
+        }
+        set holds 1
+        dict for {o want} $held {
+            if {![dict exists $pt level $o]} { error "pils: point $k of the input sweep printed no level of $o" }
+            set lo [dict get $rails [dict get $c pins $o related_ground_pin]]
+            set hi [dict get $rails [dict get $c pins $o related_power_pin]]
+            set v [dict get $pt level $o]
+            set target [expr {$want ? $hi : $lo}]
+            if {abs($v - $target) > $share * ($hi - $lo)} { set holds 0 }
+        }
+        if {!$holds && $flip eq ""} { set flip $a }
+        if {$k == 0 && !$holds} { set held0 0 }
+    }
+    return [dict create points [llength $points] peaks $peaks flip $flip held0 $held0]
+}
+
+# settle_figures SETTLE RUN DC LATCH -> dict times currents {PORT {A ...}} levels {PIN {V ...}} latch
+# {K {V ...}} points end settled: the settling transient from the set latch, read each decade up
+# to where it got (RUN: its points and end time). settled is the first read from which every later
+# read of each rail in DC ({PORT A}, the state's .op at the transient's own gmin) is within the
+# direct-run check's share of it, or the solves' resolution; {} when that never happens within the
+# run.
+proc pils::leakage::settle_figures {settle run dc latch} {
+    variable resolution
+    foreach k {points end} {
+        if {![dict exists $run $k]} { error "pils: the settling transient printed no $k" }
+    }
+    set points [lsort -integer [dict keys $settle]]
+    if {[llength $points] && [lindex $points end] != [llength $points] - 1} { error "pils: the settling transient's reads are not 0 to [expr {[llength $points] - 1}]" }
+    set times {}
+    set currents {}
+    set levels {}
+    set nodes {}
+    foreach k $points {
+        set pt [dict get $settle $k]
+        if {![dict exists $pt time]} { error "pils: point $k of the settling transient printed no time" }
+        lappend times [dict get $pt time]
+        dict for {port i} [dict get $pt current] { dict lappend currents $port [expr {-$i}] }
+        if {[dict exists $pt level]} { dict for {o v} [dict get $pt level] { dict lappend levels $o $v } }
+        for {set j 0} {$j < [llength $latch]} {incr j} {
+            if {![dict exists $pt latch $j]} { error "pils: point $k of the settling transient printed no latch node $j" }
+            dict lappend nodes $j [dict get $pt latch $j]
+        }
+    }
+    dict for {port list} $currents {
+        if {[llength $list] != [llength $times]} { error "pils: the settling transient printed $port at [llength $list] of [llength $times] reads" }
+    }
+    set settled {}
+    set share [pils::corner::limit leakage_check_share]
+    set first [llength $times]
+    for {set k [expr {[llength $times] - 1}]} {$k >= 0} {incr k -1} {
+        set in 1
+        dict for {port i} $dc {
+            if {![dict exists $currents $port]} { error "pils: the settling transient printed no current of $port" }
+            if {![dict get [compare $i [lindex [dict get $currents $port] $k] $share $resolution] pass]} { set in 0 }
+        }
+        if {!$in} break
+        set first $k
+    }
+    if {$first < [llength $times]} { set settled [lindex $times $first] }
+    return [dict create times $times currents $currents levels $levels latch $nodes \
+        points [dict get $run points] end [dict get $run end] settled $settled]
+}
+
 # figures C CORNER STATES PLAN RESULT WHERE -> list of dicts, one per temperature and state:
-#   temperature name kind status (ok or failed) reason current {PORT A} power {PORT P} (power in
-#   the header's leakage_power_unit) latch {A B} second {PORT {source A devices A}}
+#   temperature name kind route status (ok, failed or limited) reason rails off
+#   current {PORT A} power {PORT P} (power in the header's leakage_power_unit; the values picked
+#   from the gmin series) series {PORT {A A A}} method {PORT extrapolated|converged|limited|off}
+#   share {PORT gmin share of the first solve} residuals {A A A} (the sources' sum at each solve)
+#   second {PORT {source A devices A}} body {K {name port body gidl}}
+#   and, for a held state: latch {V V} (first solve) low K (the node set low) lows {V V V} and xs
+#   {V V V} (that node and X at each solve) stage (A, or {}); in the loop also kick sweep settle
 proc pils::leakage::figures {c corner states plan result where} {
+    variable gmins
     set pu [dict get $corner header units leakage_power]
     set share [pils::corner::limit settle_share]
-    set heldShare [pils::corner::limit held_state_share]
     set nodes [dict get $plan nodes]
     set measured {}
     foreach b [dict get $result temperatures] {
@@ -447,71 +845,152 @@ proc pils::leakage::figures {c corner states plan result where} {
             error "pils: $where: state [dict get $m state] at $T C stands where state [dict get $p state] at [dict get $p temperature] C belongs"
         }
         set s [lindex $states [dict get $p state]]
+        set solves [dict get $m solves]
+        set printed [lmap v $solves { dict get $v gmin }]
+        set same [expr {[llength $printed] == [llength $gmins]}]
+        foreach a $printed b $gmins {
+            if {$same && abs($a - $b) > 1e-6 * $b} { set same 0 }
+        }
+        if {!$same} { error "pils: $where: state [dict get $m state] at $T C was solved at gmin $printed S, not $gmins S" }
         set rails [dict get $s rails]
         set off {}
         dict for {port v} $rails {
             if {$v == 0 && [dict get $corner rails $port] > 0} { lappend off $port }
         }
         set row [dict create temperature $T name [dict get $s name] kind [dict get $s kind] route [dict get $p route] \
-            status ok reason {} rails $rails off $off current {} power {} latch {} second {} run $where]
+            status ok reason {} rails $rails off $off current {} power {} series {} method {} share {} \
+            latch {} second {} body {} residuals {} run $where]
         set reasons {}
-        dict for {port v} $rails {
-            set i [rail_current $m $port]
-            dict set row current $port $i
-            dict set row power $port [expr {$v * $i / $pu}]
-        }
 
-        # converged: the sources' currents, inputs included, sum to zero within reltol of the largest
-        # and ten times abstol
-        variable abstol
+        # every solve: converged (the sources' currents sum to zero within reltol of the largest and
+        # the resolution of each), outputs at their levels, the latch on its set side
+        variable resolution
         variable reltol
-        set sum 0.0
-        set largest 0.0
-        foreach port [concat [dict keys $rails] [dict get $c inputs]] {
-            set i [rail_current $m $port]
-            set sum [expr {$sum + $i}]
-            set largest [expr {max($largest, abs($i))}]
-        }
-        dict set row residual $sum
-        if {abs($sum) > $reltol * $largest + 10 * $abstol} {
-            lappend reasons [format "the sources' currents sum to %.4g pA, not zero: the .op did not converge" [expr {$sum * 1e12}]]
-        }
-        if {[dict size [dict get $m node]] != [llength $nodes]} {
-            error "pils: $where: state [dict get $m state] at $T C printed [dict size [dict get $m node]] nodes for [llength $nodes]"
-        }
-
-        # each output at the level the state gives
-        dict for {o want} [dict get $s expect] {
-            if {![dict exists $m level $o]} { error "pils: $where: no level of $o was printed" }
-            set lo [dict get $rails [dict get $c pins $o related_ground_pin]]
-            set hi [dict get $rails [dict get $c pins $o related_power_pin]]
-            set v [dict get $m level $o]
-            set got [expr {$v <= $lo + $share * ($hi - $lo) ? 0 : ($v >= $hi - $share * ($hi - $lo) ? 1 : "x")}]
-            if {$got ne $want} { lappend reasons "$o is [format %.4g $v] V, not $want" }
-        }
-
-        # a held state stands only when its latch nodes are apart by held_state_share of the output rail
-        if {[dict size [dict get $s held]]} {
+        set isHeld [expr {[dict size [dict get $s held]] > 0}]
+        set vpwr [dict get $rails [dict get $c pins [lindex [dict get $c outputs] 0] related_power_pin]]
+        if {$isHeld} {
             set inst [dict get $p instance]
-            set vs {}
-            foreach n [dict get $s held latch] {
-                set k [lsearch -exact [Nodes $c $inst] "$inst.$n"]
-                lappend vs [dict get $m node $k]
+            set latch [dict get $s held latch]
+            set idx [lmap n $latch { lsearch -exact [Nodes $c $inst] "$inst.$n" }]
+            foreach k {0 1} {
+                if {![dict exists $m set $k]} { error "pils: $where: held state [dict get $m state] at $T C printed no set level of latch node $k" }
             }
-            dict set row latch $vs
-            set vout [dict get $rails [dict get $c pins [lindex [dict get $c outputs] 0] related_power_pin]]
-            set apart [expr {abs([lindex $vs 0] - [lindex $vs 1])}]
-            if {$apart < $heldShare * $vout} {
-                lappend reasons [format "latch nodes %s at %.4g V and %.4g V are %.4g V apart, under %g x %g V" \
-                    [join [dict get $s held latch] " and "] {*}$vs $apart $heldShare $vout]
+            set low [expr {[dict get $m set 0] < [dict get $m set 1] ? 0 : 1}]
+            set high [expr {1 - $low}]
+            dict set row low $low
+            dict set row lows {}
+            dict set row xs {}
+        }
+        set series {}
+        foreach solve $solves {
+            set g [format %g [dict get $solve gmin]]
+            set sum 0.0
+            set largest 0.0
+            foreach port [concat [dict keys $rails] [dict get $c inputs]] {
+                set i [rail_current $solve $port]
+                set sum [expr {$sum + $i}]
+                set largest [expr {max($largest, abs($i))}]
+                if {$port in [dict keys $rails]} { dict lappend series $port $i }
             }
+            dict lappend row residuals $sum
+            if {abs($sum) > $reltol * $largest + [llength [concat [dict keys $rails] [dict get $c inputs]]] * $resolution} {
+                lappend reasons [format "at gmin %s S the sources' currents sum to %.4g pA, not zero: the .op did not converge" $g [expr {$sum * 1e12}]]
+            }
+            if {[dict size [dict get $solve node]] != [llength $nodes]} {
+                error "pils: $where: state [dict get $m state] at $T C printed [dict size [dict get $solve node]] nodes for [llength $nodes]"
+            }
+            dict for {o want} [dict get $s expect] {
+                if {![dict exists $solve level $o]} { error "pils: $where: no level of $o was printed" }
+                set lo [dict get $rails [dict get $c pins $o related_ground_pin]]
+                set hi [dict get $rails [dict get $c pins $o related_power_pin]]
+                set v [dict get $solve level $o]
+                set got [expr {$v <= $lo + $share * ($hi - $lo) ? 0 : ($v >= $hi - $share * ($hi - $lo) ? 1 : "x")}]
+                if {$got ne $want} { lappend reasons "at gmin $g S $o is [format %.4g $v] V, not $want" }
+            }
+            if {$isHeld} {
+                dict lappend row xs [dict get $solve level [lindex [dict get $c outputs] 0]]
+                set vs [lmap k $idx { dict get $solve node $k }]
+                if {![dict size [dict get $row latch]]} { dict set row latch $vs }
+                dict lappend row lows [lindex $vs $low]
+                set apart [expr {[lindex $vs $high] - [lindex $vs $low]}]
+                if {$apart < $share * $vpwr} {
+                    lappend reasons [format "at gmin %s S latch node %s, set high, is %.4g V and %s, set low, is %.4g V: %.4g V apart, under %g x %g V" \
+                        $g [lindex $latch $high] [lindex $vs $high] [lindex $latch $low] [lindex $vs $low] $apart $share $vpwr]
+                }
+            }
+        }
+
+        dict set row series $series
+        dict set row level [dict get [lindex $solves 0] level]
+
+        # each rail taken to gmin = 0
+        set live {}
+        foreach port [dict keys $rails] {
+            if {$port ni $off} { lappend live $port }
+        }
+        set gf [gmin_figures $gmins [dict get $row series] $live]
+        dict set row method [dict get $gf method]
+        dict set row share [dict get $gf share]
+        dict set row current [dict get $gf current]
+        dict for {port i} [dict get $gf current] {
+            dict set row power $port [expr {[dict get $rails $port] * $i / $pu}]
+        }
+
+        # the stage that the low latch node drives: its largest drain current, taken to gmin = 0 as
+        # the rails are; none when the low node drives no stage
+        if {$isHeld} {
+            dict set row stage {}
+            set driven {}
+            foreach k [expr {[dict exists $p stage] ? [dict get $p stage] : {}}] {
+                if {[dict get [lindex [dict get $c netlist devices] $k] g] eq [lindex $latch $low]} { lappend driven $k }
+            }
+            if {[llength $driven]} {
+                set ids {}
+                foreach solve $solves {
+                    set id 0.0
+                    foreach k $driven {
+                        if {![dict exists $solve stage $k]} {
+                            error "pils: $where: no drain current of device [dict get [lindex [dict get $c netlist devices] $k] name] was printed"
+                        }
+                        set id [expr {max($id, abs([dict get $solve stage $k]))}]
+                    }
+                    lappend ids $id
+                }
+                set sp [pick $gmins $ids]
+                dict set row stage [dict get $sp value]
+            }
+        }
+        if {[dict get $p tests]} {
+            set kick [dict get $m kick]
+            if {![dict exists $kick node] || [dict get $kick node] != $low} {
+                lappend reasons "the time-domain test kicked latch node [expr {[dict exists $kick node] ? [dict get $kick node] : {none}}], not the one set low ($low)"
+            } else {
+                set r [kick_test $kick [lindex [dict get $row latch] $low] [lindex [dict get $row latch] $high] $vpwr]
+                if {$r ne ""} { lappend reasons $r }
+            }
+            dict set row kick $kick
+            set sw [sweep_figures [dict get $m sweep] $c $rails [dict get $s expect]]
+            dict set row sweep $sw
+            dict set row sweep_input [dict get $p input]
+            if {![dict get $sw held0]} { lappend reasons "the [dict get $p input] sweep did not start from the held state" }
+            set last {}
+            foreach port $live { dict set last $port [lindex [dict get $series $port] end] }
+            dict set row settle [settle_figures [dict get $m settle] [dict get $m run] $last $latch]
+        }
+        if {[dict get $p second]} {
+            dict set row second [second_method $c $s [lindex $solves 0] $off]
         }
         if {[dict get $p devices]} {
-            dict set row second [second_method $c $s $m $off]
+            dict set row body [body_currents $c [lindex $solves 0]]
         }
         if {[llength $reasons]} {
             dict set row status failed
             dict set row reason "[join $reasons {; }] ($where)"
+            dict set row current {}
+            dict set row power {}
+        } elseif {[dict get $gf status] eq "limited"} {
+            dict set row status limited
+            dict set row reason "gmin-limited on [join [dict get $gf limited] {, }] ($where)"
             dict set row current {}
             dict set row power {}
         }
@@ -571,6 +1050,31 @@ proc pils::leakage::second_method {c s m off} {
     dict for {port sum} $sums {
         if {$port in $off} continue
         dict set out $port [dict create source [rail_current $m $port] devices $sum]
+    }
+    return $out
+}
+
+# body_currents C MEASURED -> {K {name N port P body A gidl A}}: for each device whose body is a port,
+# the current that port delivers into the device's body terminal and the part of it that BSIM4
+# gives as GIDL and GISL.
+proc pils::leakage::body_currents {c m} {
+    variable deviceValues
+    set ports [dict get $c netlist ports]
+    set out {}
+    set k 0
+    foreach dev [dict get $c netlist devices] {
+        set b [dict get $dev b]
+        if {$b in $ports} {
+            set cur {}
+            foreach p $deviceValues {
+                if {![dict exists $m device ${k}_$p]} { error "pils: no $p of device [dict get $dev name] was printed" }
+                dict set cur $p [dict get $m device ${k}_$p]
+            }
+            set gidl [dict map {p v} $cur { expr {$p in {vds igidl igisl} ? $v : 0.0} }]
+            dict set out $k [dict create name [dict get $dev name] port $b \
+                body [dict get [terminal_currents $dev $cur] b] gidl [dict get [terminal_currents $dev $gidl] b]]
+        }
+        incr k
     }
     return $out
 }
@@ -668,10 +1172,15 @@ proc pils::leakage::check_rows {c corner lib rows where {loop {}}} {
         lappend whens $w
         if {![dict exists $byName $w]} { error "pils: $libPath: when \"$w\" is no state of $cell" }
         set r [dict get $byName $w]
-        if {[dict get $r status] ne "ok"} { error "pils: check of $cell at $cn: state $w failed: [dict get $r reason]" }
         if {![dict exists $vmap $port]} { error "pils: $libPath has no voltage_map for $port" }
         set v [dict get $vmap $port]
         set written [expr {[dict get $l value] * $pu / $v}]
+        if {[dict get $r status] ne "ok"} {
+            lappend out [dict merge $base [dict create state $w pg_pin $port unit A written $written check 0 \
+                written_run [pils::run::relative $libPath] check_run $where diff 0 bound 0 ratio Inf pass 0 \
+                note "the check gives no value: [dict get $r reason]"]]
+            continue
+        }
         if {![dict exists $r current $port]} { error "pils: check of $cell at $cn printed no current of $port" }
         lappend out [dict merge $base [dict create state $w pg_pin $port unit A written $written \
             check [dict get $r current $port] written_run [pils::run::relative $libPath] check_run $where] \
@@ -689,15 +1198,22 @@ proc pils::leakage::check_rows {c corner lib rows where {loop {}}} {
     set n 0
     set volts 0.0
     dict for {port v} [pils::cell::rails $c $corner] { if {$v > 0} { set volts [expr {$volts + $v}] } }
+    set missing {}
     foreach r $rows {
         if {[dict get $r kind] ne "when"} continue
+        if {[dict get $r status] ne "ok"} { lappend missing [dict get $r name] }
         dict for {port p} [dict get $r power] { set sum [expr {$sum + $p}] }
         incr n
     }
-    lappend out [dict merge $base [dict create state (all) pg_pin cell_leakage_power unit $pu \
-        written [dict get $lib cell_leakage_power] check [expr {$sum / $n}] \
-        written_run [pils::run::relative $libPath] check_run $where] \
-        [compare [dict get $lib cell_leakage_power] [expr {$sum / $n}] $share [expr {$floor * $volts / $pu}]]]
+    set whole [dict merge $base [dict create state (all) pg_pin cell_leakage_power unit $pu written [dict get $lib cell_leakage_power] \
+        written_run [pils::run::relative $libPath] check_run $where]]
+    if {[llength $missing]} {
+        lappend out [dict merge $whole [dict create check 0 diff 0 bound 0 ratio Inf pass 0 \
+            note "the check gives no value of [join $missing {, }]"]]
+    } else {
+        lappend out [dict merge $whole [dict create check [expr {$sum / $n}]] \
+            [compare [dict get $lib cell_leakage_power] [expr {$sum / $n}] $share [expr {$floor * $volts / $pu}]]]
+    }
 
     # the domain-off states of the loop
     foreach l $loop {
@@ -913,9 +1429,18 @@ proc pils::leakage::pw {p} {
 # Whether a temperature lies beyond the device models' range.
 proc pils::leakage::extrapolated {T} { return [expr {$T > [pils::corner::limit model_temperature_max]}] }
 
+# A current (pA) with its gmin share at the first solve, as the report's tables give it.
+proc pils::leakage::cell_pa {r port} {
+    set m [dict get $r method $port]
+    if {$m eq "off"} { return "[pa [dict get $r current $port]] (rail off)" }
+    set text "[pa [dict get $r current $port]] ([format %.3g [expr {100 * [dict get $r share $port]}]]%"
+    return [expr {$m eq "converged" ? "$text, last solve)" : "$text)"}]
+}
+
 # csv MEASURED PATH: one line per session, temperature, state and pg_pin.
 proc pils::leakage::csv {measured path unitText} {
-    set L [list "cell,flavour,corners,process,temperature,extrapolated,state,kind,pg_pin,voltage_V,current_pA,power_$unitText,status,run"]
+    variable gmins
+    set L [list "cell,flavour,corners,process,temperature,extrapolated,state,kind,pg_pin,voltage_V,current_pA,power_$unitText,gmin_method,gmin_share,[join [lmap g $gmins { format pA_at_gmin_%g $g }] ,],status,run"]
     foreach j $measured {
         set c [dict get $j c]
         set base [join [list [dict get $c name] [dict get $c flavour] [join [dict get $j session corners] +] \
@@ -923,75 +1448,271 @@ proc pils::leakage::csv {measured path unitText} {
         foreach r [dict get $j rows] {
             set T [format %g [dict get $r temperature]]
             set head "$base,$T,[extrapolated $T],\"[dict get $r name]\",[dict get $r kind]"
-            if {[dict get $r status] ne "ok"} {
-                lappend L "$head,,,,,\"not reached: [string map {\" '} [dict get $r reason]]\",\"[dict get $r run]\""
+            if {[dict get $r status] eq "failed"} {
+                lappend L "$head,,,,,,,[join [lmap g $gmins { list }] ,],\"not reached: [string map {\" '} [dict get $r reason]]\",\"[dict get $r run]\""
                 continue
             }
-            dict for {port i} [dict get $r current] {
-                lappend L "$head,$port,[dict get $r rails $port],[pa $i],[pw [dict get $r power $port]],ok,\"[dict get $r run]\""
+            dict for {port series} [dict get $r series] {
+                set pas [join [lmap i $series { pa $i }] ,]
+                set m [dict get $r method $port]
+                if {[dict get $r status] eq "limited"} {
+                    lappend L "$head,$port,[dict get $r rails $port],,,$m,,$pas,gmin-limited,\"[dict get $r run]\""
+                } else {
+                    lappend L "$head,$port,[dict get $r rails $port],[pa [dict get $r current $port]],[pw [dict get $r power $port]],$m,[format %.4g [dict get $r share $port]],$pas,ok,\"[dict get $r run]\""
+                }
             }
         }
     }
     pils::run::write_file $path "[join $L \n]\n"
 }
 
-# report MEASURED LIBS CHECK SECOND COMMAND -> the text of reports/leakage.md. LIBS: per Liberty
-# file {c corner path lib sta}; CHECK: comparison rows or {} when --check did not run; SECOND:
-# second-method misses.
+# Every row of the measured sessions with its cell and session: {j r}.
+proc pils::leakage::all_rows {measured {test {}}} {
+    set out {}
+    foreach j $measured {
+        foreach r [dict get $j rows] {
+            if {$test ne "" && ![apply [list {j r} $test] $j $r]} continue
+            lappend out [list $j $r]
+        }
+    }
+    return $out
+}
+
+# The first columns of a row of a domain-off or study table.
+proc pils::leakage::where_cells {j r} {
+    set c [dict get $j c]
+    set rails [pils::cell::rails $c [dict get $j corner]]
+    set src [dict get $c source_domain]
+    return [list [dict get $c flavour] [dict get $j corner process] [format %g [dict get $rails VPWR]] \
+        [format "%s %g V" $src [dict get $rails $src]] [format %g [dict get $r temperature]]]
+}
+
+# When a settling transient settled, or how far it got without.
+proc pils::leakage::settled_text {st} {
+    if {[dict get $st settled] ne ""} { return [seconds [dict get $st settled]] }
+    return "not by [seconds [dict get $st end]] ([dict get $st points] points)"
+}
+
+proc pils::leakage::seconds {t} {
+    if {$t eq ""} { return "—" }
+    foreach {unit scale} {s 1 ms 1e-3 µs 1e-6} {
+        if {$t >= $scale * 0.999} { return "[format %g [expr {$t / $scale}]] $unit" }
+    }
+    return "[format %g $t] s"
+}
+
+# report MEASURED LIBS CHECK SECOND COMMAND STATS -> the text of reports/leakage.md. LIBS: per
+# Liberty file {c corner path lib sta}; CHECK: comparison rows or {} when --check did not run;
+# SECOND: second-method misses.
 proc pils::leakage::report {measured libs check second command stats} {
+    variable gmins
     set commit [commit]
     set run "`$command` on commit $commit"
     set header [dict get [lindex $measured 0] corner header]
     set unit [unit_name $header]
-    set heldShare [pils::corner::limit held_state_share]
+    set pu [dict get $header units leakage_power]
+    set share [pils::corner::limit settle_share]
     set study [join [lmap t [pils::corner::limit leakage_temperatures] { format "%g °C" $t }] ", "]
     set tmax [pils::corner::limit model_temperature_max]
+    set u [dict get $header units]
+    set kickA [expr {[pils::corner::limit held_kick_current] * [dict get $u current]}]
+    set kickT [expr {[pils::corner::limit held_kick_time] * [dict get $u time]}]
+    set watch [expr {[pils::corner::limit held_watch_time] * [dict get $u time]}]
+    set stop [expr {[pils::corner::limit held_settle_stop] * [dict get $u time]}]
+    set step [pils::corner::limit held_sweep_step]
+    set lineShare [expr {100 * [pils::corner::limit gmin_line_share]}]
+    set convShare [expr {100 * [pils::corner::limit gmin_converged_share]}]
+    set gminText [join [lmap g $gmins { format %g $g }] ", "]
     set L {}
     lappend L "# Leakage per pg_pin and state" ""
     lappend L "Generated by `$command` (lib/pils/leakage.tcl) on commit $commit; it is rewritten on every run."
-    lappend L "Every figure below comes from the ngspice sessions listed in section 9." ""
+    lappend L "Every figure below comes from the ngspice sessions listed in section 10." ""
+    lappend L "Each rail of a cell is a voltage source of its own, so each pg_pin's current is read on its own. A"
+    lappend L "current is the one the rail delivers into the cell (negative where the cell charges the rail), and"
+    lappend L "power is that current times the rail's voltage in the kit header's leakage_power_unit ($unit). Every"
+    lappend L "state is solved at gmin $gminText S in the same session and each rail's current is taken to"
+    lappend L "gmin = 0 (section 2). The states with the source domain off come first, since no generic"
+    lappend L "characteriser gives them. The study temperatures are $study. Figures above $tmax °C, the models'"
+    lappend L "highest temperature, are extrapolated beyond the models' range and never go into a Liberty file." ""
 
-    lappend L "## 1. Measurement" ""
-    lappend L "Each rail of the cell is a voltage source of its own, so each pg_pin's current is read on its own."
-    lappend L "decks/leakage.sp loads the models once per cell, corner and list of temperatures, and runs one \`.op\` per"
-    lappend L "state with the rails and inputs set by \`alter\` and the temperature by \`option temp\`, at gmin 1e-15 S and"
-    lappend L "abstol 1e-15 A. The states are every input assignment (each \`when\` of the written Liberty, by the same"
-    lappend L "block as the arc deck's DC states) and the states with the source domain off. A current is the one the"
-    lappend L "rail delivers into the cell. A negative current flows into the rail, which the cell then charges. Power"
-    lappend L "is that current times the rail's voltage, in the leakage_power_unit of the kit header ($unit)."
+    # ---- source domain off
+    lappend L "## 1. Source domain off" ""
+    lappend L "With VPWRIN at 0 V and A at 0 V, lpflow_lsbuf_lh_hl_isowell_tap_2 holds X only through its"
+    lappend L "cross-coupled pfet_01v8_hvt latch. Both latch pull-down networks are then off, so the node set low"
+    lappend L "does not sit at 0 V but where the off nfets' subthreshold current balances the off pfet's GIDL. That"
+    lappend L "node drives the gate of the next inverter, whose nfet it half opens against the pfet: this is the"
+    lappend L "largest domain-off current of the cell."
     lappend L ""
-    lappend L "A level shifter with its input rail off holds X only through its cross-coupled latch. Each held state"
-    lappend L "is set by a transient with the input rail on, which then takes that rail and the input to 0 V. The"
-    lappend L "transient's end values become the \`.nodeset\` of the \`.op\`, run on a second instance of the cell so that"
-    lappend L "the other states stay plain \`.op\`s. A held state stands only when its two latch nodes end at least"
-    lappend L "$heldShare x VPWR apart. Otherwise it is listed in section 6 and no value is given for it."
-    lappend L "The study temperatures are $study. Figures above $tmax °C, the models' highest temperature,"
-    lappend L "are extrapolated beyond the models' range and never go into a Liberty file." ""
+    lappend L "Each held state is set by a transient with the input rail on, which then takes VPWRIN and A to 0 V."
+    lappend L "The transient's end values become the \`.nodeset\` of the \`.op\`. A held state stands when, at every"
+    lappend L "gmin of the series, X is within $share x VPWR of its rail and the latch node set high stays above the"
+    lappend L "one set low by at least $share x VPWR, and when it is stable in time: a transient from the \`.op\` puts"
+    lappend L "[format %g [expr {$kickA * $kickT * 1e15}]] fC into the low node ([format %g [expr {$kickA * 1e12}]] pA for [format %g [expr {$kickT * 1e6}]] µs), runs [format %g [expr {$watch * 1e3}]] ms, and the node must be lower at"
+    lappend L "the end than at its peak while the other latch node stays within $share x VPWR of its \`.op\` value."
+    lappend L "A \`.nodeset\` moved by ±50 mV is no such test: Newton converges to the nearby metastable point as"
+    lappend L "well. A state that fails any of these is listed in section 7 and has no figure."
+    lappend L ""
+    set held [all_rows $measured {expr {[dict exists $r sweep]}}]
+    set points [format %d [pils::corner::limit held_settle_points]]
+    lappend L "Table 1.1 gives every held state that stands: X, the latch node set low, the drain current of the"
+    lappend L "inverter that this node drives (0 where it drives none), each rail's current with its gmin share"
+    lappend L "at [lindex $gmins 0] S in parentheses, and how long the state takes to settle. That is read from a"
+    lappend L "transient from the set latch at gmin [lindex $gmins end] S, each decade from 1 µs to [format %g $stop] s (stopped after"
+    lappend L "$points time points): the first read from which every rail stays within [expr {100 * [pils::corner::limit leakage_check_share]}]% of the \`.op\` at the same"
+    lappend L "gmin. The kick column gives the low node at the \`.op\`, at its peak and at the end of the"
+    lappend L "time-domain test. Run: $run."
+    lappend L ""
+    set standing [llength [lsearch -all -index 1 -exact [lmap jr $held { list x [dict get [lindex $jr 1] status] }] ok]]
+    lappend L "Of the [llength $held] held states run, $standing stand. The others have no value and are in Table 1.3."
+    lappend L ""
+    set pins [dict keys [dict get [lindex [lindex $held 0] 0] c pg]]
+    set cols [concat {flavour process VPWR "input rail" °C state "X V" "low node V" "stage pA"} \
+        [lmap p $pins { string cat $p " pA" }] [list "total $unit" "settled by" "kick V"]]
+    lappend L "Table 1.1: held states of lpflow_lsbuf_lh_hl_isowell_tap_2." "" "| [join $cols { | }] |" "|[string repeat ---| [llength $cols]]"
+    set limited {}
+    foreach jr $held {
+        lassign $jr j r
+        if {[dict get $r status] eq "limited"} { lappend limited $jr }
+        if {[dict get $r status] ne "ok"} continue
+        set c [dict get $j c]
+        set lowName [regsub {#$} [lindex [dict get $c latch] [dict get $r low]] {}]
+        set row [concat [where_cells $j $r] [list [dict get $r name]]]
+        lappend row [format %.3g [dict get $r level [lindex [dict get $c outputs] 0]]] [format "%.4g (%s)" [lindex [dict get $r latch] [dict get $r low]] $lowName] \
+            [if {[dict get $r stage] eq ""} { string cat 0 } else { pa [dict get $r stage] }]
+        foreach p $pins { lappend row [cell_pa $r $p] }
+        set tot [pw [total [dict get $r power]]]
+        if {[extrapolated [dict get $r temperature]]} { set tot "$tot (extrapolated)" }
+        set k [dict get $r kick]
+        lappend row $tot [settled_text [dict get $r settle]] \
+            [format "%.4g, %.4g, %.4g" [lindex [dict get $r latch] [dict get $r low]] [dict get $k peak] [dict get $k end]]
+        lappend L "| [join $row { | }] |"
+    }
+    lappend L ""
 
-    # written corners
-    lappend L "## 2. Written corners" ""
-    lappend L "Table 2 gives each cell at the written corners, at the corner's own temperature, per state and"
-    lappend L "pg_pin: current (pA) and power ($unit). The kit column is the shipped tt_025C_1v80 Liberty's"
-    lappend L "leakage_power of that \`when\` (the whole cell), read at run time for comparison. Run: $run."
+    lappend L "A dead driver in the off domain may leave A anywhere, and A drives the latch nfets on the VPWR side."
+    lappend L "Table 1.2 sweeps A from 0 V to VPWR in $step V steps from each held state that stands, by DC"
+    lappend L "continuation from the held \`.op\`: per rail the largest current and the A level where it occurs, and"
+    lappend L "the first A level at which X is no longer within $share x VPWR of its held rail. Run: $run."
+    lappend L ""
+    set live [lsearch -all -inline -not -exact $pins VPWRIN]
+    set cols [concat {flavour process VPWR "input rail" °C state} [lmap p $live { string cat "peak " $p " pA at A" }] {"X leaves at A"}]
+    lappend L "Table 1.2: A swept from each held state of lpflow_lsbuf_lh_hl_isowell_tap_2." "" "| [join $cols { | }] |" "|[string repeat ---| [llength $cols]]"
+    foreach jr $held {
+        lassign $jr j r
+        if {[dict get $r status] ne "ok"} continue
+        set row [concat [where_cells $j $r] [list [dict get $r name]]]
+        set sw [dict get $r sweep]
+        foreach p $live {
+            lappend row [format "%s at %g V" [pa [dict get $sw peaks $p current]] [dict get $sw peaks $p level]]
+        }
+        if {[dict get $sw flip] eq ""} {
+            lappend row "held to [format %g [dict get $r rails VPWR]] V"
+        } else {
+            lappend row "[format %g [dict get $sw flip]] V"
+        }
+        lappend L "| [join $row { | }] |"
+    }
+    lappend L ""
+
+    lappend L "Table 1.3 gives the held states that have no value: gmin-limited (section 2) or failing a rule"
+    lappend L "above (the reason is in section 7). For each it gives the low latch node, X and VPWR's current at"
+    lappend L "the three gmin, and the transient from the set latch at 1 ms, 1 s and 1,000 s (gmin [lindex $gmins end] S), so"
+    lappend L "that the reader sees how long the DC figure takes to be reached. Run: $run."
+    lappend L ""
+    set without {}
+    foreach jr $held {
+        if {[dict get [lindex $jr 1] status] ne "ok"} { lappend without $jr }
+    }
+    if {![llength $without]} {
+        lappend L "Every held state stood and gave a value." ""
+    } else {
+        set g [join [lmap v $gmins { format %g $v }] ", "]
+        set cols [list flavour process VPWR "input rail" °C state "no value" "low node V at $g S" "X V at $g S" \
+            "VPWR pA at $g S" "VPWR pA at 1 ms, 1 s, 1,000 s" "X V at 1 ms, 1 s, 1,000 s" "settled by"]
+        lappend L "Table 1.3: held states without a value." "" "| [join $cols { | }] |" "|[string repeat ---| [llength $cols]]"
+        foreach jr $without {
+            lassign $jr j r
+            set st [dict get $r settle]
+            set row [concat [where_cells $j $r] [list [dict get $r name] [expr {[dict get $r status] eq "limited" ? "gmin-limited" : "fails a rule"}]]]
+            lappend row [join [lmap v [dict get $r lows] { format %.4g $v }] ", "] [join [lmap v [dict get $r xs] { format %.3g $v }] ", "] \
+                [join [lmap i [dict get $r series VPWR] { pa $i }] ", "]
+            set is {}
+            set xs {}
+            foreach t {1e-3 1 1e3} {
+                set k [lsearch -exact -real [dict get $st times] $t]
+                if {$k < 0} {
+                    lappend is —
+                    lappend xs —
+                } else {
+                    lappend is [pa [lindex [dict get $st currents VPWR] $k]]
+                    lappend xs [format %.3g [lindex [dict get $st levels X] $k]]
+                }
+            }
+            lappend row [join $is ", "] [join $xs ", "] [settled_text $st]
+            lappend L "| [join $row { | }] |"
+        }
+        lappend L ""
+    }
+
+    lappend L "Table 1.4 gives lpflow_inputiso1p_1 with SLEEP active and A at 0, at 1 and at mid-rail (a driver whose"
+    lappend L "domain has collapsed), per pg_pin with its gmin share. VPWR off with KAPWR on (lpflow_clkinvkapwr_2)"
+    lappend L "and the held Q of lpflow_inputisolatch_1 come with those cells and are not measured here. Run: $run."
+    lappend L ""
+    lappend L {*}[StateTable $measured $unit off 0 {expr {![dict exists $r sweep]}} 1.4]
+
+    # ---- gmin
+    lappend L "## 2. gmin" ""
+    lappend L "ngspice puts gmin across every junction. At 1e-12 S, its default, that is 1.8 pA per junction at"
+    lappend L "1.8 V, more than most of these currents, and at -40 °C even 1e-15 S is most of each VPWR and all of"
+    variable abstol
+    variable resolution
+    lappend L "each VNB figure. Each state is therefore solved at gmin $gminText S (abstol [format %g $abstol] A) in the"
+    lappend L "same session, a held state each time from the last solve's nodes. Where the least-squares line"
+    lappend L "of a rail's three currents passes within $lineShare% of each, the rail is extrapolated along it to"
+    lappend L "gmin = 0. Else, where the last two solves agree within $convShare% of the last, the last is taken"
+    lappend L "(marked \"last solve\"). Else the state is gmin-limited and no value is given. Neither share is"
+    lappend L "taken below [format %g $resolution] A, since at -40 °C the solves give currents in steps of 1.4e-17 A"
+    lappend L "(2^-56 A) and more. The share in parentheses after a current is the part of the [lindex $gmins 0] S"
+    lappend L "figure that this takes off. The written Liberty files take the same extrapolation from the arc"
+    lappend L "deck's DC states. A rail at 0 V (the input rail of a held state) keeps its last solve."
+    lappend L ""
+    set counts {}
+    foreach jr [all_rows $measured] {
+        lassign $jr j r
+        if {[dict get $r status] eq "failed"} continue
+        dict for {port m} [dict get $r method] { if {$m ne "off"} { dict incr counts $m } }
+    }
+    lappend L "Table 2 counts the rail figures of this report by how they were taken. Run: $run."
+    lappend L "" "| taken | rail figures |" "|---|---|"
+    foreach m {extrapolated converged limited} {
+        lappend L "| [expr {$m eq "limited" ? "gmin-limited (no value)" : ($m eq "converged" ? "last solve" : $m)}] | [expr {[dict exists $counts $m] ? [dict get $counts $m] : 0}] |"
+    }
+    lappend L ""
+
+    # ---- written corners
+    lappend L "## 3. Written corners" ""
+    lappend L "Table 3 gives each cell at the written corners, at the corner's own temperature, per \`when\` state"
+    lappend L "and pg_pin: current (pA, gmin share in parentheses) and power ($unit). The kit column is the shipped"
+    lappend L "tt_025C_1v80 Liberty's leakage_power of that \`when\` (one figure for the whole cell), read at run time,"
+    lappend L "and the ratio is kit over PILS (section 4). Run: $run."
     lappend L ""
     set kit {}
+    array set tables {}
     foreach j $measured {
         set c [dict get $j c]
         set cell [dict get $c name]
         if {![dict exists $kit $cell]} { dict set kit $cell [kit_leakage $cell] }
-        set pins [dict keys [dict get $c pg]]
         foreach cn [dict get $j session corners] {
-            set corner [pils::corner::get $cn]
-            set T [dict get $corner temperature]
+            set T [dict get [pils::corner::get $cn] temperature]
             lappend tables($cell) [list $cn [dict get $c flavour] $T [rows_at $j $T]]
         }
-        set pinsOf($cell) $pins
+        set pinsOf($cell) [dict keys [dict get $c pg]]
     }
     set t 1
     foreach cell [lsort [array names tables]] {
         set pins $pinsOf($cell)
-        set cols [concat {corner flavour state} [concat {*}[lmap p $pins { list "$p pA" "$p $unit" }]] [list "total $unit" dominant "kit $unit"]]
-        lappend L "Table 2.$t: [short $cell]." ""
+        set cols [concat {corner flavour state} [concat {*}[lmap p $pins { list "$p pA" "$p $unit" }]] [list "total $unit" dominant "kit $unit" "kit / PILS"]]
+        lappend L "Table 3.$t: [short $cell]." ""
         lappend L "| [join $cols { | }] |" "|[string repeat ---| [llength $cols]]"
         foreach tb $tables($cell) {
             lassign $tb cn fl T rows
@@ -1000,15 +1721,19 @@ proc pils::leakage::report {measured libs check second command stats} {
                 if {[dict get $r kind] ne "when"} continue
                 set cells [list $cn $fl [dict get $r name]]
                 if {[dict get $r status] ne "ok"} {
-                    lappend L "| [join $cells { | }] | not reached: [dict get $r reason] |"
+                    lappend L "| [join $cells { | }] | no value: [dict get $r reason] |"
                     continue
                 }
-                foreach p $pins { lappend cells [pa [dict get $r current $p]] [pw [dict get $r power $p]] }
+                foreach p $pins { lappend cells [cell_pa $r $p] [pw [dict get $r power $p]] }
                 set k "—"
+                set ratio "—"
+                set tot [total [dict get $r power]]
                 if {$cn eq "tt_025C_1v80" && [dict size $kc] && [dict exists $kc when [dict get $r name]]} {
-                    set k [pw [expr {[dict get $kc when [dict get $r name]] / [dict get $header units leakage_power]}]]
+                    set kv [expr {[dict get $kc when [dict get $r name]] / $pu}]
+                    set k [pw $kv]
+                    set ratio [format %.3g [expr {$kv / $tot}]]
                 }
-                lappend cells [pw [total [dict get $r power]]] [dominant [dict get $r power]] $k
+                lappend cells [pw $tot] [dominant [dict get $r power]] $k $ratio
                 lappend L "| [join $cells { | }] |"
             }
         }
@@ -1016,10 +1741,13 @@ proc pils::leakage::report {measured libs check second command stats} {
         incr t
     }
 
-    # what OpenSTA counts
-    lappend L "## 3. What OpenSTA counts" ""
+    # ---- the kit's figures against the same models
+    lappend L {*}[KitSection $measured $kit $unit $pu $run]
+
+    # ---- what OpenSTA counts
+    lappend L "## 5. What OpenSTA counts" ""
     lappend L "OpenSTA's report_power counts a leakage_power group only when its related_pg_pin is a primary_power"
-    lappend L "pg_pin, so the n-well (VPB) and any backup_power group are left out. Table 3 gives, per written"
+    lappend L "pg_pin, so the n-well (VPB) and any backup_power group are left out. Table 5 gives, per written"
     lappend L "Liberty file, cell_leakage_power (the mean over the \`when\` states of all pg_pins), the part on"
     lappend L "primary_power pg_pins, its share, and OpenSTA's own figure from \`report_power\` on that file with every"
     lappend L "input at duty 0.5. The per-pin figures stay as measured. Run: $run, and sta [exec sta -version]."
@@ -1028,10 +1756,8 @@ proc pils::leakage::report {measured libs check second command stats} {
     lappend L "|---|---|---|---|---|---|---|---|"
     foreach l $libs {
         set c [dict get $l c]
-        set pu [dict get $header units leakage_power]
         set all 0.0
         set prim 0.0
-        set n 0
         foreach e [dict get $l lib leakage] {
             set all [expr {$all + [dict get $e value]}]
             if {[dict get $c pg [dict get $e pg_pin]] eq "primary_power"} { set prim [expr {$prim + [dict get $e value]}] }
@@ -1049,40 +1775,24 @@ proc pils::leakage::report {measured libs check second command stats} {
     }
     lappend L ""
 
-    # source domain off
-    lappend L "## 4. Source domain off" ""
-    lappend L "These states have no Liberty \`when\`. For the level shifter the input rail is at 0 V with A at 0 V and X"
-    lappend L "held at 0 or at 1 by the latch; for the isolation cell the enable is active with the data input at 0,"
-    lappend L "at 1 and at mid-rail (a driver whose domain has collapsed). Table 4 gives current (pA) per pg_pin and"
-    lappend L "the total power ($unit). Two kinds of domain-off state come with their cells and are not measured"
-    lappend L "here: VPWR off with KAPWR on (lpflow_clkinvkapwr_2) and the held Q of lpflow_inputisolatch_1. Run: $run."
+    # ---- temperature study
+    lappend L "## 6. Temperature study" ""
+    lappend L "Table 6 gives the \`when\` states at each study temperature on the extracted netlists, at each process"
+    lappend L "and pair of rails of the written corners, with each current's gmin share. Rows above $tmax °C are"
+    lappend L "marked: they are extrapolated beyond the models' range. Run: $run."
     lappend L ""
-    lappend L {*}[StateTable $measured $unit off]
+    lappend L {*}[StateTable $measured $unit when 1 {} 6]
 
-    # temperature study
-    lappend L "## 5. Temperature study" ""
-    lappend L "Table 5 gives the \`when\` states at each study temperature on the extracted netlists, at each process"
-    lappend L "and pair of rails of the written corners. Rows above $tmax °C are marked: they are extrapolated beyond"
-    lappend L "the models' range. Run: $run."
-    lappend L ""
-    lappend L {*}[StateTable $measured $unit when 1]
-
-    # not reached
-    lappend L "## 6. States not reached" ""
-    set failed {}
-    foreach j $measured {
-        foreach r [dict get $j rows] {
-            if {[dict get $r status] ne "ok"} { lappend failed [list $j $r] }
-        }
-    }
+    # ---- not reached
+    lappend L "## 7. States without a value" ""
+    set failed [all_rows $measured {expr {[dict get $r status] ne "ok"}}]
     if {![llength $failed]} {
-        lappend L "Every state was reached. Run: $run." ""
+        lappend L "Every state stood and gave a value. Run: $run." ""
     } else {
-        lappend L "Table 6 lists the states that did not stand, with the reason and the session that ran them; no"
-        lappend L "value is given for them anywhere in this report. Run: $run."
+        lappend L "Table 7 lists the states that did not stand or are gmin-limited, with the reason and the session"
+        lappend L "that ran them; no value is given for them anywhere in this report. Run: $run."
         lappend L ""
         lappend L "| cell | flavour | process, VPWR, input rail before it went off | °C | state | reason |" "|---|---|---|---|---|---|"
-        set lows {}
         foreach f $failed {
             lassign $f j r
             set c [dict get $j c]
@@ -1090,25 +1800,18 @@ proc pils::leakage::report {measured libs check second command stats} {
             lappend L [format "| %s | %s | %s, %g V, %s %g V | %g | %s | %s |" [short [dict get $c name]] [dict get $c flavour] \
                 [dict get $j corner process] [dict get $j corner rails VPWR] $src [dict get $j corner rails $src] \
                 [dict get $r temperature] [dict get $r name] [dict get $r reason]]
-            if {[llength [dict get $r latch]] == 2} { lappend lows [tcl::mathfunc::min {*}[dict get $r latch]] }
         }
         lappend L ""
-        if {[llength $lows]} {
-            lappend L [format "In these held states the lower latch node ended between %.2f V and %.2f V. With the input rail" \
-                [tcl::mathfunc::min {*}$lows] [tcl::mathfunc::max {*}$lows]]
-            lappend L "off both pull-down networks of the latch are off, and only leakage sets that node. Without the"
-            lappend L "\`.nodeset\` the \`.op\` at ss, 125 °C lands on the latch's symmetric point (tests/sim/leakage.test)." ""
-        }
     }
 
-    # second method
+    # ---- second method
     variable secondMethod
-    lappend L "## 7. Second method at [lindex $secondMethod 0]/[lindex $secondMethod 1] °C" ""
+    lappend L "## 8. Second method at [lindex $secondMethod 0]/[lindex $secondMethod 1] °C" ""
     lappend L "At 25 °C most per-rail currents are under the direct-run check's 10 pA floor, so that check cannot see"
     lappend L "a swapped rail or a factor of 2. At [lindex $secondMethod 1] °C on the [lindex $secondMethod 0] models each rail's source current"
     lappend L "is compared with the sum of the currents that ngspice's BSIM4 devices report at their terminals on"
-    lappend L "that rail, from the same \`.op\`; the bound is [expr {100 * [pils::corner::limit second_method_share]}]%. A rail that the state takes to 0 V is left"
-    lappend L "out. Table 7 gives every comparison. Run: $run."
+    lappend L "that rail, from the same \`.op\` at gmin [lindex $gmins 0] S; the bound is [expr {100 * [pils::corner::limit second_method_share]}]%. A rail that the state takes to 0 V is"
+    lappend L "left out. Table 8 gives every comparison. Run: $run."
     lappend L ""
     lappend L "| cell | flavour | state | rail | source pA | devices pA | error | result |" "|---|---|---|---|---|---|---|---|"
     set n 0
@@ -1127,30 +1830,32 @@ proc pils::leakage::report {measured libs check second command stats} {
     }
     lappend L "" "$n comparisons, [llength $second] beyond the bound." ""
 
-    # the check
-    lappend L "## 8. Direct-run check" ""
+    # ---- the check
+    lappend L "## 9. Direct-run check" ""
     if {![llength $check]} {
         lappend L "The direct-run check did not run (\`pils leakage --check\` runs it)." ""
     } else {
-        set share [pils::corner::limit leakage_check_share]
+        set cshare [pils::corner::limit leakage_check_share]
         set floor [expr {[pils::corner::limit leakage_check_floor] * [dict get $header units current] * 1e12}]
-        lappend L "Each value of each written Liberty file, and each domain-off value of section 4 at a written corner, is"
+        lappend L "Each value of each written Liberty file, and each domain-off value of section 1 at a written corner, is"
         lappend L "run again in a separate session that reaches the state by the other route: a transient from the other"
         lappend L "input levels, whose end values become the \`.nodeset\` of the \`.op\`, where the value came from a plain"
-        lappend L "\`.op\`; the \`.op\` of the state that sets the latch, where it came from a transient. A value misses beyond"
-        lappend L "[expr {100 * $share}]% or [format %g $floor] pA, whichever is larger; cell_leakage_power misses beyond [expr {100 * $share}]% or"
-        lappend L "that floor at every rail above 0 V at once. Table 8 gives every comparison (currents in pA,"
-        lappend L "cell_leakage_power in $unit). Run: $run."
+        lappend L "\`.op\`; the \`.op\` of the state that sets the latch, where it came from a transient. The check takes"
+        lappend L "each rail to gmin = 0 by the same rule. A value misses beyond [expr {100 * $cshare}]% or [format %g $floor] pA, whichever"
+        lappend L "is larger; cell_leakage_power misses beyond [expr {100 * $cshare}]% or that floor at every rail above 0 V at once."
+        lappend L "Table 9 gives every comparison (currents in pA, cell_leakage_power in $unit). Run: $run."
         lappend L ""
         lappend L "| cell | flavour | corner | state | pg_pin | written | check | difference | bound | result |" "|---|---|---|---|---|---|---|---|---|---|"
         set misses 0
         foreach r $check {
             set scale [expr {[dict get $r unit] eq "A" ? 1e12 : 1.0}]
             if {![dict get $r pass]} { incr misses }
+            set result [expr {[dict get $r pass] ? "pass" : "MISS"}]
+            if {[dict exists $r note]} { append result " ([dict get $r note])" }
             lappend L [format "| %s | %s | %s | %s | %s | %.4g | %.4g | %.3g | %.3g | %s |" [short [dict get $r cell]] \
                 [dict get $r flavour] [dict get $r corner] [dict get $r state] [dict get $r pg_pin] \
                 [expr {[dict get $r written] * $scale}] [expr {[dict get $r check] * $scale}] \
-                [expr {[dict get $r diff] * $scale}] [expr {[dict get $r bound] * $scale}] [expr {[dict get $r pass] ? "pass" : "MISS"}]]
+                [expr {[dict get $r diff] * $scale}] [expr {[dict get $r bound] * $scale}] $result]
         }
         set w [worst $check]
         lappend L "" [format "%d comparisons, %d misses. The closest to its bound is %s %s at %s (%s), %s %s: %.3g of its bound." \
@@ -1158,10 +1863,12 @@ proc pils::leakage::report {measured libs check second command stats} {
             [dict get $w pg_pin] [expr {[dict get $w pass] ? "passing" : "missing"}] [dict get $w ratio]] ""
     }
 
-    # runs
-    lappend L "## 9. Runs" ""
-    lappend L "Table 9 lists every ngspice session behind this report, by deck name (build/decks/NAME/deck.sp) and"
-    lappend L "cache key (build/results/KEY.json). The run took [dict get $stats text]."
+    # ---- runs
+    lappend L "## 10. Runs" ""
+    lappend L "Table 10 lists every ngspice session behind this report, by deck name (build/decks/NAME/deck.sp) and"
+    lappend L "cache key (build/results/KEY.json). Transients count every analysis of more than one point (the set"
+    lappend L "and check transients, and per held state the kick, the A sweep and the settling transient). The run"
+    lappend L "took [dict get $stats text]."
     lappend L ""
     lappend L "| deck | key | transients | peak RSS kB |" "|---|---|---|---|"
     foreach r [dict get $stats runs] {
@@ -1170,40 +1877,116 @@ proc pils::leakage::report {measured libs check second command stats} {
     return "[join $L \n]\n"
 }
 
-# A table of states of KIND per cell: currents per pg_pin and the total power. STUDY: every
-# temperature of the c flavour with extrapolated ones marked; else every temperature of each session.
-proc pils::leakage::StateTable {measured unit kind {study 0}} {
+# The kit's shipped leakage against the same models: per state at tt_025C_1v80 the ratio, VPB's
+# share and the devices that carry VPB, with BSIM4's GIDL part of each.
+proc pils::leakage::KitSection {measured kit unit pu run} {
+    set L {}
+    lappend L "## 4. The kit's shipped leakage against the same models" ""
+    lappend L "The shipped leakage tables do not follow from the kit's own models. The kit figure is the"
+    lappend L "leakage_power of the \`when\` in the kit's sky130_fd_sc_hd__tt_025C_1v80 Liberty, one number for the"
+    lappend L "whole cell. The PILS figure is the sum over the cell's pg_pins of each rail's current times its"
+    lappend L "voltage, from the kit's own SPICE models (sky130.lib.spice, section tt) and netlists at 25 °C and"
+    lappend L "1.8 V, taken to gmin = 0. Table 4 gives, per state at tt_025C_1v80, the ratio kit over PILS, VPB's"
+    lappend L "share of the PILS figure, and the two devices that draw most of VPB, each with the part of its body"
+    lappend L "current that BSIM4 reports as GIDL and GISL in the same \`.op\` (at gmin 1e-15 S). The last column"
+    lappend L "takes VPB's GIDL out of the PILS figure and gives the ratio again. Run: $run."
+    lappend L ""
+    lappend L "| cell | flavour | state | PILS $unit | kit $unit | kit / PILS | VPB share | VPB pA | VPB without GIDL pA | largest VPB devices (pA, GIDL share) | kit / PILS without VPB's GIDL |"
+    lappend L "|---|---|---|---|---|---|---|---|---|---|---|"
+    set ratios {}
+    set without {}
+    foreach j $measured {
+        if {"tt_025C_1v80" ni [dict get $j session corners]} continue
+        set c [dict get $j c]
+        set kc [dict get $kit [dict get $c name]]
+        if {![dict size $kc]} continue
+        foreach r [rows_at $j 25] {
+            if {[dict get $r kind] ne "when" || [dict get $r status] ne "ok" || ![dict exists $kc when [dict get $r name]]} continue
+            set tot [total [dict get $r power]]
+            set kv [expr {[dict get $kc when [dict get $r name]] / $pu}]
+            lappend ratios [expr {$kv / $tot}]
+            set vpb [dict get $r current VPB]
+            set devs {}
+            set gidl 0.0
+            dict for {k d} [dict get $r body] {
+                if {[dict get $d port] ne "VPB"} continue
+                lappend devs [list [dict get $d name] [dict get $d body] [dict get $d gidl] $k]
+                set gidl [expr {$gidl + [dict get $d gidl]}]
+            }
+            set devs [lsort -real -decreasing -index 1 $devs]
+            set named {}
+            foreach d [lrange $devs 0 1] {
+                lassign $d name body g k
+                set dev [lindex [dict get $c netlist devices] $k]
+                lappend named [format "%s (%s, gate %s, between %s and %s): %s, %.0f%%" $name [string map {sky130_fd_pr__ ""} [dict get $dev model]] \
+                    [dict get $dev g] [dict get $dev d] [dict get $dev s] [pa $body] [expr {$body == 0 ? 0 : 100 * $g / $body}]]
+            }
+            set rest [expr {$tot - [dict get $r rails VPB] * $gidl / $pu}]
+            lappend without [expr {$kv / $rest}]
+            lappend L [format "| %s | %s | %s | %s | %s | %.3g | %.0f%% | %s | %s | %s | %.3g |" [short [dict get $c name]] [dict get $c flavour] \
+                [dict get $r name] [pw $tot] [pw $kv] [expr {$kv / $tot}] [expr {100 * [dict get $r power VPB] / $tot}] \
+                [pa $vpb] [pa [expr {$vpb - $gidl}]] [join $named "; "] [expr {$kv / $rest}]]
+        }
+    }
+    lappend L ""
+    if {[llength $ratios]} {
+        lappend L [format "The kit's figure runs from %.3g to %.3g times the models' leakage, and from %.3g to %.3g times it with" \
+            [tcl::mathfunc::min {*}$ratios] [tcl::mathfunc::max {*}$ratios] [tcl::mathfunc::min {*}$without] [tcl::mathfunc::max {*}$without]]
+        lappend L "VPB's GIDL taken out. Where PILS is above the kit, VPB carries the difference: the GIDL of the pfets"
+        lappend L "listed, whose n-well sits at VPB while one side of their channel is low. Without that GIDL, VPB"
+        if {[tcl::mathfunc::min {*}$without] > 1} {
+            lappend L "carries junction leakage only and the kit's figure is above PILS in every state."
+        } else {
+            lappend L "carries junction leakage only, and the kit's figure still falls on both sides of PILS."
+        }
+        lappend L "Neither reading reproduces the shipped tables. The written Liberty files carry the PILS figures"
+        lappend L "per pg_pin."
+        lappend L ""
+    }
+    return $L
+}
+
+# A table of states of KIND per cell: currents per pg_pin (gmin share in parentheses) and the total
+# power. STUDY: every temperature of the c flavour with extrapolated ones marked; else every
+# temperature of each session. TEST, a script in j and r, picks the rows; NUM numbers the tables.
+proc pils::leakage::StateTable {measured unit kind study test num} {
     set L {}
     set byCell {}
     foreach j $measured {
         if {$study && [dict get $j c flavour] ne "c"} continue
         dict lappend byCell [dict get $j c name] $j
     }
-    set t 1
-    set num [expr {$study ? 5 : 4}]
+    set tables {}
     dict for {cell js} $byCell {
-        set pins [dict keys [dict get [lindex $js 0] c pg]]
-        set cols [concat {flavour process VPWR "input rail" °C state} [lmap p $pins { string cat $p " pA" }] [list "total $unit" dominant]]
-        lappend L "Table $num.$t: [short $cell]." "" "| [join $cols { | }] |" "|[string repeat ---| [llength $cols]]"
+        set rows {}
         foreach j $js {
-            set c [dict get $j c]
-            set rails [pils::cell::rails $c [dict get $j corner]]
-            set src [dict get $c source_domain]
             foreach r [dict get $j rows] {
                 if {[dict get $r kind] ne $kind} continue
-                set T [dict get $r temperature]
-                set cells [list [dict get $c flavour] [dict get $j corner process] [format %g [dict get $rails VPWR]] \
-                    [format "%s %g V" $src [dict get $rails $src]] [format %g $T] [dict get $r name]]
-                if {[dict get $r status] ne "ok"} {
-                    lappend L "| [join $cells { | }] | not reached (section 6) |"
-                    continue
-                }
-                foreach p $pins { lappend cells [pa [dict get $r current $p]] }
-                set tot [pw [total [dict get $r power]]]
-                if {[extrapolated $T]} { set tot "$tot (extrapolated beyond the models' range)" }
-                lappend cells $tot [dominant [dict get $r power]]
-                lappend L "| [join $cells { | }] |"
+                if {$test ne "" && ![apply [list {j r} $test] $j $r]} continue
+                lappend rows [list $j $r]
             }
+        }
+        if {[llength $rows]} { dict set tables $cell [list $js $rows] }
+    }
+    set t 1
+    dict for {cell tb} $tables {
+        lassign $tb js rows
+        set pins [dict keys [dict get [lindex $js 0] c pg]]
+        set cols [concat {flavour process VPWR "input rail" °C state} [lmap p $pins { string cat $p " pA" }] [list "total $unit" dominant]]
+        set label [expr {[dict size $tables] > 1 ? "$num.$t" : $num}]
+        lappend L "Table $label: [short $cell]." "" "| [join $cols { | }] |" "|[string repeat ---| [llength $cols]]"
+        foreach jr $rows {
+            lassign $jr j r
+            set cells [concat [where_cells $j $r] [list [dict get $r name]]]
+            if {[dict get $r status] ne "ok"} {
+                lappend L "| [join $cells { | }] | no value (section 7) |"
+                continue
+            }
+            foreach p $pins { lappend cells [cell_pa $r $p] }
+            set tot [pw [total [dict get $r power]]]
+            if {[extrapolated [dict get $r temperature]]} { set tot "$tot (extrapolated beyond the models' range)" }
+            lappend cells $tot [dominant [dict get $r power]]
+            lappend L "| [join $cells { | }] |"
         }
         lappend L ""
         incr t
@@ -1295,7 +2078,7 @@ proc pils::leakage::main {cmd arguments command} {
     foreach j $measured {
         foreach r [dict get $j rows] {
             if {[dict get $r status] ne "ok"} {
-                puts "not reached: [short [dict get $j c name]] [dict get $j c flavour] [format %g [dict get $r temperature]] C [dict get $r name]: [dict get $r reason]"
+                puts "no value: [short [dict get $j c name]] [dict get $j c flavour] [format %g [dict get $r temperature]] C [dict get $r name]: [dict get $r reason]"
             }
         }
     }

@@ -44,7 +44,8 @@ proc pils::measure::lines {text where bench} {
 # ---- arc bench -----------------------------------------------------------------------------------
 
 # parse TEXT WHERE -> dict bench states points, in SI units as ngspice printed them.
-#   states: {state N current {PORT A} level {PIN V}}
+#   states: {state N current {PORT A} level {PIN V} solves {{gmin G current {PORT A} level {PIN V}} ...}};
+#           current and level are the first solve's, at the deck's own gmin
 #   points: {related_pin pin state input_net_transition total_output_net_capacitance
 #            edges {rise EDGE fall EDGE}}, EDGE: window start switched final ?delay slew? charge {PORT C}
 proc pils::measure::parse {text where} {
@@ -73,8 +74,12 @@ proc pils::measure::parse {text where} {
                 } else {
                     Close $where kind cur edge states points
                     set kind state
-                    set cur [dict create state $value current {} level {}]
+                    set cur [dict create state $value current {} level {} solves {}]
                 }
+            }
+            {^solve$} {
+                if {$kind ne "state"} { Fail $where "line $n '$line' is out of place" }
+                dict lappend cur solves [dict create gmin [Number $where $line $value] current {} level {}]
             }
             {^(input_net_transition|total_output_net_capacitance)$} {
                 if {$kind ne "point" || $edge ne "" || [dict exists $cur $name]} { Fail $where "line $n '$line' is out of place" }
@@ -127,10 +132,12 @@ proc pils::measure::parse {text where} {
                 dict set cur edges $edge charge [lindex $m 1] [Number $where $line $value]
             }
             {^(current|level)_([A-Za-z0-9_]+)$} {
-                if {$kind ne "state" || [dict exists $cur [lindex $m 1] [lindex $m 2]]} {
-                    Fail $where "line $n '$line' is out of place"
-                }
-                dict set cur [lindex $m 1] [lindex $m 2] [Number $where $line $value]
+                if {$kind ne "state" || ![llength [dict get $cur solves]]} { Fail $where "line $n '$line' is out of place" }
+                set solve [lindex [dict get $cur solves] end]
+                if {[dict exists $solve [lindex $m 1] [lindex $m 2]]} { Fail $where "line $n '$line' is out of place" }
+                dict set solve [lindex $m 1] [lindex $m 2] [Number $where $line $value]
+                dict set cur solves [lreplace [dict get $cur solves] end end $solve]
+                if {[llength [dict get $cur solves]] == 1} { dict set cur [lindex $m 1] [lindex $m 2] [Number $where $line $value] }
             }
             default {
                 Fail $where "line $n '$line' is not a line this bench prints"
@@ -144,8 +151,11 @@ proc pils::measure::parse {text where} {
 proc pils::measure::Close {where kv cv ev sv pv} {
     upvar 1 $kv kind $cv cur $ev edge $sv states $pv points
     if {$kind eq "state"} {
-        if {![dict size [dict get $cur current]] || ![dict size [dict get $cur level]]} {
-            Fail $where "state [dict get $cur state] lacks its currents or levels"
+        if {![llength [dict get $cur solves]]} { Fail $where "state [dict get $cur state] printed no solve" }
+        foreach solve [dict get $cur solves] {
+            if {![dict size [dict get $solve current]] || ![dict size [dict get $solve level]]} {
+                Fail $where "state [dict get $cur state] lacks its currents or levels at gmin [dict get $solve gmin] S"
+            }
         }
         lappend states $cur
     } elseif {$kind eq "point"} {
@@ -188,7 +198,7 @@ proc pils::measure::read_arc {text where log} {
 proc pils::measure::arc_schema {} {
     set edge {obj {window n start n switched n final n delay n slew n charge {map n}}}
     return [list obj [dict create \
-        states {list {obj {state n current {map n} level {map n}}}} \
+        states {list {obj {state n current {map n} level {map n} solves {list {obj {gmin n current {map n} level {map n}}}}}}} \
         points [list list [list obj [dict create related_pin s pin s state n input_net_transition n \
             total_output_net_capacitance n edges [list map $edge]]]]]]
 }
@@ -209,9 +219,13 @@ proc pils::measure::log_errors {text} {
 
 # An .op prints one data row; a transient prints more.
 proc pils::measure::transients {text} {
+    # ngspice's notes come on stderr and can land inside a buffered stdout line
+    regsub -all {Note: [^\n]*\n} $text {} text
     set n 0
     foreach {- rows} [regexp -all -inline -line {^No\. of Data Rows : (\d+)} $text] {
         if {$rows > 1} { incr n }
     }
+    # a transient stopped by a breakpoint (stop after N points) prints no row count
+    incr n [llength [regexp -all -inline -line {^tran simulation interrupted$} $text]]
     return $n
 }

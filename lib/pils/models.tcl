@@ -111,6 +111,9 @@ proc pils::models::build {triples command {workers {}} {out {}}} {
             set k [list [dict get $c name] [dict get $c flavour] $cn]
             if {[dict exists $measured $k]} {
                 set m [dict get $measured $k]
+                if {[dict get $m reason] ne ""} {
+                    error "pils: [dict get $c name] at $cn ([dict get $c flavour]) has no level_shifter_type: [dict get $m reason]"
+                }
                 if {[dict get $m level_shifter_type] eq ""} {
                     error "pils: [dict get $c name] at $cn ([dict get $c flavour]) shifts in neither direction"
                 }

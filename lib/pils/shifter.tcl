@@ -9,6 +9,7 @@ namespace eval pils::shifter {}
 # The bracket's low end (V): below every threshold voltage of the kit, so the shifter cannot work.
 proc pils::shifter::bracket_low {} { return 0.4 }
 
+# the bracket's two ends, the bisection's midpoints, then LH and HL
 proc pils::shifter::points {low high} {
     set res [pils::corner::limit floor_resolution]
     return [expr {4 + max(0, int(ceil(log(($high - $low) / $res) / log(2))))}]
@@ -55,7 +56,7 @@ proc pils::shifter::deck {c corner {results results.txt}} {
         OUT_10 [pils::deck::level 0 $vout $settle] OUT_90 [pils::deck::level 0 $vout [expr {1 - $settle}]] \
         PCT_SETTLE [format %g [expr {100 * $settle}]] \
         WINDOW [pils::deck::num [expr {1.5 * $limit}]] LIMIT [pils::deck::num $limit] \
-        RAIL_LH [pils::deck::num [expr {$vout - $step}]] RAIL_HL [pils::deck::num [expr {$vout + $step}]] \
+        RAIL_HL [pils::deck::num [expr {$vout + $step}]] \
         BRACKET_LOW [pils::deck::num $low] BRACKET_HIGH [pils::deck::num $vout] POINTS [points $low $vout] \
         MODELS [pils::corner::model_lib] PROCESS [dict get $corner process] NETLIST netlist.spice \
         TEMPERATURE [dict get $corner temperature] RAILS [join $railLines \n] \
@@ -134,40 +135,53 @@ proc pils::shifter::works {p vout limit} {
     return $ok
 }
 
-# judge RESULT C CORNER -> dict level_shifter_type floor bracket input_voltage_range lh hl points
-# The bracket's ends must disagree (low end fails, high end works), and every midpoint must be the
-# one the bisection asks for, or the run fails.
+# judge RESULT C CORNER -> dict level_shifter_type reason floor bracket input_voltage_range lh hl
+# lh_rail hl_rail points. The bracket's ends must disagree (low end fails, high end works), every
+# midpoint must be the one the bisection asks for, and LH must run halfway between the floor and
+# VPWR, or the run fails. Where the shifter does not work with its input rail at VPWR, the session
+# stops after the bracket's ends and reason says why; no direction or floor is given then.
 proc pils::shifter::judge {r c corner} {
     set where "shifter [dict get $c name] at [dict get $corner name] ([dict get $c flavour])"
     set a [lindex [dict get $c arcs] 0]
-    set outRail [dict get $c pins [dict get $a pin] related_power_pin]
+    set pin [dict get $a pin]
+    set outRail [dict get $c pins $pin related_power_pin]
+    set inRail [dict get $c pins [dict get $a related] related_power_pin]
     set vout [dict get [pils::cell::rails $c $corner] $outRail]
     set limit [dict get $corner delay_limit]
     set step [pils::corner::limit shifter_rail_step]
     set res [pils::corner::limit floor_resolution]
     set pts [dict get $r points]
     set low [bracket_low]
-    if {[llength $pts] != [points $low $vout]} { error "pils: $where: [llength $pts] points for [points $low $vout]" }
+    set n [points $low $vout]
+    if {[llength $pts] ni [list 2 $n]} { error "pils: $where: [llength $pts] points for [points $low $vout]" }
     set ok {}
     foreach p $pts {
         set w [works $p $vout $limit]
         if {$w != [dict get $p works]} { error "pils: $where: point [dict get $p point] works is [dict get $p works], its levels and delays say $w" }
         lappend ok $w
     }
-    set want [list [expr {$vout - $step}] [expr {$vout + $step}] $low $vout]
-    foreach i {0 1 2 3} {
-        if {abs([dict get [lindex $pts $i] rail] - [lindex $want $i]) > 1e-6} {
-            error "pils: $where: point $i ran the input rail at [dict get [lindex $pts $i] rail] V, not [lindex $want $i] V"
+
+    # bracket ends
+    foreach i {0 1} want [list $low $vout] {
+        if {abs([dict get [lindex $pts $i] rail] - $want) > 1e-6} {
+            error "pils: $where: point $i ran the input rail at [dict get [lindex $pts $i] rail] V, not $want V"
         }
     }
-    lassign [lrange $ok 2 3] atLow atHigh
+    lassign $ok atLow atHigh
     if {$atLow && $atHigh} { error "pils: $where: the bracket is undecided: the shifter works at both ends, $low V and $vout V" }
-    if {!$atLow && !$atHigh} { error "pils: $where: the bracket is undecided: the shifter works at neither end, $low V nor $vout V" }
     if {$atLow} { error "pils: $where: the bracket is reversed: the shifter works at $low V and not at $vout V" }
+    if {!$atHigh} {
+        if {[llength $pts] != 2} { error "pils: $where: the shifter fails with $inRail at $outRail, yet the session went on past the bracket" }
+        return [dict create level_shifter_type "" reason [Below_floor [lindex $pts 1] $c $corner] floor "" bracket {} \
+            input_voltage_range {} lh "" hl "" lh_rail "" hl_rail "" points $pts]
+    }
+    if {[llength $pts] != $n} { error "pils: $where: the bracket is decided, yet the session stopped after its ends" }
+
+    # bisection
     set lo $low
     set hi $vout
     # ngspice carries each rail as printed (6 digits), so the bracket follows the printed rails
-    foreach p [lrange $pts 4 end] w [lrange $ok 4 end] {
+    foreach p [lrange $pts 2 end-2] w [lrange $ok 2 end-2] {
         set mid [expr {($lo + $hi) / 2.0}]
         set rail [dict get $p rail]
         if {abs($rail - $mid) > 1e-5 * $mid} {
@@ -176,12 +190,47 @@ proc pils::shifter::judge {r c corner} {
         if {$w} { set hi $rail } else { set lo $rail }
     }
     if {$hi - $lo > $res + 1e-9} { error "pils: $where: the bracket closed only to [expr {$hi - $lo}] V" }
-    set lh [lindex $ok 0]
-    set hl [lindex $ok 1]
+
+    # directions
+    set lhRail [expr {($hi + $vout) / 2.0}]
+    set hlRail [expr {$vout + $step}]
+    foreach p [lrange $pts end-1 end] want [list $lhRail $hlRail] what {LH HL} {
+        if {abs([dict get $p rail] - $want) > 1e-5 * $want} {
+            error "pils: $where: point [dict get $p point] ran $what at [dict get $p rail] V, not $want V"
+        }
+    }
+    set lh [lindex $ok end-1]
+    set hl [lindex $ok end]
     set type [expr {$lh && $hl ? "HL_LH" : ($lh ? "LH" : ($hl ? "HL" : ""))}]
-    set top [expr {$hl ? $vout + $step : $vout}]
-    return [dict create level_shifter_type $type floor $hi bracket [list $lo $hi] \
-        input_voltage_range [list $hi $top] lh $lh hl $hl points $pts]
+    set top [expr {$hl ? $hlRail : $vout}]
+    return [dict create level_shifter_type $type reason "" floor $hi bracket [list $lo $hi] \
+        input_voltage_range [list $hi $top] lh $lh hl $hl \
+        lh_rail [dict get [lindex $pts end-1] rail] hl_rail [dict get [lindex $pts end] rail] points $pts]
+}
+
+# Why a shifter that fails with its input rail at VPWR has no direction, from that point.
+proc pils::shifter::Below_floor {p c corner} {
+    set a [lindex [dict get $c arcs] 0]
+    set pin [dict get $a pin]
+    set outRail [dict get $c pins $pin related_power_pin]
+    set inRail [dict get $c pins [dict get $a related] related_power_pin]
+    set u [dict get $corner header units]
+    set unit [regsub {^1(?=[A-Za-z])} [dict get $u time_text] {}]
+    set scale [dict get $u time]
+    set limit [dict get $corner delay_limit]
+    set edges {}
+    set timed 0
+    foreach edge {rise fall} verb {rises falls} {
+        if {[dict get $p switched_$edge]} {
+            lappend edges "$verb in [format %.3f [expr {[dict get $p cell_$edge] / $scale}]] $unit"
+            set timed 1
+        } else {
+            lappend edges "does not [string range $verb 0 end-1]"
+        }
+    }
+    set against [expr {$timed ? ", against a delay_limit of [format %g [expr {$limit / $scale}]] $unit" : ""}]
+    return [format "with %s at %s (%.3f V) %s %s%s, so %s lies at or below the floor of %s" \
+        $inRail $outRail [dict get $p rail] $pin [join $edges " and "] $against $outRail $inRail]
 }
 
 # ---- measure -------------------------------------------------------------------------------------

@@ -302,7 +302,8 @@ proc pils::table::Nearest {index x} {
 }
 
 # leakage C CORNER RESULT -> {{when W pg {PORT P} total P} ...} and the mean, in leakage_power_unit;
-# each state's output levels are checked against the function on the way
+# each state's output levels are checked against the function on the way. Each rail's current is
+# taken to gmin = 0 from the state's three solves (pils::leakage::pick); a gmin-limited one fails.
 proc pils::table::leakage {c corner result} {
     set pu [dict get $corner header units leakage_power]
     set rails [pils::cell::rails $c $corner]
@@ -330,10 +331,19 @@ proc pils::table::leakage {c corner result} {
         }
         set pg {}
         set sum 0.0
+        set solves [dict get $m solves]
         dict for {port v} $rails {
             if {$v <= 0} continue
-            if {![dict exists $m current $port]} { error "pils: $where: no current of $port in state [dict get $m state]" }
-            set p [expr {$v * -[dict get $m current $port] / $pu}]
+            set series {}
+            foreach solve $solves {
+                if {![dict exists $solve current $port]} { error "pils: $where: no current of $port in state [dict get $m state]" }
+                lappend series [dict get $solve current $port]
+            }
+            set picked [pils::leakage::pick [lmap solve $solves { dict get $solve gmin }] $series]
+            if {[dict get $picked method] eq "limited"} {
+                error "pils: $where: at [pils::cell::when_text $st] the current of $port is gmin-limited ([join [lmap i $series { format %.4g $i }] {, }] A at gmin [join [lmap solve $solves { dict get $solve gmin }] {, }] S); no leakage_power is written"
+            }
+            set p [expr {$v * -[dict get $picked value] / $pu}]
             dict set pg $port $p
             set sum [expr {$sum + $p}]
         }

@@ -67,6 +67,20 @@ test audit-sim-1.6 {a clamp of the wrong level gives one finding: X is 1 with SL
     list [llength $f] [brief [lindex $f 0]] [dict get [lindex $f 0] measured]
 } -result {1 {lpflow_inputiso1p_1 X {clamp (SLEEP=1)} {0 (function (A&!SLEEP))}} {1.800 V held 0 ns with A at mid-rail; 1.800 V held 0 ns with A floating}}
 
+test audit-sim-1.7 {tests/cases/audit_below_floor.lib (every supply at 1.05 V, ss/-40 C): the shifter fails with VPWRIN at
+                    VPWR, so its level_shifter_type and input_voltage_range findings give that reason, unsafe, and no direction} -body {
+    set path [file join [tcltest::temporaryDirectory] audit_below sky130_fd_sc_hd__ss_n40C_1v28.lib]
+    spit $path [slurp [case audit_below_floor.lib]]
+    set r [pils::audit::audit [list ss_n40C_1v28 $path] [list $TAP] 2]
+    set out {}
+    foreach f [dict get $r findings] {
+        if {[dict get $f rule] ne "level_shifter"} continue
+        lappend out [list [dict get $f attribute] [dict get $f declared] [dict get $f sense] \
+            [string match {none: with VPWRIN at VPWR (1.050 V) X * so VPWR lies at or below the floor of VPWRIN} [dict get $f measured]]]
+    }
+    set out
+} -result {{input_voltage_range {1.200 to 2.100} unsafe 1} {level_shifter_type HL_LH unsafe 1}}
+
 # ---- the clamp against a second route --------------------------------------------------------------
 
 proc read_op {text where log} {

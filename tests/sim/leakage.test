@@ -1,9 +1,11 @@
 # ==================================================================================================
 # leakage.test: the leakage bench in ngspice
 # ==================================================================================================
-# Held states with and without their .nodeset (design review R2.1), the second method and the
-# swapped-reads patch (R1.5), a state that does not converge, one power against a hand calculation and
-# against the arc deck's DC state, option temp against a fresh session, and one check session.
+# Held states with and without their .nodeset (design review R2.1), the held-state rule and its
+# time-domain test (R5.1, R6.1), the input sweep's flip level against a transient (R6.2), gmin taken
+# to 0 (R5.5, R6.6), the second method and the swapped-reads patch (R1.5), a state that does not
+# converge, one power against a hand calculation and against the arc deck's DC state, option temp
+# against a fresh session, and one check session.
 source [file join [file dirname [info script]] .. common.tcl]
 
 set TAP sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2
@@ -24,8 +26,37 @@ proc run_leakage {cell flavour cn temps mode name {edit {}}} {
     return [list $c $corner $states $rows $r]
 }
 
-proc row_of {rows name} {
-    foreach r $rows { if {[dict get $r name] eq $name} { return $r } }
+# As run_leakage, but the raw result only: the deck's text may leave the figures' expectations.
+proc run_leakage_raw {cell flavour cn temps mode name edit} {
+    set c [pils::cell::load $cell $flavour]
+    set corner [pils::corner::get $cn]
+    set states [pils::leakage::states $c $corner]
+    lassign [pils::leakage::deck $c $corner $temps $states $mode] text plan
+    set text [{*}$edit $text]
+    set bench [expr {$mode eq "loop" ? "leakage" : "leakage_check"}]
+    set job [dict create name "test/$name" bench $bench deck $text netlist [dict get $c netlist text] process [dict get $corner process]]
+    return [list $c $corner $states [lindex [pils::run::batch [list $job] 2] 0]]
+}
+
+# The flip level's second simulation prints the start level of X and the crossing level of A.
+proc read_flip {text where log} {
+    set out [dict create bench leakage_flip]
+    foreach l [pils::measure::lines $text $where leakage_flip] {
+        lassign $l n name value
+        if {$name ni {start crossing at70}} { pils::measure::Fail $where "line $n '$name = $value' is not a line this deck prints" }
+        dict set out $name [pils::measure::Number $where "$name = $value" $value]
+    }
+    foreach k {start crossing at70} {
+        if {![dict exists $out $k]} { pils::measure::Fail $where "no $k was printed" }
+    }
+    return $out
+}
+pils::run::bench leakage_flip read_flip {obj {start n crossing n at70 n}}
+
+proc row_of {rows name {T {}}} {
+    foreach r $rows {
+        if {[dict get $r name] eq $name && ($T eq "" || [dict get $r temperature] == $T)} { return $r }
+    }
     error "no row $name"
 }
 
@@ -54,9 +85,92 @@ test leakage-sim-1.2 {ss, 125 C: without the .nodeset the held states' .op lands
     lmap name {"VPWRIN off, X held at 0" "VPWRIN off, X held at 1"} {
         set r [row_of $rows $name]
         list [dict get $r status] [expr {abs([lindex [dict get $r latch] 0] - [lindex [dict get $r latch] 1]) < 0.01}] \
-             [string match {*0 V apart, under 0.9 x 1.6 V*} [dict get $r reason]]
+             [regexp {at gmin 1e-15 S latch node \S+, set high, is \S+ V and \S+, set low, is \S+ V: -?[0-9.e-]+ V apart, under 0.1 x 1.6 V} [dict get $r reason]]
     }
 } -result {{failed 1 1} {failed 1 1}}
+
+# ---- the held-state rule (R5.1, R6.1) -------------------------------------------------------------
+
+test leakage-sim-1.3 {tt, 25 C, extracted: X held at 0 stands with X at 0, its low latch node near 0.37 V, and VPWR within 5% of 1611 pA} -body {
+    lassign [run_leakage $TAP c tt_025C_1v80 {-40 25} loop tap_tt] c corner states rows
+    set r [row_of $rows "VPWRIN off, X held at 0" 25]
+    set k [dict get $r kick]
+    list [dict get $r status] [expr {[dict get $r level X] < 1e-6}] [format %.2f [lindex [dict get $r latch] [dict get $r low]]] \
+         [expr {abs([dict get $r current VPWR] - 1611e-12) <= 0.05 * 1611e-12}] [expr {[dict get $r stage] > 1e-9}] \
+         [expr {[dict get $k peak] > [lindex [dict get $r latch] 0] && [dict get $k end] < [dict get $k peak]}] \
+         [dict get [row_of $rows "VPWRIN off, X held at 1" 25] status]
+} -result {ok 1 0.37 1 1 1 ok}
+
+test leakage-sim-1.4 {tt, 25 C, kit SPICE: from the latch's symmetric point (no .nodeset) the time-domain test fails} -body {
+    lassign [run_leakage $TAP plain tt_025C_1v80 {25} loop tap_tt25_plain_symmetric no_nodeset] c corner states rows
+    set r [row_of $rows "VPWRIN off, X held at 0"]
+    # a plain .op lands both latch nodes near 1.59 V with X at 1.8 V
+    list [dict get $r status] [format %.2f [lindex [dict get $r latch] 0]] [format %.2f [lindex [dict get $r latch] 1]] \
+         [regexp {did not come back after the kick|moved [0-9.e-]+ V from its .op value} [dict get $r reason]]
+} -result {failed 1.59 1.59 1}
+
+test leakage-sim-1.5 {tt, -40 C, extracted: X held at 0 ends mid-rail as gmin falls and the state fails} -body {
+    lassign [run_leakage $TAP c tt_025C_1v80 {-40 25} loop tap_tt] c corner states rows
+    set r [row_of $rows "VPWRIN off, X held at 0" -40]
+    set x [lindex [dict get $r xs] end]
+    list [dict get $r status] [dict get $r current] [expr {$x > 0.18 && $x < 1.62}] [string match {*at gmin 1e-17 S X is * V, not 0*} [dict get $r reason]]
+} -result {failed {} 1 1}
+
+# ---- the input sweep (R6.2) -----------------------------------------------------------------------
+
+test leakage-sim-1.6 {tt, 25 C, kit SPICE: the level of A at which X leaves 0, and the sweep's peak VPWR, against a transient with A ramped from the held state} -body {
+    lassign [run_leakage $TAP plain tt_025C_1v80 {25} loop tap_tt25_plain] c corner states rows result
+    set r [row_of $rows "VPWRIN off, X held at 0"]
+    set flip [dict get $r sweep flip]
+
+    # second simulation: the held state's own .nodeset, A ramped 0 to 1.8 V over 36 ms
+    set m [lindex [dict get [lindex [dict get $result temperatures] 0] states] 2]
+    set deck [slurp [case leakage_flip_tran.sp]]
+    set values {}
+    set k 0
+    foreach n [pils::leakage::Held $c xheld] {
+        lappend values "v($n)=[dict get $m nodeset $k]"
+        incr k
+    }
+    set deck [string map [list @MODELS@ [pils::corner::model_lib] @NODESET@ [join $values " "] @RESULTS@ results.txt] $deck]
+    set job [dict create name test/flip_tran bench leakage_flip deck $deck netlist [dict get $c netlist text] process tt]
+    set second [lindex [pils::run::batch [list $job] 1] 0]
+    set crossing [dict get $second crossing]
+    set peak [dict get $r sweep peaks VPWR]
+    list [format %.2f $flip] [expr {[dict get $second start] < 0.18}] [expr {abs($crossing - $flip) <= 0.05}] \
+         [format %.2f [dict get $peak level]] [expr {abs([dict get $peak current] + [dict get $second at70]) <= 0.05 * [dict get $peak current]}]
+} -result {0.75 1 1 0.70 1}
+
+test leakage-sim-1.9 {tt, 25 C, kit SPICE: the kick moves the low latch node up 131 mV and 5 ms later it is 30 mV above its .op, as a deck apart from the project's measured (design review R6.1)} -body {
+    lassign [run_leakage $TAP plain tt_025C_1v80 {25} loop tap_tt25_plain] c corner states rows
+    set r [row_of $rows "VPWRIN off, X held at 0"]
+    set op [lindex [dict get $r latch] [dict get $r low]]
+    set up [expr {[dict get $r kick peak] - $op}]
+    set left [expr {[dict get $r kick end] - $op}]
+    list [expr {abs($up - 0.131) <= 0.1 * 0.131}] [expr {abs($left - 0.030) <= 0.1 * 0.030}] \
+         [expr {abs([dict get $r stage] - [dict get $r current VPWR]) <= 0.05 * [dict get $r current VPWR]}]
+} -result {1 1 1}
+
+# ---- gmin (R5.5, R6.6) ----------------------------------------------------------------------------
+
+test leakage-sim-1.7 {tt, -40 C: VPWR of inputiso1p_1 at A&SLEEP, mostly gmin at 1e-15 S, extrapolated to gmin = 0 against a solve at 1e-18 S within 5%} -body {
+    lassign [run_leakage $ISO c tt_025C_1v80 {-40 25} loop iso_tt] c corner states rows
+    set r [row_of $rows A&SLEEP -40]
+    lassign [run_leakage_raw $ISO c tt_025C_1v80 {-40} loop iso_ttm40_gmin18 {apply {{t} { string map {.option\ gmin=1e-15 .option\ gmin=1e-18} $t }}}] c corner states raw
+    set solve [lindex [dict get [lindex [dict get [lindex [dict get $raw temperatures] 0] states] 3] solves] 0]
+    set at18 [expr {-[dict get $solve current VPWR]}]
+    list [dict get $r method VPWR] [expr {[dict get $r share VPWR] > 0.5}] [dict get $solve gmin] \
+         [expr {abs([dict get $r current VPWR] - $at18) <= 0.05 * abs($at18)}]
+} -result {extrapolated 1 1e-18 1}
+
+test leakage-sim-1.8 {ss, -40 C, extracted, VPWR 1.6 V: X held at 0 is gmin-limited or within 10% of 83 nA, never its 1e-15 S figure; the state is named} -body {
+    lassign [run_leakage $TAP c ss_125C_1v60_lv1v20 {-40 125} loop tap_ss] c corner states rows
+    set r [row_of $rows "VPWRIN off, X held at 0" -40]
+    set first [lindex [dict get $r series VPWR] 0]
+    set ok [expr {[dict get $r status] eq "limited" || ([dict get $r status] eq "ok" && abs([dict get $r current VPWR] - 83e-9) <= 0.1 * 83e-9)}]
+    list $ok [expr {[dict exists $r current VPWR] && abs([dict get $r current VPWR] - $first) < 0.05 * $first}] \
+         [string match {*gmin-limited on *VPWR*} [dict get $r reason]] [format %.2g $first]
+} -result {1 0 1 1.4e-09}
 
 # ---- the second method (R1.5) --------------------------------------------------------------------
 
@@ -102,11 +216,11 @@ test leakage-sim-3.1 {tt, 25 C: a plain .op by the direct Newton solve leaves 8 
     list [dict get $r status] [dict get $r current] [string match {*did not converge*} [dict get $r reason]]
 } -result {failed {} 1}
 
-test leakage-sim-3.2 {tt, 25 C: from gmin stepping the same state converges} -body {
-    lassign [run_leakage $ISO c tt_025C_1v80 {25} loop iso_tt25] c corner states rows
-    set r [row_of $rows !A&SLEEP]
-    list [dict get $r status] [expr {abs([dict get $r residual]) < 1e-15}]
-} -result {ok 1}
+test leakage-sim-3.2 {tt, 25 C: from gmin stepping the same state converges at every gmin} -body {
+    lassign [run_leakage $ISO c tt_025C_1v80 {-40 25} loop iso_tt] c corner states rows
+    set r [row_of $rows !A&SLEEP 25]
+    list [dict get $r status] [llength [dict get $r residuals]] [expr {[tcl::mathfunc::max {*}[lmap v [dict get $r residuals] { expr {abs($v)} }]] < 1e-15}]
+} -result {ok 3 1}
 
 # ---- one figure against a hand calculation and a second deck -------------------------------------
 
@@ -114,9 +228,14 @@ test leakage-sim-4.1 {ss, 125 C, !A: VPWR's power against a hand calculation and
     lassign [run_leakage $TAP c ss_125C_1v60_lv1v20 {125} loop tap_ss125] c corner states rows r
     set m [lindex [dict get [lindex [dict get $r temperatures] 0] states] 0]
     set row [row_of $rows !A]
-    # printed current_VPWR is about -73.77 pA: VPWR delivers 73.77 pA at 1.60 V, 118.0 pW, 0.1180 nW
-    set printed [dict get $m current VPWR]
-    set hand [expr {1.60 * -$printed / 1e-9}]
+    # printed current_VPWR at 1e-15 S is about -73.77 pA: VPWR delivers 73.77 pA at 1.60 V, 118.0 pW,
+    # 0.1180 nW. By hand, gmin = 0 is the mean current less the slope times the mean gmin (in units
+    # of 1e-15 S: 1, 0.1, 0.01, mean 0.37, sum of squares about the mean 0.5994).
+    set printed [dict get [lindex [dict get $m solves] 0] current VPWR]
+    set is [lmap v [dict get $m solves] { expr {-[dict get $v current VPWR]} }]
+    set mean [expr {([lindex $is 0] + [lindex $is 1] + [lindex $is 2]) / 3}]
+    set slope [expr {(0.63 * ([lindex $is 0] - $mean) - 0.27 * ([lindex $is 1] - $mean) - 0.36 * ([lindex $is 2] - $mean)) / 0.5994}]
+    set hand [expr {1.60 * ($mean - 0.37 * $slope) / 1e-9}]
     set lib [pils::leakage::liberty [file join $::pils::root liberty c ss_125C_1v60_lv1v20 $TAP.lib] $TAP]
     foreach l [dict get $lib leakage] {
         if {[dict get $l when] eq "!A" && [dict get $l pg_pin] eq "VPWR"} { set arc [dict get $l value] }
@@ -127,7 +246,7 @@ test leakage-sim-4.1 {ss, 125 C, !A: VPWR's power against a hand calculation and
 
 test leakage-sim-4.2 {option temp inside a session equals a fresh session at that temperature} -body {
     lassign [run_leakage $TAP c ss_125C_1v60_lv1v20 {125} loop tap_ss125] c corner states fresh
-    lassign [run_leakage $TAP c ss_125C_1v60_lv1v20 {25 125} loop tap_ss25_125] c corner states both
+    lassign [run_leakage $TAP c ss_125C_1v60_lv1v20 {-40 125} loop tap_ss] c corner states both
     set out {}
     foreach a $fresh {
         if {[dict get $a status] ne "ok"} continue

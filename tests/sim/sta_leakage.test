@@ -56,8 +56,8 @@ test sta-leakage-2.1 {the n-well's groups are what OpenSTA leaves out: inputiso1
     foreach r [sta_against_groups c sky130_fd_sc_hd__lpflow_inputiso1p_1 $path] {
         if {[lindex $r 0] eq "A&!SLEEP"} { lassign $r w v primary total }
     }
-    # VPWR 0.0002123604 nW is counted, VPB 0.004051746 nW is not
-    list [expr {abs($v - 0.0002123604e-9) < 1e-3 * 0.0002123604e-9}] [expr {$v < 0.1 * $total}]
+    # VPWR 0.0002091248 nW is counted, VPB 0.004048448 nW is not
+    list [expr {abs($v - 0.0002091248e-9) < 1e-3 * 0.0002091248e-9}] [expr {$v < 0.1 * $total}]
 } -result {1 1}
 
 test sta-leakage-2.2 {VPB declared primary_power instead of nwell changes OpenSTA's figure, so the test sees a change in either} -body {
@@ -70,8 +70,8 @@ test sta-leakage-2.2 {VPB declared primary_power instead of nwell changes OpenST
     set c [pils::cell::load sky130_fd_sc_hd__lpflow_inputiso1p_1 c]
     set before [pils::leakage::sta_leakage $src $c [list {A 1 SLEEP 0}]]
     set after [pils::leakage::sta_leakage $path $c [list {A 1 SLEEP 0}]]
-    # 0.0002123604 nW of VPWR alone, then 0.0042641064 nW with VPB's 0.004051746 nW
-    list [expr {abs($before - 0.2123604e-12) < 1e-3 * 0.2123604e-12}] [expr {abs($after - 4.2641064e-12) < 1e-3 * 4.2641064e-12}]
+    # 0.0002091248 nW of VPWR alone, then 0.0042575728 nW with VPB's 0.004048448 nW
+    list [expr {abs($before - 0.2091248e-12) < 1e-3 * 0.2091248e-12}] [expr {abs($after - 4.2575728e-12) < 1e-3 * 4.2575728e-12}]
 } -cleanup {
     file delete $path
 } -result {1 1}

@@ -237,14 +237,15 @@ proc shifter_record {floorDeclared type} {
     set p [dict create name tap inputs A outputs X pins $pins rails {VPWR 1.8 VPWRIN 1.8 VGND 0.0} declared_power {X VPWR}]
     set d [dict create attrs [list is_level_shifter true level_shifter_type $type] input_voltage_range [list $floorDeclared 2.1] \
         pins {A {direction input} X {direction output function A}} pg {} latch {} sequential 0]
-    set s [dict create level_shifter_type HL_LH floor 0.925 bracket {0.920 0.925} lh 1 hl 1 run s0 \
-        points {{point 0 rail 1.5} {point 1 rail 2.1}}]
+    set s [dict create level_shifter_type HL_LH reason "" floor 0.925 bracket {0.920 0.925} lh 1 hl 1 \
+        lh_rail 1.36 hl_rail 2.1 run s0 points {}]
     return [record cell tap plan $p declared $d shifter $s]
 }
 
-test audit-6.1 {the declared floor must lie in the last bracket (0.920, 0.925] or within floor_resolution above it} -body {
-    lmap d {0.920 0.9205 0.9349 0.9351} { llength [pils::audit::rule_shifter [shifter_record $d HL_LH]] }
-} -result {1 0 0 1}
+test audit-6.1 {the declared floor must lie in the last bracket (0.920, 0.925] or within floor_resolution above it;
+                below, the finding is unsafe, above conservative} -body {
+    lmap d {0.920 0.9205 0.9349 0.9351} { lmap f [pils::audit::rule_shifter [shifter_record $d HL_LH]] { dict get $f sense } }
+} -result {unsafe {} {} conservative}
 
 test audit-6.2 {level_shifter_type: LH only against a shifter that works both ways is one finding; a run that was not made names why} -body {
     set f [pils::audit::rule_shifter [shifter_record 0.925 LH]]
@@ -252,7 +253,20 @@ test audit-6.2 {level_shifter_type: LH only against a shifter that works both wa
     dict set r shifter {}
     dict set r audit shifter_skipped "X does not reach both levels"
     list [brief $f] [dict get [lindex $f 0] measured] [lmap x [pils::audit::rule_shifter $r] { dict get $x measured }]
-} -result {{{X level_shifter_type LH}} {HL_LH: switches with VPWRIN at 1.500 V, switches with VPWRIN at 2.100 V} {{none: X does not reach both levels} {none: X does not reach both levels}}}
+} -result {{{X level_shifter_type LH}} {HL_LH: LH switches with VPWRIN at 1.360 V, HL switches with VPWRIN at 2.100 V} {{none: X does not reach both levels} {none: X does not reach both levels}}}
+
+test audit-6.3 {level_shifter_type: fewer directions than measured is conservative, more or other ones unsafe, either way round} -body {
+    list [pils::audit::type_sense LH HL_LH] [pils::audit::type_sense HL HL_LH] [pils::audit::type_sense HL_LH HL] \
+         [pils::audit::type_sense HL_LH LH] [pils::audit::type_sense HL LH] [pils::audit::type_sense LH HL] \
+         [pils::audit::type_sense HL_LH ""] [pils::audit::type_sense HL_LH HL_LH] [catch {pils::audit::type_sense LH_HL HL}]
+} -result {conservative conservative unsafe unsafe unsafe unsafe unsafe {} 1}
+
+test audit-6.4 {a shifter that fails with its input rail at VPWR gives its reason for the type and the range, both unsafe} -body {
+    set r [shifter_record 1.2 HL_LH]
+    dict set r shifter [dict create level_shifter_type "" reason "with VPWRIN at VPWR (1.050 V) X does not rise" floor "" \
+        bracket {} input_voltage_range {} lh "" hl "" lh_rail "" hl_rail "" run s1 points {}]
+    lmap f [pils::audit::rule_shifter $r] { list [dict get $f attribute] [dict get $f measured] [dict get $f sense] [dict get $f run] }
+} -result {{level_shifter_type {none: with VPWRIN at VPWR (1.050 V) X does not rise} unsafe shifter:s1} {input_voltage_range {none: with VPWRIN at VPWR (1.050 V) X does not rise} unsafe shifter:s1}}
 
 # ---- clamp ---------------------------------------------------------------------------------------
 
@@ -285,16 +299,63 @@ test audit-8.1 {voltage_map against the name: a rail 10 mV off, a ground above 0
     lmap f [pils::audit::rule_voltage_map tt_025C_1v80 $h {}] { list [dict get $f pin] [dict get $f measured] }
 } -result {{VSS {0.000 by the name}} {KAPWR {1.800 by the name}} {VDDX {a rail the name cannot give}}}
 
-test audit-8.2 {a shifter's input rail at VPWR, or below the floor, is a finding; between the floor and VPWR it is none} -body {
+test audit-8.2 {a shifter's input rail at VPWR, or below the floor, is a finding; between the floor and VPWR it is none,
+                unless the shifter failed with its input rail at VPWR} -body {
     set out {}
     foreach v {1.8 0.90 1.2} {
         set h $HEADER
         dict set h voltage_map VPWRIN $v
         dict set h voltage_map LOWLVPWR $v
-        lappend out [llength [pils::audit::rule_voltage_map tt_025C_1v80_lv[string map {. v} [format %.2f $v]] $h [list [vm_record $v 0.925]]]]
+        set name tt_025C_1v80_lv[string map {. v} [format %.2f $v]]
+        lappend out [lmap f [pils::audit::rule_voltage_map $name $h [list [vm_record $v 0.925]]] { dict get $f value }]
+    }
+    set r [vm_record 1.2 0.925]
+    dict set r shifter reason "with VPWRIN at VPWR (1.800 V) X does not rise"
+    set f [pils::audit::rule_voltage_map tt_025C_1v80_lv1v20 $h [list $r]]
+    lappend out [llength $f] [dict get [lindex $f 0] measured]
+} -result {{{VPWRIN = VPWR}} {{VPWRIN below the floor}} {} 1 {none: with VPWRIN at VPWR (1.800 V) X does not rise}}
+
+# ---- distinct findings ---------------------------------------------------------------------------
+
+# A finding of tap's input_voltage_range at CORNER, declared 1.200 to 2.100, floor FLOOR
+proc range_finding {corner floor} {
+    set sense [pils::audit::floor_sense 1.2 [expr {$floor - 0.005}] $floor]
+    return [pils::audit::Finding level_shifter $corner tap A input_voltage_range "1.200 to 2.100" \
+        "floor [format %.3f $floor] (fails at [format %.3f [expr {$floor - 0.005}]])" V shifter:$corner $sense]
+}
+
+test audit-11.1 {one group per cell, pin, attribute and declared value: the counts sum to the rows, the floors give their range
+                 in either order, a floor above the declared one is unsafe and one below conservative} -body {
+    set rows [list [range_finding c1 0.781] [range_finding c2 1.039] [range_finding c3 0.925] [range_finding c4 1.25] \
+        [pils::audit::Finding function c1 iso X function "(A): 0 at !A" "1.650 at !A" V r1 unsafe (A)] \
+        [pils::audit::Finding function c2 iso X function "(A): 0 at !A, 1 at A" "0.264 at !A, 1.234 at A" V r2 unsafe (A)] \
+        [pils::audit::Finding function c3 iso X function "(A): 0 at !A" "1.950 at !A" V r3 unsafe (A)]]
+    set out {}
+    foreach order [list $rows [lreverse $rows]] {
+        set g [pils::audit::grouped $order]
+        lappend out [tcl::mathop::+ {*}[lmap x $g { dict get $x rows }]] \
+            [lmap x $g { list [dict get $x sense] [dict get $x attribute] [dict get $x corners] [dict get $x measured] }]
     }
     set out
-} -result {1 1 0}
+} -result [lrepeat 2 7 {{unsafe function {c1 c2 c3} {1.650 to 1.950 at !A (2 rows); 0.264 at !A, 1.234 at A (1 row)}} {unsafe input_voltage_range c4 {floor 1.250 (fails at 1.245)}} {conservative input_voltage_range {c1 c2 c3} {floor 0.781 to 1.039 (fails at 0.776 to 1.034)}}}]
+
+test audit-11.2 {the measured range: the least and greatest of unequal numbers in either order, names with digits untouched} -body {
+    list [pils::audit::measured_range {{a_424_82 at 0.30 V, ss_n40C_1v28} {a_424_82 at -0.10 V, ss_n40C_1v28} {a_424_82 at 1.2 V, ss_n40C_1v28}}] \
+         [pils::audit::measured_range {{a_424_82 at 1.2 V, ss_n40C_1v28} {a_424_82 at -0.10 V, ss_n40C_1v28} {a_424_82 at 0.30 V, ss_n40C_1v28}}] \
+         [pils::audit::measured_range {{none: no path} {none: no path}}]
+} -result {{a_424_82 at -0.10 to 1.2 V, ss_n40C_1v28} {a_424_82 at -0.10 to 1.2 V, ss_n40C_1v28} {none: no path}}
+
+test audit-11.3 {the written report: table 1.1's rows column sums to the rows of the per-corner tables, which keep their columns} -body {
+    set rows [list [range_finding tt_025C_1v80 0.925] [range_finding tt_100C_1v80 0.870] [range_finding tt_100C_1v80 1.25] \
+        [pils::audit::Finding function tt_025C_1v80 iso X function "(A): 0 at !A" "1.650 at !A" V audit_dc:r1 unsafe (A)]]
+    set r [dict create findings [pils::audit::Sorted $rows] files [dict create tt_025C_1v80 a.lib tt_100C_1v80 b.lib] \
+        cells {tap iso} audits [list [record] [record corner tt_100C_1v80]] runs {}]
+    set text [pils::audit::report $r "pils audit (test)" 1]
+    set part [string range $text [string first "### 1.1" $text] [string first "### 1.2" $text]]
+    set grouped [lmap l [split $part \n] { expr {[regexp {^\| (unsafe|conservative) \|} $l] ? [string trim [lindex [split $l |] end-1]] : [continue]} }]
+    set perCorner [regexp -all -line {^\| (tap|iso) \| tt_(025|100)C_1v80 (\| [^|]+ ){6}\|$} $text]
+    list $grouped [tcl::mathop::+ {*}$grouped] $perCorner [regexp {The 3 rows stand for the 4 rows of the per-corner\ntables 1.2 to 1.3} $text]
+} -result {{1 1 2} 4 4 1}
 
 # ---- decks and readers ---------------------------------------------------------------------------
 

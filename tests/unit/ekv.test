@@ -139,17 +139,12 @@ test ekv-4.3 {the device sizes of the sweep are the cell's; a cell without them 
 
 # ---- the floor's bracket (pils::shifter) ---------------------------------------------------------
 
-# A shifter result whose first four points are LH, HL, the bracket's low end and its high end.
+# A shifter session that stopped after the bracket's ends, 0.4 V and VPWR; LOW and HIGH say which works.
 proc shifter_result {low high} {
     set corner [pils::ekv::study tt_025C_1v80_vddl]
     set vout 1.8
-    set rails [list [expr {$vout - 0.3}] [expr {$vout + 0.3}] 0.4 $vout]
-    set works [list 1 1 $low $high]
     set points {}
-    set n [pils::shifter::points 0.4 $vout]
-    for {set k 0} {$k < $n} {incr k} {
-        set w [expr {$k < 4 ? [lindex $works $k] : 1}]
-        set rail [expr {$k < 4 ? [lindex $rails $k] : 1.0}]
+    foreach k {0 1} rail [list 0.4 $vout] w [list $low $high] {
         if {$w} {
             lappend points [dict create point $k rail $rail start 0 mid $vout final 0 switched_rise 1 switched_fall 1 cell_rise 3e-10 cell_fall 5e-10 works 1]
         } else {
@@ -164,10 +159,23 @@ test ekv-5.1 {the bisection's bracket check fails when both ends switch} -body {
     pils::shifter::judge $r [pils::cell::load $TAP plain] $corner
 } -returnCodes error -match glob -result {*bracket is undecided*works at both ends*}
 
-test ekv-5.2 {the bisection's bracket check fails when neither end switches} -body {
+test ekv-5.2 {neither end switches: VPWR lies at or below the floor, which is not given, and the reason says so} -body {
     lassign [shifter_result 0 0] r corner
-    pils::shifter::judge $r [pils::cell::load $TAP plain] $corner
-} -returnCodes error -match glob -result {*bracket is undecided*works at neither end*}
+    set m [pils::shifter::judge $r [pils::cell::load $TAP plain] $corner]
+    list [dict get $m floor] [string match {with VPWRIN at VPWR (1.800 V) X does not rise and does not fall, so VPWR lies at or below*} [dict get $m reason]]
+} -result {{} 1}
+
+test ekv-5.3 {a study corner whose floor comes back with a reason stops the fit and names the corner} -setup {
+    rename ::pils::shifter::measure ::pils::shifter::measure_kept
+    proc ::pils::shifter::measure {c corners {workers {}}} {
+        return [lmap corner $corners { dict create reason "X does not rise" floor "" bracket {} run key }]
+    }
+} -body {
+    pils::ekv::floors 1
+} -cleanup {
+    rename ::pils::shifter::measure {}
+    rename ::pils::shifter::measure_kept ::pils::shifter::measure
+} -returnCodes error -match glob -result {*input-rail floor of sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 at ss_n40C_1v60_vddl: X does not rise*}
 
 # ---- helpers -------------------------------------------------------------------------------------
 

@@ -47,6 +47,19 @@ test models-2.1 {the writer gives rise_capacitance the input's rising edge and f
     pils::table::load_grids
 } -result {1 1}
 
+test models-2.3 {the written header states the provenance of every table and the slew definition in order} -body {
+    set c [pils::cell::load $ISO plain]
+    set out [file join [tcltest::temporaryDirectory] pils_writer]
+    pils::table::set_grid $ISO [dict create input_net_transition {0.01 0.1} total_output_net_capacitance {0.001 0.01}]
+    set text [slurp [pils::liberty::write $c [pils::corner::get tt_025C_1v80] [figures_of $c] test $out]]
+    set head [string range $text 0 [string first "*/" $text]]
+    list [regexp {\n   Every table entry is a measured ngspice value \(decks/arc\.sp\)\. Input edges are straight ramps\n   whose slew_lower\.\.slew_upper share of the pin's own swing lasts the index value x slew_derate_from_library;\n   units, thresholds and derate are those of sky130_fd_sc_hd__tt_025C_1v80\.lib\. \*} $head] \
+         [regexp {^/\* Generated file: do not edit\. Written by pils \(lib/pils/liberty\.tcl\), command: test\n} $head]
+} -cleanup {
+    file delete -force $out
+    pils::table::load_grids
+} -result {1 1}
+
 test models-2.2 {a level shifter whose direction was not measured is not written} -body {
     set c [pils::cell::load $TAP plain]
     pils::table::set_grid $TAP [dict create input_net_transition {0.01 0.1} total_output_net_capacitance {0.001 0.01}]

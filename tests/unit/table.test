@@ -133,9 +133,19 @@ proc leak_case {level1} {
         states {{A 0} {A 1}}]
     set corner [dict create name k rails {VGND 0 VPB 1.8 VPWR 1.8} header [dict create units [dict create leakage_power 1e-9]]]
     set r [dict create states [list \
-        [dict create state 0 current {VGND 3e-12 VPB -1e-12 VPWR -2e-12 A 0} level {X 1.8}] \
-        [dict create state 1 current {VGND 5e-12 VPB -1e-12 VPWR -4e-12 A 0} level [list X $level1]]]]
+        [dc_state 0 {VGND 3e-12 VPB -1e-12 VPWR -2e-12 A 0} {X 1.8}] \
+        [dc_state 1 {VGND 5e-12 VPB -1e-12 VPWR -4e-12 A 0} [list X $level1]]]]
     return [list $c $corner $r]
+}
+
+# A DC state solved at gmin 1e-15, 1e-16 and 1e-17 S: CURRENT plus GMIN x SLOPE ({PORT S}) on each rail.
+proc dc_state {n current level {slope {}}} {
+    set solves {}
+    foreach g {1e-15 1e-16 1e-17} {
+        set cur [dict map {port i} $current { expr {$i + $g * ([dict exists $slope $port] ? [dict get $slope $port] : 0.0)} }]
+        lappend solves [dict create gmin $g current $cur level $level]
+    }
+    return [dict create state $n current [dict get [lindex $solves 0] current] level $level solves $solves]
 }
 
 test table-8.1 {leakage per pg_pin and state, in leakage_power_unit, and the mean: 1.8 x (1+2) pW and 1.8 x (1+4) pW} -body {
@@ -161,9 +171,29 @@ test table-8.4 {a DC level just inside settle_share (10% of 1.8 V) of a rail is 
 
 test table-8.3 {a state with no current of a rail fails} -body {
     lassign [leak_case 0.0] c corner r
-    dict set r states [list [dict create state 0 current {VGND 3e-12 VPWR -2e-12} level {X 1.8}] [lindex [dict get $r states] 1]]
+    dict set r states [list [dc_state 0 {VGND 3e-12 VPWR -2e-12} {X 1.8}] [lindex [dict get $r states] 1]]
     pils::table::leakage $c $corner $r
 } -returnCodes error -match glob -result {*no current of VPB*}
+
+test table-8.5 {the written leakage is each rail taken to gmin = 0: VPWR 2 pA with 1.8 pA at 1e-15 S of gmin current is 1.8 x 2 pW} -body {
+    lassign [leak_case 0.0] c corner r
+    dict set r states [list [dc_state 0 {VGND 3e-12 VPB -1e-12 VPWR -2e-12 A 0} {X 1.8} {VPWR -1800}] [lindex [dict get $r states] 1]]
+    lassign [pils::table::leakage $c $corner $r] states mean
+    list [format %.4g [dict get [lindex [dict get [lindex [dict get $r states] 0] solves] 0] current VPWR]] [format %.4g [dict get [lindex $states 0] pg VPWR]]
+} -result {-3.8e-12 0.0036}
+
+test table-8.6 {a rail that is neither on a line nor converged over its gmin series writes no leakage_power and names the state} -body {
+    lassign [leak_case 0.0] c corner r
+    set st [lindex [dict get $r states] 1]
+    set solves {}
+    foreach solve [dict get $st solves] i {-4e-12 -8e-12 -1.6e-11} {
+        dict set solve current VPWR $i
+        lappend solves $solve
+    }
+    dict set st solves $solves
+    dict set r states [list [lindex [dict get $r states] 0] $st]
+    pils::table::leakage $c $corner $r
+} -returnCodes error -match glob -result {*at A the current of VPWR is gmin-limited*no leakage_power is written*}
 
 test table-6.3 {a measured point within 1e-6 of an index value lies on it; past that it does not} -body {
     list [pils::table::Nearest {0.01 0.02 0.04} [expr {0.02 * (1 + 0.9e-6)}]] \

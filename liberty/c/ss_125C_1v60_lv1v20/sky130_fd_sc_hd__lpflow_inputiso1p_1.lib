@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain" -jobs 2
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -jobs 3
    Cell sky130_fd_sc_hd__lpflow_inputiso1p_1, corner ss_125C_1v60_lv1v20 (ss, 125 C), netlist flavour c:
    sky130_fd_sc_hd__lpflow_inputiso1p_1.spice sha256 daf38a0e1c469a5a4c49162aedf8dc8cdaf8bd4262b50db7ccaa14a71e014008
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -70,44 +70,44 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_ss_125C_1v60_lv1v20) {
     leakage_power () {
       when : "!A&!SLEEP";
       related_pg_pin : VPB;
-      value : 0.02219904;
+      value : 0.02219659;
     }
     leakage_power () {
       when : "!A&!SLEEP";
       related_pg_pin : VPWR;
-      value : 0.01340358;
+      value : 0.01339846;
     }
     leakage_power () {
       when : "!A&SLEEP";
       related_pg_pin : VPB;
-      value : 0.0176472;
+      value : 0.0176406;
     }
     leakage_power () {
       when : "!A&SLEEP";
       related_pg_pin : VPWR;
-      value : 0.02865728;
+      value : 0.02865483;
     }
     leakage_power () {
       when : "A&!SLEEP";
       related_pg_pin : VPB;
-      value : 0.01312309;
+      value : 0.01312043;
     }
     leakage_power () {
       when : "A&!SLEEP";
       related_pg_pin : VPWR;
-      value : 0.0287472;
+      value : 0.02874466;
     }
     leakage_power () {
       when : "A&SLEEP";
       related_pg_pin : VPB;
-      value : 0.01363822;
+      value : 0.01363562;
     }
     leakage_power () {
       when : "A&SLEEP";
       related_pg_pin : VPWR;
-      value : 0.02815808;
+      value : 0.02815546;
     }
-    cell_leakage_power : 0.04139342;
+    cell_leakage_power : 0.04138666;
     pin (A) {
       direction : input;
       related_power_pin : VPWR;

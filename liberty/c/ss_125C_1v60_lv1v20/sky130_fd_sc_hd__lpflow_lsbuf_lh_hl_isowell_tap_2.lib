@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain" -jobs 2
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -jobs 3
    Cell sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2, corner ss_125C_1v60_lv1v20 (ss, 125 C), netlist flavour c:
    sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2.spice sha256 d91c7c7820462e34ea1b3f7704af772d35362348b558ae564c28034fb8d31549
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -71,34 +71,34 @@ library (pils_c_sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2_ss_125C_1v60_l
     leakage_power () {
       when : "!A";
       related_pg_pin : VPB;
-      value : 0.02833216;
+      value : 0.02832454;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : VPWRIN;
-      value : 0.00825978;
+      value : 0.008258351;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : VPWR;
-      value : 0.1180251;
+      value : 0.1180123;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPB;
-      value : 0.03558688;
+      value : 0.03558172;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPWRIN;
-      value : 0.01780044;
+      value : 0.01779911;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPWR;
-      value : 0.1264923;
+      value : 0.126477;
     }
-    cell_leakage_power : 0.1672483;
+    cell_leakage_power : 0.1672265;
     pin (A) {
       direction : input;
       related_power_pin : VPWRIN;

@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -jobs 6
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -jobs 3
    Cell sky130_fd_sc_hd__lpflow_inputiso1p_1, corner ss_n40C_1v60 (ss, -40 C), netlist flavour c:
    sky130_fd_sc_hd__lpflow_inputiso1p_1.spice sha256 daf38a0e1c469a5a4c49162aedf8dc8cdaf8bd4262b50db7ccaa14a71e014008
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -70,44 +70,44 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_ss_n40C_1v60) {
     leakage_power () {
       when : "!A&!SLEEP";
       related_pg_pin : VPB;
-      value : 0.0003975264;
+      value : 0.0003949714;
     }
     leakage_power () {
       when : "!A&!SLEEP";
       related_pg_pin : VPWR;
-      value : 5.125072e-06;
+      value : 2.158133e-09;
     }
     leakage_power () {
       when : "!A&SLEEP";
       related_pg_pin : VPB;
-      value : 6.639136e-06;
+      value : 1.27182e-06;
     }
     leakage_power () {
       when : "!A&SLEEP";
       related_pg_pin : VPWR;
-      value : 2.647888e-06;
+      value : 8.997396e-08;
     }
     leakage_power () {
       when : "A&!SLEEP";
       related_pg_pin : VPB;
-      value : 0.0009521712;
+      value : 0.0009496106;
     }
     leakage_power () {
       when : "A&!SLEEP";
       related_pg_pin : VPWR;
-      value : 2.646496e-06;
+      value : 9.136222e-08;
     }
     leakage_power () {
       when : "A&SLEEP";
       related_pg_pin : VPB;
-      value : 0.0009521712;
+      value : 0.0009496106;
     }
     leakage_power () {
       when : "A&SLEEP";
       related_pg_pin : VPWR;
-      value : 2.640944e-06;
+      value : 8.843191e-08;
     }
-    cell_leakage_power : 0.0005803921;
+    cell_leakage_power : 0.0005739341;
     pin (A) {
       direction : input;
       related_power_pin : VPWR;

@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -jobs 6
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -jobs 3
    Cell sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2, corner ss_n40C_1v60 (ss, -40 C), netlist flavour c:
    sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2.spice sha256 d91c7c7820462e34ea1b3f7704af772d35362348b558ae564c28034fb8d31549
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -71,34 +71,34 @@ library (pils_c_sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2_ss_n40C_1v60) 
     leakage_power () {
       when : "!A";
       related_pg_pin : VPB;
-      value : 0.001282752;
+      value : 0.001275193;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : VPWRIN;
-      value : 2.55352e-06;
+      value : 2.590533e-08;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : VPWR;
-      value : 1.321443e-05;
+      value : 4.228116e-07;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPB;
-      value : 0.0009754192;
+      value : 0.000970293;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPWRIN;
-      value : 0.0003975376;
+      value : 0.0003949986;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPWR;
-      value : 1.584704e-05;
+      value : 5.177947e-07;
     }
-    cell_leakage_power : 0.001343662;
+    cell_leakage_power : 0.001320726;
     pin (A) {
       direction : input;
       related_power_pin : VPWRIN;

@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain" -jobs 2
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -jobs 3
    Cell sky130_fd_sc_hd__lpflow_inputiso1p_1, corner tt_025C_1v80 (tt, 25 C), netlist flavour c:
    sky130_fd_sc_hd__lpflow_inputiso1p_1.spice sha256 daf38a0e1c469a5a4c49162aedf8dc8cdaf8bd4262b50db7ccaa14a71e014008
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -70,44 +70,44 @@ library (pils_c_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80) {
     leakage_power () {
       when : "!A&!SLEEP";
       related_pg_pin : VPB;
-      value : 0.00270315;
+      value : 0.002699894;
     }
     leakage_power () {
       when : "!A&!SLEEP";
       related_pg_pin : VPWR;
-      value : 0.0001240866;
+      value : 0.0001176054;
     }
     leakage_power () {
       when : "!A&SLEEP";
       related_pg_pin : VPB;
-      value : 0.0001527154;
+      value : 0.0001454052;
     }
     leakage_power () {
       when : "!A&SLEEP";
       related_pg_pin : VPWR;
-      value : 0.0002113506;
+      value : 0.0002081269;
     }
     leakage_power () {
       when : "A&!SLEEP";
       related_pg_pin : VPB;
-      value : 0.004051746;
+      value : 0.004048448;
     }
     leakage_power () {
       when : "A&!SLEEP";
       related_pg_pin : VPWR;
-      value : 0.0002123604;
+      value : 0.0002091248;
     }
     leakage_power () {
       when : "A&SLEEP";
       related_pg_pin : VPB;
-      value : 0.004051998;
+      value : 0.00404862;
     }
     leakage_power () {
       when : "A&SLEEP";
       related_pg_pin : VPWR;
-      value : 0.0002089098;
+      value : 0.0002056935;
     }
-    cell_leakage_power : 0.002929079;
+    cell_leakage_power : 0.002920729;
     pin (A) {
       direction : input;
       related_power_pin : VPWR;

@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain" -jobs 2
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -jobs 3
    Cell sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2, corner tt_025C_1v80 (tt, 25 C), netlist flavour c:
    sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2.spice sha256 d91c7c7820462e34ea1b3f7704af772d35362348b558ae564c28034fb8d31549
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -71,34 +71,34 @@ library (pils_c_sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2_tt_025C_1v80) 
     leakage_power () {
       when : "!A";
       related_pg_pin : VPB;
-      value : 0.008029206;
+      value : 0.008019508;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : VPWRIN;
-      value : 5.854068e-05;
+      value : 5.528915e-05;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : VPWR;
-      value : 0.001063917;
+      value : 0.00104774;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPB;
-      value : 0.005251014;
+      value : 0.005244577;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPWRIN;
-      value : 0.00271107;
+      value : 0.002707814;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPWR;
-      value : 0.001264203;
+      value : 0.001244782;
     }
-    cell_leakage_power : 0.009188975;
+    cell_leakage_power : 0.009159855;
     pin (A) {
       direction : input;
       related_power_pin : VPWRIN;

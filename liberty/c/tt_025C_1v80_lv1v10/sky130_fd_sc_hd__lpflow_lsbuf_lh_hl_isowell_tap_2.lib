@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain" -jobs 2
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -jobs 3
    Cell sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2, corner tt_025C_1v80_lv1v10 (tt, 25 C), netlist flavour c:
    sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2.spice sha256 d91c7c7820462e34ea1b3f7704af772d35362348b558ae564c28034fb8d31549
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -71,34 +71,34 @@ library (pils_c_sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2_tt_025C_1v80_l
     leakage_power () {
       when : "!A";
       related_pg_pin : VPB;
-      value : 0.008029278;
+      value : 0.008019513;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : VPWRIN;
-      value : 1.777292e-05;
+      value : 1.65574e-05;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : VPWR;
-      value : 0.001063919;
+      value : 0.001047742;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPB;
-      value : 0.005251032;
+      value : 0.005244587;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPWRIN;
-      value : 5.778014e-06;
+      value : 4.556772e-06;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPWR;
-      value : 0.001264207;
+      value : 0.001244781;
     }
-    cell_leakage_power : 0.007815993;
+    cell_leakage_power : 0.007788869;
     pin (A) {
       direction : input;
       related_power_pin : VPWRIN;

@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -jobs 6
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -jobs 3
    Cell sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2, corner tt_100C_1v80 (tt, 100 C), netlist flavour c:
    sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2.spice sha256 d91c7c7820462e34ea1b3f7704af772d35362348b558ae564c28034fb8d31549
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -71,34 +71,34 @@ library (pils_c_sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2_tt_100C_1v80) 
     leakage_power () {
       when : "!A";
       related_pg_pin : VPB;
-      value : 0.01219613;
+      value : 0.01218639;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : VPWRIN;
-      value : 0.007244676;
+      value : 0.00724138;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : VPWR;
-      value : 0.1124599;
+      value : 0.1124437;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPB;
-      value : 0.01058285;
+      value : 0.01057627;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPWRIN;
-      value : 0.01598429;
+      value : 0.01598107;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPWR;
-      value : 0.1175245;
+      value : 0.1175051;
     }
-    cell_leakage_power : 0.1379962;
+    cell_leakage_power : 0.1379669;
     pin (A) {
       direction : input;
       related_power_pin : VPWRIN;

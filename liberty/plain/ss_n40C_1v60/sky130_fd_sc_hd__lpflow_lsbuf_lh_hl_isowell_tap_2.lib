@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -jobs 6
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -jobs 3
    Cell sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2, corner ss_n40C_1v60 (ss, -40 C), netlist flavour plain:
    sky130_fd_sc_hd.spice sha256 ec72686efa2d04fc034959295aa015179040c870d650199ad6238959357c9cc7
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -71,34 +71,34 @@ library (pils_plain_sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2_ss_n40C_1v
     leakage_power () {
       when : "!A";
       related_pg_pin : VPB;
-      value : 0.001330669;
+      value : 0.001323089;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : VPWRIN;
-      value : 1.860736e-05;
+      value : 1.602293e-05;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : VPWR;
-      value : 9.3224e-05;
+      value : 8.045243e-05;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPB;
-      value : 0.001007571;
+      value : 0.001002312;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPWRIN;
-      value : 0.000413536;
+      value : 0.0004109698;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPWR;
-      value : 0.0001118675;
+      value : 9.652505e-05;
     }
-    cell_leakage_power : 0.001487737;
+    cell_leakage_power : 0.001464686;
     pin (A) {
       direction : input;
       related_power_pin : VPWRIN;

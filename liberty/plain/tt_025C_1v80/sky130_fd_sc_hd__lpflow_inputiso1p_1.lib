@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain" -jobs 2
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -jobs 3
    Cell sky130_fd_sc_hd__lpflow_inputiso1p_1, corner tt_025C_1v80 (tt, 25 C), netlist flavour plain:
    sky130_fd_sc_hd.spice sha256 a1218c2711e9de2755f37f8dc0a1cf443485fd05ccfe9f28dccd1b27da13e4d4
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -70,44 +70,44 @@ library (pils_plain_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_025C_1v80) {
     leakage_power () {
       when : "!A&!SLEEP";
       related_pg_pin : VPB;
-      value : 0.002719782;
+      value : 0.00271657;
     }
     leakage_power () {
       when : "!A&!SLEEP";
       related_pg_pin : VPWR;
-      value : 0.0001594724;
+      value : 0.0001529887;
     }
     leakage_power () {
       when : "!A&SLEEP";
       related_pg_pin : VPB;
-      value : 0.0001987902;
+      value : 0.0001914464;
     }
     leakage_power () {
       when : "!A&SLEEP";
       related_pg_pin : VPWR;
-      value : 0.0002282166;
+      value : 0.0002249793;
     }
     leakage_power () {
       when : "A&!SLEEP";
       related_pg_pin : VPB;
-      value : 0.004069026;
+      value : 0.004065726;
     }
     leakage_power () {
       when : "A&!SLEEP";
       related_pg_pin : VPWR;
-      value : 0.0002292318;
+      value : 0.0002259936;
     }
     leakage_power () {
       when : "A&SLEEP";
       related_pg_pin : VPB;
-      value : 0.004072536;
+      value : 0.004069319;
     }
     leakage_power () {
       when : "A&SLEEP";
       related_pg_pin : VPWR;
-      value : 0.0002251008;
+      value : 0.0002218655;
     }
-    cell_leakage_power : 0.002975539;
+    cell_leakage_power : 0.002967222;
     pin (A) {
       direction : input;
       related_power_pin : VPWR;

@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10" -flavours "c plain" -jobs 2
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -jobs 3
    Cell sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2, corner tt_025C_1v80 (tt, 25 C), netlist flavour plain:
    sky130_fd_sc_hd.spice sha256 ec72686efa2d04fc034959295aa015179040c870d650199ad6238959357c9cc7
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -71,34 +71,34 @@ library (pils_plain_sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2_tt_025C_1v
     leakage_power () {
       when : "!A";
       related_pg_pin : VPB;
-      value : 0.00808155;
+      value : 0.008071873;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : VPWRIN;
-      value : 7.568946e-05;
+      value : 7.244001e-05;
     }
     leakage_power () {
       when : "!A";
       related_pg_pin : VPWR;
-      value : 0.001151204;
+      value : 0.001135008;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPB;
-      value : 0.005284908;
+      value : 0.005278481;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPWRIN;
-      value : 0.002727864;
+      value : 0.002724598;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VPWR;
-      value : 0.001369519;
+      value : 0.001350098;
     }
-    cell_leakage_power : 0.009345368;
+    cell_leakage_power : 0.009316249;
     pin (A) {
       direction : input;
       related_power_pin : VPWRIN;

@@ -1,4 +1,4 @@
-/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -jobs 6
+/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: pils models -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -jobs 3
    Cell sky130_fd_sc_hd__lpflow_inputiso1p_1, corner tt_100C_1v80 (tt, 100 C), netlist flavour plain:
    sky130_fd_sc_hd.spice sha256 a1218c2711e9de2755f37f8dc0a1cf443485fd05ccfe9f28dccd1b27da13e4d4
    Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps
@@ -70,44 +70,44 @@ library (pils_plain_sky130_fd_sc_hd__lpflow_inputiso1p_1_tt_100C_1v80) {
     leakage_power () {
       when : "!A&!SLEEP";
       related_pg_pin : VPB;
-      value : 0.002719512;
+      value : 0.002716555;
     }
     leakage_power () {
       when : "!A&!SLEEP";
       related_pg_pin : VPWR;
-      value : 0.02125584;
+      value : 0.02124946;
     }
     leakage_power () {
       when : "!A&SLEEP";
       related_pg_pin : VPB;
-      value : 0.000421425;
+      value : 0.0004132843;
     }
     leakage_power () {
       when : "!A&SLEEP";
       related_pg_pin : VPWR;
-      value : 0.01763458;
+      value : 0.01763144;
     }
     leakage_power () {
       when : "A&!SLEEP";
       related_pg_pin : VPB;
-      value : 0.00406881;
+      value : 0.004065707;
     }
     leakage_power () {
       when : "A&!SLEEP";
       related_pg_pin : VPWR;
-      value : 0.01808226;
+      value : 0.01807902;
     }
     leakage_power () {
       when : "A&SLEEP";
       related_pg_pin : VPB;
-      value : 0.004092768;
+      value : 0.004089634;
     }
     leakage_power () {
       when : "A&SLEEP";
       related_pg_pin : VPWR;
-      value : 0.01594346;
+      value : 0.01594026;
     }
-    cell_leakage_power : 0.02105467;
+    cell_leakage_power : 0.02104634;
     pin (A) {
       direction : input;
       related_power_pin : VPWR;

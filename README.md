@@ -32,8 +32,9 @@ The cells written so far are given below; the others stand in `signoff/pending` 
 `pils audit` (reports/audit.md) covers all six cells of the specification at every shipped corner.
 
 The level shifter's `level_shifter_type` and `input_voltage_range` are measured at each written
-corner: the shifter is run with its input rail 0.3 V below and above VPWR, and the lowest input rail
-at which both edges switch within the corner's delay limit is found by bisection to 10 mV.
+corner. The lowest input rail at which both edges switch within the corner's delay limit is found
+first, by bisection to 10 mV. The shift up is then run with the input rail midway between that floor
+and VPWR, and the shift down with it 0.3 V above VPWR.
 
 ## 2. Setting up a fresh machine
 

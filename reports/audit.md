@@ -1,6 +1,6 @@
 # Audit of the shipped sky130_fd_sc_hd Liberty attributes
 
-Generated file: written by `pils audit -jobs 4` (lib/pils/audit.tcl) at commit e331ae6b472c; do not edit.
+Generated file: written by `pils audit -jobs 3` (lib/pils/audit.tcl) at commit d1c8e39a310e with uncommitted changes; do not edit.
 Every run below is the project's own ngspice run on the kit's plain SPICE, at the process section, temperature
 and voltage_map rails of the audited corner. The same findings, with whole cache keys, are in build/audit/findings.csv.
 
@@ -12,9 +12,41 @@ pils::shifter), netlist (the sha256 of the kit's .subckt as pils::netlist reads 
 
 ## 1 Findings
 
-### 1.1 pg_pin and voltage_name
+A finding is unsafe where the shipped file promises what the cell does not do (a function, a rail, a shift
+direction or an input_voltage_range that fails), so a tool that trusts the file is optimistic. It is conservative
+where the cell does better than declared (an input_voltage_range floor above the measured one, or fewer shift
+directions than the cell has).
 
-Table 1.1 lists the 18 findings of the pg_pin rule, sorted by cell and corner, from the runs
+### 1.1 Distinct findings
+
+Table 1.1 gives one row per distinct finding (cell, pin, attribute and declared value) with its sense, the
+corners where it holds and the measured value over them. Where a measured number differs between corners, its
+range is given. The 10 rows stand for the 175 rows of the per-corner
+tables 1.2 to 1.6, each of which names its run.
+
+| sense | cell | pin | attribute | declared | corners | measured over those corners | unit | rows |
+|---|---|---|---|---|---|---|---|---|
+| unsafe | lpflow_clkinvkapwr_2 | VPWR | pg_pin | primary_power | all 18 | reaches no device (no channel, gate or body); lowered by 0.3 V it moves no node of the cell by more than 0.0 mV | pg_type | 18 |
+| unsafe | lpflow_lsbuf_lh_isowell_4 | A | related_ground_pin | VGND | all 18 | none: no nfet path from A's devices reaches a ground pin | port | 18 |
+| unsafe | lpflow_lsbuf_lh_isowell_4 | X | related_ground_pin | VGND | all 18 | none: no nfet path from X's devices reaches a ground pin | port | 18 |
+| unsafe | lpflow_lsbuf_lh_isowell_4 | X | related_power_pin | VPWR | ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ff_n40C_1v95_ccsnoise, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v60_ccsnoise, ss_n40C_1v76, tt_025C_1v80 | none by the DC run, VPWR by the netlist | port | 13 |
+| unsafe | lpflow_lsbuf_lh_isowell_4 | X | function | (A) | all 18 | 1.390 to 1.950 at !A (5 rows); 0.254 to 0.649 at !A, 1.172 to 1.601 at A (9 rows); 0.884 to 1.027 at A (4 rows) | V | 18 |
+| unsafe | lpflow_lsbuf_lh_isowell_4 | A | input_voltage_range | 1.200 to 2.100 | all 18 | none: X does not reach both levels at the corner's rails (0.022 to 1.950 V at !A, 0.884 to 1.950 V at A) | V | 18 |
+| unsafe | lpflow_lsbuf_lh_isowell_4 | X | level_shifter_type | LH | all 18 | none: X does not reach both levels at the corner's rails (0.022 to 1.950 V at !A, 0.884 to 1.950 V at A) | type | 18 |
+| unsafe | lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWRIN | voltage_map (VPWRIN) | VPWRIN = VPWR | all 18 | VPWRIN from 0.781 to 1.042 (floor) to below VPWR (1.280 to 1.950) for a shift up | V | 18 |
+| unsafe | lpflow_lsbuf_lh_isowell_4 | LOWLVPWR | voltage_map (LOWLVPWR) | LOWLVPWR = VPWR | all 18 | none: X does not reach both levels at the corner's rails (0.022 to 1.950 V at !A, 0.884 to 1.950 V at A) | V | 18 |
+| conservative | lpflow_lsbuf_lh_hl_isowell_tap_2 | A | input_voltage_range | 1.200 to 2.100 | all 18 | floor 0.781 to 1.042 (fails at 0.771 to 1.034) | V | 18 |
+
+X of lpflow_lsbuf_lh_isowell_4 is driven by neither rail at any audited corner. The gate of its output stage (a_1032_911)
+sits at VPWR at both levels of A at every corner (at most 0.000 mV below it), so the
+pfets from VPWR to X are off and the nfets tie X to a_424_82, from which no nfet path reaches a ground pin.
+At 13 corners X follows a_424_82 within 5.4 mV, at levels from 0.022 to 1.601 V that leakage and the A-gated pass devices set.
+At ff_100C_1v65, ff_100C_1v95, ss_100C_1v40, ss_100C_1v60, tt_100C_1v80 it sits within 9.8 mV of VPWR instead, held there by the leakage of the off pfets, while a_424_82 sits at 1.275 to 1.903 V.
+The function rows of the per-corner tables give the levels of X with their audit_dc runs.
+
+### 1.2 pg_pin and voltage_name
+
+Table 1.2 lists the 18 findings of the pg_pin rule, sorted by cell and corner, from the runs
 named in its last column (audit_dc).
 
 | cell | corner | pin | attribute | declared | measured | unit | run |
@@ -38,195 +70,194 @@ named in its last column (audit_dc).
 | lpflow_clkinvkapwr_2 | tt_025C_1v80 | VPWR | pg_pin | primary_power | reaches no device (no channel, gate or body); lowered by 0.3 V it moves no node of the cell by more than 0.0 mV | pg_type | audit_dc:a6d5ec0252d7 |
 | lpflow_clkinvkapwr_2 | tt_100C_1v80 | VPWR | pg_pin | primary_power | reaches no device (no channel, gate or body); lowered by 0.3 V it moves no node of the cell by more than 0.0 mV | pg_type | audit_dc:e12a38d7d7e6 |
 
-### 1.2 related_power_pin, related_ground_pin and input_signal_level
+### 1.3 related_power_pin, related_ground_pin and input_signal_level
 
-Table 1.2 lists the 49 findings of the related rule, sorted by cell and corner, from the runs
+Table 1.3 lists the 49 findings of the related rule, sorted by cell and corner, from the runs
 named in its last column (audit_dc).
 
 | cell | corner | pin | attribute | declared | measured | unit | run |
 |---|---|---|---|---|---|---|---|
-| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v65 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:eb89603f7b3a |
-| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v65 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:eb89603f7b3a |
-| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v95 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:9cba98d4f994 |
-| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v95 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:9cba98d4f994 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v56 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:c7b9c434e1bf |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v56 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:c7b9c434e1bf |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v56 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:c7b9c434e1bf |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v65 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:0bc69a7330e3 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v65 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:0bc69a7330e3 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v65 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:0bc69a7330e3 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v76 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:e3bf717a2bc8 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v76 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:e3bf717a2bc8 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v76 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:e3bf717a2bc8 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:2c17657d1dd1 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:2c17657d1dd1 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:2c17657d1dd1 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95_ccsnoise | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:2c17657d1dd1 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95_ccsnoise | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:2c17657d1dd1 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95_ccsnoise | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:2c17657d1dd1 |
-| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v40 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:6ee5eba7fde6 |
-| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v40 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:6ee5eba7fde6 |
-| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:54be49950567 |
-| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:54be49950567 |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v28 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:6f5fedd4becf |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v28 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:6f5fedd4becf |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v28 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:6f5fedd4becf |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v35 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:f8529032889c |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v35 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:f8529032889c |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v35 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:f8529032889c |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v40 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:318d811f731f |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v40 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:318d811f731f |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v40 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:318d811f731f |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v44 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:0944be4a10ac |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v44 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:0944be4a10ac |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v44 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:0944be4a10ac |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:c2eb881ba67b |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:c2eb881ba67b |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:c2eb881ba67b |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60_ccsnoise | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:c2eb881ba67b |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60_ccsnoise | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:c2eb881ba67b |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60_ccsnoise | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:c2eb881ba67b |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v76 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:c753c2c0fbf6 |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v76 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:c753c2c0fbf6 |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v76 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:c753c2c0fbf6 |
-| lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:a0cac44b3b39 |
-| lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:a0cac44b3b39 |
-| lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:a0cac44b3b39 |
-| lpflow_lsbuf_lh_isowell_4 | tt_100C_1v80 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:a78eb462e3d4 |
-| lpflow_lsbuf_lh_isowell_4 | tt_100C_1v80 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:a78eb462e3d4 |
+| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v65 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:dd155a1f7cde |
+| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v65 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:dd155a1f7cde |
+| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v95 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:a41c14271f41 |
+| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v95 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:a41c14271f41 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v56 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:4c1ec7574c5a |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v56 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:4c1ec7574c5a |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v56 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:4c1ec7574c5a |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v65 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:0ea9080760d8 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v65 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:0ea9080760d8 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v65 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:0ea9080760d8 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v76 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:c10fd9a989a7 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v76 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:c10fd9a989a7 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v76 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:c10fd9a989a7 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:82c1ba6ef838 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:82c1ba6ef838 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:82c1ba6ef838 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95_ccsnoise | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:82c1ba6ef838 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95_ccsnoise | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:82c1ba6ef838 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95_ccsnoise | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:82c1ba6ef838 |
+| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v40 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:dff7cab4c5b9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v40 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:dff7cab4c5b9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:d1883d75e6b4 |
+| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:d1883d75e6b4 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v28 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:f3f32f9ada22 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v28 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:f3f32f9ada22 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v28 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:f3f32f9ada22 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v35 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:5ad08e682f98 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v35 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:5ad08e682f98 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v35 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:5ad08e682f98 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v40 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:3e86beca53e9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v40 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:3e86beca53e9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v40 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:3e86beca53e9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v44 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:0f532724a87a |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v44 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:0f532724a87a |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v44 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:0f532724a87a |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:d12ce76ec3f9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:d12ce76ec3f9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:d12ce76ec3f9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60_ccsnoise | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:d12ce76ec3f9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60_ccsnoise | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:d12ce76ec3f9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60_ccsnoise | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:d12ce76ec3f9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v76 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:6b92a959051c |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v76 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:6b92a959051c |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v76 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:6b92a959051c |
+| lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:0d7379261aaa |
+| lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:0d7379261aaa |
+| lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | X | related_power_pin | VPWR | none by the DC run, VPWR by the netlist | port | audit_dc:0d7379261aaa |
+| lpflow_lsbuf_lh_isowell_4 | tt_100C_1v80 | A | related_ground_pin | VGND | none: no nfet path from A's devices reaches a ground pin | port | audit_dc:6ac25d93cbd6 |
+| lpflow_lsbuf_lh_isowell_4 | tt_100C_1v80 | X | related_ground_pin | VGND | none: no nfet path from X's devices reaches a ground pin | port | audit_dc:6ac25d93cbd6 |
 
-### 1.3 function at the DC states
+### 1.4 function at the DC states
 
-Table 1.3 lists the 18 findings of the function rule, sorted by cell and corner, from the runs
+Table 1.4 lists the 18 findings of the function rule, sorted by cell and corner, from the runs
 named in its last column (audit_dc).
 
 | cell | corner | pin | attribute | declared | measured | unit | run |
 |---|---|---|---|---|---|---|---|
-| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v65 | X | function | (A): 0 at !A | 1.650 at !A | V | audit_dc:eb89603f7b3a |
-| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v95 | X | function | (A): 0 at !A | 1.950 at !A | V | audit_dc:9cba98d4f994 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v56 | X | function | (A): 0 at !A, 1 at A | 0.264 at !A, 1.234 at A | V | audit_dc:c7b9c434e1bf |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v65 | X | function | (A): 0 at !A, 1 at A | 0.353 at !A, 1.318 at A | V | audit_dc:0bc69a7330e3 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v76 | X | function | (A): 0 at !A, 1 at A | 0.461 at !A, 1.421 at A | V | audit_dc:e3bf717a2bc8 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | X | function | (A): 0 at !A, 1 at A | 0.649 at !A, 1.601 at A | V | audit_dc:2c17657d1dd1 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95_ccsnoise | X | function | (A): 0 at !A, 1 at A | 0.649 at !A, 1.601 at A | V | audit_dc:2c17657d1dd1 |
-| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v40 | X | function | (A): 0 at !A | 1.390 at !A | V | audit_dc:6ee5eba7fde6 |
-| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | X | function | (A): 0 at !A | 1.590 at !A | V | audit_dc:54be49950567 |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v28 | X | function | (A): 1 at A | 0.884 at A | V | audit_dc:6f5fedd4becf |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v35 | X | function | (A): 1 at A | 0.946 at A | V | audit_dc:f8529032889c |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v40 | X | function | (A): 1 at A | 0.991 at A | V | audit_dc:318d811f731f |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v44 | X | function | (A): 1 at A | 1.027 at A | V | audit_dc:0944be4a10ac |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60 | X | function | (A): 0 at !A, 1 at A | 0.254 at !A, 1.172 at A | V | audit_dc:c2eb881ba67b |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60_ccsnoise | X | function | (A): 0 at !A, 1 at A | 0.254 at !A, 1.172 at A | V | audit_dc:c2eb881ba67b |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v76 | X | function | (A): 0 at !A, 1 at A | 0.412 at !A, 1.318 at A | V | audit_dc:c753c2c0fbf6 |
-| lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | X | function | (A): 0 at !A, 1 at A | 0.492 at !A, 1.539 at A | V | audit_dc:a0cac44b3b39 |
-| lpflow_lsbuf_lh_isowell_4 | tt_100C_1v80 | X | function | (A): 0 at !A | 1.799 at !A | V | audit_dc:a78eb462e3d4 |
+| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v65 | X | function | (A): 0 at !A | 1.650 at !A | V | audit_dc:dd155a1f7cde |
+| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v95 | X | function | (A): 0 at !A | 1.950 at !A | V | audit_dc:a41c14271f41 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v56 | X | function | (A): 0 at !A, 1 at A | 0.264 at !A, 1.234 at A | V | audit_dc:4c1ec7574c5a |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v65 | X | function | (A): 0 at !A, 1 at A | 0.353 at !A, 1.318 at A | V | audit_dc:0ea9080760d8 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v76 | X | function | (A): 0 at !A, 1 at A | 0.461 at !A, 1.421 at A | V | audit_dc:c10fd9a989a7 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | X | function | (A): 0 at !A, 1 at A | 0.649 at !A, 1.601 at A | V | audit_dc:82c1ba6ef838 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95_ccsnoise | X | function | (A): 0 at !A, 1 at A | 0.649 at !A, 1.601 at A | V | audit_dc:82c1ba6ef838 |
+| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v40 | X | function | (A): 0 at !A | 1.390 at !A | V | audit_dc:dff7cab4c5b9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | X | function | (A): 0 at !A | 1.590 at !A | V | audit_dc:d1883d75e6b4 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v28 | X | function | (A): 1 at A | 0.884 at A | V | audit_dc:f3f32f9ada22 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v35 | X | function | (A): 1 at A | 0.946 at A | V | audit_dc:5ad08e682f98 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v40 | X | function | (A): 1 at A | 0.991 at A | V | audit_dc:3e86beca53e9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v44 | X | function | (A): 1 at A | 1.027 at A | V | audit_dc:0f532724a87a |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60 | X | function | (A): 0 at !A, 1 at A | 0.254 at !A, 1.172 at A | V | audit_dc:d12ce76ec3f9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60_ccsnoise | X | function | (A): 0 at !A, 1 at A | 0.254 at !A, 1.172 at A | V | audit_dc:d12ce76ec3f9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v76 | X | function | (A): 0 at !A, 1 at A | 0.412 at !A, 1.318 at A | V | audit_dc:6b92a959051c |
+| lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | X | function | (A): 0 at !A, 1 at A | 0.492 at !A, 1.539 at A | V | audit_dc:0d7379261aaa |
+| lpflow_lsbuf_lh_isowell_4 | tt_100C_1v80 | X | function | (A): 0 at !A | 1.799 at !A | V | audit_dc:6ac25d93cbd6 |
 
-### 1.4 is_level_shifter, level_shifter_type and input_voltage_range
+### 1.5 is_level_shifter, level_shifter_type and input_voltage_range
 
-Table 1.4 lists the 55 findings of the level_shifter rule, sorted by cell and corner, from the runs
+Table 1.5 lists the 54 findings of the level_shifter rule, sorted by cell and corner, from the runs
 named in its last column (audit_dc, shifter).
 
 | cell | corner | pin | attribute | declared | measured | unit | run |
 |---|---|---|---|---|---|---|---|
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_100C_1v65 | A | input_voltage_range | 1.200 to 2.100 | floor 0.781 (fails at 0.771) | V | shifter:585604e3fa43 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_100C_1v95 | A | input_voltage_range | 1.200 to 2.100 | floor 0.787 (fails at 0.781) | V | shifter:2842bdaa006e |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_n40C_1v56 | A | input_voltage_range | 1.200 to 2.100 | floor 0.944 (fails at 0.935) | V | shifter:53d867213c11 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_n40C_1v65 | A | input_voltage_range | 1.200 to 2.100 | floor 0.947 (fails at 0.937) | V | shifter:8bd737fe151b |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_n40C_1v76 | A | input_voltage_range | 1.200 to 2.100 | floor 0.942 (fails at 0.937) | V | shifter:e50dd9a37287 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_n40C_1v95 | A | input_voltage_range | 1.200 to 2.100 | floor 0.939 (fails at 0.933) | V | shifter:0cab1b78416c |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_n40C_1v95_ccsnoise | A | input_voltage_range | 1.200 to 2.100 | floor 0.939 (fails at 0.933) | V | shifter:0cab1b78416c |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_100C_1v40 | A | input_voltage_range | 1.200 to 2.100 | floor 0.861 (fails at 0.853) | V | shifter:31579bc99573 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_100C_1v60 | A | input_voltage_range | 1.200 to 2.100 | floor 0.897 (fails at 0.887) | V | shifter:43f4be306cdd |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v28 | A | input_voltage_range | 1.200 to 2.100 | floor 1.039 (fails at 1.032) | V | shifter:463086484204 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v28 | X | level_shifter_type | HL_LH | HL: fails with VPWRIN at 0.980 V, switches with VPWRIN at 1.580 V | type | shifter:463086484204 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v35 | A | input_voltage_range | 1.200 to 2.100 | floor 1.001 (fails at 0.994) | V | shifter:09ea7365c9fa |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v40 | A | input_voltage_range | 1.200 to 2.100 | floor 1.002 (fails at 0.994) | V | shifter:eebd2db74a17 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v44 | A | input_voltage_range | 1.200 to 2.100 | floor 1.042 (fails at 1.034) | V | shifter:8e81ed4fd3fb |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v60 | A | input_voltage_range | 1.200 to 2.100 | floor 1.038 (fails at 1.028) | V | shifter:85355733113d |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v60_ccsnoise | A | input_voltage_range | 1.200 to 2.100 | floor 1.038 (fails at 1.028) | V | shifter:85355733113d |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v76 | A | input_voltage_range | 1.200 to 2.100 | floor 1.038 (fails at 1.032) | V | shifter:502b962b58ce |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | tt_025C_1v80 | A | input_voltage_range | 1.200 to 2.100 | floor 0.925 (fails at 0.920) | V | shifter:296d0ce8961d |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | tt_100C_1v80 | A | input_voltage_range | 1.200 to 2.100 | floor 0.870 (fails at 0.865) | V | shifter:47c6b42304dc |
-| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v65 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (1.650 V at !A, 1.650 V at A) | V | audit_dc:eb89603f7b3a |
-| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v65 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (1.650 V at !A, 1.650 V at A) | type | audit_dc:eb89603f7b3a |
-| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v95 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (1.950 V at !A, 1.950 V at A) | V | audit_dc:9cba98d4f994 |
-| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v95 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (1.950 V at !A, 1.950 V at A) | type | audit_dc:9cba98d4f994 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v56 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.264 V at !A, 1.234 V at A) | V | audit_dc:c7b9c434e1bf |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v56 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.264 V at !A, 1.234 V at A) | type | audit_dc:c7b9c434e1bf |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v65 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.353 V at !A, 1.318 V at A) | V | audit_dc:0bc69a7330e3 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v65 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.353 V at !A, 1.318 V at A) | type | audit_dc:0bc69a7330e3 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v76 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.461 V at !A, 1.421 V at A) | V | audit_dc:e3bf717a2bc8 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v76 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.461 V at !A, 1.421 V at A) | type | audit_dc:e3bf717a2bc8 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.649 V at !A, 1.601 V at A) | V | audit_dc:2c17657d1dd1 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.649 V at !A, 1.601 V at A) | type | audit_dc:2c17657d1dd1 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95_ccsnoise | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.649 V at !A, 1.601 V at A) | V | audit_dc:2c17657d1dd1 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95_ccsnoise | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.649 V at !A, 1.601 V at A) | type | audit_dc:2c17657d1dd1 |
-| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v40 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (1.390 V at !A, 1.394 V at A) | V | audit_dc:6ee5eba7fde6 |
-| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v40 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (1.390 V at !A, 1.394 V at A) | type | audit_dc:6ee5eba7fde6 |
-| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (1.590 V at !A, 1.594 V at A) | V | audit_dc:54be49950567 |
-| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (1.590 V at !A, 1.594 V at A) | type | audit_dc:54be49950567 |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v28 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.022 V at !A, 0.884 V at A) | V | audit_dc:6f5fedd4becf |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v28 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.022 V at !A, 0.884 V at A) | type | audit_dc:6f5fedd4becf |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v35 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.040 V at !A, 0.946 V at A) | V | audit_dc:f8529032889c |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v35 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.040 V at !A, 0.946 V at A) | type | audit_dc:f8529032889c |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v40 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.067 V at !A, 0.991 V at A) | V | audit_dc:318d811f731f |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v40 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.067 V at !A, 0.991 V at A) | type | audit_dc:318d811f731f |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v44 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.099 V at !A, 1.027 V at A) | V | audit_dc:0944be4a10ac |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v44 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.099 V at !A, 1.027 V at A) | type | audit_dc:0944be4a10ac |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.254 V at !A, 1.172 V at A) | V | audit_dc:c2eb881ba67b |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.254 V at !A, 1.172 V at A) | type | audit_dc:c2eb881ba67b |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60_ccsnoise | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.254 V at !A, 1.172 V at A) | V | audit_dc:c2eb881ba67b |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60_ccsnoise | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.254 V at !A, 1.172 V at A) | type | audit_dc:c2eb881ba67b |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v76 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.412 V at !A, 1.318 V at A) | V | audit_dc:c753c2c0fbf6 |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v76 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.412 V at !A, 1.318 V at A) | type | audit_dc:c753c2c0fbf6 |
-| lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.492 V at !A, 1.539 V at A) | V | audit_dc:a0cac44b3b39 |
-| lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.492 V at !A, 1.539 V at A) | type | audit_dc:a0cac44b3b39 |
-| lpflow_lsbuf_lh_isowell_4 | tt_100C_1v80 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (1.799 V at !A, 1.799 V at A) | V | audit_dc:a78eb462e3d4 |
-| lpflow_lsbuf_lh_isowell_4 | tt_100C_1v80 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (1.799 V at !A, 1.799 V at A) | type | audit_dc:a78eb462e3d4 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_100C_1v65 | A | input_voltage_range | 1.200 to 2.100 | floor 0.781 (fails at 0.771) | V | shifter:64145eafceed |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_100C_1v95 | A | input_voltage_range | 1.200 to 2.100 | floor 0.787 (fails at 0.781) | V | shifter:de97f8bda606 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_n40C_1v56 | A | input_voltage_range | 1.200 to 2.100 | floor 0.944 (fails at 0.935) | V | shifter:06c6bda4990c |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_n40C_1v65 | A | input_voltage_range | 1.200 to 2.100 | floor 0.947 (fails at 0.937) | V | shifter:efce00aac567 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_n40C_1v76 | A | input_voltage_range | 1.200 to 2.100 | floor 0.942 (fails at 0.937) | V | shifter:3ee02943a5ad |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_n40C_1v95 | A | input_voltage_range | 1.200 to 2.100 | floor 0.939 (fails at 0.933) | V | shifter:6389666f3885 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_n40C_1v95_ccsnoise | A | input_voltage_range | 1.200 to 2.100 | floor 0.939 (fails at 0.933) | V | shifter:6389666f3885 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_100C_1v40 | A | input_voltage_range | 1.200 to 2.100 | floor 0.861 (fails at 0.853) | V | shifter:ab30ffb24ae9 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_100C_1v60 | A | input_voltage_range | 1.200 to 2.100 | floor 0.897 (fails at 0.887) | V | shifter:081f0951da9b |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v28 | A | input_voltage_range | 1.200 to 2.100 | floor 1.039 (fails at 1.032) | V | shifter:9ec8133dea0c |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v35 | A | input_voltage_range | 1.200 to 2.100 | floor 1.001 (fails at 0.994) | V | shifter:1bb7f558c3e6 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v40 | A | input_voltage_range | 1.200 to 2.100 | floor 1.002 (fails at 0.994) | V | shifter:337cd6ac6af6 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v44 | A | input_voltage_range | 1.200 to 2.100 | floor 1.042 (fails at 1.034) | V | shifter:21773614a003 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v60 | A | input_voltage_range | 1.200 to 2.100 | floor 1.038 (fails at 1.028) | V | shifter:f0a6123ae7b9 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v60_ccsnoise | A | input_voltage_range | 1.200 to 2.100 | floor 1.038 (fails at 1.028) | V | shifter:f0a6123ae7b9 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v76 | A | input_voltage_range | 1.200 to 2.100 | floor 1.038 (fails at 1.032) | V | shifter:8966a3a0e066 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | tt_025C_1v80 | A | input_voltage_range | 1.200 to 2.100 | floor 0.925 (fails at 0.920) | V | shifter:2445613faf57 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | tt_100C_1v80 | A | input_voltage_range | 1.200 to 2.100 | floor 0.870 (fails at 0.865) | V | shifter:72405f6f45e5 |
+| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v65 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (1.650 V at !A, 1.650 V at A) | V | audit_dc:dd155a1f7cde |
+| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v65 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (1.650 V at !A, 1.650 V at A) | type | audit_dc:dd155a1f7cde |
+| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v95 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (1.950 V at !A, 1.950 V at A) | V | audit_dc:a41c14271f41 |
+| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v95 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (1.950 V at !A, 1.950 V at A) | type | audit_dc:a41c14271f41 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v56 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.264 V at !A, 1.234 V at A) | V | audit_dc:4c1ec7574c5a |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v56 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.264 V at !A, 1.234 V at A) | type | audit_dc:4c1ec7574c5a |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v65 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.353 V at !A, 1.318 V at A) | V | audit_dc:0ea9080760d8 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v65 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.353 V at !A, 1.318 V at A) | type | audit_dc:0ea9080760d8 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v76 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.461 V at !A, 1.421 V at A) | V | audit_dc:c10fd9a989a7 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v76 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.461 V at !A, 1.421 V at A) | type | audit_dc:c10fd9a989a7 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.649 V at !A, 1.601 V at A) | V | audit_dc:82c1ba6ef838 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.649 V at !A, 1.601 V at A) | type | audit_dc:82c1ba6ef838 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95_ccsnoise | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.649 V at !A, 1.601 V at A) | V | audit_dc:82c1ba6ef838 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95_ccsnoise | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.649 V at !A, 1.601 V at A) | type | audit_dc:82c1ba6ef838 |
+| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v40 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (1.390 V at !A, 1.394 V at A) | V | audit_dc:dff7cab4c5b9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v40 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (1.390 V at !A, 1.394 V at A) | type | audit_dc:dff7cab4c5b9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (1.590 V at !A, 1.594 V at A) | V | audit_dc:d1883d75e6b4 |
+| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (1.590 V at !A, 1.594 V at A) | type | audit_dc:d1883d75e6b4 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v28 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.022 V at !A, 0.884 V at A) | V | audit_dc:f3f32f9ada22 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v28 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.022 V at !A, 0.884 V at A) | type | audit_dc:f3f32f9ada22 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v35 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.040 V at !A, 0.946 V at A) | V | audit_dc:5ad08e682f98 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v35 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.040 V at !A, 0.946 V at A) | type | audit_dc:5ad08e682f98 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v40 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.067 V at !A, 0.991 V at A) | V | audit_dc:3e86beca53e9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v40 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.067 V at !A, 0.991 V at A) | type | audit_dc:3e86beca53e9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v44 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.099 V at !A, 1.027 V at A) | V | audit_dc:0f532724a87a |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v44 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.099 V at !A, 1.027 V at A) | type | audit_dc:0f532724a87a |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.254 V at !A, 1.172 V at A) | V | audit_dc:d12ce76ec3f9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.254 V at !A, 1.172 V at A) | type | audit_dc:d12ce76ec3f9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60_ccsnoise | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.254 V at !A, 1.172 V at A) | V | audit_dc:d12ce76ec3f9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60_ccsnoise | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.254 V at !A, 1.172 V at A) | type | audit_dc:d12ce76ec3f9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v76 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.412 V at !A, 1.318 V at A) | V | audit_dc:6b92a959051c |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v76 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.412 V at !A, 1.318 V at A) | type | audit_dc:6b92a959051c |
+| lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (0.492 V at !A, 1.539 V at A) | V | audit_dc:0d7379261aaa |
+| lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (0.492 V at !A, 1.539 V at A) | type | audit_dc:0d7379261aaa |
+| lpflow_lsbuf_lh_isowell_4 | tt_100C_1v80 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (1.799 V at !A, 1.799 V at A) | V | audit_dc:6ac25d93cbd6 |
+| lpflow_lsbuf_lh_isowell_4 | tt_100C_1v80 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (1.799 V at !A, 1.799 V at A) | type | audit_dc:6ac25d93cbd6 |
 
-### 1.5 voltage_map and operating_conditions
+### 1.6 voltage_map and operating_conditions
 
-Table 1.5 lists the 36 findings of the voltage_map rule, sorted by cell and corner, from the runs
+Table 1.6 lists the 36 findings of the voltage_map rule, sorted by cell and corner, from the runs
 named in its last column (audit_dc, shifter).
 
 | cell | corner | pin | attribute | declared | measured | unit | run |
 |---|---|---|---|---|---|---|---|
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_100C_1v65 | VPWRIN | voltage_map (VPWRIN) | 1.650 (VPWR 1.650) | VPWRIN from 0.781 (floor) to below VPWR (1.650) for a shift up | V | shifter:585604e3fa43 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_100C_1v95 | VPWRIN | voltage_map (VPWRIN) | 1.950 (VPWR 1.950) | VPWRIN from 0.787 (floor) to below VPWR (1.950) for a shift up | V | shifter:2842bdaa006e |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_n40C_1v56 | VPWRIN | voltage_map (VPWRIN) | 1.560 (VPWR 1.560) | VPWRIN from 0.944 (floor) to below VPWR (1.560) for a shift up | V | shifter:53d867213c11 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_n40C_1v65 | VPWRIN | voltage_map (VPWRIN) | 1.650 (VPWR 1.650) | VPWRIN from 0.947 (floor) to below VPWR (1.650) for a shift up | V | shifter:8bd737fe151b |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_n40C_1v76 | VPWRIN | voltage_map (VPWRIN) | 1.760 (VPWR 1.760) | VPWRIN from 0.942 (floor) to below VPWR (1.760) for a shift up | V | shifter:e50dd9a37287 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_n40C_1v95 | VPWRIN | voltage_map (VPWRIN) | 1.950 (VPWR 1.950) | VPWRIN from 0.939 (floor) to below VPWR (1.950) for a shift up | V | shifter:0cab1b78416c |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_n40C_1v95_ccsnoise | VPWRIN | voltage_map (VPWRIN) | 1.950 (VPWR 1.950) | VPWRIN from 0.939 (floor) to below VPWR (1.950) for a shift up | V | shifter:0cab1b78416c |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_100C_1v40 | VPWRIN | voltage_map (VPWRIN) | 1.400 (VPWR 1.400) | VPWRIN from 0.861 (floor) to below VPWR (1.400) for a shift up | V | shifter:31579bc99573 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_100C_1v60 | VPWRIN | voltage_map (VPWRIN) | 1.600 (VPWR 1.600) | VPWRIN from 0.897 (floor) to below VPWR (1.600) for a shift up | V | shifter:43f4be306cdd |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v28 | VPWRIN | voltage_map (VPWRIN) | 1.280 (VPWR 1.280) | VPWRIN from 1.039 (floor) to below VPWR (1.280) for a shift up | V | shifter:463086484204 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v35 | VPWRIN | voltage_map (VPWRIN) | 1.350 (VPWR 1.350) | VPWRIN from 1.001 (floor) to below VPWR (1.350) for a shift up | V | shifter:09ea7365c9fa |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v40 | VPWRIN | voltage_map (VPWRIN) | 1.400 (VPWR 1.400) | VPWRIN from 1.002 (floor) to below VPWR (1.400) for a shift up | V | shifter:eebd2db74a17 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v44 | VPWRIN | voltage_map (VPWRIN) | 1.440 (VPWR 1.440) | VPWRIN from 1.042 (floor) to below VPWR (1.440) for a shift up | V | shifter:8e81ed4fd3fb |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v60 | VPWRIN | voltage_map (VPWRIN) | 1.600 (VPWR 1.600) | VPWRIN from 1.038 (floor) to below VPWR (1.600) for a shift up | V | shifter:85355733113d |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v60_ccsnoise | VPWRIN | voltage_map (VPWRIN) | 1.600 (VPWR 1.600) | VPWRIN from 1.038 (floor) to below VPWR (1.600) for a shift up | V | shifter:85355733113d |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v76 | VPWRIN | voltage_map (VPWRIN) | 1.760 (VPWR 1.760) | VPWRIN from 1.038 (floor) to below VPWR (1.760) for a shift up | V | shifter:502b962b58ce |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | tt_025C_1v80 | VPWRIN | voltage_map (VPWRIN) | 1.800 (VPWR 1.800) | VPWRIN from 0.925 (floor) to below VPWR (1.800) for a shift up | V | shifter:296d0ce8961d |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | tt_100C_1v80 | VPWRIN | voltage_map (VPWRIN) | 1.800 (VPWR 1.800) | VPWRIN from 0.870 (floor) to below VPWR (1.800) for a shift up | V | shifter:47c6b42304dc |
-| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v65 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.650 (VPWR 1.650) | none: X does not reach both levels at the corner's rails (1.650 V at !A, 1.650 V at A) | V | audit_dc:eb89603f7b3a |
-| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v95 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.950 (VPWR 1.950) | none: X does not reach both levels at the corner's rails (1.950 V at !A, 1.950 V at A) | V | audit_dc:9cba98d4f994 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v56 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.560 (VPWR 1.560) | none: X does not reach both levels at the corner's rails (0.264 V at !A, 1.234 V at A) | V | audit_dc:c7b9c434e1bf |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v65 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.650 (VPWR 1.650) | none: X does not reach both levels at the corner's rails (0.353 V at !A, 1.318 V at A) | V | audit_dc:0bc69a7330e3 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v76 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.760 (VPWR 1.760) | none: X does not reach both levels at the corner's rails (0.461 V at !A, 1.421 V at A) | V | audit_dc:e3bf717a2bc8 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.950 (VPWR 1.950) | none: X does not reach both levels at the corner's rails (0.649 V at !A, 1.601 V at A) | V | audit_dc:2c17657d1dd1 |
-| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95_ccsnoise | LOWLVPWR | voltage_map (LOWLVPWR) | 1.950 (VPWR 1.950) | none: X does not reach both levels at the corner's rails (0.649 V at !A, 1.601 V at A) | V | audit_dc:2c17657d1dd1 |
-| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v40 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.400 (VPWR 1.400) | none: X does not reach both levels at the corner's rails (1.390 V at !A, 1.394 V at A) | V | audit_dc:6ee5eba7fde6 |
-| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.600 (VPWR 1.600) | none: X does not reach both levels at the corner's rails (1.590 V at !A, 1.594 V at A) | V | audit_dc:54be49950567 |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v28 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.280 (VPWR 1.280) | none: X does not reach both levels at the corner's rails (0.022 V at !A, 0.884 V at A) | V | audit_dc:6f5fedd4becf |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v35 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.350 (VPWR 1.350) | none: X does not reach both levels at the corner's rails (0.040 V at !A, 0.946 V at A) | V | audit_dc:f8529032889c |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v40 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.400 (VPWR 1.400) | none: X does not reach both levels at the corner's rails (0.067 V at !A, 0.991 V at A) | V | audit_dc:318d811f731f |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v44 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.440 (VPWR 1.440) | none: X does not reach both levels at the corner's rails (0.099 V at !A, 1.027 V at A) | V | audit_dc:0944be4a10ac |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.600 (VPWR 1.600) | none: X does not reach both levels at the corner's rails (0.254 V at !A, 1.172 V at A) | V | audit_dc:c2eb881ba67b |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60_ccsnoise | LOWLVPWR | voltage_map (LOWLVPWR) | 1.600 (VPWR 1.600) | none: X does not reach both levels at the corner's rails (0.254 V at !A, 1.172 V at A) | V | audit_dc:c2eb881ba67b |
-| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v76 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.760 (VPWR 1.760) | none: X does not reach both levels at the corner's rails (0.412 V at !A, 1.318 V at A) | V | audit_dc:c753c2c0fbf6 |
-| lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.800 (VPWR 1.800) | none: X does not reach both levels at the corner's rails (0.492 V at !A, 1.539 V at A) | V | audit_dc:a0cac44b3b39 |
-| lpflow_lsbuf_lh_isowell_4 | tt_100C_1v80 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.800 (VPWR 1.800) | none: X does not reach both levels at the corner's rails (1.799 V at !A, 1.799 V at A) | V | audit_dc:a78eb462e3d4 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_100C_1v65 | VPWRIN | voltage_map (VPWRIN) | 1.650 (VPWR 1.650) | VPWRIN from 0.781 (floor) to below VPWR (1.650) for a shift up | V | shifter:64145eafceed |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_100C_1v95 | VPWRIN | voltage_map (VPWRIN) | 1.950 (VPWR 1.950) | VPWRIN from 0.787 (floor) to below VPWR (1.950) for a shift up | V | shifter:de97f8bda606 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_n40C_1v56 | VPWRIN | voltage_map (VPWRIN) | 1.560 (VPWR 1.560) | VPWRIN from 0.944 (floor) to below VPWR (1.560) for a shift up | V | shifter:06c6bda4990c |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_n40C_1v65 | VPWRIN | voltage_map (VPWRIN) | 1.650 (VPWR 1.650) | VPWRIN from 0.947 (floor) to below VPWR (1.650) for a shift up | V | shifter:efce00aac567 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_n40C_1v76 | VPWRIN | voltage_map (VPWRIN) | 1.760 (VPWR 1.760) | VPWRIN from 0.942 (floor) to below VPWR (1.760) for a shift up | V | shifter:3ee02943a5ad |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_n40C_1v95 | VPWRIN | voltage_map (VPWRIN) | 1.950 (VPWR 1.950) | VPWRIN from 0.939 (floor) to below VPWR (1.950) for a shift up | V | shifter:6389666f3885 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ff_n40C_1v95_ccsnoise | VPWRIN | voltage_map (VPWRIN) | 1.950 (VPWR 1.950) | VPWRIN from 0.939 (floor) to below VPWR (1.950) for a shift up | V | shifter:6389666f3885 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_100C_1v40 | VPWRIN | voltage_map (VPWRIN) | 1.400 (VPWR 1.400) | VPWRIN from 0.861 (floor) to below VPWR (1.400) for a shift up | V | shifter:ab30ffb24ae9 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_100C_1v60 | VPWRIN | voltage_map (VPWRIN) | 1.600 (VPWR 1.600) | VPWRIN from 0.897 (floor) to below VPWR (1.600) for a shift up | V | shifter:081f0951da9b |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v28 | VPWRIN | voltage_map (VPWRIN) | 1.280 (VPWR 1.280) | VPWRIN from 1.039 (floor) to below VPWR (1.280) for a shift up | V | shifter:9ec8133dea0c |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v35 | VPWRIN | voltage_map (VPWRIN) | 1.350 (VPWR 1.350) | VPWRIN from 1.001 (floor) to below VPWR (1.350) for a shift up | V | shifter:1bb7f558c3e6 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v40 | VPWRIN | voltage_map (VPWRIN) | 1.400 (VPWR 1.400) | VPWRIN from 1.002 (floor) to below VPWR (1.400) for a shift up | V | shifter:337cd6ac6af6 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v44 | VPWRIN | voltage_map (VPWRIN) | 1.440 (VPWR 1.440) | VPWRIN from 1.042 (floor) to below VPWR (1.440) for a shift up | V | shifter:21773614a003 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v60 | VPWRIN | voltage_map (VPWRIN) | 1.600 (VPWR 1.600) | VPWRIN from 1.038 (floor) to below VPWR (1.600) for a shift up | V | shifter:f0a6123ae7b9 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v60_ccsnoise | VPWRIN | voltage_map (VPWRIN) | 1.600 (VPWR 1.600) | VPWRIN from 1.038 (floor) to below VPWR (1.600) for a shift up | V | shifter:f0a6123ae7b9 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | ss_n40C_1v76 | VPWRIN | voltage_map (VPWRIN) | 1.760 (VPWR 1.760) | VPWRIN from 1.038 (floor) to below VPWR (1.760) for a shift up | V | shifter:8966a3a0e066 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | tt_025C_1v80 | VPWRIN | voltage_map (VPWRIN) | 1.800 (VPWR 1.800) | VPWRIN from 0.925 (floor) to below VPWR (1.800) for a shift up | V | shifter:2445613faf57 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | tt_100C_1v80 | VPWRIN | voltage_map (VPWRIN) | 1.800 (VPWR 1.800) | VPWRIN from 0.870 (floor) to below VPWR (1.800) for a shift up | V | shifter:72405f6f45e5 |
+| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v65 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.650 (VPWR 1.650) | none: X does not reach both levels at the corner's rails (1.650 V at !A, 1.650 V at A) | V | audit_dc:dd155a1f7cde |
+| lpflow_lsbuf_lh_isowell_4 | ff_100C_1v95 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.950 (VPWR 1.950) | none: X does not reach both levels at the corner's rails (1.950 V at !A, 1.950 V at A) | V | audit_dc:a41c14271f41 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v56 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.560 (VPWR 1.560) | none: X does not reach both levels at the corner's rails (0.264 V at !A, 1.234 V at A) | V | audit_dc:4c1ec7574c5a |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v65 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.650 (VPWR 1.650) | none: X does not reach both levels at the corner's rails (0.353 V at !A, 1.318 V at A) | V | audit_dc:0ea9080760d8 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v76 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.760 (VPWR 1.760) | none: X does not reach both levels at the corner's rails (0.461 V at !A, 1.421 V at A) | V | audit_dc:c10fd9a989a7 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.950 (VPWR 1.950) | none: X does not reach both levels at the corner's rails (0.649 V at !A, 1.601 V at A) | V | audit_dc:82c1ba6ef838 |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95_ccsnoise | LOWLVPWR | voltage_map (LOWLVPWR) | 1.950 (VPWR 1.950) | none: X does not reach both levels at the corner's rails (0.649 V at !A, 1.601 V at A) | V | audit_dc:82c1ba6ef838 |
+| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v40 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.400 (VPWR 1.400) | none: X does not reach both levels at the corner's rails (1.390 V at !A, 1.394 V at A) | V | audit_dc:dff7cab4c5b9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.600 (VPWR 1.600) | none: X does not reach both levels at the corner's rails (1.590 V at !A, 1.594 V at A) | V | audit_dc:d1883d75e6b4 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v28 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.280 (VPWR 1.280) | none: X does not reach both levels at the corner's rails (0.022 V at !A, 0.884 V at A) | V | audit_dc:f3f32f9ada22 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v35 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.350 (VPWR 1.350) | none: X does not reach both levels at the corner's rails (0.040 V at !A, 0.946 V at A) | V | audit_dc:5ad08e682f98 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v40 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.400 (VPWR 1.400) | none: X does not reach both levels at the corner's rails (0.067 V at !A, 0.991 V at A) | V | audit_dc:3e86beca53e9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v44 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.440 (VPWR 1.440) | none: X does not reach both levels at the corner's rails (0.099 V at !A, 1.027 V at A) | V | audit_dc:0f532724a87a |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.600 (VPWR 1.600) | none: X does not reach both levels at the corner's rails (0.254 V at !A, 1.172 V at A) | V | audit_dc:d12ce76ec3f9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v60_ccsnoise | LOWLVPWR | voltage_map (LOWLVPWR) | 1.600 (VPWR 1.600) | none: X does not reach both levels at the corner's rails (0.254 V at !A, 1.172 V at A) | V | audit_dc:d12ce76ec3f9 |
+| lpflow_lsbuf_lh_isowell_4 | ss_n40C_1v76 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.760 (VPWR 1.760) | none: X does not reach both levels at the corner's rails (0.412 V at !A, 1.318 V at A) | V | audit_dc:6b92a959051c |
+| lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.800 (VPWR 1.800) | none: X does not reach both levels at the corner's rails (0.492 V at !A, 1.539 V at A) | V | audit_dc:0d7379261aaa |
+| lpflow_lsbuf_lh_isowell_4 | tt_100C_1v80 | LOWLVPWR | voltage_map (LOWLVPWR) | 1.800 (VPWR 1.800) | none: X does not reach both levels at the corner's rails (1.799 V at !A, 1.799 V at A) | V | audit_dc:6ac25d93cbd6 |
 
 ## 2 Rules that found nothing
 
@@ -254,7 +285,7 @@ section 1) and each corner where it was not found, with the measured value and t
 
 | finding | holds at | not found at (measured, run) |
 |---|---|---|
-| lpflow_lsbuf_lh_isowell_4: X never falls | 14 of 18: ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ff_n40C_1v95_ccsnoise, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v60, ss_n40C_1v60_ccsnoise, ss_n40C_1v76, tt_025C_1v80, tt_100C_1v80 | ss_n40C_1v28 (X at 0.022 V with A at 0, audit_dc:6f5fedd4becf); ss_n40C_1v35 (X at 0.040 V with A at 0, audit_dc:f8529032889c); ss_n40C_1v40 (X at 0.067 V with A at 0, audit_dc:318d811f731f); ss_n40C_1v44 (X at 0.099 V with A at 0, audit_dc:0944be4a10ac) |
+| lpflow_lsbuf_lh_isowell_4: X never falls | 14 of 18: ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ff_n40C_1v95_ccsnoise, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v60, ss_n40C_1v60_ccsnoise, ss_n40C_1v76, tt_025C_1v80, tt_100C_1v80 | ss_n40C_1v28 (X at 0.022 V with A at 0, audit_dc:f3f32f9ada22); ss_n40C_1v35 (X at 0.040 V with A at 0, audit_dc:5ad08e682f98); ss_n40C_1v40 (X at 0.067 V with A at 0, audit_dc:3e86beca53e9); ss_n40C_1v44 (X at 0.099 V with A at 0, audit_dc:0f532724a87a) |
 | lpflow_clkinvkapwr_2: VPWR reaches no device | 18 of 18: ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ff_n40C_1v95_ccsnoise, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v60_ccsnoise, ss_n40C_1v76, tt_025C_1v80, tt_100C_1v80 | none |
 | voltage_map: LOWLVPWR = VPWRIN = VPWR | 18 of 18: ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ff_n40C_1v95_ccsnoise, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v60_ccsnoise, ss_n40C_1v76, tt_025C_1v80, tt_100C_1v80 | none |
 
@@ -263,24 +294,24 @@ pils::shifter measured there: the lowest VPWRIN at which A to X switches both wa
 
 | corner | declared | measured floor (V) | fails at (V) | level_shifter_type declared, measured | run |
 |---|---|---|---|---|---|
-| ff_100C_1v65 | 1.200 to 2.100 | 0.781 | 0.771 | HL_LH, HL_LH | shifter:585604e3fa43 |
-| ff_100C_1v95 | 1.200 to 2.100 | 0.787 | 0.781 | HL_LH, HL_LH | shifter:2842bdaa006e |
-| ff_n40C_1v56 | 1.200 to 2.100 | 0.944 | 0.935 | HL_LH, HL_LH | shifter:53d867213c11 |
-| ff_n40C_1v65 | 1.200 to 2.100 | 0.947 | 0.937 | HL_LH, HL_LH | shifter:8bd737fe151b |
-| ff_n40C_1v76 | 1.200 to 2.100 | 0.942 | 0.937 | HL_LH, HL_LH | shifter:e50dd9a37287 |
-| ff_n40C_1v95 | 1.200 to 2.100 | 0.939 | 0.933 | HL_LH, HL_LH | shifter:0cab1b78416c |
-| ff_n40C_1v95_ccsnoise | 1.200 to 2.100 | 0.939 | 0.933 | HL_LH, HL_LH | shifter:0cab1b78416c |
-| ss_100C_1v40 | 1.200 to 2.100 | 0.861 | 0.853 | HL_LH, HL_LH | shifter:31579bc99573 |
-| ss_100C_1v60 | 1.200 to 2.100 | 0.897 | 0.887 | HL_LH, HL_LH | shifter:43f4be306cdd |
-| ss_n40C_1v28 | 1.200 to 2.100 | 1.039 | 1.032 | HL_LH, HL | shifter:463086484204 |
-| ss_n40C_1v35 | 1.200 to 2.100 | 1.001 | 0.994 | HL_LH, HL_LH | shifter:09ea7365c9fa |
-| ss_n40C_1v40 | 1.200 to 2.100 | 1.002 | 0.994 | HL_LH, HL_LH | shifter:eebd2db74a17 |
-| ss_n40C_1v44 | 1.200 to 2.100 | 1.042 | 1.034 | HL_LH, HL_LH | shifter:8e81ed4fd3fb |
-| ss_n40C_1v60 | 1.200 to 2.100 | 1.038 | 1.028 | HL_LH, HL_LH | shifter:85355733113d |
-| ss_n40C_1v60_ccsnoise | 1.200 to 2.100 | 1.038 | 1.028 | HL_LH, HL_LH | shifter:85355733113d |
-| ss_n40C_1v76 | 1.200 to 2.100 | 1.038 | 1.032 | HL_LH, HL_LH | shifter:502b962b58ce |
-| tt_025C_1v80 | 1.200 to 2.100 | 0.925 | 0.920 | HL_LH, HL_LH | shifter:296d0ce8961d |
-| tt_100C_1v80 | 1.200 to 2.100 | 0.870 | 0.865 | HL_LH, HL_LH | shifter:47c6b42304dc |
+| ff_100C_1v65 | 1.200 to 2.100 | 0.781 | 0.771 | HL_LH, HL_LH | shifter:64145eafceed |
+| ff_100C_1v95 | 1.200 to 2.100 | 0.787 | 0.781 | HL_LH, HL_LH | shifter:de97f8bda606 |
+| ff_n40C_1v56 | 1.200 to 2.100 | 0.944 | 0.935 | HL_LH, HL_LH | shifter:06c6bda4990c |
+| ff_n40C_1v65 | 1.200 to 2.100 | 0.947 | 0.937 | HL_LH, HL_LH | shifter:efce00aac567 |
+| ff_n40C_1v76 | 1.200 to 2.100 | 0.942 | 0.937 | HL_LH, HL_LH | shifter:3ee02943a5ad |
+| ff_n40C_1v95 | 1.200 to 2.100 | 0.939 | 0.933 | HL_LH, HL_LH | shifter:6389666f3885 |
+| ff_n40C_1v95_ccsnoise | 1.200 to 2.100 | 0.939 | 0.933 | HL_LH, HL_LH | shifter:6389666f3885 |
+| ss_100C_1v40 | 1.200 to 2.100 | 0.861 | 0.853 | HL_LH, HL_LH | shifter:ab30ffb24ae9 |
+| ss_100C_1v60 | 1.200 to 2.100 | 0.897 | 0.887 | HL_LH, HL_LH | shifter:081f0951da9b |
+| ss_n40C_1v28 | 1.200 to 2.100 | 1.039 | 1.032 | HL_LH, HL_LH | shifter:9ec8133dea0c |
+| ss_n40C_1v35 | 1.200 to 2.100 | 1.001 | 0.994 | HL_LH, HL_LH | shifter:1bb7f558c3e6 |
+| ss_n40C_1v40 | 1.200 to 2.100 | 1.002 | 0.994 | HL_LH, HL_LH | shifter:337cd6ac6af6 |
+| ss_n40C_1v44 | 1.200 to 2.100 | 1.042 | 1.034 | HL_LH, HL_LH | shifter:21773614a003 |
+| ss_n40C_1v60 | 1.200 to 2.100 | 1.038 | 1.028 | HL_LH, HL_LH | shifter:f0a6123ae7b9 |
+| ss_n40C_1v60_ccsnoise | 1.200 to 2.100 | 1.038 | 1.028 | HL_LH, HL_LH | shifter:f0a6123ae7b9 |
+| ss_n40C_1v76 | 1.200 to 2.100 | 1.038 | 1.032 | HL_LH, HL_LH | shifter:8966a3a0e066 |
+| tt_025C_1v80 | 1.200 to 2.100 | 0.925 | 0.920 | HL_LH, HL_LH | shifter:2445613faf57 |
+| tt_100C_1v80 | 1.200 to 2.100 | 0.870 | 0.865 | HL_LH, HL_LH | shifter:72405f6f45e5 |
 
 ## 5 How each rule measures
 
@@ -294,7 +325,7 @@ floor_resolution (0.010 V) at floor_slew (0.1 ns) and floor_load (0.005 pf).
 | pg_pin | the subckt's ports and the devices each reaches (a channel makes a power or ground pin, a body only a well pin); the voltage_map of the file; a pin that reaches no device is also lowered in the DC run |
 | related | the rails that source the devices a pin drives or is driven by, walked through series devices in the netlist, each confirmed by the DC run: a node on those devices, sitting at the rail, follows it by at least half the step when that rail alone is lowered |
 | function | the DC level of each output at every input assignment against the declared function; enabled isolation states belong to the clamp rule and a closed latch holds |
-| level_shifter | a cell whose input and output devices sit on different rails; pils::shifter runs it with its input rail below and above VPWR (LH, HL) and bisects the lowest input rail at which both edges switch within the corner's delay_limit, inside a bracket whose ends are checked first; the declared floor must lie in the last bracket (within floor_resolution) |
+| level_shifter | a cell whose input and output devices sit on different rails; pils::shifter bisects the lowest input rail at which both edges switch within the corner's delay_limit, inside a bracket whose ends are checked first, then runs LH with the input rail halfway between that floor and VPWR and HL with it shifter_rail_step above VPWR; the declared floor must lie in the last bracket (within floor_resolution). A shifter that fails with its input rail at VPWR has no floor below VPWR, and its findings give that run instead of a direction |
 | isolation | the input levels that hold every output at one level whatever the other inputs do (DC states; a latch by hold runs from each stored level); the declared enable pin must be one of them. In inputiso1p and isobufsrc the data input forces the output too (X = A or SLEEP, X = A and not SLEEP), so the measurement cannot tell which pin is meant as the enable |
 | clamp | clamp.sp: the declared enable at the level at which the declared function is constant (a latch: closed, holding each level), the data input taken to mid-rail and then left there or let float on its gate capacitance; the output's level and the time it holds within settle_share |
 | voltage_map | each rail against the corner's name (VPWR, KAPWR and VPB at its voltage, VGND, VNB and VSS at 0 V, LOWLVPWR and VPWRIN at the _lv voltage or else the name's); operating_conditions against the name; each shifter's input rail against the range in which the shifter measured switches with its input below VPWR |
@@ -307,100 +338,100 @@ Table 6.1 lists the 160 ngspice sessions behind the findings, each by its deck u
 |---|---|---|
 | audit_dc:23f6db73e322 | audit/audit_dc/ff_100C_1v65/sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 0 |
 | audit_dc:2574e573bd56 | audit/audit_dc/ff_100C_1v65/sky130_fd_sc_hd__lpflow_inputiso1p_1 | 0 |
-| audit_dc:3ab5b6ebf8af | audit/audit_dc/ff_100C_1v65/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
+| audit_dc:9614374f89b7 | audit/audit_dc/ff_100C_1v65/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
 | audit_dc:f9b38061d466 | audit/audit_dc/ff_100C_1v65/sky130_fd_sc_hd__lpflow_isobufsrc_8 | 0 |
-| audit_dc:76d4178aad57 | audit/audit_dc/ff_100C_1v65/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
-| audit_dc:eb89603f7b3a | audit/audit_dc/ff_100C_1v65/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
+| audit_dc:762a4ac29436 | audit/audit_dc/ff_100C_1v65/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
+| audit_dc:dd155a1f7cde | audit/audit_dc/ff_100C_1v65/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
 | audit_dc:cc7554d8080c | audit/audit_dc/ff_100C_1v95/sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 0 |
 | audit_dc:a3f17263763d | audit/audit_dc/ff_100C_1v95/sky130_fd_sc_hd__lpflow_inputiso1p_1 | 0 |
-| audit_dc:792afe553868 | audit/audit_dc/ff_100C_1v95/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
+| audit_dc:b95a7492a4f7 | audit/audit_dc/ff_100C_1v95/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
 | audit_dc:dce380a4ad85 | audit/audit_dc/ff_100C_1v95/sky130_fd_sc_hd__lpflow_isobufsrc_8 | 0 |
-| audit_dc:d2cc597e4d29 | audit/audit_dc/ff_100C_1v95/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
-| audit_dc:9cba98d4f994 | audit/audit_dc/ff_100C_1v95/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
+| audit_dc:0ca4e4c408c6 | audit/audit_dc/ff_100C_1v95/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
+| audit_dc:a41c14271f41 | audit/audit_dc/ff_100C_1v95/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
 | audit_dc:4b0e7119e4f4 | audit/audit_dc/ff_n40C_1v56/sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 0 |
 | audit_dc:e295f029c8e6 | audit/audit_dc/ff_n40C_1v56/sky130_fd_sc_hd__lpflow_inputiso1p_1 | 0 |
-| audit_dc:20b811d05f69 | audit/audit_dc/ff_n40C_1v56/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
+| audit_dc:b357f6bbc844 | audit/audit_dc/ff_n40C_1v56/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
 | audit_dc:3010ebc98c5c | audit/audit_dc/ff_n40C_1v56/sky130_fd_sc_hd__lpflow_isobufsrc_8 | 0 |
-| audit_dc:295e245822b1 | audit/audit_dc/ff_n40C_1v56/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
-| audit_dc:c7b9c434e1bf | audit/audit_dc/ff_n40C_1v56/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
+| audit_dc:d19abe5973d9 | audit/audit_dc/ff_n40C_1v56/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
+| audit_dc:4c1ec7574c5a | audit/audit_dc/ff_n40C_1v56/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
 | audit_dc:144ec7e0d1b5 | audit/audit_dc/ff_n40C_1v65/sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 0 |
 | audit_dc:ac636484d2ff | audit/audit_dc/ff_n40C_1v65/sky130_fd_sc_hd__lpflow_inputiso1p_1 | 0 |
-| audit_dc:fb212211d0ec | audit/audit_dc/ff_n40C_1v65/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
+| audit_dc:748be758866f | audit/audit_dc/ff_n40C_1v65/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
 | audit_dc:f892b13eeffc | audit/audit_dc/ff_n40C_1v65/sky130_fd_sc_hd__lpflow_isobufsrc_8 | 0 |
-| audit_dc:5fcec06ab345 | audit/audit_dc/ff_n40C_1v65/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
-| audit_dc:0bc69a7330e3 | audit/audit_dc/ff_n40C_1v65/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
+| audit_dc:1fe01c7c710b | audit/audit_dc/ff_n40C_1v65/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
+| audit_dc:0ea9080760d8 | audit/audit_dc/ff_n40C_1v65/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
 | audit_dc:93fbe8800590 | audit/audit_dc/ff_n40C_1v76/sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 0 |
 | audit_dc:eb844b9c162b | audit/audit_dc/ff_n40C_1v76/sky130_fd_sc_hd__lpflow_inputiso1p_1 | 0 |
-| audit_dc:a1b37af8786c | audit/audit_dc/ff_n40C_1v76/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
+| audit_dc:e61196ca2537 | audit/audit_dc/ff_n40C_1v76/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
 | audit_dc:de6cc5e1a0be | audit/audit_dc/ff_n40C_1v76/sky130_fd_sc_hd__lpflow_isobufsrc_8 | 0 |
-| audit_dc:df50ce4d4a28 | audit/audit_dc/ff_n40C_1v76/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
-| audit_dc:e3bf717a2bc8 | audit/audit_dc/ff_n40C_1v76/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
+| audit_dc:a659d7adef5e | audit/audit_dc/ff_n40C_1v76/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
+| audit_dc:c10fd9a989a7 | audit/audit_dc/ff_n40C_1v76/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
 | audit_dc:22c6ba701b6b | audit/audit_dc/ff_n40C_1v95/sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 0 |
 | audit_dc:465cbae33427 | audit/audit_dc/ff_n40C_1v95/sky130_fd_sc_hd__lpflow_inputiso1p_1 | 0 |
-| audit_dc:746443c934c4 | audit/audit_dc/ff_n40C_1v95/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
+| audit_dc:6f6f80519cda | audit/audit_dc/ff_n40C_1v95/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
 | audit_dc:6e7b5dac82e9 | audit/audit_dc/ff_n40C_1v95/sky130_fd_sc_hd__lpflow_isobufsrc_8 | 0 |
-| audit_dc:b957b226ceff | audit/audit_dc/ff_n40C_1v95/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
-| audit_dc:2c17657d1dd1 | audit/audit_dc/ff_n40C_1v95/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
+| audit_dc:e48d36c7c005 | audit/audit_dc/ff_n40C_1v95/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
+| audit_dc:82c1ba6ef838 | audit/audit_dc/ff_n40C_1v95/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
 | audit_dc:cdddd155aaf8 | audit/audit_dc/ss_100C_1v40/sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 0 |
 | audit_dc:eb46144b03d3 | audit/audit_dc/ss_100C_1v40/sky130_fd_sc_hd__lpflow_inputiso1p_1 | 0 |
-| audit_dc:f79b5c450686 | audit/audit_dc/ss_100C_1v40/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
+| audit_dc:62ea9b75a009 | audit/audit_dc/ss_100C_1v40/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
 | audit_dc:f4514783bb39 | audit/audit_dc/ss_100C_1v40/sky130_fd_sc_hd__lpflow_isobufsrc_8 | 0 |
-| audit_dc:106308b116c7 | audit/audit_dc/ss_100C_1v40/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
-| audit_dc:6ee5eba7fde6 | audit/audit_dc/ss_100C_1v40/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
+| audit_dc:fa1bf3022ece | audit/audit_dc/ss_100C_1v40/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
+| audit_dc:dff7cab4c5b9 | audit/audit_dc/ss_100C_1v40/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
 | audit_dc:5ff57c4f4631 | audit/audit_dc/ss_100C_1v60/sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 0 |
 | audit_dc:c77fe88983f0 | audit/audit_dc/ss_100C_1v60/sky130_fd_sc_hd__lpflow_inputiso1p_1 | 0 |
-| audit_dc:3a49de70c433 | audit/audit_dc/ss_100C_1v60/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
+| audit_dc:8f9ed9ba629d | audit/audit_dc/ss_100C_1v60/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
 | audit_dc:7ce3462eed8e | audit/audit_dc/ss_100C_1v60/sky130_fd_sc_hd__lpflow_isobufsrc_8 | 0 |
-| audit_dc:5c01068fd9cd | audit/audit_dc/ss_100C_1v60/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
-| audit_dc:54be49950567 | audit/audit_dc/ss_100C_1v60/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
+| audit_dc:4bbc07cfa889 | audit/audit_dc/ss_100C_1v60/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
+| audit_dc:d1883d75e6b4 | audit/audit_dc/ss_100C_1v60/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
 | audit_dc:af2155ca0cab | audit/audit_dc/ss_n40C_1v28/sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 0 |
 | audit_dc:154eff078ca2 | audit/audit_dc/ss_n40C_1v28/sky130_fd_sc_hd__lpflow_inputiso1p_1 | 0 |
-| audit_dc:b14e70e651e7 | audit/audit_dc/ss_n40C_1v28/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
+| audit_dc:656a74ddb574 | audit/audit_dc/ss_n40C_1v28/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
 | audit_dc:53f6a9ec2d7b | audit/audit_dc/ss_n40C_1v28/sky130_fd_sc_hd__lpflow_isobufsrc_8 | 0 |
-| audit_dc:3b213689cd80 | audit/audit_dc/ss_n40C_1v28/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
-| audit_dc:6f5fedd4becf | audit/audit_dc/ss_n40C_1v28/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
+| audit_dc:bf8706b6d311 | audit/audit_dc/ss_n40C_1v28/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
+| audit_dc:f3f32f9ada22 | audit/audit_dc/ss_n40C_1v28/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
 | audit_dc:a53df4269b57 | audit/audit_dc/ss_n40C_1v35/sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 0 |
 | audit_dc:7a9a9e18534d | audit/audit_dc/ss_n40C_1v35/sky130_fd_sc_hd__lpflow_inputiso1p_1 | 0 |
-| audit_dc:4297df609b5a | audit/audit_dc/ss_n40C_1v35/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
+| audit_dc:26ae6a830af1 | audit/audit_dc/ss_n40C_1v35/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
 | audit_dc:6277502a84d0 | audit/audit_dc/ss_n40C_1v35/sky130_fd_sc_hd__lpflow_isobufsrc_8 | 0 |
-| audit_dc:5db11dee6ae5 | audit/audit_dc/ss_n40C_1v35/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
-| audit_dc:f8529032889c | audit/audit_dc/ss_n40C_1v35/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
+| audit_dc:b669f30960e8 | audit/audit_dc/ss_n40C_1v35/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
+| audit_dc:5ad08e682f98 | audit/audit_dc/ss_n40C_1v35/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
 | audit_dc:aabc7b775b3e | audit/audit_dc/ss_n40C_1v40/sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 0 |
 | audit_dc:4d24fc3b9056 | audit/audit_dc/ss_n40C_1v40/sky130_fd_sc_hd__lpflow_inputiso1p_1 | 0 |
-| audit_dc:9933783f4841 | audit/audit_dc/ss_n40C_1v40/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
+| audit_dc:9150feec9c2f | audit/audit_dc/ss_n40C_1v40/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
 | audit_dc:ec1edf83043c | audit/audit_dc/ss_n40C_1v40/sky130_fd_sc_hd__lpflow_isobufsrc_8 | 0 |
-| audit_dc:93ed0d8c4b37 | audit/audit_dc/ss_n40C_1v40/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
-| audit_dc:318d811f731f | audit/audit_dc/ss_n40C_1v40/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
+| audit_dc:446978d37e37 | audit/audit_dc/ss_n40C_1v40/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
+| audit_dc:3e86beca53e9 | audit/audit_dc/ss_n40C_1v40/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
 | audit_dc:684c56c00709 | audit/audit_dc/ss_n40C_1v44/sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 0 |
 | audit_dc:b34a8b24fc8a | audit/audit_dc/ss_n40C_1v44/sky130_fd_sc_hd__lpflow_inputiso1p_1 | 0 |
-| audit_dc:7365b43da66e | audit/audit_dc/ss_n40C_1v44/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
+| audit_dc:454cbd15c50b | audit/audit_dc/ss_n40C_1v44/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
 | audit_dc:7594b9589a2b | audit/audit_dc/ss_n40C_1v44/sky130_fd_sc_hd__lpflow_isobufsrc_8 | 0 |
-| audit_dc:961a671bec61 | audit/audit_dc/ss_n40C_1v44/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
-| audit_dc:0944be4a10ac | audit/audit_dc/ss_n40C_1v44/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
+| audit_dc:2538d6927c90 | audit/audit_dc/ss_n40C_1v44/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
+| audit_dc:0f532724a87a | audit/audit_dc/ss_n40C_1v44/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
 | audit_dc:314ff8ae9be4 | audit/audit_dc/ss_n40C_1v60/sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 0 |
 | audit_dc:4d062f1d9ecf | audit/audit_dc/ss_n40C_1v60/sky130_fd_sc_hd__lpflow_inputiso1p_1 | 0 |
-| audit_dc:0b756406bcc8 | audit/audit_dc/ss_n40C_1v60/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
+| audit_dc:e5765d40f26a | audit/audit_dc/ss_n40C_1v60/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
 | audit_dc:4a6a3968ad18 | audit/audit_dc/ss_n40C_1v60/sky130_fd_sc_hd__lpflow_isobufsrc_8 | 0 |
-| audit_dc:fb86fb626c64 | audit/audit_dc/ss_n40C_1v60/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
-| audit_dc:c2eb881ba67b | audit/audit_dc/ss_n40C_1v60/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
+| audit_dc:5fc453ca25d3 | audit/audit_dc/ss_n40C_1v60/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
+| audit_dc:d12ce76ec3f9 | audit/audit_dc/ss_n40C_1v60/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
 | audit_dc:c2c91161c13f | audit/audit_dc/ss_n40C_1v76/sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 0 |
 | audit_dc:98f6217f20ec | audit/audit_dc/ss_n40C_1v76/sky130_fd_sc_hd__lpflow_inputiso1p_1 | 0 |
-| audit_dc:a42e52d4eb26 | audit/audit_dc/ss_n40C_1v76/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
+| audit_dc:c7aaa5aecf27 | audit/audit_dc/ss_n40C_1v76/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
 | audit_dc:ee1ea886899c | audit/audit_dc/ss_n40C_1v76/sky130_fd_sc_hd__lpflow_isobufsrc_8 | 0 |
-| audit_dc:72c507cc7680 | audit/audit_dc/ss_n40C_1v76/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
-| audit_dc:c753c2c0fbf6 | audit/audit_dc/ss_n40C_1v76/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
+| audit_dc:a49067407709 | audit/audit_dc/ss_n40C_1v76/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
+| audit_dc:6b92a959051c | audit/audit_dc/ss_n40C_1v76/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
 | audit_dc:a6d5ec0252d7 | audit/audit_dc/tt_025C_1v80/sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 0 |
 | audit_dc:23386806e893 | audit/audit_dc/tt_025C_1v80/sky130_fd_sc_hd__lpflow_inputiso1p_1 | 0 |
-| audit_dc:6059bffa7b0e | audit/audit_dc/tt_025C_1v80/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
+| audit_dc:d4aa8d64a3f2 | audit/audit_dc/tt_025C_1v80/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
 | audit_dc:7ea4c463e2fb | audit/audit_dc/tt_025C_1v80/sky130_fd_sc_hd__lpflow_isobufsrc_8 | 0 |
-| audit_dc:aed8a10062e4 | audit/audit_dc/tt_025C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
-| audit_dc:a0cac44b3b39 | audit/audit_dc/tt_025C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
+| audit_dc:5fe459b113d2 | audit/audit_dc/tt_025C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
+| audit_dc:0d7379261aaa | audit/audit_dc/tt_025C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
 | audit_dc:e12a38d7d7e6 | audit/audit_dc/tt_100C_1v80/sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 0 |
 | audit_dc:43fa1001083d | audit/audit_dc/tt_100C_1v80/sky130_fd_sc_hd__lpflow_inputiso1p_1 | 0 |
-| audit_dc:31dc9d54ecbf | audit/audit_dc/tt_100C_1v80/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
+| audit_dc:d3dc34417f96 | audit/audit_dc/tt_100C_1v80/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 8 |
 | audit_dc:893f74c04c73 | audit/audit_dc/tt_100C_1v80/sky130_fd_sc_hd__lpflow_isobufsrc_8 | 0 |
-| audit_dc:2769ad747f9c | audit/audit_dc/tt_100C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
-| audit_dc:a78eb462e3d4 | audit/audit_dc/tt_100C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
+| audit_dc:c8f3f932f63a | audit/audit_dc/tt_100C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 |
+| audit_dc:6ac25d93cbd6 | audit/audit_dc/tt_100C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 |
 | clamp:1bb76672bd90 | audit/clamp/ff_100C_1v65/sky130_fd_sc_hd__lpflow_inputiso1p_1 | 2 |
 | clamp:535ec9a92602 | audit/clamp/ff_100C_1v65/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 4 |
 | clamp:bf1a6256c795 | audit/clamp/ff_100C_1v65/sky130_fd_sc_hd__lpflow_isobufsrc_8 | 2 |
@@ -449,22 +480,22 @@ Table 6.1 lists the 160 ngspice sessions behind the findings, each by its deck u
 | clamp:a53aea960543 | audit/clamp/tt_100C_1v80/sky130_fd_sc_hd__lpflow_inputiso1p_1 | 2 |
 | clamp:d2cadf7bcfae | audit/clamp/tt_100C_1v80/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 4 |
 | clamp:f68c09dac0b1 | audit/clamp/tt_100C_1v80/sky130_fd_sc_hd__lpflow_isobufsrc_8 | 2 |
-| shifter:585604e3fa43 | shifter/plain/ff_100C_1v65/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
-| shifter:2842bdaa006e | shifter/plain/ff_100C_1v95/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 12 |
-| shifter:53d867213c11 | shifter/plain/ff_n40C_1v56/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
-| shifter:8bd737fe151b | shifter/plain/ff_n40C_1v65/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
-| shifter:e50dd9a37287 | shifter/plain/ff_n40C_1v76/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 12 |
-| shifter:0cab1b78416c | shifter/plain/ff_n40C_1v95/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 12 |
-| shifter:31579bc99573 | shifter/plain/ss_100C_1v40/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
-| shifter:43f4be306cdd | shifter/plain/ss_100C_1v60/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
-| shifter:463086484204 | shifter/plain/ss_n40C_1v28/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
-| shifter:09ea7365c9fa | shifter/plain/ss_n40C_1v35/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
-| shifter:eebd2db74a17 | shifter/plain/ss_n40C_1v40/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
-| shifter:8e81ed4fd3fb | shifter/plain/ss_n40C_1v44/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
-| shifter:85355733113d | shifter/plain/ss_n40C_1v60/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
-| shifter:502b962b58ce | shifter/plain/ss_n40C_1v76/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 12 |
-| shifter:296d0ce8961d | shifter/plain/tt_025C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 12 |
-| shifter:47c6b42304dc | shifter/plain/tt_100C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 12 |
+| shifter:64145eafceed | shifter/plain/ff_100C_1v65/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
+| shifter:de97f8bda606 | shifter/plain/ff_100C_1v95/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 12 |
+| shifter:06c6bda4990c | shifter/plain/ff_n40C_1v56/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
+| shifter:efce00aac567 | shifter/plain/ff_n40C_1v65/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
+| shifter:3ee02943a5ad | shifter/plain/ff_n40C_1v76/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 12 |
+| shifter:6389666f3885 | shifter/plain/ff_n40C_1v95/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 12 |
+| shifter:ab30ffb24ae9 | shifter/plain/ss_100C_1v40/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
+| shifter:081f0951da9b | shifter/plain/ss_100C_1v60/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
+| shifter:9ec8133dea0c | shifter/plain/ss_n40C_1v28/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
+| shifter:1bb7f558c3e6 | shifter/plain/ss_n40C_1v35/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
+| shifter:337cd6ac6af6 | shifter/plain/ss_n40C_1v40/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
+| shifter:21773614a003 | shifter/plain/ss_n40C_1v44/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
+| shifter:f0a6123ae7b9 | shifter/plain/ss_n40C_1v60/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
+| shifter:8966a3a0e066 | shifter/plain/ss_n40C_1v76/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 12 |
+| shifter:2445613faf57 | shifter/plain/tt_025C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 12 |
+| shifter:72405f6f45e5 | shifter/plain/tt_100C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 12 |
 
 This command ran 160 sessions (438 transients) and found 0 in the
-cache, with 4 workers at most, in 375 s of wall time.
+cache, with 3 workers at most, in 393 s of wall time.
