@@ -5,6 +5,9 @@
 
 package require tcltest 2.5
 
+# test files and cases are UTF-8 (°C, µs) whatever the locale says
+encoding system utf-8
+
 set kind [lindex $argv 0]
 set here [file dirname [file normalize [info script]]]
 if {$kind in {unit sim}} {

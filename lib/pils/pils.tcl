@@ -12,7 +12,7 @@ namespace eval pils {
 }
 
 foreach f {kit corner netlist cell deck run measure table liberty shifter models refine report pending ekv leakage audit} {
-    source [file join $pils::here $f.tcl]
+    source -encoding utf-8 [file join $pils::here $f.tcl]
 }
 
 package provide pils 0.1
