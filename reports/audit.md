@@ -1,6 +1,6 @@
 # Audit of the shipped sky130_fd_sc_hd Liberty attributes
 
-Generated file: written by `pils audit -jobs 3` (lib/pils/audit.tcl) at commit d1c8e39a310e with uncommitted changes; do not edit.
+Generated file: written by `pils audit -jobs 4` (lib/pils/audit.tcl) at commit 7c3ceb1aafaa; do not edit.
 Every run below is the project's own ngspice run on the kit's plain SPICE, at the process section, temperature
 and voltage_map rails of the audited corner. The same findings, with whole cache keys, are in build/audit/findings.csv.
 
@@ -497,5 +497,5 @@ Table 6.1 lists the 160 ngspice sessions behind the findings, each by its deck u
 | shifter:2445613faf57 | shifter/plain/tt_025C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 12 |
 | shifter:72405f6f45e5 | shifter/plain/tt_100C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 12 |
 
-This command ran 160 sessions (438 transients) and found 0 in the
-cache, with 3 workers at most, in 393 s of wall time.
+This command ran 0 sessions (0 transients) and found 178 in the
+cache, with 4 workers at most, in 29 s of wall time.
