@@ -4,9 +4,14 @@
 
 # The cells and corners CI builds: everything written, cut only by a measured overrun that
 # signoff/pending records (design review R3.1).
-CI_CELLS   = sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1
+CI_CELLS   = sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1 \
+             sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_clkinvkapwr_2
 CI_CORNERS = tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60
 FLAVOURS   = c plain
+# Left out of the written library as CELL/CORNER/FLAVOUR, each with its measured reason in
+# signoff/pending. pils models still runs each one; a part that measures in full there is written
+# under build/omitted, and pils leakage --check fails once its file passes.
+CI_OMIT    = sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_n40C_1v60/c sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_n40C_1v60/plain
 AUDIT_CI_CORNERS = tt_025C_1v80 ss_n40C_1v60 ff_100C_1v95
 JOBS      ?=
 
@@ -15,7 +20,7 @@ PYTHON  = .venv/bin/python
 JOBFLAG = $(if $(JOBS),-jobs $(JOBS),)
 
 .PHONY: setup test test-unit test-sim test-fit extract models fault-lib signoff fit leakage audit-ci audit \
-        bench refine report ci clean probe-isowell4
+        bench refine report ci clean probe-isowell4 kit-study
 
 # ---- set-up and tests ----------------------------------------------------------------------------
 
@@ -41,7 +46,7 @@ extract:
 	signoff extract signoff/pils.toml $(CI_CELLS)
 
 models: extract
-	$(PILS) models -cells "$(CI_CELLS)" -corners "$(CI_CORNERS)" -flavours "$(FLAVOURS)" $(JOBFLAG)
+	$(PILS) models -cells "$(CI_CELLS)" -corners "$(CI_CORNERS)" -flavours "$(FLAVOURS)" -omit "$(CI_OMIT)" $(JOBFLAG)
 
 # a planted fault's build: one cell at one corner (design review R3.3)
 fault-lib:
@@ -60,7 +65,7 @@ fit: extract
 	$(PILS) fit --check $(JOBFLAG)
 
 leakage: models
-	$(PILS) leakage --check $(JOBFLAG)
+	$(PILS) leakage --check -omit "$(CI_OMIT)" $(JOBFLAG)
 
 audit-ci:
 	$(PILS) audit -corners "$(AUDIT_CI_CORNERS)" $(JOBFLAG)
@@ -75,6 +80,10 @@ bench: extract
 
 refine: extract
 	$(PILS) refine -cells "$(CI_CELLS)" -corners "$(CI_CORNERS)" -flavours "$(FLAVOURS)" $(JOBFLAG)
+
+# every written cell at every shipped corner, signoff's reference check on each: reports/kit-study.md
+kit-study: extract
+	$(PILS) kit-study -cells "$(CI_CELLS)" $(JOBFLAG)
 
 # signoff's logic check on the kit SPICE with a probe Liberty that states only the cell's function
 probe-isowell4: models

@@ -238,6 +238,17 @@ The table lists every finding in the order of its source.
        its sense, corners, measured range and row count; the per-corner tables and findings.csv are
        unchanged. lpflow_lsbuf_lh_isowell_4's undriven X is stated from its DC runs.
      - tests/unit/audit.test audit-6.1, 6.3, 11.1 to 11.3; reports/audit.md (``pils audit``).
+   * - R5.9
+     - lpflow_isobufsrc_8, tt/25 °C, SLEEP = 1, X clamped at 0: the input inverter ahead of the gating
+       draws 13.81 µA from VPWR at A = 0.80 V against 7.147 µA at mid-rail, and only 0, 1 and mid-rail
+       were run.
+     - medium
+     - Each isolation cell's enable-active state sweeps the data input from 0 to VPWR in 50 mV steps in
+       the same session; the peak per rail, its input level, the mid-rail ``.op`` and the clamp are
+       reported, a peak more than 5% under the mid-rail figure fails, and ``--check`` reruns each
+       peak level as a state of its own.
+     - tests/sim/leakage.test leakage-sim-6.1 (against tests/cases/isolation_sweep_second.sp);
+       tests/unit/leakage.test leakage-1.7, 2.5, 10.1 to 10.6.
    * - R6.1
      - tap_2 plain, tt/25 °C: a plain ``.op`` lands at 1.5946 V on both latch nodes with X at 1.8 V,
        and four ``.op`` runs with a ``.nodeset`` moved by ±50 mV come back within 0.093 mV.
@@ -449,3 +460,111 @@ The table lists every finding in the order of its source.
      - low
      - Reported as not found at those corners, with its runs.
      - reports/audit.md.
+   * - F18
+     - Under an unset LANG, Tcl read the package and test files as ISO 8859-1, so a test comparing
+       a report text with "µs" failed (CI run on a clean clone of 19714f1 under ``env -i``).
+     - low
+     - Package files are sourced and test files read as UTF-8 whatever the locale.
+     - tests/unit/leakage.test leakage-9.4 under ``env -i`` (run on a clean clone of 7c3ceb1).
+   * - F19
+     - An error in a cells/ description named no line (``clamp_level 1`` gave "invalid command
+       name").
+     - low
+     - The reader takes one command at a time; its errors and its checks against the netlist name
+       file and line.
+     - tests/unit/cell.test cell-9.1 to 9.4.
+   * - F20
+     - lpflow_clkinvkapwr_2 could not be written: from its channels KAPWR reads as primary_power and
+       VPWR reaches no device, and a power_down_function typed from the kit would name VPWR, which
+       the cell does not use.
+     - high
+     - pg_type, always_on, power_down_function and no_device in cells/, each checked against the
+       netlist and the pins; VPWR is kept as the kit's primary_power pg_pin with a comment.
+     - tests/unit/cell.test cell-8.2, 9.2; tests/unit/models.test models-2.4; signoff's liberty check
+       (OpenSTA reads every file with no warning).
+   * - F21
+     - A leakage figure of VPWR, which reaches no device, was written as "-0".
+     - low
+     - The number formatter adds 0.0.
+     - tests/unit/models.test models-2.4.
+   * - F22
+     - A refine of some cells left spec/grids.tcl naming a command that had not made the others'
+       grids.
+     - low
+     - Each grid carries the command that made it.
+     - tests/unit/table.test table-2.5.
+   * - F23
+     - One part that cannot be written stopped the whole build: lpflow_isobufsrc_8, extracted,
+       ss_n40C_1v60, VPB in state !A&!SLEEP is gmin-limited (−3.285e-14, −7.809e-15, −3.904e-15 A
+       at 1e-15, 1e-16, 1e-17 S).
+     - medium
+     - ``pils models -omit`` (CI_OMIT in the Makefile): a listed part still runs, is not written, and
+       fails the build once it measures in full; it stands on signoff/pending by name.
+     - tests/sim/arc.test arc-9.1; tests/unit/models.test models-4.2.
+   * - F24
+     - A test required every internal_power entry to be positive, but lpflow_clkinvkapwr_2's
+       fall_power is negative (−5.76 fJ at 10 ps and 0.5 fF, plain, tt_025C_1v80): the pfets that
+       the rising input turns off return their gate charge to the rail. The kit's own table is
+       negative there too.
+     - low
+     - The test requires rise_power + fall_power > 0 at every entry.
+     - tests/unit/models.test models-3.1; tests/sim/arc.test arc-8.1 (both edges of the KAPWR
+       inverter's energy against a second deck within 2%, opposite signs).
+   * - F25
+     - A leakage figure taken to gmin = 0 that is smaller than the solves' resolution still carries a
+       sign: lpflow_clkinvkapwr_2, extracted, ss_n40C_1v60, !A, KAPWR +2.5e-18 A, written as
+       −4.0e-9 nW.
+     - low
+     - None yet: such a figure is zero within 1e-16 A; the written value is under every bound it is
+       compared with.
+     - Listed here; no test.
+   * - F26
+     - The kit study at ss_n40C_1v28: the heaviest-load edges of tap_2 and inputiso1p_1 do not
+       reach 90% of VPWR inside the window (input ramp + 1.5 × delay_limit, 15 ns); tap_2 A to X
+       rise at 0.301218 pF has a delay of 8.36 ns and reaches 90% 16.15 ns after A's 50% crossing.
+     - medium
+     - None in this release: the window is the specification's, and raising that corner's
+       delay_limit would ease the audit's floor criterion there. The corner is left out of the study
+       and reported.
+     - reports/kit-study.md (the parts not written).
+   * - F27
+     - signoff's reference csv ends its lines with CR LF, and a kit delay can be negative (−22.707 ps
+       at ff_100C_1v95), where (own − kit)/kit reverses the sign.
+     - medium
+     - The reader strips CR; the signed error is (own − kit)/\|kit\| and only kit = 0 is refused; a
+       report.json made from other Liberty than that on disk, or a median that disagrees with the
+       csv, fails.
+     - tests/unit/study.test study-3.2a, 3.3, 3.4, 3.8, 3.9.
+   * - F28
+     - OpenSTA 3.1.0 counts a ``when`` state as covered only where its primary_power groups are
+       positive; under a duty it fills the rest with cell_leakage_power, which holds every pg_pin. At
+       duty 0.5 it reports all 4.115 pW of lpflow_clkinvkapwr_2 (whose only primary_power pin, VPWR,
+       reaches no device), KAPWR and VPB included, and 0 with A set by case analysis.
+     - medium
+     - None in the library; README section 5 and reports/leakage.md section 5 state OpenSTA's rule
+       with the measured shares.
+     - tests/sim/sta_leakage.test sta-leakage-2.4 to 2.6.
+   * - F29
+     - The leakage check's transient route at abstol 1e-17 A failed its first time step for
+       lpflow_isobufsrc_8 into A&!SLEEP (c, ss, −40 °C) and stopped the whole check session.
+     - low
+     - The check's transient runs at abstol 1e-15 A (it sets node voltages only); the ``.op`` that
+       follows runs at 1e-17 A.
+     - tests/sim/leakage.test leakage-sim-6.4.
+   * - F30
+     - The second method at 125 °C compared a rail whose two figures differ by less than the solves'
+       resolution: lpflow_clkinvkapwr_2, c, ss, 125 °C, !A, VPB 6.94 aA at the source against
+       4.25 aA from the devices.
+     - low
+     - A rail whose difference is under the resolution of 1e-16 A passes.
+     - tests/unit/leakage.test leakage-5.3.
+   * - F31
+     - lpflow_isobufsrc_8, plain, ss_n40C_1v60, !A&!SLEEP: the arc deck wrote a figure, but the
+       leakage check's ``.op`` leaves the sources' currents summing to 1.387 fA at gmin 1e-17 S, over
+       its bound of about 0.84 fA, unchanged by reltol 1e-4 or by abstol 1e-17 to 1e-19 A, so the
+       check gives no value and failed the stage.
+     - medium
+     - The part is left out of the written library (CI_OMIT). A left-out part that measures in full
+       is written under build/omitted; ``pils leakage --check`` lists its misses and fails once it
+       misses nothing, so the omission cannot outlive its cause. It stands on signoff/pending.
+     - tests/sim/arc.test arc-9.1; tests/unit/leakage.test leakage-11.1; CI stage leakage.

@@ -95,8 +95,9 @@ held_kick_current 5e-8
 held_kick_time    1e4
 held_watch_time   5e6
 
-# From each held state the shifter's input is swept from 0 to VPWR in held_sweep_step (V). The
-# settling transient from the set latch runs to held_settle_stop (1,000 s), read each decade from 1 us.
+# From each held state the shifter's input is swept from 0 to VPWR in held_sweep_step (V), and so is
+# an isolation cell's data input with its enable active. The settling transient from the set latch
+# runs to held_settle_stop (1,000 s), read each decade from 1 us.
 held_sweep_step   0.05
 held_settle_stop  1e12
 

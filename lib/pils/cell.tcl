@@ -107,47 +107,122 @@ proc pils::cell::arc_of {function inputs in} {
 
 # ---- cells/CELL.tcl ------------------------------------------------------------------------------
 
+# The description is read one command at a time, so that every error and every later check
+# against the netlist can name the file's line.
 proc pils::cell::description {cell {file {}}} {
     if {$file eq ""} { set file [file join $::pils::root cells $cell.tcl] }
-    if {![file exists $file]} { error "pils: no description cells/$cell.tcl" }
-    set d [dict create function {} source_domain {} level_shifter {} isolation {} latch {}]
+    set name [pils::run::relative $file]
+    if {![file exists $file]} { error "pils: no description $name" }
+    set d [dict create function {} source_domain {} level_shifter {} isolation {} latch {} \
+        pg_type {} no_device {} always_on 0 power_down_function {} file $name lines {}]
     set i [interp create -safe]
     foreach cmd [$i eval info commands] { if {$cmd ni {if expr set list}} { $i hide $cmd } }
-    foreach {cmd n} {function 2 source_domain 1 level_shifter 1 isolation 3 latch 2} {
-        $i alias $cmd pils::cell::Record $file $cmd $n
+    foreach {cmd n} {function 2 source_domain 1 level_shifter 1 isolation 3 latch 2
+                     pg_type 2 no_device 2 always_on 0 power_down_function 1} {
+        $i alias $cmd pils::cell::Record $cmd $n
     }
     set f [open $file r]; set text [read $f]; close $f
     variable rec {}
-    if {[catch {$i eval $text} err]} {
-        interp delete $i
-        error "pils: cells/$cell.tcl: $err"
+    variable line 0
+    set number 0
+    set command {}
+    foreach row [split [string trimright $text \n] \n] {
+        incr number
+        if {$command eq ""} { set line $number }
+        append command $row \n
+        if {![info complete $command]} continue
+        if {[catch {$i eval $command} err]} {
+            interp delete $i
+            error "pils: $name:$line: $err"
+        }
+        set command {}
     }
     interp delete $i
-    foreach {k v} $rec {
-        if {$k eq "function"} {
-            dict set d function [dict merge [dict get $d function] $v]
-        } else {
-            dict set d $k $v
+    if {$command ne ""} { error "pils: $name:$line: the command that starts here is never closed" }
+    foreach r $rec {
+        lassign $r k v at
+        switch -- $k {
+            function {
+                set out [lindex $v 0]
+                if {[dict exists $d function $out]} { error "pils: $name:$at: function $out is given twice" }
+                dict set d function $out [lindex $v 1]
+                dict set d lines "function $out" $at
+            }
+            pg_type - no_device {
+                set port [lindex $v 0]
+                foreach other {pg_type no_device} {
+                    if {[dict exists $d $other $port]} { error "pils: $name:$at: the pg_type of $port is given twice" }
+                }
+                dict set d $k $port [lindex $v 1]
+                dict set d lines "$k $port" $at
+            }
+            default {
+                if {[dict exists $d lines $k]} { error "pils: $name:$at: $k is given twice" }
+                dict set d $k $v
+                dict set d lines $k $at
+            }
         }
     }
-    if {![dict size [dict get $d function]]} { error "pils: cells/$cell.tcl gives no function" }
+    if {![dict size [dict get $d function]]} { error "pils: $name:$number: the file ends and gives no function" }
+    if {[dict get $d source_domain] eq ""} { error "pils: $name:$number: the file ends and gives no source_domain" }
     return $d
 }
 
-proc pils::cell::Record {file cmd n args} {
+proc pils::cell::Record {cmd n args} {
     variable rec
-    if {[llength $args] != $n} { error "$cmd takes $n argument(s)" }
+    variable line
+    if {[llength $args] != $n} { error "$cmd takes $n argument(s), not [llength $args]" }
     switch -- $cmd {
-        function      { lappend rec function [dict create {*}$args] }
+        function {
+            lassign $args out f
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $out]} { error "function: '$out' is no pin name" }
+            if {![llength [names_in $f]]} { error "function $out: '$f' names no input" }
+            if {[catch {evaluate $f [Zeros $f]} err]} { error "function $out: '$f' cannot be read" }
+            set v $args
+        }
         isolation {
             lassign $args en active level
             if {$active ni {0 1} || $level ni {0 1}} { error "isolation takes the enable pin, its active level and the clamp level (0 or 1)" }
-            lappend rec isolation [dict create enable $en active $active level $level]
+            set v [dict create enable $en active $active level $level]
         }
-        latch         { lappend rec latch $args }
-        default       { lappend rec $cmd [lindex $args 0] }
+        pg_type {
+            lassign $args port type
+            if {$type ni {backup_power backup_ground}} {
+                error "pg_type $port: '$type' is no type the netlist cannot give (backup_power, backup_ground)"
+            }
+            set v $args
+        }
+        no_device {
+            lassign $args port type
+            if {$type ni {primary_power primary_ground}} {
+                error "no_device $port: '$type' is neither primary_power nor primary_ground"
+            }
+            set v $args
+        }
+        always_on { set v 1 }
+        power_down_function {
+            set f [lindex $args 0]
+            if {![llength [names_in $f]] || [catch {evaluate $f [Zeros $f]} err]} { error "power_down_function: '$f' cannot be read" }
+            set v $f
+        }
+        latch   { set v $args }
+        default { set v [lindex $args 0] }
     }
+    lappend rec [list $cmd $v $line]
     return
+}
+
+proc pils::cell::Zeros {text} {
+    set out {}
+    foreach n [names_in $text] { dict set out $n 0 }
+    return $out
+}
+
+# At CELL D KEY -> "cells/CELL.tcl:LINE" of the command that gave KEY, or the file alone
+proc pils::cell::At {cell d key} {
+    if {![dict exists $d file]} { return "cells/$cell.tcl" }
+    if {[dict exists $d lines $key]} { return "[dict get $d file]:[dict get $d lines $key]" }
+    return [dict get $d file]
 }
 
 # ---- the cell ------------------------------------------------------------------------------------
@@ -177,7 +252,7 @@ proc pils::cell::build {cell d nl} {
     }
     set inputs [lsort $inputs]
     foreach p [concat $inputs $outputs] {
-        if {$p ni $ports} { error "pils: cells/$cell.tcl names pin $p, which is no port of [dict get $nl file]" }
+        if {$p ni $ports} { error "pils: [At $cell $d "function [lindex $outputs 0]"] names pin $p, which is no port of [dict get $nl file]" }
     }
     set signals [concat $inputs $outputs]
     set pg [pils::netlist::pg_types $nl $signals]
@@ -218,13 +293,13 @@ proc pils::cell::build {cell d nl} {
     }
     # source domain against the data inputs' rail
     set src [dict get $d source_domain]
-    if {$src eq ""} { error "pils: cells/$cell.tcl gives no source_domain" }
+    if {$src eq ""} { error "pils: [At $cell $d source_domain] gives no source_domain" }
     set enable [expr {[dict size [dict get $d isolation]] ? [dict get $d isolation enable] : ""}]
     foreach p $inputs {
         if {$p eq $enable} continue
         set got [dict get $pins $p related_power_pin]
         if {$got ne $src} {
-            error "pils: cells/$cell.tcl gives source_domain $src, and the netlist sources the devices of $p from $got"
+            error "pils: [At $cell $d source_domain]: source_domain $src, and the netlist sources the devices of $p from $got"
         }
     }
     set arcs {}
@@ -239,18 +314,84 @@ proc pils::cell::build {cell d nl} {
         set en [dict get $d isolation enable]
         set active [dict get $d isolation active]
         set lvl [dict get $d isolation level]
-        if {$en ni $inputs} { error "pils: cells/$cell.tcl: isolation pin $en is no input" }
+        if {$en ni $inputs} { error "pils: [At $cell $d isolation]: isolation pin $en is no input" }
         foreach a [assignments $inputs] {
             if {[dict get $a $en] != $active} continue
             foreach out $outputs {
                 if {[evaluate [dict get $d function $out] $a] != $lvl} {
-                    error "pils: cells/$cell.tcl: with $en=$active the function of $out is not $lvl at [when_text $a]"
+                    error "pils: [At $cell $d isolation]: with $en=$active the function of $out is not $lvl at [when_text $a]"
                 }
             }
         }
     }
+    set pg [PgTypes $cell $d $nl $pg $pins $outputs]
     return [dict merge $d [dict create name $cell flavour [dict get $nl flavour] netlist $nl pg $pg \
         inputs $inputs outputs $outputs pins $pins arcs $arcs states [assignments $inputs]]]
+}
+
+# ---- what the channels cannot give ---------------------------------------------------------------
+
+# PgTypes CELL D NETLIST PG PINS OUTPUTS -> PG with the description's pg_type and no_device ports,
+# each checked against the netlist, and always_on and power_down_function checked against the pins
+proc pils::cell::PgTypes {cell d nl pg pins outputs} {
+    foreach k {pg_type no_device always_on power_down_function} {
+        if {![dict exists $d $k]} { dict set d $k [expr {$k eq "always_on" ? 0 : ""}] }
+    }
+    set over {backup_power primary_power backup_ground primary_ground}
+    dict for {port type} [dict get $d pg_type] {
+        set at [At $cell $d "pg_type $port"]
+        if {![dict exists $pg $port]} { error "pils: $at: pg_type $port names no supply port of [dict get $nl file]" }
+        set want [dict get $over $type]
+        if {[dict get $pg $port] ne $want} {
+            error "pils: $at: pg_type $port $type needs a $want rail, and the netlist makes $port [dict get $pg $port]"
+        }
+        dict set pg $port $type
+    }
+    dict for {port type} [dict get $d no_device] {
+        set at [At $cell $d "no_device $port"]
+        if {![dict exists $pg $port]} { error "pils: $at: no_device $port names no supply port of [dict get $nl file]" }
+        foreach dev [dict get $nl devices] {
+            foreach t {d g s b} {
+                if {[dict get $dev $t] eq $port} {
+                    error "pils: $at: no_device $port, and [dict get $nl file] connects it to the $t terminal of [dict get $dev name]"
+                }
+            }
+        }
+        dict set pg $port $type
+    }
+    if {[dict get $d always_on]} {
+        foreach out $outputs {
+            set rail [dict get $pins $out related_power_pin]
+            if {[dict get $pg $rail] ne "backup_power"} {
+                error "pils: [At $cell $d always_on]: always_on, and $out is powered by $rail, which is [dict get $pg $rail], not backup_power"
+            }
+        }
+    }
+    set pdf [dict get $d power_down_function]
+    if {$pdf ne ""} {
+        set at [At $cell $d power_down_function]
+        foreach n [names_in $pdf] {
+            if {![dict exists $pg $n]} { error "pils: $at: power_down_function names $n, which is no pg_pin" }
+        }
+        # true with any output's power rail down or its ground up, false with every rail at its level
+        set up {}
+        dict for {port type} $pg {
+            dict set up $port [expr {$type in {primary_power backup_power nwell} ? 1 : 0}]
+        }
+        set need [names_in $pdf]
+        set levels {}
+        foreach n $need { dict set levels $n [dict get $up $n] }
+        if {[evaluate $pdf $levels]} { error "pils: $at: power_down_function '$pdf' is true with every rail up" }
+        foreach out $outputs {
+            foreach rail [list [dict get $pins $out related_power_pin] [dict get $pins $out related_ground_pin]] {
+                if {$rail ni $need} { error "pils: $at: power_down_function '$pdf' does not name $rail, the rail of $out" }
+                set l $levels
+                dict set l $rail [expr {![dict get $up $rail]}]
+                if {![evaluate $pdf $l]} { error "pils: $at: power_down_function '$pdf' is false with $rail, the rail of $out, off" }
+            }
+        }
+    }
+    return $pg
 }
 
 # rails C CORNER -> {PORT V}

@@ -7,6 +7,8 @@ namespace eval pils::corner {
     variable limits {}
     variable headerCache {}
     variable modelFiles {}
+    # shipped corners admitted for a study build, by name; never part of the specification's list
+    variable shipped {}
     # limits of one number each; the others take their own arguments
     variable numberLimits {
         settle_share refine_margin refine_floor refine_max_points session_rss_limit
@@ -121,14 +123,59 @@ proc pils::corner::checked_header {name} {
     return [dict get $headerCache $name]
 }
 
+# ---- shipped corners -----------------------------------------------------------------------------
+
+# shipped NAME -> NAME, admitted: a kit corner of its own file, for builds outside the specification.
+# Process from the name; temperature from operating_conditions; rails from voltage_map; the header
+# of the file itself. A _ccsnoise file measures with its twin's delay limit, and only where the
+# twin's header gives the same temperature, rails, thresholds and units.
+proc pils::corner::shipped {name} {
+    variable shipped
+    set parsed [pils::kit::parse_corner_name $name]
+    set path [pils::kit::kit_file $name]
+    set h [pils::kit::header $path]
+    set temperature [dict get $h operating_conditions temperature]
+    if {$temperature == round($temperature)} { set temperature [expr {int(round($temperature))}] }
+    set c [dict create name $name role kit_study process [dict get $parsed process] \
+        temperature $temperature rails voltage_map header $name \
+        flavours {c plain} limit_corner $name]
+    if {[dict get $parsed ccsnoise]} {
+        set twin [string range $name 0 end-[string length _ccsnoise]]
+        if {[catch {pils::kit::kit_file $twin} twinPath]} {
+            error "pils: $name has no twin file to take its delay limit from"
+        }
+        set own [list [pils::kit::shared_part $h] [dict get $h voltage_map] [dict get $h operating_conditions temperature]]
+        set th [pils::kit::header $twinPath]
+        if {[list [pils::kit::shared_part $th] [dict get $th voltage_map] [dict get $th operating_conditions temperature]] ne $own} {
+            error "pils: [file tail $path] and [file tail $twinPath] differ in temperature, rails, thresholds or units"
+        }
+        dict set c limit_corner $twin
+    }
+    dict set shipped $name $c
+    return $name
+}
+
+# shipped_name PATH -> the corner of a shipped KIT__CORNER.lib (design review R2.6)
+proc pils::corner::shipped_name {path} {
+    set tail [file tail $path]
+    if {![regexp {^(.+?)__(.+)\.lib$} $tail -> kit name]} { error "pils: $tail is not named KIT__CORNER.lib" }
+    pils::kit::lib_dir $kit
+    pils::kit::parse_corner_name $name
+    return $name
+}
+
 # get NAME -> dict: name process temperature rails {PORT V} header flavours role delay_limit
 proc pils::corner::get {name} {
     variable specs
+    variable shipped
     if {![dict size $specs]} { load_spec }
-    if {![dict exists $specs $name]} {
+    if {[dict exists $specs $name]} {
+        set c [dict get $specs $name]
+    } elseif {[dict exists $shipped $name]} {
+        set c [dict get $shipped $name]
+    } else {
         error "pils: no corner $name in spec/corners.tcl (there: [join [dict keys $specs] {, }])"
     }
-    set c [dict get $specs $name]
     set h [checked_header [dict get $c header]]
     dict set c header $h
     if {[dict get $c rails] eq "voltage_map"} {
@@ -168,7 +215,8 @@ proc pils::corner::get {name} {
             error "pils: corner $name has $r [dict get $rails $r] V, and its name says $low V"
         }
     }
-    dict set c delay_limit [expr {[limit delay_limit $name] * [dict get $c header units time]}]
+    set limitCorner [expr {[dict exists $c limit_corner] ? [dict get $c limit_corner] : $name}]
+    dict set c delay_limit [expr {[limit delay_limit $limitCorner] * [dict get $c header units time]}]
     return $c
 }
 

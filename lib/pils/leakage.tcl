@@ -59,6 +59,7 @@ proc pils::leakage::latch_nodes {c} {
 #   expect  {OUTPUT 0|1}: the level each output must hold
 #   held    {} or {latch {NODE NODE} inputs {PIN V}}: a state held by the latch, set with the
 #           corner's rails and these inputs before the source domain goes off
+#   sweep   {} or {input PIN}: in the loop, PIN is also swept from its ground to its rail
 proc pils::leakage::states {c corner} {
     set rails [pils::cell::rails $c $corner]
     set out {}
@@ -68,7 +69,27 @@ proc pils::leakage::states {c corner} {
         foreach o [dict get $c outputs] {
             dict set expect $o [pils::cell::evaluate [dict get $c pins $o function] $st]
         }
-        lappend out [dict create name $w kind when rails $rails inputs [Levels $c $corner $st] expect $expect held {}]
+        lappend out [dict create name $w kind when rails $rails inputs [Levels $c $corner $st] expect $expect held {} sweep {}]
+    }
+
+    # always on: every primary_power rail at 0 V, and the outputs still follow the inputs
+    if {[dict exists $c always_on] && [dict get $c always_on]} {
+        set down {}
+        dict for {port type} [dict get $c pg] {
+            if {$type eq "primary_power"} { lappend down $port }
+        }
+        if {![llength $down]} { error "pils: [dict get $c name] is always_on and has no primary_power rail to take off" }
+        set off $rails
+        foreach port $down { dict set off $port 0.0 }
+        foreach st [dict get $c states] {
+            set expect {}
+            foreach o [dict get $c outputs] {
+                dict set expect $o [pils::cell::evaluate [dict get $c pins $o function] $st]
+            }
+            set levels [join [lmap {pin lvl} $st { format "%s at %d" $pin $lvl }] ", "]
+            lappend out [dict create name "[join $down ,] off, $levels" kind off rails $off \
+                inputs [Levels $c $corner $st] expect $expect held {} sweep {}]
+        }
     }
 
     # source domain off: the shifter's latch holds X at 0 or at 1
@@ -98,33 +119,43 @@ proc pils::leakage::states {c corner} {
             foreach o [dict get $c outputs] { dict set expect $o $level }
             lappend out [dict create name "$src off, [join [dict get $c outputs] ,] held at $level" kind off \
                 rails $off inputs $inputs expect $expect \
-                held [dict create latch $nodes inputs [Levels $c $corner $setting]]]
+                held [dict create latch $nodes inputs [Levels $c $corner $setting]] sweep {}]
         }
     }
 
-    # isolation enabled: the data input at 0, at 1 and at mid-rail (its driver's domain collapsed)
+    # isolation enabled: the data input at 0, at 1 and at mid-rail (its driver's domain collapsed),
+    # and swept from the mid-rail state
     if {[dict size [dict get $c isolation]]} {
         set en [dict get $c isolation enable]
-        set active [dict get $c isolation active]
-        set expect {}
-        foreach o [dict get $c outputs] { dict set expect $o [dict get $c isolation level] }
+        set data [lsearch -all -inline -not -exact [dict get $c inputs] $en]
+        if {[llength $data] != 1} { error "pils: [dict get $c name]: the enabled isolation states sweep one data input; the cell has [llength $data]" }
         foreach {label share} {0 0.0 1 1.0 mid-rail 0.5} {
-            set inputs {}
-            set data {}
-            foreach pin [dict get $c inputs] {
-                lassign [pils::cell::swing $c $corner $pin] lo hi
-                if {$pin eq $en} {
-                    dict set inputs $pin [expr {$active ? $hi : $lo}]
-                } else {
-                    dict set inputs $pin [expr {$lo + $share * ($hi - $lo)}]
-                    lappend data $pin
-                }
-            }
-            lappend out [dict create name "$en=$active, [join $data ,] at $label" kind off \
-                rails $rails inputs $inputs expect $expect held {}]
+            lappend out [isolation_state $c $corner $share $label [expr {$label eq "mid-rail"}]]
         }
     }
     return $out
+}
+
+# isolation_state C CORNER SHARE LABEL SWEEP -> the state with the enable active and the data input
+# at SHARE of its swing, named "EN=ACTIVE, PIN at LABEL"; with SWEEP the loop also sweeps the input.
+proc pils::leakage::isolation_state {c corner share label {sweep 0}} {
+    set en [dict get $c isolation enable]
+    set active [dict get $c isolation active]
+    set expect {}
+    foreach o [dict get $c outputs] { dict set expect $o [dict get $c isolation level] }
+    set inputs {}
+    set data {}
+    foreach pin [dict get $c inputs] {
+        lassign [pils::cell::swing $c $corner $pin] lo hi
+        if {$pin eq $en} {
+            dict set inputs $pin [expr {$active ? $hi : $lo}]
+        } else {
+            dict set inputs $pin [expr {$lo + $share * ($hi - $lo)}]
+            lappend data $pin
+        }
+    }
+    return [dict create name "$en=$active, [join $data ,] at $label" kind off rails [pils::cell::rails $c $corner] \
+        inputs $inputs expect $expect held {} sweep [expr {$sweep ? [dict create input [lindex $data 0]] : {}}]]
 }
 
 proc pils::leakage::Levels {c corner st} {
@@ -311,20 +342,7 @@ proc pils::leakage::HeldTests {c corner s inst setAlters results} {
     }
     if {[llength $swept] != 1} { error "pils: [dict get $c name]: a held state sweeps one input on $src; the cell has [llength $swept]" }
     set input [lindex $swept 0]
-    set vectors [list "let sw_in = v([Net $inst $input])"]
-    set prints [list "  let t_in = sw_in\[sk\]" "  echo \"sweep_input_\$&sk = \$&t_in\" >> $results"]
-    set k 0
-    foreach port [dict keys [dict get $c pg]] {
-        lappend vectors "let sw_p$k = i([Src $inst $port])"
-        lappend prints "  let t_p$k = sw_p$k\[sk\]" "  echo \"sweep_current_${port}_\$&sk = \$&t_p$k\" >> $results"
-        incr k
-    }
-    set k 0
-    foreach o [dict get $c outputs] {
-        lappend vectors "let sw_o$k = v([Net $inst $o])"
-        lappend prints "  let t_o$k = sw_o$k\[sk\]" "  echo \"sweep_level_${o}_\$&sk = \$&t_o$k\" >> $results"
-        incr k
-    }
+    lassign [SweepLines $c $inst $input $results] vectors prints
 
     # settling, read each decade from 1 us
     set stop [expr {[pils::corner::limit held_settle_stop] * [dict get $u time]}]
@@ -362,6 +380,37 @@ proc pils::leakage::HeldTests {c corner s inst setAlters results} {
         SETTLE_POINTS [format %d [pils::corner::limit held_settle_points]] \
         SETTLE_STEP [pils::deck::num [expr {$stop / 50}]] SETTLE_PRINTS [join $settle \n]]]
     return [list $text $input $times]
+}
+
+# SweepLines C INST INPUT RESULTS -> {VECTORS PRINTS}: the lines that keep the DC sweep of INPUT on
+# INST (its level, each rail's current, each output's level) and print each point.
+proc pils::leakage::SweepLines {c inst input results} {
+    set vectors [list "let sw_in = v([Net $inst $input])"]
+    set prints [list "  let t_in = sw_in\[sk\]" "  echo \"sweep_input_\$&sk = \$&t_in\" >> $results"]
+    set k 0
+    foreach port [dict keys [dict get $c pg]] {
+        lappend vectors "let sw_p$k = i([Src $inst $port])"
+        lappend prints "  let t_p$k = sw_p$k\[sk\]" "  echo \"sweep_current_${port}_\$&sk = \$&t_p$k\" >> $results"
+        incr k
+    }
+    set k 0
+    foreach o [dict get $c outputs] {
+        lappend vectors "let sw_o$k = v([Net $inst $o])"
+        lappend prints "  let t_o$k = sw_o$k\[sk\]" "  echo \"sweep_level_${o}_\$&sk = \$&t_o$k\" >> $results"
+        incr k
+    }
+    return [list $vectors $prints]
+}
+
+# DataSweep C CORNER STATE RESULTS -> the text of leakage_sweep.sp for an isolation state whose data
+# input is swept, on xdut.
+proc pils::leakage::DataSweep {c corner s results} {
+    set input [dict get $s sweep input]
+    lassign [pils::cell::swing $c $corner $input] lo hi
+    lassign [SweepLines $c xdut $input $results] vectors prints
+    return [pils::deck::fill leakage_sweep.sp [dict create INPUT $input ENABLE [dict get $c isolation enable] \
+        BOTTOM [pils::deck::num $lo] TOP [pils::deck::num $hi] STEP [pils::corner::limit held_sweep_step] \
+        INPUT_SOURCE [Src xdut $input] SWEEP_VECTORS [join $vectors \n] SWEEP_PRINTS [join $prints \n]]]
 }
 
 # The set transient: the ramp (floor_slew) and the time to settle after it (1.5 x delay_limit, as
@@ -449,6 +498,10 @@ proc pils::leakage::deck {c corner temperatures states mode {results results.txt
                     lappend blocks [pils::deck::fill leakage_op.sp [dict create STATE $n WHAT [dict get $s name] \
                         ALTERS [join [Alters xdut $finalValues] \n] PRINTS $prints RESULTS $results]]
                 }
+                if {[dict exists $s sweep] && [dict size [dict get $s sweep]]} {
+                    lappend blocks [DataSweep $c $corner $s $results]
+                    incr transients
+                }
             } else {
                 set inst $nodesetInst
                 if {$isHeld} {
@@ -481,7 +534,7 @@ proc pils::leakage::deck {c corner temperatures states mode {results results.txt
                         dict set from $pin [expr {$v < ($lo + $hi) / 2.0 ? $hi : $lo}]
                     }
                     set setAlters [Ramps $inst $from $finalValues $t0 $t1]
-                    set analysis [Tran $end]
+                    set analysis "option abstol=1e-15\n[Tran $end]"
                     lassign [Nodeset $c $inst $results $end] setLines nsPrints
                     incr transients
                 }
@@ -498,7 +551,7 @@ proc pils::leakage::deck {c corner temperatures states mode {results results.txt
                 }
                 lappend blocks [pils::deck::fill leakage_nodeset.sp [dict create STATE $n WHAT [dict get $s name] FROM_LAST $fromLast \
                     ROUTE $route INSTANCE $inst SET_ALTERS [join $setAlters \n] SET_ANALYSIS $analysis \
-                    SET_VALUES $setLines TEMPERATURE $T ALTERS [join [Alters $inst $finalValues] \n] \
+                    SET_VALUES $setLines TEMPERATURE $T ABSTOL $abstol ALTERS [join [Alters $inst $finalValues] \n] \
                     NODESET_PRINTS $nsPrints PRINTS [Prints $c $inst $results $devices [expr {$inst eq "xheld" ? $stage : {}}]] \
                     HELD_TESTS $tests RESULTS $results]]
             }
@@ -509,6 +562,9 @@ proc pils::leakage::deck {c corner temperatures states mode {results results.txt
                 dict set p input $input
                 dict set p settle_times $times
                 dict set p stage $stage
+            }
+            if {$mode eq "loop" && [dict exists $s sweep] && [dict size [dict get $s sweep]]} {
+                dict set p sweep [dict get $s sweep input]
             }
             lappend plan $p
             incr n
@@ -767,6 +823,25 @@ proc pils::leakage::sweep_figures {sweep c rails held} {
     return [dict create points [llength $points] peaks $peaks flip $flip held0 $held0]
 }
 
+# peak_test SWEEP MID -> {} or the reason a data sweep fails: each rail's peak (SWEEP, from
+# sweep_figures) must be at least the state's own .op at the same gmin (MID, {PORT A}), less the
+# direct-run check's share or the solves' resolution. The sweep passes through the state's own level,
+# so a peak under it means the sweep did not follow the .op.
+proc pils::leakage::peak_test {sweep mid} {
+    variable resolution
+    set share [pils::corner::limit leakage_check_share]
+    set reasons {}
+    dict for {port i} $mid {
+        if {![dict exists $sweep peaks $port]} { return "the data sweep gave no peak of $port" }
+        set peak [dict get $sweep peaks $port current]
+        if {abs($peak) < abs($i) - max($share * abs($i), $resolution)} {
+            lappend reasons [format "the data sweep's peak of %s, %.4g pA at %g V, is under the .op's %.4g pA" \
+                $port [expr {$peak * 1e12}] [dict get $sweep peaks $port level] [expr {$i * 1e12}]]
+        }
+    }
+    return [join $reasons "; "]
+}
+
 # settle_figures SETTLE RUN DC LATCH -> dict times currents {PORT {A ...}} levels {PIN {V ...}} latch
 # {K {V ...}} points end settled: the settling transient from the set latch, read each decade up
 # to where it got (RUN: its points and end time). settled is the first read from which every later
@@ -977,6 +1052,16 @@ proc pils::leakage::figures {c corner states plan result where} {
             foreach port $live { dict set last $port [lindex [dict get $series $port] end] }
             dict set row settle [settle_figures [dict get $m settle] [dict get $m run] $last $latch]
         }
+        if {[dict exists $p sweep]} {
+            set sw [sweep_figures [dict get $m sweep] $c $rails [dict get $s expect]]
+            dict set row data_sweep $sw
+            dict set row data_input [dict get $p sweep]
+            set first [lindex $solves 0]
+            dict set row data_mid {}
+            foreach port $live { dict set row data_mid $port [rail_current $first $port] }
+            set r [peak_test $sw [dict get $row data_mid]]
+            if {$r ne ""} { lappend reasons $r }
+        }
         if {[dict get $p second]} {
             dict set row second [second_method $c $s [lindex $solves 0] $off]
         }
@@ -1079,15 +1164,24 @@ proc pils::leakage::body_currents {c m} {
     return $out
 }
 
+# second_error SOURCE DEVICES -> {ERROR PASS}: the devices' sum against the source current, as a share
+# of it; it passes within second_method_share, or within the solves' resolution for a rail that
+# carries next to nothing (clkinvkapwr_2's VPB with Y at KAPWR: 7 aA).
+proc pils::leakage::second_error {src dev} {
+    variable resolution
+    set err [expr {$src == 0 ? ($dev == 0 ? 0.0 : Inf) : abs($dev - $src) / abs($src)}]
+    set pass [expr {abs($dev - $src) <= max([pils::corner::limit second_method_share] * abs($src), $resolution)}]
+    return [list $err $pass]
+}
+
 # Second-method misses of figure rows: {where port source devices error}, error as a share.
 proc pils::leakage::second_misses {rows where} {
-    set share [pils::corner::limit second_method_share]
     set out {}
     foreach r $rows {
         dict for {port v} [dict get $r second] {
             set src [dict get $v source]
-            set err [expr {$src == 0 ? ([dict get $v devices] == 0 ? 0.0 : Inf) : abs([dict get $v devices] - $src) / abs($src)}]
-            if {$err > $share} {
+            lassign [second_error $src [dict get $v devices]] err pass
+            if {!$pass} {
                 lappend out [list "$where, [dict get $r name] at [format %g [dict get $r temperature]] C" $port $src [dict get $v devices] $err]
             }
         }
@@ -1146,25 +1240,17 @@ proc pils::leakage::liberty {path cell} {
     return [dict create header $h leakage $out cell_leakage_power $total]
 }
 
-# check_rows C CORNER LIB ROWS WHERE LOOP -> comparison rows {cell corner flavour state pg_pin
-# written check unit diff bound ratio pass run}: every value of the Liberty file LIB against the
-# check session's figure rows ROWS, and each domain-off value of the loop's rows LOOP (same
-# temperature) against its rerun. Currents in A; cell_leakage_power in leakage_power_unit.
-proc pils::leakage::check_rows {c corner lib rows where {loop {}}} {
+# LibertyRows C CORNER LIB ROWS BYNAME WHERE BASE -> the check_rows of the Liberty file's own values.
+proc pils::leakage::LibertyRows {c corner lib rows byName where base} {
     set share [pils::corner::limit leakage_check_share]
     set u [dict get $corner header units]
     set floor [expr {[pils::corner::limit leakage_check_floor] * [dict get $u current]}]
     set pu [dict get $u leakage_power]
     set cell [dict get $c name]
     set cn [dict get $corner name]
-    set fl [dict get $c flavour]
     set vmap [dict get $lib header voltage_map]
     set libPath [dict get $lib header file]
-    set byName {}
-    foreach r $rows { dict set byName [dict get $r name] $r }
     set out {}
-    set base [dict create cell $cell corner $cn flavour $fl]
-
     set whens {}
     foreach l [dict get $lib leakage] {
         set w [dict get $l when]
@@ -1214,6 +1300,25 @@ proc pils::leakage::check_rows {c corner lib rows where {loop {}}} {
         lappend out [dict merge $whole [dict create check [expr {$sum / $n}]] \
             [compare [dict get $lib cell_leakage_power] [expr {$sum / $n}] $share [expr {$floor * $volts / $pu}]]]
     }
+    return $out
+}
+
+# check_rows C CORNER LIB ROWS WHERE LOOP -> comparison rows {cell corner flavour state pg_pin
+# written check unit diff bound ratio pass run}: every value of the Liberty file LIB against the
+# check session's figure rows ROWS, and each domain-off value and data-sweep peak of the loop's rows
+# LOOP (same temperature) against its rerun. LIB is {} for a part left out of the written library.
+# Currents in A; cell_leakage_power in leakage_power_unit.
+proc pils::leakage::check_rows {c corner lib rows where {loop {}}} {
+    set share [pils::corner::limit leakage_check_share]
+    set u [dict get $corner header units]
+    set floor [expr {[pils::corner::limit leakage_check_floor] * [dict get $u current]}]
+    set cell [dict get $c name]
+    set cn [dict get $corner name]
+    set byName {}
+    foreach r $rows { dict set byName [dict get $r name] $r }
+    set base [dict create cell $cell corner $cn flavour [dict get $c flavour]]
+    set out {}
+    if {[dict size $lib]} { set out [LibertyRows $c $corner $lib $rows $byName $where $base] }
 
     # the domain-off states of the loop
     foreach l $loop {
@@ -1232,6 +1337,26 @@ proc pils::leakage::check_rows {c corner lib rows where {loop {}}} {
             lappend out [dict merge $base [dict create state $name pg_pin $port unit A written $i \
                 check [dict get $r current $port] written_run [dict get $l run] check_run $where] \
                 [compare $i [dict get $r current $port] $share $floor]]
+        }
+    }
+
+    # each rail's data-sweep peak against its level run as a state of its own
+    foreach l $loop {
+        if {![dict exists $l data_sweep] || [dict get $l status] ne "ok"} continue
+        foreach port [dict keys [dict get $l data_mid]] {
+            set peak [dict get $l data_sweep peaks $port]
+            set name [dict get [peak_state $c $corner [dict get $peak level]] name]
+            if {![dict exists $byName $name]} { error "pils: the check of $cell at $cn ran no state $name" }
+            set r [dict get $byName $name]
+            set row [dict merge $base [dict create state $name pg_pin $port unit A written [dict get $peak current] \
+                written_run [dict get $l run] check_run $where]]
+            if {[dict get $r status] ne "ok"} {
+                lappend out [dict merge $row [dict create check 0 diff 0 bound 0 ratio Inf pass 0 \
+                    note "the check did not reach it: [dict get $r reason]"]]
+                continue
+            }
+            lappend out [dict merge $row [dict create check [dict get $r current $port]] \
+                [compare [dict get $peak current] [dict get $r current $port] $share $floor]]
         }
     }
     return $out
@@ -1286,11 +1411,13 @@ proc pils::leakage::sessions {cells corners flavours mode} {
     return $out
 }
 
-# job SESSION MODE -> dict c corner states plan job
+# job SESSION MODE -> dict c corner states plan job. A session's extra states (the check's sweep
+# peaks) follow the cell's own.
 proc pils::leakage::job {session mode} {
     set c [Cell [dict get $session cell] [dict get $session flavour]]
     set corner [pils::models::session_corner [dict get $session corners]]
     set states [states $c $corner]
+    if {[dict exists $session extra]} { lappend states {*}[dict get $session extra] }
     lassign [deck $c $corner [dict get $session temperatures] $states $mode] text plan
     set bench [expr {$mode eq "loop" ? "leakage" : "leakage_check"}]
     set name "$bench/[dict get $session flavour]/[join [dict get $session corners] +]/[dict get $session cell]"
@@ -1313,6 +1440,35 @@ proc pils::leakage::measure {sessions mode workers} {
         lappend out $j
     }
     return $out
+}
+
+# The measured session of a cell, flavour and corner, or {}.
+proc pils::leakage::session_of {measured cell flavour cn} {
+    foreach j $measured {
+        if {[dict get $j c name] eq $cell && [dict get $j c flavour] eq $flavour && $cn in [dict get $j session corners]} { return $j }
+    }
+    return {}
+}
+
+# peak_state C CORNER LEVEL -> the isolation state with the data input at LEVEL (V), where a rail's
+# data sweep peaked; the check runs it as a state of its own.
+proc pils::leakage::peak_state {c corner level} {
+    set level [expr {round($level * 1000) / 1000.0}]
+    lassign [pils::cell::swing $c $corner [lindex [lsearch -all -inline -not -exact [dict get $c inputs] [dict get $c isolation enable]] 0]] lo hi
+    return [isolation_state $c $corner [expr {($level - $lo) / ($hi - $lo)}] "[format %g $level] V (sweep peak)"]
+}
+
+# peak_states C CORNER LOOP -> one peak_state per distinct level at which a live rail's data sweep
+# peaked in the loop's rows LOOP (one temperature).
+proc pils::leakage::peak_states {c corner loop} {
+    set levels {}
+    foreach r $loop {
+        if {![dict exists $r data_sweep] || [dict get $r status] ne "ok"} continue
+        foreach port [dict keys [dict get $r data_mid]] {
+            lappend levels [expr {round([dict get $r data_sweep peaks $port level] * 1000) / 1000.0}]
+        }
+    }
+    return [lmap level [lsort -real -unique $levels] { peak_state $c $corner $level }]
 }
 
 # The rows of a measured session at one temperature.
@@ -1537,128 +1693,146 @@ proc pils::leakage::report {measured libs check second command stats} {
 
     # ---- source domain off
     lappend L "## 1. Source domain off" ""
-    lappend L "With VPWRIN at 0 V and A at 0 V, lpflow_lsbuf_lh_hl_isowell_tap_2 holds X only through its"
-    lappend L "cross-coupled pfet_01v8_hvt latch. Both latch pull-down networks are then off, so the node set low"
-    lappend L "does not sit at 0 V but where the off nfets' subthreshold current balances the off pfet's GIDL. That"
-    lappend L "node drives the gate of the next inverter, whose nfet it half opens against the pfet: this is the"
-    lappend L "largest domain-off current of the cell."
-    lappend L ""
-    lappend L "Each held state is set by a transient with the input rail on, which then takes VPWRIN and A to 0 V."
-    lappend L "The transient's end values become the \`.nodeset\` of the \`.op\`. A held state stands when, at every"
-    lappend L "gmin of the series, X is within $share x VPWR of its rail and the latch node set high stays above the"
-    lappend L "one set low by at least $share x VPWR, and when it is stable in time: a transient from the \`.op\` puts"
-    lappend L "[format %g [expr {$kickA * $kickT * 1e15}]] fC into the low node ([format %g [expr {$kickA * 1e12}]] pA for [format %g [expr {$kickT * 1e6}]] µs), runs [format %g [expr {$watch * 1e3}]] ms, and the node must be lower at"
-    lappend L "the end than at its peak while the other latch node stays within $share x VPWR of its \`.op\` value."
-    lappend L "A \`.nodeset\` moved by ±50 mV is no such test: Newton converges to the nearby metastable point as"
-    lappend L "well. A state that fails any of these is listed in section 7 and has no figure."
-    lappend L ""
     set held [all_rows $measured {expr {[dict exists $r sweep]}}]
-    set points [format %d [pils::corner::limit held_settle_points]]
-    lappend L "Table 1.1 gives every held state that stands: X, the latch node set low, the drain current of the"
-    lappend L "inverter that this node drives (0 where it drives none), each rail's current with its gmin share"
-    lappend L "at [lindex $gmins 0] S in parentheses, and how long the state takes to settle. That is read from a"
-    lappend L "transient from the set latch at gmin [lindex $gmins end] S, each decade from 1 µs to [format %g $stop] s (stopped after"
-    lappend L "$points time points): the first read from which every rail stays within [expr {100 * [pils::corner::limit leakage_check_share]}]% of the \`.op\` at the same"
-    lappend L "gmin. The kick column gives the low node at the \`.op\`, at its peak and at the end of the"
-    lappend L "time-domain test. Run: $run."
-    lappend L ""
-    set standing [llength [lsearch -all -index 1 -exact [lmap jr $held { list x [dict get [lindex $jr 1] status] }] ok]]
-    lappend L "Of the [llength $held] held states run, $standing stand. The others have no value and are in Table 1.3."
-    lappend L ""
-    set pins [dict keys [dict get [lindex [lindex $held 0] 0] c pg]]
-    set cols [concat {flavour process VPWR "input rail" °C state "X V" "low node V" "stage pA"} \
-        [lmap p $pins { string cat $p " pA" }] [list "total $unit" "settled by" "kick V"]]
-    lappend L "Table 1.1: held states of lpflow_lsbuf_lh_hl_isowell_tap_2." "" "| [join $cols { | }] |" "|[string repeat ---| [llength $cols]]"
-    set limited {}
-    foreach jr $held {
-        lassign $jr j r
-        if {[dict get $r status] eq "limited"} { lappend limited $jr }
-        if {[dict get $r status] ne "ok"} continue
-        set c [dict get $j c]
-        set lowName [regsub {#$} [lindex [dict get $c latch] [dict get $r low]] {}]
-        set row [concat [where_cells $j $r] [list [dict get $r name]]]
-        lappend row [format %.3g [dict get $r level [lindex [dict get $c outputs] 0]]] [format "%.4g (%s)" [lindex [dict get $r latch] [dict get $r low]] $lowName] \
-            [if {[dict get $r stage] eq ""} { string cat 0 } else { pa [dict get $r stage] }]
-        foreach p $pins { lappend row [cell_pa $r $p] }
-        set tot [pw [total [dict get $r power]]]
-        if {[extrapolated [dict get $r temperature]]} { set tot "$tot (extrapolated)" }
-        set k [dict get $r kick]
-        lappend row $tot [settled_text [dict get $r settle]] \
-            [format "%.4g, %.4g, %.4g" [lindex [dict get $r latch] [dict get $r low]] [dict get $k peak] [dict get $k end]]
-        lappend L "| [join $row { | }] |"
-    }
-    lappend L ""
-
-    lappend L "A dead driver in the off domain may leave A anywhere, and A drives the latch nfets on the VPWR side."
-    lappend L "Table 1.2 sweeps A from 0 V to VPWR in $step V steps from each held state that stands, by DC"
-    lappend L "continuation from the held \`.op\`: per rail the largest current and the A level where it occurs, and"
-    lappend L "the first A level at which X is no longer within $share x VPWR of its held rail. Run: $run."
-    lappend L ""
-    set live [lsearch -all -inline -not -exact $pins VPWRIN]
-    set cols [concat {flavour process VPWR "input rail" °C state} [lmap p $live { string cat "peak " $p " pA at A" }] {"X leaves at A"}]
-    lappend L "Table 1.2: A swept from each held state of lpflow_lsbuf_lh_hl_isowell_tap_2." "" "| [join $cols { | }] |" "|[string repeat ---| [llength $cols]]"
-    foreach jr $held {
-        lassign $jr j r
-        if {[dict get $r status] ne "ok"} continue
-        set row [concat [where_cells $j $r] [list [dict get $r name]]]
-        set sw [dict get $r sweep]
-        foreach p $live {
-            lappend row [format "%s at %g V" [pa [dict get $sw peaks $p current]] [dict get $sw peaks $p level]]
-        }
-        if {[dict get $sw flip] eq ""} {
-            lappend row "held to [format %g [dict get $r rails VPWR]] V"
-        } else {
-            lappend row "[format %g [dict get $sw flip]] V"
-        }
-        lappend L "| [join $row { | }] |"
-    }
-    lappend L ""
-
-    lappend L "Table 1.3 gives the held states that have no value: gmin-limited (section 2) or failing a rule"
-    lappend L "above (the reason is in section 7). For each it gives the low latch node, X and VPWR's current at"
-    lappend L "the three gmin, and the transient from the set latch at 1 ms, 1 s and 1,000 s (gmin [lindex $gmins end] S), so"
-    lappend L "that the reader sees how long the DC figure takes to be reached. Run: $run."
-    lappend L ""
-    set without {}
-    foreach jr $held {
-        if {[dict get [lindex $jr 1] status] ne "ok"} { lappend without $jr }
-    }
-    if {![llength $without]} {
-        lappend L "Every held state stood and gave a value." ""
+    if {![llength $held]} {
+        lappend L "No level shifter was run, so no state is held by a latch." ""
     } else {
-        set g [join [lmap v $gmins { format %g $v }] ", "]
-        set cols [list flavour process VPWR "input rail" °C state "no value" "low node V at $g S" "X V at $g S" \
-            "VPWR pA at $g S" "VPWR pA at 1 ms, 1 s, 1,000 s" "X V at 1 ms, 1 s, 1,000 s" "settled by"]
-        lappend L "Table 1.3: held states without a value." "" "| [join $cols { | }] |" "|[string repeat ---| [llength $cols]]"
-        foreach jr $without {
+        lappend L "With VPWRIN at 0 V and A at 0 V, lpflow_lsbuf_lh_hl_isowell_tap_2 holds X only through its"
+        lappend L "cross-coupled pfet_01v8_hvt latch. Both latch pull-down networks are then off, so the node set low"
+        lappend L "does not sit at 0 V but where the off nfets' subthreshold current balances the off pfet's GIDL. That"
+        lappend L "node drives the gate of the next inverter, whose nfet it half opens against the pfet: this is the"
+        lappend L "largest domain-off current of the cell."
+        lappend L ""
+        lappend L "Each held state is set by a transient with the input rail on, which then takes VPWRIN and A to 0 V."
+        lappend L "The transient's end values become the \`.nodeset\` of the \`.op\`. A held state stands when, at every"
+        lappend L "gmin of the series, X is within $share x VPWR of its rail and the latch node set high stays above the"
+        lappend L "one set low by at least $share x VPWR, and when it is stable in time: a transient from the \`.op\` puts"
+        lappend L "[format %g [expr {$kickA * $kickT * 1e15}]] fC into the low node ([format %g [expr {$kickA * 1e12}]] pA for [format %g [expr {$kickT * 1e6}]] µs), runs [format %g [expr {$watch * 1e3}]] ms, and the node must be lower at"
+        lappend L "the end than at its peak while the other latch node stays within $share x VPWR of its \`.op\` value."
+        lappend L "A \`.nodeset\` moved by ±50 mV is no such test: Newton converges to the nearby metastable point as"
+        lappend L "well. A state that fails any of these is listed in section 7 and has no figure."
+        lappend L ""
+        set points [format %d [pils::corner::limit held_settle_points]]
+        lappend L "Table 1.1 gives every held state that stands: X, the latch node set low, the drain current of the"
+        lappend L "inverter that this node drives (0 where it drives none), each rail's current with its gmin share"
+        lappend L "at [lindex $gmins 0] S in parentheses, and how long the state takes to settle. That is read from a"
+        lappend L "transient from the set latch at gmin [lindex $gmins end] S, each decade from 1 µs to [format %g $stop] s (stopped after"
+        lappend L "$points time points): the first read from which every rail stays within [expr {100 * [pils::corner::limit leakage_check_share]}]% of the \`.op\` at the same"
+        lappend L "gmin. The kick column gives the low node at the \`.op\`, at its peak and at the end of the"
+        lappend L "time-domain test. Run: $run."
+        lappend L ""
+        set standing [llength [lsearch -all -index 1 -exact [lmap jr $held { list x [dict get [lindex $jr 1] status] }] ok]]
+        lappend L "Of the [llength $held] held states run, $standing stand. The others have no value and are in Table 1.3."
+        lappend L ""
+        set pins [dict keys [dict get [lindex [lindex $held 0] 0] c pg]]
+        set cols [concat {flavour process VPWR "input rail" °C state "X V" "low node V" "stage pA"} \
+            [lmap p $pins { string cat $p " pA" }] [list "total $unit" "settled by" "kick V"]]
+        lappend L "Table 1.1: held states of lpflow_lsbuf_lh_hl_isowell_tap_2." "" "| [join $cols { | }] |" "|[string repeat ---| [llength $cols]]"
+        set limited {}
+        foreach jr $held {
             lassign $jr j r
-            set st [dict get $r settle]
-            set row [concat [where_cells $j $r] [list [dict get $r name] [expr {[dict get $r status] eq "limited" ? "gmin-limited" : "fails a rule"}]]]
-            lappend row [join [lmap v [dict get $r lows] { format %.4g $v }] ", "] [join [lmap v [dict get $r xs] { format %.3g $v }] ", "] \
-                [join [lmap i [dict get $r series VPWR] { pa $i }] ", "]
-            set is {}
-            set xs {}
-            foreach t {1e-3 1 1e3} {
-                set k [lsearch -exact -real [dict get $st times] $t]
-                if {$k < 0} {
-                    lappend is —
-                    lappend xs —
-                } else {
-                    lappend is [pa [lindex [dict get $st currents VPWR] $k]]
-                    lappend xs [format %.3g [lindex [dict get $st levels X] $k]]
-                }
-            }
-            lappend row [join $is ", "] [join $xs ", "] [settled_text $st]
+            if {[dict get $r status] eq "limited"} { lappend limited $jr }
+            if {[dict get $r status] ne "ok"} continue
+            set c [dict get $j c]
+            set lowName [regsub {#$} [lindex [dict get $c latch] [dict get $r low]] {}]
+            set row [concat [where_cells $j $r] [list [dict get $r name]]]
+            lappend row [format %.3g [dict get $r level [lindex [dict get $c outputs] 0]]] [format "%.4g (%s)" [lindex [dict get $r latch] [dict get $r low]] $lowName] \
+                [if {[dict get $r stage] eq ""} { string cat 0 } else { pa [dict get $r stage] }]
+            foreach p $pins { lappend row [cell_pa $r $p] }
+            set tot [pw [total [dict get $r power]]]
+            if {[extrapolated [dict get $r temperature]]} { set tot "$tot (extrapolated)" }
+            set k [dict get $r kick]
+            lappend row $tot [settled_text [dict get $r settle]] \
+                [format "%.4g, %.4g, %.4g" [lindex [dict get $r latch] [dict get $r low]] [dict get $k peak] [dict get $k end]]
             lappend L "| [join $row { | }] |"
         }
         lappend L ""
+
+        lappend L "A dead driver in the off domain may leave A anywhere, and A drives the latch nfets on the VPWR side."
+        lappend L "Table 1.2 sweeps A from 0 V to VPWR in $step V steps from each held state that stands, by DC"
+        lappend L "continuation from the held \`.op\`: per rail the largest current and the A level where it occurs, and"
+        lappend L "the first A level at which X is no longer within $share x VPWR of its held rail. Run: $run."
+        lappend L ""
+        set live [lsearch -all -inline -not -exact $pins VPWRIN]
+        set cols [concat {flavour process VPWR "input rail" °C state} [lmap p $live { string cat "peak " $p " pA at A" }] {"X leaves at A"}]
+        lappend L "Table 1.2: A swept from each held state of lpflow_lsbuf_lh_hl_isowell_tap_2." "" "| [join $cols { | }] |" "|[string repeat ---| [llength $cols]]"
+        foreach jr $held {
+            lassign $jr j r
+            if {[dict get $r status] ne "ok"} continue
+            set row [concat [where_cells $j $r] [list [dict get $r name]]]
+            set sw [dict get $r sweep]
+            foreach p $live {
+                lappend row [format "%s at %g V" [pa [dict get $sw peaks $p current]] [dict get $sw peaks $p level]]
+            }
+            if {[dict get $sw flip] eq ""} {
+                lappend row "held to [format %g [dict get $r rails VPWR]] V"
+            } else {
+                lappend row "[format %g [dict get $sw flip]] V"
+            }
+            lappend L "| [join $row { | }] |"
+        }
+        lappend L ""
+
+        lappend L "Table 1.3 gives the held states that have no value: gmin-limited (section 2) or failing a rule"
+        lappend L "above (the reason is in section 7). For each it gives the low latch node, X and VPWR's current at"
+        lappend L "the three gmin, and the transient from the set latch at 1 ms, 1 s and 1,000 s (gmin [lindex $gmins end] S), so"
+        lappend L "that the reader sees how long the DC figure takes to be reached. Run: $run."
+        lappend L ""
+        set without {}
+        foreach jr $held {
+            if {[dict get [lindex $jr 1] status] ne "ok"} { lappend without $jr }
+        }
+        if {![llength $without]} {
+            lappend L "Every held state stood and gave a value." ""
+        } else {
+            set g [join [lmap v $gmins { format %g $v }] ", "]
+            set cols [list flavour process VPWR "input rail" °C state "no value" "low node V at $g S" "X V at $g S" \
+                "VPWR pA at $g S" "VPWR pA at 1 ms, 1 s, 1,000 s" "X V at 1 ms, 1 s, 1,000 s" "settled by"]
+            lappend L "Table 1.3: held states without a value." "" "| [join $cols { | }] |" "|[string repeat ---| [llength $cols]]"
+            foreach jr $without {
+                lassign $jr j r
+                set st [dict get $r settle]
+                set row [concat [where_cells $j $r] [list [dict get $r name] [expr {[dict get $r status] eq "limited" ? "gmin-limited" : "fails a rule"}]]]
+                lappend row [join [lmap v [dict get $r lows] { format %.4g $v }] ", "] [join [lmap v [dict get $r xs] { format %.3g $v }] ", "] \
+                    [join [lmap i [dict get $r series VPWR] { pa $i }] ", "]
+                set is {}
+                set xs {}
+                foreach t {1e-3 1 1e3} {
+                    set k [lsearch -exact -real [dict get $st times] $t]
+                    if {$k < 0} {
+                        lappend is —
+                        lappend xs —
+                    } else {
+                        lappend is [pa [lindex [dict get $st currents VPWR] $k]]
+                        lappend xs [format %.3g [lindex [dict get $st levels X] $k]]
+                    }
+                }
+                lappend row [join $is ", "] [join $xs ", "] [settled_text $st]
+                lappend L "| [join $row { | }] |"
+            }
+            lappend L ""
+        }
     }
 
-    lappend L "Table 1.4 gives lpflow_inputiso1p_1 with SLEEP active and A at 0, at 1 and at mid-rail (a driver whose"
-    lappend L "domain has collapsed), per pg_pin with its gmin share. VPWR off with KAPWR on (lpflow_clkinvkapwr_2)"
-    lappend L "and the held Q of lpflow_inputisolatch_1 come with those cells and are not measured here. Run: $run."
+    lappend L "Table 1.4 gives the other domain-off states per pg_pin, with each current's gmin share. An isolation"
+    lappend L "cell is run with its enable active and the data input at 0, at 1 and at mid-rail (a driver whose"
+    lappend L "domain has collapsed). An always_on cell is run with every primary_power rail at 0 V and its"
+    lappend L "backup_power rail on, at each input state, and its output must still follow its function. In"
+    lappend L "lpflow_clkinvkapwr_2 that rail is VPWR, which reaches no device, and Y = !A is held on KAPWR. The held"
+    lappend L "Q of lpflow_inputisolatch_1 comes with that cell and is not measured here. Run: $run."
     lappend L ""
     lappend L {*}[StateTable $measured $unit off 0 {expr {![dict exists $r sweep]}} 1.4]
+
+    lappend L "An input stage ahead of the gating draws a crowbar current while the data input sits between the"
+    lappend L "rails, and its peak need not lie at mid-rail. Table 1.5 sweeps each isolation cell's data input from"
+    lappend L "0 V to VPWR in $step V steps with the enable active, by DC continuation at gmin [lindex $gmins 0] S in the"
+    lappend L "session of the states above. Per rail it gives the largest current and the input level where it"
+    lappend L "occurs, then the mid-rail \`.op\` at the same gmin in parentheses. The last column says whether the"
+    lappend L "output stayed within $share x VPWR of its clamp level at every step. A peak under the mid-rail"
+    lappend L "\`.op\` by more than [expr {100 * [pils::corner::limit leakage_check_share]}]% fails that state, and section 9 runs each peak again as a state of its own."
+    lappend L "Run: $run."
+    lappend L ""
+    lappend L {*}[SweepTable $measured 1.5]
 
     # ---- gmin
     lappend L "## 2. gmin" ""
@@ -1746,34 +1920,73 @@ proc pils::leakage::report {measured libs check second command stats} {
 
     # ---- what OpenSTA counts
     lappend L "## 5. What OpenSTA counts" ""
-    lappend L "OpenSTA's report_power counts a leakage_power group only when its related_pg_pin is a primary_power"
-    lappend L "pg_pin, so the n-well (VPB) and any backup_power group are left out. Table 5 gives, per written"
-    lappend L "Liberty file, cell_leakage_power (the mean over the \`when\` states of all pg_pins), the part on"
-    lappend L "primary_power pg_pins, its share, and OpenSTA's own figure from \`report_power\` on that file with every"
-    lappend L "input at duty 0.5. The per-pin figures stay as measured. Run: $run, and sta [exec sta -version]."
+    lappend L "OpenSTA's report_power takes, for each \`when\` state, the leakage_power groups whose related_pg_pin"
+    lappend L "is a primary_power pg_pin, so the n-well (VPB) and any backup_power group are left out. A state whose"
+    lappend L "primary_power groups are zero or negative does not count as covered, and with input activity"
+    lappend L "(duty) rather than case analysis OpenSTA fills that state's share of the time with"
+    lappend L "cell_leakage_power, which is the mean over the \`when\` states of all pg_pins. Table 5 gives, per"
+    lappend L "written Liberty file, cell_leakage_power, the part on primary_power pg_pins, OpenSTA's own figure"
+    lappend L "from \`report_power\` on that file with every input at duty 0.5 and its share of cell_leakage_power,"
+    lappend L "and the states that OpenSTA fills. The per-pin figures stay as measured. Run: $run, and"
+    lappend L "sta [exec sta -version]."
     lappend L ""
-    lappend L "| cell | flavour | corner | cell_leakage_power $unit | primary_power part $unit | share | OpenSTA $unit | left out |"
-    lappend L "|---|---|---|---|---|---|---|---|"
+    lappend L "| cell | flavour | corner | cell_leakage_power $unit | primary_power part $unit | OpenSTA $unit | OpenSTA share | filled with cell_leakage_power | other pg_pins |"
+    lappend L "|---|---|---|---|---|---|---|---|---|"
+    set backup {}
+    set backupCell {}
     foreach l $libs {
         set c [dict get $l c]
         set all 0.0
         set prim 0.0
+        set covered {}
         foreach e [dict get $l lib leakage] {
             set all [expr {$all + [dict get $e value]}]
-            if {[dict get $c pg [dict get $e pg_pin]] eq "primary_power"} { set prim [expr {$prim + [dict get $e value]}] }
+            if {[dict get $c pg [dict get $e pg_pin]] eq "primary_power"} {
+                set prim [expr {$prim + [dict get $e value]}]
+                if {[dict get $e value] > 0} { lappend covered [dict get $e when] }
+            }
         }
         set nStates [llength [dict get $c states]]
         set all [expr {$all / $nStates}]
         set prim [expr {$prim / $nStates}]
+        set sta [expr {[lindex [dict get $l sta] 0] / $pu}]
+        set filled [lmap st [dict get $c states] {
+            set w [pils::cell::when_text $st]
+            if {$w in $covered} continue
+            set w
+        }]
         set left [lsort -unique [lmap e [dict get $l lib leakage] {
             if {[dict get $c pg [dict get $e pg_pin]] eq "primary_power"} continue
             dict get $e pg_pin
         }]]
-        lappend L [format "| %s | %s | %s | %s | %s | %.1f%% | %s | %s |" [short [dict get $c name]] [dict get $c flavour] \
-            [dict get $l corner] [pw $all] [pw $prim] [expr {100.0 * $prim / $all}] \
-            [pw [expr {[lindex [dict get $l sta] 0] / $pu}]] [join $left ", "]]
+        lappend L [format "| %s | %s | %s | %s | %s | %s | %.1f%% | %s | %s |" [short [dict get $c name]] [dict get $c flavour] \
+            [dict get $l corner] [pw $all] [pw $prim] [pw $sta] [expr {100.0 * $sta / $all}] \
+            [expr {[llength $filled] ? [join $filled ", "] : "none"}] [join $left ", "]]
+        if {"backup_power" in [dict values [dict get $c pg]]} {
+            dict set backupCell [dict get $c name] $c
+            dict lappend backup [dict get $c name] [expr {$sta / $all}]
+        }
     }
     lappend L ""
+
+    # cells whose own supply is backup_power
+    dict for {cell shares} $backup {
+        set c [dict get $backupCell $cell]
+        set primary [lmap {port type} [dict get $c pg] { if {$type ne "primary_power"} continue; set port }]
+        set kept [lmap {port type} [dict get $c pg] { if {$type ne "backup_power"} continue; set port }]
+        set dead [lmap port $primary { if {![dict exists $c no_device $port]} continue; set port }]
+        set text "[short $cell] is powered from [join $kept {, }] (backup_power)"
+        if {[llength $dead] && [llength $dead] == [llength $primary]} {
+            append text ", and its only primary_power pg_pin, [join $dead {, }], reaches no device, so its groups are 0 in every state"
+        }
+        set low [format %.3g [expr {100 * [tcl::mathfunc::min {*}$shares]}]]
+        set high [format %.3g [expr {100 * [tcl::mathfunc::max {*}$shares]}]]
+        lappend L "$text. At duty 0.5 OpenSTA reports [expr {$low eq $high ? "$low%" : "$low% to $high%"}] of its cell_leakage_power in every"
+        lappend L "file above, [join $kept {, }] and the n-well included. With its inputs set by case analysis it reports"
+        lappend L "the primary_power groups of that state alone and leaves out [join $kept {, }] (tests/sim/sta_leakage.test,"
+        lappend L "sta-leakage-2.4 and 2.6)."
+        lappend L ""
+    }
 
     # ---- temperature study
     lappend L "## 6. Temperature study" ""
@@ -1810,7 +2023,8 @@ proc pils::leakage::report {measured libs check second command stats} {
     lappend L "At 25 °C most per-rail currents are under the direct-run check's 10 pA floor, so that check cannot see"
     lappend L "a swapped rail or a factor of 2. At [lindex $secondMethod 1] °C on the [lindex $secondMethod 0] models each rail's source current"
     lappend L "is compared with the sum of the currents that ngspice's BSIM4 devices report at their terminals on"
-    lappend L "that rail, from the same \`.op\` at gmin [lindex $gmins 0] S; the bound is [expr {100 * [pils::corner::limit second_method_share]}]%. A rail that the state takes to 0 V is"
+    lappend L "that rail, from the same \`.op\` at gmin [lindex $gmins 0] S; the bound is [expr {100 * [pils::corner::limit second_method_share]}]%, or [format %g $resolution] A (the solves'"
+    lappend L "resolution, section 2) for a rail that carries next to nothing. A rail that the state takes to 0 V is"
     lappend L "left out. Table 8 gives every comparison. Run: $run."
     lappend L ""
     lappend L "| cell | flavour | state | rail | source pA | devices pA | error | result |" "|---|---|---|---|---|---|---|---|"
@@ -1820,10 +2034,10 @@ proc pils::leakage::report {measured libs check second command stats} {
         foreach r [dict get $j rows] {
             dict for {port v} [dict get $r second] {
                 set src [dict get $v source]
-                set err [expr {$src == 0 ? 0.0 : abs([dict get $v devices] - $src) / abs($src)}]
+                lassign [second_error $src [dict get $v devices]] err pass
                 lappend L [format "| %s | %s | %s | %s | %s | %s | %.2g%% | %s |" [short [dict get $c name]] [dict get $c flavour] \
                     [dict get $r name] $port [pa $src] [pa [dict get $v devices]] [expr {100 * $err}] \
-                    [expr {$err <= [pils::corner::limit second_method_share] ? "pass" : "MISS"}]]
+                    [expr {$pass ? "pass" : "MISS"}]]
                 incr n
             }
         }
@@ -1837,12 +2051,19 @@ proc pils::leakage::report {measured libs check second command stats} {
     } else {
         set cshare [pils::corner::limit leakage_check_share]
         set floor [expr {[pils::corner::limit leakage_check_floor] * [dict get $header units current] * 1e12}]
-        lappend L "Each value of each written Liberty file, and each domain-off value of section 1 at a written corner, is"
+        lappend L "Each value of each written Liberty file, each domain-off value of section 1 at a written corner and"
+        lappend L "each rail's data-sweep peak (Table 1.5, run as a state with the input at its peak level) is"
         lappend L "run again in a separate session that reaches the state by the other route: a transient from the other"
         lappend L "input levels, whose end values become the \`.nodeset\` of the \`.op\`, where the value came from a plain"
         lappend L "\`.op\`; the \`.op\` of the state that sets the latch, where it came from a transient. The check takes"
         lappend L "each rail to gmin = 0 by the same rule. A value misses beyond [expr {100 * $cshare}]% or [format %g $floor] pA, whichever"
         lappend L "is larger; cell_leakage_power misses beyond [expr {100 * $cshare}]% or that floor at every rail above 0 V at once."
+        set left [expr {[dict exists $stats left] ? [dict get $stats left] : {}}]
+        if {[llength $left]} {
+            lappend L "A part left out of the written library has no Liberty file to check, so only its domain-off"
+            lappend L "values and data-sweep peaks are compared: [join [lmap t $left { lassign $t cell cn fl; string cat "[short $cell] at $cn ($fl)" }] {, }]"
+            lappend L "(signoff/pending gives the reason)."
+        }
         lappend L "Table 9 gives every comparison (currents in pA, cell_leakage_power in $unit). Run: $run."
         lappend L ""
         lappend L "| cell | flavour | corner | state | pg_pin | written | check | difference | bound | result |" "|---|---|---|---|---|---|---|---|---|---|"
@@ -1994,7 +2215,66 @@ proc pils::leakage::StateTable {measured unit kind study test num} {
     return $L
 }
 
+# Tables of the isolation cells' data sweeps, one per cell, numbered NUM.K where there are several.
+proc pils::leakage::SweepTable {measured num} {
+    set L {}
+    set byCell {}
+    foreach jr [all_rows $measured {expr {[dict exists $r data_sweep]}}] {
+        dict lappend byCell [dict get [lindex $jr 0] c name] $jr
+    }
+    set t 1
+    dict for {cell rows} $byCell {
+        set c [dict get [lindex $rows 0 0] c]
+        set input [dict get [lindex $rows 0 1] data_input]
+        set pins [dict keys [dict get [lindex $rows 0 1] data_mid]]
+        set cols [concat {flavour process VPWR °C} [lmap p $pins { string cat "peak " $p " pA at $input (mid-rail)" }] \
+            [list "[join [dict get $c outputs] ,] clamped"]]
+        set label [expr {[dict size $byCell] > 1 ? "$num.$t" : $num}]
+        lappend L "Table $label: [short $cell], [dict get $c isolation enable]=[dict get $c isolation active], $input swept." "" \
+            "| [join $cols { | }] |" "|[string repeat ---| [llength $cols]]"
+        foreach jr $rows {
+            lassign $jr j r
+            set cells [lrange [where_cells $j $r] 0 2]
+            lappend cells [format %g [dict get $r temperature]]
+            if {[dict get $r status] ne "ok"} {
+                lappend L "| [join $cells { | }] | no value (section 7) |"
+                continue
+            }
+            set sw [dict get $r data_sweep]
+            foreach p $pins {
+                lappend cells [format "%s at %g V (%s)" [pa [dict get $sw peaks $p current]] [dict get $sw peaks $p level] \
+                    [pa [dict get $r data_mid $p]]]
+            }
+            set clamp [join [lmap o [dict get $c outputs] { dict get $c isolation level }] ,]
+            if {[dict get $sw flip] eq ""} {
+                lappend cells "at $clamp throughout"
+            } else {
+                lappend cells "leaves $clamp at [format %g [dict get $sw flip]] V"
+            }
+            lappend L "| [join $cells { | }] |"
+        }
+        lappend L ""
+        incr t
+    }
+    if {![llength $L]} { lappend L "No isolation cell was measured." "" }
+    return $L
+}
+
 # ---- command -------------------------------------------------------------------------------------
+
+# left_out_rows PART ROWS -> {PASSED MISSED}: the check rows of a part left out of the library whose
+# file measured in full; its misses are listed, not failed, and a part that misses nothing fails.
+proc pils::leakage::left_out_rows {part rows} {
+    set passed {}
+    set missed {}
+    foreach r $rows {
+        if {[dict get $r pass]} { lappend passed $r } else { lappend missed $r }
+    }
+    if {![llength $missed]} {
+        error "pils: $part is listed as left out, and its written file now passes the check: build it and drop its row"
+    }
+    return [list $passed $missed]
+}
 
 # main leakage ARGS COMMAND: pils leakage ?--check? ?-cells ...? ?-corners ...? ?-flavours ...? ?-jobs N?
 proc pils::leakage::main {cmd arguments command} {
@@ -2005,53 +2285,72 @@ proc pils::leakage::main {cmd arguments command} {
         {cells.arg    "" "cells (default: every cells/*.tcl)"}
         {corners.arg  "" "written corners (default: every corner of spec/corners.tcl)"}
         {flavours.arg "c plain" "netlist flavours"}
+        {omit.arg     "" "CELL/CORNER/FLAVOUR left out of the written library"}
         {jobs.arg     "" "workers (default: cores)"}
     }
     array set o [cmdline::getoptions arguments $opts "pils $cmd ?--check?"]
     if {[llength $arguments]} { error "pils $cmd: words left over: $arguments" }
     if {$o(cells) eq ""} { set o(cells) [pils::models::described] }
     if {$o(corners) eq ""} { set o(corners) [pils::corner::names] }
+    set asked [lmap t [pils::models::triples $o(cells) $o(corners) $o(flavours)] { join $t / }]
+    foreach t $o(omit) {
+        if {$t ni $asked} { error "pils $cmd: $t is listed as left out, and no such cell, corner and flavour is asked for" }
+    }
     set before $pils::run::stats
 
     set measured [measure [sessions $o(cells) $o(corners) $o(flavours) loop] loop $o(jobs)]
     set second {}
     foreach j $measured { lappend second {*}[second_misses [dict get $j rows] [dict get $j run]] }
 
-    # every written Liberty file of the cells, corners and flavours asked for
+    # every written Liberty file of the cells, corners and flavours asked for; a part left out of
+    # the library has none, and the check still compares its domain-off states
     set libs {}
-    foreach cell $o(cells) {
-        foreach cn $o(corners) {
-            set corner [pils::corner::get $cn]
-            foreach fl $o(flavours) {
-                if {$fl ni [dict get $corner flavours]} continue
-                set c [Cell $cell $fl]
-                set path [pils::liberty::path $fl $cn $cell]
-                set lib [liberty $path $cell]
-                set sta [sta_leakage $path $c [list {}]]
-                lappend libs [dict create c $c corner $cn path $path lib $lib sta $sta]
-            }
+    set leftOut {}
+    foreach t $asked {
+        lassign [split $t /] cell cn fl
+        set c [Cell $cell $fl]
+        if {$t in $o(omit)} {
+            # a part that measured in full is left out for this check, which must still miss on it
+            set l [dict create c $c corner $cn]
+            set apart [pils::liberty::path $fl $cn $cell [pils::models::omitted_dir]]
+            if {[file exists $apart]} { dict set l lib [liberty $apart $cell] }
+            lappend leftOut $l
+            continue
         }
+        set path [pils::liberty::path $fl $cn $cell]
+        set lib [liberty $path $cell]
+        set sta [sta_leakage $path $c [list {}]]
+        lappend libs [dict create c $c corner $cn path $path lib $lib sta $sta]
     }
 
     set rows {}
+    set listed {}
     if {$check} {
-        set checked [measure [sessions $o(cells) $o(corners) $o(flavours) check] check $o(jobs)]
-        foreach l $libs {
+        # each check session also runs the loop's data-sweep peaks at its temperature
+        set checkSessions {}
+        foreach s [sessions $o(cells) $o(corners) $o(flavours) check] {
+            set c [Cell [dict get $s cell] [dict get $s flavour]]
+            set lj [session_of $measured [dict get $s cell] [dict get $s flavour] [lindex [dict get $s corners] 0]]
+            if {$lj eq ""} { error "pils: no leakage loop ran [dict get $s cell] ([dict get $s flavour]) at [lindex [dict get $s corners] 0]" }
+            set corner [pils::models::session_corner [dict get $s corners]]
+            dict set s extra [peak_states $c $corner [rows_at $lj [dict get $s temperatures]]]
+            lappend checkSessions $s
+        }
+        set checked [measure $checkSessions check $o(jobs)]
+        foreach l [concat $libs $leftOut] {
             set c [dict get $l c]
             set cn [dict get $l corner]
             set corner [pils::corner::get $cn]
             set T [dict get $corner temperature]
-            set cj {}
-            foreach j $checked {
-                if {[dict get $j c name] eq [dict get $c name] && [dict get $j c flavour] eq [dict get $c flavour] &&
-                    $cn in [dict get $j session corners]} { set cj $j }
+            set cj [session_of $checked [dict get $c name] [dict get $c flavour] $cn]
+            set lj [session_of $measured [dict get $c name] [dict get $c flavour] $cn]
+            set lib [expr {[dict exists $l lib] ? [dict get $l lib] : {}}]
+            set partRows [check_rows $c $corner $lib [rows_at $cj $T] [dict get $cj run] [rows_at $lj $T]]
+            if {[lsearch -exact $leftOut $l] >= 0 && $lib ne ""} {
+                lassign [left_out_rows "[dict get $c name]/$cn/[dict get $c flavour]" $partRows] partRows misses
+                lappend listed {*}$misses
             }
-            set lj {}
-            foreach j $measured {
-                if {[dict get $j c name] eq [dict get $c name] && [dict get $j c flavour] eq [dict get $c flavour] &&
-                    $cn in [dict get $j session corners]} { set lj $j }
-            }
-            lappend rows {*}[check_rows $c $corner [dict get $l lib] [rows_at $cj $T] [dict get $cj run] [rows_at $lj $T]]
+            lappend rows {*}$partRows
         }
     }
 
@@ -2072,7 +2371,8 @@ proc pils::leakage::main {cmd arguments command} {
     set unit [unit_name [dict get [lindex $measured 0] corner header]]
     csv $measured [pils::run::build_dir leakage leakage.csv] $unit
     set path [file join $::pils::root reports leakage.md]
-    pils::run::write_file $path [report $measured $libs $rows $second $command [dict create text $text runs $runs]]
+    set left [lmap l $leftOut { list [dict get $l c name] [dict get $l corner] [dict get $l c flavour] }]
+    pils::run::write_file $path [report $measured $libs $rows $second $command [dict create text $text runs $runs left $left]]
     puts "wrote [pils::run::relative $path] and [pils::run::relative [pils::run::build_dir leakage leakage.csv]]"
 
     foreach j $measured {
@@ -2103,6 +2403,11 @@ proc pils::leakage::main {cmd arguments command} {
         puts [format "pils $cmd --check: %d comparisons, %d misses; closest to its bound: %s %s at %s, %s, %s (%.3g of its bound)" \
             [llength $rows] [llength [lsearch -all -index 1 -exact [lmap r $rows { list x [dict get $r pass] }] 0]] \
             [short [dict get $w cell]] [dict get $w flavour] [dict get $w corner] [dict get $w state] [dict get $w pg_pin] [dict get $w ratio]]
+    }
+    foreach r $listed {
+        puts [format "listed miss of a left-out part: %s at %s (%s), %s, %s: written %.4g, check %.4g%s" \
+            [dict get $r cell] [dict get $r corner] [dict get $r flavour] [dict get $r state] [dict get $r pg_pin] \
+            [dict get $r written] [dict get $r check] [expr {[dict exists $r note] ? " ([dict get $r note])" : ""}]]
     }
     if {[llength $bad]} { error "pils $cmd: [llength $bad] misses:\n[join $bad \n]" }
 }

@@ -4,7 +4,8 @@
 
 namespace eval pils::liberty {}
 
-proc pils::liberty::num {x} { return [format %.7g $x] }
+# adding 0.0 turns a negative zero (a rail that draws nothing) into 0
+proc pils::liberty::num {x} { return [format %.7g [expr {$x + 0.0}]] }
 
 proc pils::liberty::path {flavour corner cell {out {}}} {
     if {$out eq ""} { set out [file join $::pils::root build lib] }
@@ -105,8 +106,14 @@ proc pils::liberty::write {c corner fig command {out {}}} {
         set enable [dict get $c isolation enable]
         lappend L "    is_isolation_cell : true;"
     }
+    if {[dict exists $c always_on] && [dict get $c always_on]} { lappend L "    always_on : true;" }
+    set noDevice [expr {[dict exists $c no_device] ? [dict get $c no_device] : {}}]
     dict for {port type} [dict get $c pg] {
         if {$type eq "none"} { error "pils: $cell: port $port reaches no device; its pg_type is not known" }
+        if {[dict exists $noDevice $port]} {
+            lappend L "    /* $port reaches no device of the netlist: no channel, gate or body is on it, so it draws"
+            lappend L "       no current. It is kept as a $type pg_pin so that the cell connects where $port is routed. */"
+        }
         lappend L "    pg_pin ($port) \{"
         lappend L "      pg_type : $type;"
         if {$type in {primary_power primary_ground}} {
@@ -126,13 +133,17 @@ proc pils::liberty::write {c corner fig command {out {}}} {
         }
     }
     lappend L "    cell_leakage_power : [num [dict get $fig cell_leakage_power]];"
-    # power_down_function: any power rail off or its ground on
+    # power_down_function: any power rail off or its ground on, unless the description gives it
     set pdf {}
     dict for {port type} [dict get $c pg] {
         if {$type eq "primary_power"} { lappend pdf "!$port" }
     }
     dict for {port type} [dict get $c pg] {
         if {$type eq "primary_ground"} { lappend pdf $port }
+    }
+    set pdf [join $pdf { + }]
+    if {[dict exists $c power_down_function] && [dict get $c power_down_function] ne ""} {
+        set pdf [dict get $c power_down_function]
     }
     foreach pin [dict get $c inputs] {
         set p [dict get $c pins $pin]
@@ -165,7 +176,7 @@ proc pils::liberty::write {c corner fig command {out {}}} {
         lappend L "      function : \"[dict get $p function]\";"
         lappend L "      related_power_pin : [dict get $p related_power_pin];"
         lappend L "      related_ground_pin : [dict get $p related_ground_pin];"
-        lappend L "      power_down_function : \"[join $pdf { + }]\";"
+        lappend L "      power_down_function : \"$pdf\";"
         lappend L "      max_capacitance : [num [lindex [dict get $g total_output_net_capacitance] end]];"
         foreach a [dict get $fig arcs] {
             if {[dict get $a pin] ne $pin} continue

@@ -11,7 +11,7 @@ namespace eval pils {
     variable root [expr {[info exists ::env(PILS_ROOT)] ? [file normalize $::env(PILS_ROOT)] : [file dirname [file dirname $here]]}]
 }
 
-foreach f {kit corner netlist cell deck run measure table liberty shifter models refine report pending ekv leakage audit} {
+foreach f {kit corner netlist cell deck run measure table liberty shifter models refine report pending ekv leakage audit study} {
     source -encoding utf-8 [file join $pils::here $f.tcl]
 }
 

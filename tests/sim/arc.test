@@ -189,4 +189,63 @@ test arc-5.2 {a cell with no low rail: the two tt corners come from one session 
     file delete -force $out
 } -result {2 1 12}
 
+test arc-8.1 {clkinvkapwr_2 A to Y, 10 ps, 0.5 fF: rise_power and fall_power of the committed plain sample against
+              KAPWR's and VPB's charge over each edge in a deck of its own, the load's charge read through a 0 V
+              source, VPWR at 0 V; within 2%, and of opposite sign} -body {
+    set c [pils::cell::load sky130_fd_sc_hd__lpflow_clkinvkapwr_2 plain]
+    set ramp [expr {0.01e-9 / 0.6}]
+    set dir [file join [tcltest::temporaryDirectory] pils_kapwr_energy]
+    file mkdir $dir
+    spit [file join $dir netlist.spice] [dict get $c netlist text]
+    spit [file join $dir energy.sp] [string map [list @RAMP@ $ramp @MODELS@ [pils::corner::model_lib] \
+        @NETLIST@ netlist.spice @T1E@ [expr {1e-11 + $ramp}] @T2E@ [expr {5.01e-9 + $ramp}] @RESULTS@ energy.txt] \
+        [slurp [case kapwr_energy_second.sp]]]
+    exec env -C $dir SPICE_USERINIT_DIR=[file dirname [pils::run::spiceinit]] ngspice -b energy.sp
+    set text [slurp [file join $dir energy.txt]]
+    unset -nocomplain charge
+    foreach k {qk_rise qb_rise qw_rise ql_rise qk_fall qb_fall qw_fall ql_fall} {
+        if {![regexp "$k = (\\S+)" $text -> charge($k)]} { error "energy.txt has no $k" }
+    }
+    # A source's current flows into its positive node, so a rail that delivers reads negative. On the
+    # rise the load takes its charge from KAPWR, and that charge is taken off; on the fall it goes to VGND.
+    set second [dict create \
+        rise [expr {1.8 * (-$charge(qk_rise) - $charge(ql_rise)) - 1.8 * $charge(qb_rise)}] \
+        fall [expr {-1.8 * $charge(qk_fall) - 1.8 * $charge(qb_fall)}]]
+    set lib [slurp [file join $::pils::root liberty plain tt_025C_1v80 sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib]]
+    set out {}
+    foreach edge {rise fall} {
+        if {![regexp [string map [list EDGE $edge] {EDGE_power \(\w+\) \{\s*values \( \\\s*"([^,"]+),}] $lib -> v]} {
+            error "the sample has no ${edge}_power"
+        }
+        # pJ in the sample, J here
+        set written [expr {$v * 1e-12}]
+        lappend out [expr {abs($written - [dict get $second $edge]) <= 0.02 * abs([dict get $second $edge])}]
+    }
+    lappend out [expr {[dict get $second rise] > 0 && [dict get $second fall] < 0}] [expr {$charge(qw_rise) == 0 && $charge(qw_fall) == 0}]
+} -cleanup {
+    file delete -force $dir
+} -result {1 1 1 1}
+
+test arc-9.1 {a part listed as left out is run and not written while it still fails, and is written apart under
+              build/omitted once it measures in full, for the leakage check: isobufsrc_8 at ss_n40C_1v60 (c), whose
+              VPB current at !A&!SLEEP is gmin-limited, and inputiso1p_1 at tt_025C_1v80 (plain); 2 x 2 grids, since
+              the DC states do not depend on the grid} -body {
+    set SRC sky130_fd_sc_hd__lpflow_isobufsrc_8
+    set out [file join [tcltest::temporaryDirectory] pils_omit]
+    foreach cell [list $SRC $ISO] {
+        pils::table::set_grid $cell [dict create input_net_transition {0.01 0.1} total_output_net_capacitance {0.0005 0.005}]
+    }
+    set paths [pils::models::build [list [list $SRC ss_n40C_1v60 c]] "tests/sim/arc.test arc-9.1" {} $out [list $SRC/ss_n40C_1v60/c]]
+    set left $pils::models::leftOut
+    set apart [pils::liberty::path plain tt_025C_1v80 $ISO [pils::models::omitted_dir]]
+    file delete $apart
+    set full [pils::models::build [list [list $ISO tt_025C_1v80 plain]] "tests/sim/arc.test arc-9.1" {} $out [list $ISO/tt_025C_1v80/plain]]
+    list [llength $paths] [file exists $out] [lindex $left 0 0] [string match {*at !A&!SLEEP the current of VPB is gmin-limited*} [lindex $left 0 1]] \
+         [llength $full] [file exists $apart] [string match {measures in full*} [lindex $pils::models::leftOut 0 1]]
+} -cleanup {
+    file delete -force $out
+    file delete [pils::liberty::path plain tt_025C_1v80 $ISO [pils::models::omitted_dir]]
+    pils::table::load_grids
+} -result {0 0 sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_n40C_1v60/c 1 0 1 1}
+
 cleanupTests

@@ -5,7 +5,8 @@
 # time-domain test (R5.1, R6.1), the input sweep's flip level against a transient (R6.2), gmin taken
 # to 0 (R5.5, R6.6), the second method and the swapped-reads patch (R1.5), a state that does not
 # converge, one power against a hand calculation and against the arc deck's DC state, option temp
-# against a fresh session, and one check session.
+# against a fresh session, one check session, the data sweep's peak against an .op per step (R5.9),
+# KAPWR with VPWR off against a second deck, and the check's transient route at ss, -40 C.
 source [file join [file dirname [info script]] .. common.tcl]
 
 set TAP sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2
@@ -268,5 +269,88 @@ test leakage-sim-5.1 {one check session by the other route against the committed
     set check [pils::leakage::check_rows $c $corner $lib $rows "deck test/iso_check"]
     list [llength $check] [lsort -unique [lmap r $check { dict get $r pass }]]
 } -result {9 1}
+
+# ---- new domain-off states: the data sweep (R5.9) and KAPWR with VPWR off ---------------------------
+
+set BUF sky130_fd_sc_hd__lpflow_isobufsrc_8
+set KAP sky130_fd_sc_hd__lpflow_clkinvkapwr_2
+
+# The second simulations print NAME_K = VALUE lines; read into {NAME {K V}}.
+proc read_indexed {bench text where log} {
+    set out [dict create bench $bench values {}]
+    foreach l [pils::measure::lines $text $where $bench] {
+        lassign $l n name value
+        if {![regexp {^([a-z]+)_([0-9]+)$} $name -> what k]} { pils::measure::Fail $where "line $n '$name = $value' is not a line this deck prints" }
+        dict set out values $what $k [pils::measure::Number $where "$name = $value" $value]
+    }
+    if {![dict size [dict get $out values]]} { pils::measure::Fail $where "no value was printed" }
+    return $out
+}
+pils::run::bench isolation_sweep_second {read_indexed isolation_sweep_second} {obj {values {map {map n}}}}
+pils::run::bench kapwr_off_second {read_indexed kapwr_off_second} {obj {values {map {map n}}}}
+
+proc second_run {name bench deck c process} {
+    set text [string map [list @MODELS@ [pils::corner::model_lib] @RESULTS@ results.txt] [slurp [case $deck]]]
+    set job [dict create name test/$name bench $bench deck $text netlist [dict get $c netlist text] process $process]
+    return [dict get [lindex [pils::run::batch [list $job] 1] 0] values]
+}
+
+test leakage-sim-6.1 {tt, 25 C, kit SPICE: isobufsrc_8's data sweep peaks on VPWR where an .op per step peaks, within 5% of it, above the mid-rail figure, with X clamped at 0 (design review R5.9)} -body {
+    lassign [run_leakage $BUF plain tt_025C_1v80 {25} loop buf_tt25_plain] c corner states rows
+    set r [row_of $rows "SLEEP=1, A at mid-rail"]
+    set peak [dict get $r data_sweep peaks VPWR]
+
+    # second simulation: A set by alter and solved by its own .op at each 50 mV step
+    set v [second_run buf_sweep_second isolation_sweep_second isolation_sweep_second.sp $c tt]
+    set best 0
+    dict for {k i} [dict get $v vpwr] {
+        if {$i > [dict get $v vpwr $best]} { set best $k }
+    }
+    set level [dict get $v level $best]
+    set at [dict get $v vpwr $best]
+    set xmax [tcl::mathfunc::max {*}[dict values [dict get $v x]]]
+    # measured in review: 13.8 uA at A = 0.80 V, 7.1 uA at 0.90 V
+    list [dict get $r status] [format %.2f [dict get $peak level]] [format %.2f $level] \
+         [expr {abs([dict get $peak current] - $at) <= 0.05 * $at}] \
+         [expr {[dict get $peak current] >= [dict get $r current VPWR]}] \
+         [expr {abs([dict get $peak current] - 13.8e-6) <= 0.05 * 13.8e-6}] [expr {abs([dict get $r current VPWR] - 7.1e-6) <= 0.05 * 7.1e-6}] \
+         [dict get $r data_sweep flip] [expr {$xmax < 0.18}]
+} -result {ok 0.80 0.80 1 1 1 1 {} 1}
+
+test leakage-sim-6.2 {tt, 125 C, kit SPICE: clkinvkapwr_2's KAPWR current with VPWR off, A at 0 and at 1, against a second deck within 5%; the two differ by more than 2x, so a swapped edge is seen} -body {
+    lassign [run_leakage $KAP plain tt_025C_1v80 {125} loop kap_tt125_plain] c corner states rows
+    set a0 [row_of $rows "VPWR off, A at 0"]
+    set a1 [row_of $rows "VPWR off, A at 1"]
+    set v [second_run kap_off_second kapwr_off_second kapwr_off_second.sp $c tt]
+    set k0 [dict get $v kapwr 0]
+    set k1 [dict get $v kapwr 1]
+    list [dict get $a0 status] [dict get $a1 status] [dict get $a0 method VPWR] [format %.3g [dict get $a0 level Y]] [expr {[dict get $a1 level Y] < 1e-3}] \
+         [expr {abs([dict get $a0 current KAPWR] - $k0) <= 0.05 * $k0}] [expr {abs([dict get $a1 current KAPWR] - $k1) <= 0.05 * $k1}] \
+         [expr {$k1 > 2 * $k0}] [format %.3g [dict get $v y 0]] [expr {[dict get $v y 1] < 1e-3}]
+} -result {ok ok off 1.8 1 1 1 1 1.8 1}
+
+test leakage-sim-6.3 {tt, 25 C, kit SPICE: the check reaches clkinvkapwr_2's VPWR-off states by switching A with VPWR at 0 V, and Y follows (the cell still switches)} -body {
+    lassign [run_leakage $KAP plain tt_025C_1v80 {25} check kap_check_plain] c corner states rows r
+    set out {}
+    set k 0
+    foreach m [dict get [lindex [dict get $r temperatures] 0] states] {
+        set s [lindex $states [dict get $m state]]
+        if {[string match "VPWR off*" [dict get $s name]]} {
+            set row [row_of $rows [dict get $s name]]
+            # the transient's end value of Y is the last .nodeset the check prints
+            set y [dict get $m nodeset [expr {[dict size [dict get $m nodeset]] - 1}]]
+            lappend out [dict get $s name] [dict get $row status] [expr {$y > 1.62 ? 1 : ($y < 0.18 ? 0 : "x")}] [dict get $row rails VPWR]
+        }
+    }
+    set out
+} -result {{VPWR off, A at 0} ok 1 0.0 {VPWR off, A at 1} ok 0 0.0}
+
+test leakage-sim-6.4 {ss, -40 C, extracted: the check's transient takes isobufsrc_8 to A&!SLEEP (A rising, SLEEP falling) at abstol 1e-15 A, and X ends at VPWR} -body {
+    lassign [run_leakage $BUF c ss_n40C_1v60 {-40} check buf_check_ssm40] c corner states rows r
+    set m [lindex [dict get [lindex [dict get $r temperatures] 0] states] 2]
+    set x [dict get $m nodeset [expr {[dict size [dict get $m nodeset]] - 1}]]
+    list [dict get [lindex $states 2] name] [expr {abs($x - 1.6) < 0.16}] \
+         [lmap name {"SLEEP=1, A at 0" "SLEEP=1, A at 1" "SLEEP=1, A at mid-rail"} { dict get [row_of $rows $name] status }]
+} -result {A&!SLEEP 1 {ok ok ok}}
 
 cleanupTests

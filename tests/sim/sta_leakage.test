@@ -4,7 +4,7 @@
 # OpenSTA's report_power counts only the leakage_power groups of primary_power pg_pins. For each
 # committed Liberty sample (the same files as build/lib) and each `when` state, set by case analysis,
 # OpenSTA's leakage must equal the sum of that state's primary_power groups within 1%, so that a change
-# in either is seen.
+# in either is seen. The n-well groups and clkinvkapwr_2's backup_power KAPWR groups are left out.
 source [file join [file dirname [info script]] .. common.tcl]
 
 proc samples {} {
@@ -75,6 +75,52 @@ test sta-leakage-2.2 {VPB declared primary_power instead of nwell changes OpenST
 } -cleanup {
     file delete $path
 } -result {1 1}
+
+test sta-leakage-2.4 {clkinvkapwr_2, c, tt_025C_1v80: OpenSTA counts nothing of it, since KAPWR is backup_power and VPWR, its only primary_power pg_pin, reaches no device} -body {
+    set path [file join $::pils::root liberty c tt_025C_1v80 sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib]
+    set lib [pils::leakage::liberty $path sky130_fd_sc_hd__lpflow_clkinvkapwr_2]
+    set out {}
+    foreach r [sta_against_groups c sky130_fd_sc_hd__lpflow_clkinvkapwr_2 $path] {
+        lassign $r w v primary total
+        set kapwr 0.0
+        foreach l [dict get $lib leakage] {
+            if {[dict get $l when] eq $w && [dict get $l pg_pin] eq "KAPWR"} { set kapwr [dict get $l value] }
+        }
+        lappend out $w [expr {$v == 0}] [expr {$primary == 0}] [expr {$kapwr > 0 && $total > 0}]
+    }
+    set out
+} -result {!A 1 1 1 A 1 1 1}
+
+test sta-leakage-2.5 {KAPWR declared primary_power instead of backup_power: OpenSTA then counts its group (0.000109414 nW at !A), so the backup_power pg_type is what drops it} -body {
+    set src [file join $::pils::root liberty c tt_025C_1v80 sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib]
+    set path [file join [tcltest::temporaryDirectory] sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib]
+    set text [slurp $src]
+    set from "pg_pin (KAPWR) \{\n      pg_type : backup_power;"
+    if {[string first $from $text] < 0} { error "the sample has no backup_power pg_pin KAPWR" }
+    spit $path [string map [list $from "pg_pin (KAPWR) \{\n      pg_type : primary_power;"] $text]
+    set c [pils::cell::load sky130_fd_sc_hd__lpflow_clkinvkapwr_2 c]
+    set before [pils::leakage::sta_leakage $src $c [list {A 0}]]
+    set after [pils::leakage::sta_leakage $path $c [list {A 0}]]
+    list [expr {$before == 0}] [expr {abs($after - 0.109414e-12) < 1e-3 * 0.109414e-12}]
+} -cleanup {
+    file delete $path
+} -result {1 1}
+
+test sta-leakage-2.6 {at duty 0.5 OpenSTA fills each state whose primary_power groups are 0 with cell_leakage_power: clkinvkapwr_2 gets its whole 0.004115491 nW; with VPWR's groups at 1e-9 nW it gets 1e-9 nW} -body {
+    set src [file join $::pils::root liberty c tt_025C_1v80 sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib]
+    set path [file join [tcltest::temporaryDirectory] sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib]
+    set text [slurp $src]
+    set from "related_pg_pin : VPWR;\n      value : 0;"
+    if {[regexp -all -- $from $text] != 2} { error "the sample has not two VPWR groups at 0" }
+    spit $path [string map [list $from "related_pg_pin : VPWR;\n      value : 1e-09;"] $text]
+    set c [pils::cell::load sky130_fd_sc_hd__lpflow_clkinvkapwr_2 c]
+    set cell [dict get [pils::leakage::liberty $src sky130_fd_sc_hd__lpflow_clkinvkapwr_2] cell_leakage_power]
+    set before [pils::leakage::sta_leakage $src $c [list {}]]
+    set after [pils::leakage::sta_leakage $path $c [list {}]]
+    list $cell [expr {abs($before - $cell * 1e-9) < 1e-3 * $cell * 1e-9}] [expr {abs($after - 1e-18) < 1e-3 * 1e-18}]
+} -cleanup {
+    file delete $path
+} -result {0.004115491 1 1}
 
 test sta-leakage-2.3 {sta on a Liberty file it cannot read fails} -body {
     set path [file join [tcltest::temporaryDirectory] broken.lib]

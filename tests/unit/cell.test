@@ -5,6 +5,8 @@ source [file join [file dirname [info script]] .. common.tcl]
 
 set TAP sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2
 set ISO sky130_fd_sc_hd__lpflow_inputiso1p_1
+set SRC sky130_fd_sc_hd__lpflow_isobufsrc_8
+set KAP sky130_fd_sc_hd__lpflow_clkinvkapwr_2
 
 test cell-1.1 {functions: Liberty operators and juxtaposition} -body {
     list [pils::cell::evaluate {A | SLEEP} {A 0 SLEEP 1}] [pils::cell::evaluate {!(A & B)} {A 1 B 1}] \
@@ -97,5 +99,86 @@ test cell-7.1 {area from the kit LEF's own MACRO: 2.30 x 2.72 um for inputiso1p_
 test cell-7.2 {a cell the kit LEF lacks fails} -body {
     pils::liberty::area sky130_fd_sc_hd__nokit_cell_1
 } -returnCodes error -match glob -result {*has no MACRO sky130_fd_sc_hd__nokit_cell_1*}
+
+# ---- the isolation buffer and the KAPWR inverter -------------------------------------------------
+
+test cell-8.1 {isobufsrc_8 read back: X = A & !SLEEP, clamped to 0 by SLEEP = 1, every pin on VPWR} -body {
+    set d [pils::cell::description $SRC]
+    set c [pils::cell::load $SRC plain]
+    list [dict get $d function] [dict get $d isolation] [dict get $d source_domain] [dict get $d lines] \
+         [lmap p {A SLEEP X} { dict get $c pins $p related_power_pin }] [dict get $c pg] \
+         [lmap a [dict get $c arcs] { list [dict get $a related] [dict get $a sense] [dict get $a states] }]
+} -result {{X {A & !SLEEP}} {enable SLEEP active 1 level 0} VPWR {{function X} 6 source_domain 7 isolation 10} {VPWR VPWR VPWR} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {{A positive_unate {{SLEEP 0}}} {SLEEP negative_unate {{A 1}}}}}
+
+test cell-8.2 {clkinvkapwr_2 read back: Y = !A on KAPWR as backup_power, always_on, its power_down_function, and
+               VPWR kept as primary_power though it reaches no device; the same on both netlists} -body {
+    set d [pils::cell::description $KAP]
+    set out [list [dict get $d function] [dict get $d pg_type] [dict get $d always_on] \
+        [dict get $d power_down_function] [dict get $d no_device]]
+    foreach flavour {plain c} {
+        set c [pils::cell::load $KAP $flavour]
+        lappend out [dict get $c pg] [dict get $c pins A related_power_pin] [dict get $c pins Y related_power_pin]
+    }
+    set out
+} -result {{Y !A} {KAPWR backup_power} 1 {!KAPWR + VGND} {VPWR primary_power} {KAPWR backup_power VGND primary_ground VNB pwell VPB nwell VPWR primary_power} KAPWR KAPWR {KAPWR backup_power VGND primary_ground VNB pwell VPB nwell VPWR primary_power} KAPWR KAPWR}
+
+test cell-8.3 {the netlist alone makes KAPWR primary_power and VPWR none, which the description overrides} -body {
+    pils::netlist::pg_types [pils::netlist::load $KAP plain] {A Y}
+} -result {KAPWR primary_power VGND primary_ground VNB pwell VPB nwell VPWR none}
+
+# Error of reading CASE, for CELL's netlist when given (the netlist checks), else of the reader alone.
+proc read_error {name {cell {}}} {
+    if {[catch {
+        set d [pils::cell::description x [case $name]]
+        if {$cell ne ""} { pils::cell::build $cell $d [pils::netlist::load $cell plain] }
+    } err]} { return $err }
+    return "no error"
+}
+
+test cell-9.1 {a garbled or missing field of a description fails with the file's line} -body {
+    set out {}
+    foreach {name want} {
+        cell_unknown_command.tcl   {*cell_unknown_command.tcl:4: invalid command name "clamp_level"}
+        cell_pg_type_unknown.tcl   {*cell_pg_type_unknown.tcl:5: pg_type KAPWR: 'always_power' is no type*}
+        cell_function_garbled.tcl  {*cell_function_garbled.tcl:2: function Y: '!A &' cannot be read}
+        cell_never_closed.tcl      {*cell_never_closed.tcl:4: the command that starts here is never closed}
+        cell_always_on_argument.tcl {*cell_always_on_argument.tcl:5: always_on takes 0 argument(s), not 1}
+        cell_twice.tcl             {*cell_twice.tcl:4: source_domain is given twice}
+        cell_pdf_garbled.tcl       {*cell_pdf_garbled.tcl:5: power_down_function: '!KAPWR +' cannot be read}
+        cell_no_function.tcl       {*cell_no_function.tcl:2: the file ends and gives no function}
+        cell_no_source_domain.tcl  {*cell_no_source_domain.tcl:4: the file ends and gives no source_domain}
+    } {
+        set e [read_error $name]
+        lappend out [expr {[string match $want $e] ? "ok" : "$name: $e"}]
+    }
+    set out
+} -result {ok ok ok ok ok ok ok ok ok}
+
+test cell-9.2 {a description that the KAPWR inverter's netlist contradicts fails with the line that says it} -body {
+    set out {}
+    foreach {name want} {
+        cell_kapwr_no_device_vgnd.tcl  {*cell_kapwr_no_device_vgnd.tcl:5: no_device VGND, and * connects it to the * terminal of X*}
+        cell_kapwr_backup_ground.tcl   {*cell_kapwr_backup_ground.tcl:5: pg_type VGND backup_power needs a primary_power rail, and the netlist makes VGND primary_ground}
+        cell_kapwr_primary.tcl         {*cell_kapwr_primary.tcl:5: always_on, and Y is powered by KAPWR, which is primary_power, not backup_power}
+        cell_kapwr_pdf_vpwr.tcl        {*cell_kapwr_pdf_vpwr.tcl:6: power_down_function '!VPWR + VGND' does not name KAPWR, the rail of Y}
+        cell_kapwr_pdf_always_true.tcl {*cell_kapwr_pdf_always_true.tcl:5: power_down_function 'KAPWR + VGND' is true with every rail up}
+    } {
+        set e [read_error $name $KAP]
+        lappend out [expr {[string match $want $e] ? "ok" : "$name: $e"}]
+    }
+    set out
+} -result {ok ok ok ok ok}
+
+test cell-9.3 {a source_domain that the netlist contradicts names the line of the committed description} -body {
+    set d [pils::cell::description $KAP]
+    dict set d source_domain VPWR
+    pils::cell::build $KAP $d [pils::netlist::load $KAP plain]
+} -returnCodes error -match glob -result {*cells/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.tcl:7: source_domain VPWR, and the netlist sources the devices of A from KAPWR}
+
+test cell-9.4 {the isolation buffer described with a clamp of 1 fails at the isolation line: SLEEP = 1 gives X = 0} -body {
+    set d [pils::cell::description $SRC]
+    dict set d isolation level 1
+    pils::cell::build $SRC $d [pils::netlist::load $SRC plain]
+} -returnCodes error -match glob -result {*isobufsrc_8.tcl:10: with SLEEP=1 the function of X is not 1*}
 
 cleanupTests

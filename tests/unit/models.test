@@ -60,6 +60,45 @@ test models-2.3 {the written header states the provenance of every table and the
     pils::table::load_grids
 } -result {1 1}
 
+test models-2.4 {the KAPWR inverter is written with KAPWR as backup_power, always_on, the description's
+                 power_down_function, VPWR kept with its comment, and a leakage_power per state and pg_pin,
+                 KAPWR's included and VPWR's negative zero written as 0} -body {
+    set KAP sky130_fd_sc_hd__lpflow_clkinvkapwr_2
+    set c [pils::cell::load $KAP plain]
+    set out [file join [tcltest::temporaryDirectory] pils_writer]
+    pils::table::set_grid $KAP [dict create input_net_transition {0.01 0.1} total_output_net_capacitance {0.001 0.01}]
+    set fig [figures_of $c]
+    dict set fig leakage [list [dict create when !A pg {KAPWR 0.25 VPB 0.5 VPWR -0.0} total 0.75] \
+                               [dict create when A pg {KAPWR 0.125 VPB 4 VPWR 0.0} total 4.125]]
+    set text [slurp [pils::liberty::write $c [pils::corner::get tt_025C_1v80] $fig test $out]]
+    set leak [regexp -all -inline {when : "([^"]+)";\s*related_pg_pin : (\w+);\s*value : ([^;]+);} $text]
+    list [regexp {\n    always_on : true;\n} $text] \
+         [regexp {pg_pin \(KAPWR\) \{\s*pg_type : backup_power;\s*voltage_name : KAPWR;\s*\}} $text] \
+         [regexp {/\* VPWR reaches no device of the netlist[^*]*\*/\s*pg_pin \(VPWR\) \{\s*pg_type : primary_power;} $text] \
+         [regexp {pin \(Y\) \{[^\}]*related_power_pin : KAPWR;[^\}]*power_down_function : "!KAPWR \+ VGND";} $text] \
+         [regexp {pin \(A\) \{[^\}]*related_power_pin : KAPWR;[^\}]*input_signal_level : KAPWR;} $text] \
+         [lmap {- w p v} $leak { list $w $p $v }]
+} -cleanup {
+    file delete -force $out
+    pils::table::load_grids
+} -result {1 1 1 1 1 {{!A KAPWR 0.25} {!A VPB 0.5} {!A VPWR 0} {A KAPWR 0.125} {A VPB 4} {A VPWR 0}}}
+
+test models-2.5 {the isolation buffer is written with SLEEP as its isolation_cell_enable_pin, A as its data pin,
+                 X = A & !SLEEP and the power_down_function of its own rails} -body {
+    set SRC sky130_fd_sc_hd__lpflow_isobufsrc_8
+    set c [pils::cell::load $SRC plain]
+    set out [file join [tcltest::temporaryDirectory] pils_writer]
+    pils::table::set_grid $SRC [dict create input_net_transition {0.01 0.1} total_output_net_capacitance {0.001 0.01}]
+    set text [slurp [pils::liberty::write $c [pils::corner::get tt_025C_1v80] [figures_of $c] test $out]]
+    list [regexp {\n    is_isolation_cell : true;\n} $text] [regexp {always_on} $text] \
+         [regexp {pin \(SLEEP\) \{[^\}]*isolation_cell_enable_pin : true;} $text] \
+         [regexp {pin \(A\) \{[^\}]*isolation_cell_data_pin : true;} $text] \
+         [regexp {pin \(X\) \{[^\}]*function : "A & !SLEEP";[^\}]*power_down_function : "!VPWR \+ VGND";} $text]
+} -cleanup {
+    file delete -force $out
+    pils::table::load_grids
+} -result {1 0 1 1 1}
+
 test models-2.2 {a level shifter whose direction was not measured is not written} -body {
     set c [pils::cell::load $TAP plain]
     pils::table::set_grid $TAP [dict create input_net_transition {0.01 0.1} total_output_net_capacitance {0.001 0.01}]
@@ -69,16 +108,56 @@ test models-2.2 {a level shifter whose direction was not measured is not written
     pils::table::load_grids
 } -returnCodes error -match glob -result {*level_shifter_type was not measured*}
 
-test models-3.1 {no internal_power entry of the committed Liberty samples is negative} -body {
-    set neg {}
-    foreach f [glob [file join $::pils::root liberty * * *.lib]] {
-        foreach {- body} [regexp -all -inline {(?:rise|fall)_power \(\w+\) \{\s*values \(([^;]*)\);} [slurp $f]] {
-            foreach v [regexp -all -inline {[-+]?[0-9.]+(?:e[-+]?[0-9]+)?} $body] {
-                if {$v < 0} { lappend neg "[file tail $f] $v" }
+test models-3.1 {in the committed Liberty samples every arc's rise_power + fall_power is positive at every entry,
+                 and a negative entry stands only where the moving input gates the output's own pull-up: the fall
+                 of clkinvkapwr_2's A and of isobufsrc_8's SLEEP, whose pfets return their gate charge to the rail
+                 as they turn off (tests/sim/arc.test arc-8.1 takes the sign from a second simulation)} -body {
+    set files [glob [file join $::pils::root liberty * * *.lib]]
+    set bad {}
+    set negative {}
+    foreach f $files {
+        set cell [string range [file rootname [file tail $f]] 24 end]
+        set groups [regexp -all -inline {internal_power \(\) \{\s*related_pin : "(\w+)";\s*rise_power \(\w+\) \{\s*values \(([^;]*)\);\s*\}\s*fall_power \(\w+\) \{\s*values \(([^;]*)\);} [slurp $f]]
+        if {![llength $groups]} { lappend bad "[file tail $f] has no internal_power" }
+        foreach {- rel rise fall} $groups {
+            set r [regexp -all -inline {[-+]?[0-9.]+(?:e[-+]?[0-9]+)?} $rise]
+            set l [regexp -all -inline {[-+]?[0-9.]+(?:e[-+]?[0-9]+)?} $fall]
+            if {[llength $r] != [llength $l]} { lappend bad "[file tail $f] $rel: [llength $r] rise and [llength $l] fall entries" }
+            foreach a $r b $l {
+                if {$a + $b <= 0} { lappend bad "[file tail $f] $rel: rise $a + fall $b" }
+                if {$a < 0} { lappend negative "$cell $rel rise" }
+                if {$b < 0} { lappend negative "$cell $rel fall" }
             }
         }
     }
-    list [llength [glob [file join $::pils::root liberty * * *.lib]]] $neg
-} -result {16 {}}
+    list [llength $files] $bad [lsort -unique $negative]
+} -result {30 {} {{clkinvkapwr_2 A fall} {isobufsrc_8 SLEEP fall}}}
+
+test models-4.1 {a kit corner of a kit that is not on the machine (nokit) fails on its header file, and the models
+                 command refuses a corner that spec/corners.tcl lacks} -body {
+    pils::corner::load_spec [case corners_nokit.tcl] [case limits_ok.tcl]
+    list [catch {pils::corner::get nokit_100C_1v80} e1] \
+         [string match {*ships no Liberty file for corner nokit_100C_1v80*sky130_fd_sc_hd__nokit_100C_1v80.lib*} $e1] \
+         [catch {pils::corner::load_spec; pils::models::triples [list $ISO] nokit_100C_1v80 c} e2] \
+         [string match {*no corner nokit_100C_1v80 in spec/corners.tcl*} $e2]
+} -cleanup {
+    pils::corner::load_spec
+} -result {1 1 1 1}
+
+test models-4.2 {a part listed as left out that the build does not ask for fails before any run} -body {
+    pils::models::build [list [list $ISO tt_025C_1v80 plain]] test {} {} [list $ISO/ss_n40C_1v60/plain]
+} -returnCodes error -match glob -result {*inputiso1p_1/ss_n40C_1v60/plain is listed as left out, and the build asks for no such*}
+
+test models-5.1 {the KAPWR inverter's arc deck takes every threshold from KAPWR: with KAPWR at 1.5 V and VPWR at
+                 1.8 V, A and Y swing to 1.5 V, delay at 0.75 V and slew at 0.3 and 1.2 V; the energy counts KAPWR's
+                 charge} -body {
+    set c [pils::cell::load sky130_fd_sc_hd__lpflow_clkinvkapwr_2 plain]
+    set corner [pils::corner::get tt_025C_1v80]
+    dict set corner rails KAPWR 1.5
+    set deck [pils::deck::arc $c $corner results.txt {{0.01} {0.0005}}]
+    list [regexp -all -inline {meas tran [ds]_[rf] trig v\(\w+\) val=\S+ td=\S+ \w+=1 targ v\(\w+\) val=\S+} $deck] \
+         [regexp {alter @va\[pwl\] = \[ 0 1\.5 } $deck] [regexp {meas tran q_p0_r integ i\(vkapwr\)} $deck] \
+         [lrange [pils::table::edge_energy [dict create window 1e-9 charge {KAPWR -1e-14 VPWR 0.0}] {KAPWR 1.5 VPWR 1.8} {KAPWR 0.0 VPWR 0.0}] 0 0]
+} -result {{{meas tran d_r trig v(a) val=0.75 td=$t1 fall=1 targ v(y) val=0.75} {meas tran s_r trig v(y) val=0.3 td=$t1 rise=1 targ v(y) val=1.2} {meas tran d_f trig v(a) val=0.75 td=$t2 rise=1 targ v(y) val=0.75} {meas tran s_f trig v(y) val=1.2 td=$t2 fall=1 targ v(y) val=0.3}} 1 1 1.5e-14}
 
 cleanupTests

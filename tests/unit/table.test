@@ -48,6 +48,19 @@ test table-2.4 {midpoints of an index} -body {
     pils::refine::midpoints {1 2 4}
 } -result {1.5 3.0}
 
+test table-2.5 {refinement keeps the command that made each grid: a file with one header command gives it to every
+                grid, and a grid refined later carries its own command above it, read back unchanged} -body {
+    set old [pils::refine::commands_of [case grids_one_command.tcl]]
+    set grids [dict create a {input_net_transition {0.01 0.1} total_output_net_capacitance {0.001 0.01}} \
+                           c {input_net_transition {0.01 0.3} total_output_net_capacitance {0.001 0.03}}]
+    set file [file join [tcltest::temporaryDirectory] pils_grids.tcl]
+    pils::refine::write_grids $grids [dict create a [dict get $old a] c {pils refine -cells "c" -jobs 3}] $file
+    set back [pils::refine::commands_of $file]
+    list $old $back [catch {pils::refine::write_grids $grids [dict create a x] $file} e] [string match {*no refine command*grid of c*} $e]
+} -cleanup {
+    file delete -force [file join [tcltest::temporaryDirectory] pils_grids.tcl]
+} -result {{a {pils refine -cells "a b" -jobs 6} b {pils refine -cells "a b" -jobs 6}} {a {pils refine -cells "a b" -jobs 6} c {pils refine -cells "c" -jobs 3}} 1 1}
+
 test table-3.1 {the slowest side state, unequal delays in both orders} -body {
     set a [dict create state 0 delay 2e-10]
     set b [dict create state 1 delay 3e-10]

@@ -1,0 +1,7 @@
+kind = "models"
+kit = "sky130hd"
+
+[library]
+cells = ["sky130_fd_sc_hd__lpflow_inputiso1p_1",
+         "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2"
+bias = {LOWLVPWR = "vddl", VPWRIN = "vddl", KAPWR = "vdd"}

@@ -14,7 +14,7 @@ One library is written per cell, corner and netlist flavour, as `build/lib/FLAVO
 the netlist signoff simulates; `plain` is the kit's SPICE. The corners are the specification's
 (spec/corners.tcl), listed in the table below.
 
-| corner | process | temperature | VPWR, VPB | VPWRIN, LOWLVPWR | flavours |
+| corner | process | temperature | VPWR, KAPWR, VPB | VPWRIN, LOWLVPWR | flavours |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | tt | 25 °C | 1.80 V (kit voltage_map) | 1.80 V (kit voltage_map) | c, plain |
 | ss_125C_1v60_lv1v20 | ss | 125 °C | 1.60 V | 1.20 V | c |
@@ -24,10 +24,24 @@ the netlist signoff simulates; `plain` is the kit's SPICE. The corners are the s
 
 The cells written so far are given below; the others stand in `signoff/pending` with their reason.
 
-| cell | arcs | pg_pin |
-|---|---|---|
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | A to X (A on VPWRIN) | VPWR, VPWRIN, VGND, VPB |
-| lpflow_inputiso1p_1 | A to X, SLEEP to X | VPWR, VGND, VPB, VNB |
+| cell | function | arcs | pg_pin |
+|---|---|---|---|
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | X = A | A to X (A on VPWRIN) | VPWR, VPWRIN, VGND, VPB |
+| lpflow_inputiso1p_1 | X = A \| SLEEP, clamps 1 | A to X, SLEEP to X | VPWR, VGND, VPB, VNB |
+| lpflow_isobufsrc_8 | X = A & !SLEEP, clamps 0 | A to X, SLEEP to X | VPWR, VGND, VPB, VNB |
+| lpflow_clkinvkapwr_2 | Y = !A, always_on | A to Y (A and Y on KAPWR) | KAPWR (backup_power), VPWR, VGND, VPB, VNB |
+
+The KAPWR inverter's VPWR reaches no device of its netlist, so it draws no current; the file keeps it
+as the primary_power pg_pin that the kit declares, with a comment saying so. Its power_down_function
+is `!KAPWR + VGND`.
+
+Every cell is written at every corner and flavour except lpflow_isobufsrc_8 at ss_n40C_1v60. On the
+extracted netlist its VPB current in state `!A&!SLEEP` does not settle as gmin falls (-32.9, -7.8 and
+-3.9 fA at 1e-15, 1e-16 and 1e-17 S), so no leakage_power can be written. On the kit SPICE the state
+measures in full, but the leakage check's `.op` of it does not converge (its sources' currents sum to
+1.4 fA), so the written figures cannot be checked. The Makefile's CI_OMIT lists both. `pils models`
+still runs them, writes a part that measures in full under build/omitted, and `pils leakage --check`
+fails once that file passes its check.
 
 `pils audit` (reports/audit.md) covers all six cells of the specification at every shipped corner.
 
@@ -62,31 +76,44 @@ The commands of `bin/pils` are listed below; `make` targets of the same names ca
 
 | command | does |
 |---|---|
-| `pils models ?-cells ..? ?-corners ..? ?-flavours ..? ?-jobs N?` | characterise and write `build/lib` |
+| `pils models ?-cells ..? ?-corners ..? ?-flavours ..? ?-jobs N? ?-shipped? ?-omit ..?` | characterise and write `build/lib`; with `-shipped`, at the kit's shipped corners into `build/kit-study/lib`; `-omit "CELL/CORNER/FLAVOUR ..."` runs those parts without writing them and fails on one that measures in full |
 | `pils decks ...` | the filled arc decks and their cache keys, for an outside engine |
 | `pils refine ...` | grow `spec/grids.tcl`; a developer step, never in CI |
 | `pils devices ?-jobs N?`, `pils sweep ?-jobs N?` | device sweeps and VDDL sweeps of use case 1 |
 | `pils fit ?--check? ?-jobs N?` | the EKV fit (`build/fit/model.json`, `omitted.txt`, `reports/ekv-fit.md`); `--check` is the unseen-point gate |
 | `pils bench` | the same 40 points three ways (`reports/bench.md`); not in CI |
-| `pils leakage ?--check? ?-jobs N?` | leakage per pg_pin and state (`reports/leakage.md`, `build/leakage/leakage.csv`); `--check` is the direct-run check |
+| `pils leakage ?--check? ?-omit ..? ?-jobs N?` | leakage per pg_pin and state (`reports/leakage.md`, `build/leakage/leakage.csv`); `--check` is the direct-run check; `-omit` names the CELL/CORNER/FLAVOUR parts left out of the written library, whose domain-off states are still checked |
 | `pils audit ?-corners ..? ?-cells ..? ?-jobs N?` | the kit's Liberty attributes against measurement (`reports/audit.md` for all 18 corners, else `build/audit/audit.md`; `build/audit/findings.csv`) |
 | `pils pending ?-omitted FILE?` | fails on a row of `signoff/pending` behind which an accuracy gate could stand, or on left-out fit parts and `omitted:` rows that differ |
 | `pils report` | `reports/first-cells.md` from signoff's report.json files |
+| `pils kit-study ?-cells ..? ?-corners ..? ?-flavours ..? ?-jobs N? ?-report?` | the cells at every shipped kit corner (`build/kit-study/lib`), signoff's reference and arcs checks on each, `reports/kit-study.md`; `-report` only rewrites the report; not in CI |
 | `pils header ?-corner C?` | the checked kit header that a corner measures with |
 
 ## 5. What OpenSTA reads of the written Liberty
 
-The written Liberty gives one leakage_power group per `when` state and pg_pin as measured, VPB
-included. OpenSTA's `report_power` counts only the groups whose related_pg_pin is a primary_power
-pg_pin. It therefore leaves out VPB, which carries the n-well leakage of the off pfets and most of
-the total at 25 °C, and it would leave out a backup_power group as well. The shares it counts, with
-every input at duty 0.5, are given below (run: `pils leakage --check`; reports/leakage.md, section 3,
-gives each file's figures and names its commit). Add the VPB groups to a block's OpenSTA figure.
+The written Liberty gives one leakage_power group per `when` state and pg_pin as measured, VPB and
+KAPWR included. For each state, OpenSTA's `report_power` takes the groups whose related_pg_pin is a
+primary_power pg_pin. It therefore leaves out VPB, which carries the n-well leakage of the off pfets
+and most of the total at 25 °C, and the backup_power KAPWR of lpflow_clkinvkapwr_2. A state whose
+primary_power groups are zero or negative does not count as covered, and when the inputs carry an
+activity (duty) rather than a case analysis, OpenSTA fills that state's share of the time with
+cell_leakage_power, which holds every pg_pin. The only primary_power pg_pin of lpflow_clkinvkapwr_2,
+VPWR, reaches no device, so its VPWR groups are 0. With A set by `set_case_analysis` OpenSTA counts
+nothing of that cell, and at duty 0.5 it counts its whole cell_leakage_power, KAPWR and VPB
+included.
+
+The shares of cell_leakage_power that OpenSTA counts with every input at duty 0.5 are given below
+(run: `pils leakage --check -omit sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_n40C_1v60/c -jobs 3` on
+commit b0700a8 with uncommitted changes, sta 3.1.0; reports/leakage.md, section 5, gives every file).
+Add the VPB groups to a block's OpenSTA figure, and the KAPWR groups where the inverter's input is
+set by case analysis.
 
 | cell | tt_025C_1v80, c | tt_025C_1v80, plain | ss_125C_1v60_lv1v20 | tt_025C_1v80_lv1v10 |
 |---|---|---|---|---|
-| lpflow_inputiso1p_1 | 0.189 of 2.929 pW (6.5%) | 7.1% | 59.8% | 6.5% |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | 2.549 of 9.189 pW (27.7%) | 28.5% | 80.9% | 15.0% |
+| lpflow_inputiso1p_1 | 0.185 of 2.921 pW (6.3%) | 7.0% | 59.8% | 6.3% |
+| lpflow_isobufsrc_8 | 1.059 of 14.79 pW (7.2%) | 7.6% | 68.1% | 7.2% |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 2.528 of 9.160 pW (27.6%) | 28.3% | 80.9% | 14.9% |
+| lpflow_clkinvkapwr_2 | 4.115 of 4.115 pW (100%, all from cell_leakage_power) | 100% | 100% | 100% |
 
 OpenSTA ignores `input_voltage_range`, `input_signal_level` and `power_down_function`; PILS writes
 them as measured, for tools that read them.
