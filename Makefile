@@ -5,7 +5,8 @@
 # The cells and corners CI builds: everything written, cut only by a measured overrun that
 # signoff/pending records (design review R3.1).
 CI_CELLS   = sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1 \
-             sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_clkinvkapwr_2
+             sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 \
+             sky130_fd_sc_hd__lpflow_inputisolatch_1
 CI_CORNERS = tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60
 FLAVOURS   = c plain
 # Left out of the written library as CELL/CORNER/FLAVOUR, each with its measured reason in
@@ -20,7 +21,7 @@ PYTHON  = .venv/bin/python
 JOBFLAG = $(if $(JOBS),-jobs $(JOBS),)
 
 .PHONY: setup test test-unit test-sim test-fit extract models fault-lib signoff fit leakage audit-ci audit \
-        bench refine report ci clean probe-isowell4 kit-study
+        bench refine report ci clean probe-isowell4 kit-study sta yosys
 
 # ---- set-up and tests ----------------------------------------------------------------------------
 
@@ -69,6 +70,14 @@ leakage: models
 
 audit-ci:
 	$(PILS) audit -corners "$(AUDIT_CI_CORNERS)" $(JOBFLAG)
+
+# the two-domain block: OpenSTA and its SDF on every written corner, each path against path.sp
+sta: models
+	$(PILS) sta --check -cells "$(CI_CELLS)" -corners "$(CI_CORNERS)" -flavours "$(FLAVOURS)" -omit "$(CI_OMIT)" $(JOBFLAG)
+
+# sta/map_design.v mapped on each corner's written cells merged into one library
+yosys: models
+	$(PILS) yosys -cells "$(CI_CELLS)" -corners "$(CI_CORNERS)" -flavours "$(FLAVOURS)" -omit "$(CI_OMIT)"
 
 audit:
 	$(PILS) audit $(JOBFLAG)

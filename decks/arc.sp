@@ -22,6 +22,8 @@ xdut @NODES@ @CELL@
 * output loads (F), set per point by alter
 @LOADS@
 
+@NODESETS@
+
 .control
 set wr_singlescale
 save @SAVES@

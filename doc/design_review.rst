@@ -51,8 +51,10 @@ The table lists every finding in the order of its source.
    * - R1.4
      - The STA netlist's VDDL-side driver has no Liberty.
      - medium
-     - A_L is a primary input with set_input_transition; not built yet (use case 4).
-     - signoff/pending unbuilt:use-case-4.
+     - A_L is a primary input; sta/two_domain.sdc gives it set_input_transition 0.1 ns, the 20 to 80%
+       time of path.sp's ramp at the VPWRIN swing.
+     - tests/sim/sta.test sta-sim-2.1 (within 1% of a converged deck at VPWRIN 1.1 V; A_L ramped to
+       VPWR fails it), sta-sim-1.1; ``pils sta --check`` in CI.
    * - R1.5
      - Every per-rail leakage at 25 °C is under the 10 pA floor, so a swapped rail passes.
      - high
@@ -264,6 +266,15 @@ The table lists every finding in the order of its source.
        current per rail, its A level and the A level at which X leaves its held value are reported.
      - tests/sim/leakage.test leakage-sim-1.6 (flip at 0.75 V against a transient ramp of A crossing
        at 0.745 V); tests/unit/leakage.test leakage-9.1 to 9.3.
+   * - R6.3
+     - abc refuses every one-cell library ("Library with only 1 cell classes cannot be used"), and a
+       two-cell merge ("only 2").
+     - medium
+     - ``pils yosys`` merges each corner and flavour's written cells into one library under build/,
+       maps sta/map_design.v with abc -liberty, places the shifter and the latch by name, proves the
+       result equal with equiv_make, equiv_simple and equiv_status -assert, and fails on a missing cell
+       or fewer than three classes.
+     - tests/unit/sta.test sta-5.3 to 5.5; tests/sim/sta.test sta-sim-3.1 to 3.5; ``make yosys`` in CI.
    * - R6.5
      - A reduced model include departs from the specification and lacks
        sky130_fd_pr__special_nfet_01v8, which lpflow_inputisolatch_1 uses.
@@ -282,9 +293,15 @@ The table lists every finding in the order of its source.
      - lpflow_inputisolatch_1: "clock to Q" is negative while the latch is transparent and moves with
        D's offset (145.1 ps D to Q both times; −855.4 ps and −355.4 ps SLEEP_B to Q).
      - medium
-     - Setup is the latest D edge whose push-out stays under the limit with Q holding the new value
-       after closing; hold the earliest D edge after closing that Q ignores. Not built yet.
-     - Run: tests/cases/isolatch_clock_to_q_probe.sp; signoff/pending unbuilt:constraint-check.
+     - Setup is the latest D edge before SLEEP_B closes for which Q takes the new level within
+       settle_share and the D-to-Q delay stays within constraint_pushout (10%) of its value with D a
+       bracket half width ahead; hold is the earliest D edge after closing for which Q keeps its old
+       level within settle_share throughout. decks/constraint.sp bisects each entry in 10 steps from a
+       bracket whose ends must disagree, and PILS replays every step.
+     - tests/sim/constraint.test constraint-sim-1.2 to 1.5 (tests/cases/isolatch_constraint_second.sp
+       meets the rule at each found value and not one step outside, setup and hold of each D edge at
+       tt, 10 ps); tests/unit/constraint.test constraint-1.1 to 3.4; signoff's setup and hold items of
+       lpflow_inputisolatch_1 at every corner.
    * - Issue 7.1
      - inputiso1p_1 rise_power at 0.01 ns, 0.164805 pF, tt_025C_1v80: −0.0006 pJ (plain), 0.00186 pJ
        (c); the end-of-window current was taken for leakage.
@@ -568,3 +585,35 @@ The table lists every finding in the order of its source.
        is written under build/omitted; ``pils leakage --check`` lists its misses and fails once it
        misses nothing, so the omission cannot outlive its cause. It stands on signoff/pending.
      - tests/sim/arc.test arc-9.1; tests/unit/leakage.test leakage-11.1; CI stage leakage.
+   * - F32
+     - OpenSTA 3.1.0 reads a pg_pin whose voltage_name has no voltage_map entry with no warning at
+       read_liberty, link_design, report_checks, write_sdf or report_power.
+     - medium
+     - PILS checks every voltage_name against the voltage_map before OpenSTA reads a file, and any
+       OpenSTA warning or error fails the run with its log line.
+     - tests/unit/sta.test sta-5.1; tests/sim/sta.test sta-sim-1.3, 1.4 (OpenSTA's silence), 1.5.
+   * - F33
+     - OpenSTA 3.1.0 finds no path through a latch whose enable is constant (set_case_analysis 1 or
+       set_disable_timing on SLEEP_B).
+     - medium
+     - SLEEP_B is a 100 ns clock and the inputs start at its opening edge, so D passes to Q by time
+       borrowing; each path is split at D and the halves are added. path.sp holds SLEEP_B high.
+     - tests/unit/sta.test sta-3.1; tests/sim/sta.test sta-sim-1.6; the CI gate.
+   * - F34
+     - Two written files use one table template name with different indexes (pils_delay_11x12 in
+       isobufsrc_8 and clkinvkapwr_2), which a merged library cannot hold.
+     - low
+     - The merge renames each template with its cell.
+     - tests/unit/sta.test sta-5.4.
+   * - F35
+     - Yosys equiv_simple has no SAT model of a latch ("No SAT model available for async FF cell
+       $_DLATCH_P_").
+     - low
+     - async2sync on both sides before equiv_make.
+     - tests/sim/sta.test sta-sim-3.5.
+   * - F36
+     - SLEEP also reaches the isobufsrc_8 input through inputiso1p_1, a path that can never switch it.
+     - low
+     - set_false_path -through that cell's SLEEP pin; the slew at its output changes by 0.17 ps
+       against disabling the arc outright.
+     - The path list of sta/paths.tcl and the CI gate.

@@ -28,3 +28,11 @@ grid sky130_fd_sc_hd__lpflow_clkinvkapwr_2 {
     input_net_transition {0.01 0.0230506 0.0531329 0.08780345 0.122474 0.2023925 0.282311 0.466527 0.650743 1.075371 1.5}
     total_output_net_capacitance {0.0005 0.00152056 0.003072375 0.00462419 0.009343445 0.0140627 0.02841445 0.0427662 0.0864116 0.130057 0.2627875 0.395518}
 }
+
+# Command: pils refine -cells sky130_fd_sc_hd__lpflow_inputisolatch_1 -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -jobs 3
+grid sky130_fd_sc_hd__lpflow_inputisolatch_1 {
+    input_net_transition {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.075371 1.5}
+    total_output_net_capacitance {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058}
+    related_pin_transition {0.01 0.5 1.5}
+    constrained_pin_transition {0.01 0.5 1.5}
+}

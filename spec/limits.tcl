@@ -38,6 +38,19 @@ delay_limit ss_125C_1v60_vddl   10.0
 # it of the other by the end of its window; a DC level is 0 or 1 within it, else neither.
 settle_share 0.1
 
+# ---- latch constraints ---------------------------------------------------------------------------
+
+# Setup is met while Q still takes the new level and its delay from D, threshold to threshold, is at
+# most this share longer than with D well ahead of the closing edge. The kit's shipped Liberty states
+# the same practice for this latch's setup_falling and hold_falling groups (violation_delay_degrade_pct
+# 10); the share is the specification's own choice, not a copied table.
+constraint_pushout 0.10
+
+# Each setup and hold entry is bisected in constraint_steps steps, from a bracket whose half width is
+# both half ramps plus constraint_reach x the corner's delay_limit on either side of the closing edge.
+constraint_steps 10
+constraint_reach 0.25
+
 # ---- grid refinement -----------------------------------------------------------------------------
 
 # An index point is added where a midpoint misses bilinear interpolation by more than the margin

@@ -23,6 +23,7 @@ namespace eval pils::audit {
         level_shifter "is_level_shifter, level_shifter_type and input_voltage_range"
         isolation     "is_isolation_cell and isolation_cell_enable_pin"
         clamp         "clamp with the source domain off"
+        constraint    "setup_falling and hold_falling of the isolation latch"
         voltage_map   "voltage_map and operating_conditions"
     }
     variable powerTypes {primary_power backup_power}
@@ -1306,6 +1307,99 @@ proc pils::audit::rule_voltage_map {corner header audits} {
     return $out
 }
 
+# constraint_gap SHIPPED MEASURED -> {BELOW {INDEX_1 INDEX_2} ABOVE}: over the measured table's points
+# inside the shipped table's index range, the most that the shipped table (index_1, index_2 and values
+# row by row, interpolated as Liberty readers do) lies below the measured entry beyond that entry's
+# last bisection step, where, and the most it lies above; 0 where it does neither
+proc pils::audit::constraint_gap {shipped m} {
+    set s1 [dict get $shipped index_1]
+    set s2 [dict get $shipped index_2]
+    set flat [dict get $shipped values]
+    if {[llength $flat] != [llength $s1] * [llength $s2]} {
+        error "pils: a shipped table of [llength $flat] entries for [llength $s1] x [llength $s2] index values"
+    }
+    set rows {}
+    for {set i 0} {$i < [llength $s1]} {incr i} { lappend rows [lrange $flat [expr {$i * [llength $s2]}] [expr {($i + 1) * [llength $s2] - 1}]] }
+    set t [dict create index_1 $s1 index_2 $s2 values $rows]
+    set below 0.0
+    set above 0.0
+    set at {}
+    foreach x [dict get $m index_1] row [dict get $m values] frow [dict get $m fail] {
+        if {$x < [lindex $s1 0] || $x > [lindex $s1 end]} continue
+        foreach y [dict get $m index_2] v $row f $frow {
+            if {$y < [lindex $s2 0] || $y > [lindex $s2 end]} continue
+            set d [pils::table::bilinear $t $x $y]
+            if {$v - $d > $v - $f && $v - $d > $below} {
+                set below [expr {$v - $d}]
+                set at [list $x $y]
+            }
+            if {$d - $v > $above} { set above [expr {$d - $v}] }
+        }
+    }
+    return [list $below $at $above]
+}
+
+# rule: the latch's setup and hold against the written model's measurement (decks/constraint.sp,
+# kit SPICE), where the written model has this corner; its run must be in the cache. A shipped entry
+# below the measured one by more than the bisection's last step is unsafe; one above it, conservative.
+# Returns {FINDINGS RESULT}, RESULT the constraint run that was read, or {}.
+proc pils::audit::rule_constraint {a} {
+    set cell [dict get $a cell]
+    set cn [dict get $a measure]
+    if {![file exists [file join $::pils::root cells $cell.tcl]]} { return {{} {}} }
+    set c [pils::cell::load $cell plain]
+    if {![pils::cell::is_latch $c] || $cn ni [pils::corner::names]} { return {{} {}} }
+    set corner [pils::corner::get $cn]
+    if {"plain" ni [dict get $corner flavours]} { return {{} {}} }
+    set session {}
+    foreach s [pils::models::sessions [pils::models::triples [list $cell] [pils::corner::names] plain]] {
+        if {$cn in [lindex $s 2]} { set session [lindex $s 2] }
+    }
+    set job [pils::run::keyed [pils::models::constraint_job $c $session]]
+    if {![file exists [pils::run::result_path [dict get $job key]]]} {
+        error "pils: the written model of $cell has corner $cn on the kit SPICE, and its constraint run [string range [dict get $job key] 0 11] is not in the cache: run make models first"
+    }
+    set r [pils::run::load_result [dict get $job key]]
+    dict set r delay_limit [dict get [pils::models::session_corner $session] delay_limit]
+    set mine [pils::table::constraint_tables $c $corner $r]
+    set run "constraint:[dict get $r key]"
+    set tu [Unit [dict get $a header] time]
+    set g [pils::kit::cell_group [dict get $a path] $cell]
+    set out {}
+    foreach pin [pils::kit::find_all [lindex $g 3] group pin] {
+        set pn [string trim [lindex $pin 2 0] \"]
+        foreach t [pils::kit::find_all [lindex $pin 3] group timing] {
+            set type [string trim [pils::kit::attr [lindex $t 3] timing_type {}] \"]
+            if {$type ni {setup_falling hold_falling}} continue
+            set kind [string map {_falling ""} $type]
+            set rel [string trim [pils::kit::attr [lindex $t 3] related_pin {}] \"]
+            foreach edge {rise fall} {
+                set tab [pils::kit::find_one [lindex $t 3] group ${edge}_constraint]
+                if {$tab eq ""} continue
+                set shipped {}
+                foreach k {index_1 index_2 values} {
+                    set x [pils::kit::find_one [lindex $tab 3] complex $k]
+                    dict set shipped $k [lmap v [split [join [lindex $x 2] ,] ,] { expr {double([string trim $v])} }]
+                }
+                set m [dict get $mine [list $kind $edge]]
+                lassign [constraint_gap $shipped $m] below at above
+                if {$below == 0 && $above == 0} continue
+                set declared [format "%.4f to %.4f" [tcl::mathfunc::min {*}[dict get $shipped values]] [tcl::mathfunc::max {*}[dict get $shipped values]]]
+                if {$below > 0} {
+                    set text [format "shipped below the measured entry by up to %.4f (%s slew %s, %s slew %s)" \
+                        $below $rel [lindex $at 0] $pn [lindex $at 1]]
+                    lappend out [Finding constraint [dict get $a corner] $cell $pn "$type ${edge}_constraint ($rel)" $declared \
+                        $text $tu $run unsafe "the shipped table"]
+                } else {
+                    lappend out [Finding constraint [dict get $a corner] $cell $pn "$type ${edge}_constraint ($rel)" $declared \
+                        [format "shipped at or above every measured entry, by up to %.4f" $above] $tu $run conservative "the shipped table"]
+                }
+            }
+        }
+    }
+    return [list $out $r]
+}
+
 # ---- the audit -----------------------------------------------------------------------------------
 
 # audit FILES CELLS ?WORKERS? -> dict findings audits runs files cells; FILES is a dict CORNER path
@@ -1321,7 +1415,7 @@ proc pils::audit::audit {files cells {workers {}}} {
         foreach cell $cells {
             set declared [declared [dict get $lib cells $cell body]]
             set p [plan $cell $declared $corner]
-            set a [dict create corner $fc cell $cell declared $declared plan $p header [dict get $lib header] \
+            set a [dict create corner $fc path $path cell $cell declared $declared plan $p header [dict get $lib header] \
                 measure [dict get $corner name] mcorner $corner dc {} clamp {} shifter {} \
                 audit [dict create netlist_sha [pils::run::sha256_text [dict get $p nl text]] shifter_skipped {}]]
             set decks [list audit_dc [dc_deck $p $corner]]
@@ -1385,17 +1479,21 @@ proc pils::audit::audit {files cells {workers {}}} {
 
     # rules
     set findings {}
+    set written {}
     foreach a $audits {
         foreach rule {rule_pg rule_related rule_function rule_shifter rule_isolation rule_clamp} {
             lappend findings {*}[$rule $a]
         }
+        lassign [rule_constraint $a] found run
+        lappend findings {*}$found
+        if {[dict size $run]} { lappend written $run }
     }
     foreach {fc path} $files {
         set these [lmap a $audits { expr {[dict get $a corner] eq $fc ? $a : [continue]} }]
         lappend findings {*}[rule_voltage_map $fc [dict get $libraries $fc header] $these]
     }
     set runs {}
-    foreach r [concat $results [lmap s [dict values $measured] { pils::run::load_result [dict get $s run] }]] {
+    foreach r [concat $results [lmap s [dict values $measured] { pils::run::load_result [dict get $s run] }] $written] {
         dict set runs [dict get $r key] [dict create bench [dict get $r bench] deck [dict get $r deck] transients [dict get $r transients]]
     }
     return [dict create findings [Sorted $findings] audits $audits runs $runs files $files cells $cells]
@@ -1659,7 +1757,7 @@ proc pils::audit::Undriven {r} {
 # ---- report --------------------------------------------------------------------------------------
 
 proc pils::audit::Short {run} {
-    if {[regexp {^(audit_dc|clamp|shifter|netlist):([0-9a-f]{12})[0-9a-f]*$} $run -> kind key]} { return "$kind:$key" }
+    if {[regexp {^(audit_dc|clamp|shifter|constraint|netlist):([0-9a-f]{12})[0-9a-f]*$} $run -> kind key]} { return "$kind:$key" }
     return $run
 }
 
@@ -1690,13 +1788,14 @@ proc pils::audit::report {r command seconds} {
         "([join $corners {, }]). Each finding names the cell, pin and attribute, the value the shipped file declares, the" \
         "measured value and the run that measured it. A run is named by its bench and the first 12 hex digits of its cache" \
         "key (section 6 lists the decks): audit_dc (decks/audit_dc.sp), clamp (decks/clamp.sp), shifter (decks/shifter.sp," \
-        "pils::shifter), netlist (the sha256 of the kit's .subckt as pils::netlist reads it) or name (the corner's name)." ""
+        "pils::shifter), constraint (decks/constraint.sp, the written model's own run), netlist (the sha256 of the kit's" \
+        ".subckt as pils::netlist reads it) or name (the corner's name)." ""
 
     lappend L "## 1 Findings" ""
     lappend L "A finding is unsafe where the shipped file promises what the cell does not do (a function, a rail, a shift" \
-        "direction or an input_voltage_range that fails), so a tool that trusts the file is optimistic. It is conservative" \
-        "where the cell does better than declared (an input_voltage_range floor above the measured one, or fewer shift" \
-        "directions than the cell has)." ""
+        "direction or an input_voltage_range that fails, or a setup or hold shorter than measured), so a tool that trusts" \
+        "the file is optimistic. It is conservative where the cell does better than declared (an input_voltage_range floor" \
+        "above the measured one, a setup or hold longer than measured, or fewer shift directions than the cell has)." ""
     set groups [grouped $findings]
     set tables [llength [lsort -unique [lmap f $findings { dict get $f rule }]]]
     lappend L "### 1.1 Distinct findings" ""
@@ -1747,7 +1846,9 @@ proc pils::audit::report {r command seconds} {
         "- The top of input_voltage_range and output_voltage_range: the shifter is run with its input rail up to" \
         "  [dict get $lim step] V above VPWR only, so no upper limit is measured." \
         "- power_down_function, always_on, level_shifter_data_pin and isolation_cell_data_pin: no rule of the audit reads them." \
-        "- The isolation latch's constraints and enable-to-output timing: they come with the next release." ""
+        "- The isolation latch's setup and hold at corners where the written model has no kit SPICE flavour (it has" \
+        "  [join [lmap cn [pils::corner::names] { expr {"plain" in [dict get [pils::corner::get $cn] flavours] ? $cn : [continue]} }] {, }]), and its enable-to-output timing, which comes with" \
+        "  the next release." ""
 
     lappend L {*}[Named $r]
 
@@ -1777,6 +1878,10 @@ proc pils::audit::report {r command seconds} {
         clamp "clamp.sp: the declared enable at the level at which the declared function is constant (a latch:
             closed, holding each level), the data input taken to mid-rail and then left there or let float on its gate
             capacitance; the output's level and the time it holds within settle_share"
+        constraint "the written model's setup_falling and hold_falling of the latch (decks/constraint.sp on the kit SPICE, by
+            bisection; the rule is in its header), read from its cached run where the written model has the corner: each
+            measured entry against the shipped table interpolated at the same slews inside its index range, beyond the
+            bisection's last step"
         voltage_map "each rail against the corner's name (VPWR, KAPWR and VPB at its voltage, VGND, VNB and VSS at
             0 V, LOWLVPWR and VPWRIN at the _lv voltage or else the name's); operating_conditions against the name; each
             shifter's input rail against the range in which the shifter measured switches with its input below VPWR"

@@ -113,11 +113,11 @@ proc pils::cell::description {cell {file {}}} {
     if {$file eq ""} { set file [file join $::pils::root cells $cell.tcl] }
     set name [pils::run::relative $file]
     if {![file exists $file]} { error "pils: no description $name" }
-    set d [dict create function {} source_domain {} level_shifter {} isolation {} latch {} \
+    set d [dict create function {} source_domain {} level_shifter {} isolation {} latch {} latch_group {} \
         pg_type {} no_device {} always_on 0 power_down_function {} file $name lines {}]
     set i [interp create -safe]
     foreach cmd [$i eval info commands] { if {$cmd ni {if expr set list}} { $i hide $cmd } }
-    foreach {cmd n} {function 2 source_domain 1 level_shifter 1 isolation 3 latch 2
+    foreach {cmd n} {function 2 source_domain 1 level_shifter 1 isolation 3 latch 2 latch_group 3
                      pg_type 2 no_device 2 always_on 0 power_down_function 1} {
         $i alias $cmd pils::cell::Record $cmd $n
     }
@@ -182,8 +182,25 @@ proc pils::cell::Record {cmd n args} {
         }
         isolation {
             lassign $args en active level
-            if {$active ni {0 1} || $level ni {0 1}} { error "isolation takes the enable pin, its active level and the clamp level (0 or 1)" }
+            if {$active ni {0 1} || $level ni {0 1 hold}} {
+                error "isolation takes the enable pin, its active level and the clamp level (0, 1 or hold)"
+            }
             set v [dict create enable $en active $active level $level]
+        }
+        latch_group {
+            lassign $args state inverse attrs
+            foreach n [list $state $inverse] {
+                if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $n]} { error "latch_group: '$n' is no state name" }
+            }
+            if {$state eq $inverse} { error "latch_group: the state and its inverse are both $state" }
+            if {[catch {dict size $attrs}] || [lsort [dict keys $attrs]] ne {data_in enable}} {
+                error "latch_group $state $inverse takes {data_in PIN enable PIN}"
+            }
+            dict for {k pin} $attrs {
+                if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $pin]} { error "latch_group: $k '$pin' is not one pin" }
+            }
+            if {[dict get $attrs data_in] eq [dict get $attrs enable]} { error "latch_group: data_in and enable are both [dict get $attrs enable]" }
+            set v [dict create state $state inverse $inverse data_in [dict get $attrs data_in] enable [dict get $attrs enable]]
         }
         pg_type {
             lassign $args port type
@@ -244,13 +261,25 @@ proc pils::cell::load {cell flavour} {
 }
 
 proc pils::cell::build {cell d nl} {
+    if {![dict exists $d latch_group]} { dict set d latch_group {} }
     set ports [dict get $nl ports]
     set outputs [dict keys [dict get $d function]]
+    set group [dict get $d latch_group]
     set inputs {}
-    dict for {out f} [dict get $d function] {
-        foreach n [names_in $f] { if {$n ni $inputs && $n ni $outputs} { lappend inputs $n } }
+    if {[dict size $group]} {
+        set vars [list [dict get $group state] [dict get $group inverse]]
+        dict for {out f} [dict get $d function] {
+            if {[names_in $f] ne [list [dict get $group state]] && [names_in $f] ne [list [dict get $group inverse]]} {
+                error "pils: [At $cell $d "function $out"]: function $out '$f' names other than one state of the latch_group ([join $vars {, }])"
+            }
+        }
+        set inputs [lsort [list [dict get $group data_in] [dict get $group enable]]]
+    } else {
+        dict for {out f} [dict get $d function] {
+            foreach n [names_in $f] { if {$n ni $inputs && $n ni $outputs} { lappend inputs $n } }
+        }
+        set inputs [lsort $inputs]
     }
-    set inputs [lsort $inputs]
     foreach p [concat $inputs $outputs] {
         if {$p ni $ports} { error "pils: [At $cell $d "function [lindex $outputs 0]"] names pin $p, which is no port of [dict get $nl file]" }
     }
@@ -303,11 +332,15 @@ proc pils::cell::build {cell d nl} {
         }
     }
     set arcs {}
-    foreach out $outputs {
-        foreach in $inputs {
-            set a [arc_of [dict get $d function $out] $inputs $in]
-            if {![dict size $a]} continue
-            lappend arcs [dict merge $a [dict create related $in pin $out]]
+    if {[dict size $group]} {
+        set arcs [LatchArcs $d $outputs]
+    } else {
+        foreach out $outputs {
+            foreach in $inputs {
+                set a [arc_of [dict get $d function $out] $inputs $in]
+                if {![dict size $a]} continue
+                lappend arcs [dict merge $a [dict create related $in pin $out timing_type combinational]]
+            }
         }
     }
     if {[dict size [dict get $d isolation]]} {
@@ -315,7 +348,13 @@ proc pils::cell::build {cell d nl} {
         set active [dict get $d isolation active]
         set lvl [dict get $d isolation level]
         if {$en ni $inputs} { error "pils: [At $cell $d isolation]: isolation pin $en is no input" }
-        foreach a [assignments $inputs] {
+        if {$lvl eq "hold" || [dict size $group]} {
+            # a latch isolates by closing: its enable at the level that holds the state
+            if {![dict size $group] || $lvl ne "hold" || $en ne [dict get $group enable] || $active != 0} {
+                error "pils: [At $cell $d isolation]: a latch isolates by holding, with its latch_group's enable at 0 (isolation ENABLE 0 hold), and a clamp level is for a cell with no latch_group"
+            }
+        }
+        foreach a [expr {$lvl eq "hold" ? {} : [assignments $inputs]}] {
             if {[dict get $a $en] != $active} continue
             foreach out $outputs {
                 if {[evaluate [dict get $d function $out] $a] != $lvl} {
@@ -325,8 +364,94 @@ proc pils::cell::build {cell d nl} {
         }
     }
     set pg [PgTypes $cell $d $nl $pg $pins $outputs]
+    set states [assignments $inputs]
+    if {[dict size $group]} { set states [LatchStates $d $inputs $outputs] }
     return [dict merge $d [dict create name $cell flavour [dict get $nl flavour] netlist $nl pg $pg \
-        inputs $inputs outputs $outputs pins $pins arcs $arcs states [assignments $inputs]]]
+        inputs $inputs outputs $outputs pins $pins arcs $arcs states $states]]
+}
+
+# ---- latches -------------------------------------------------------------------------------------
+
+# Arcs of a latch (enable high is transparent): data_in to each output while open, and the enable's
+# opening edge to each output, whose rise and fall each come from one level of data_in. Each arc's
+# states are its transients' side states; edge_states give, per output edge, the inputs it needs.
+proc pils::cell::LatchArcs {d outputs} {
+    set g [dict get $d latch_group]
+    set data [dict get $g data_in]
+    set en [dict get $g enable]
+    set arcs {}
+    foreach out $outputs {
+        set inverted [expr {[dict get $d function $out] ne [dict get $g state]}]
+        lappend arcs [dict create related $data pin $out timing_type combinational \
+            sense [expr {$inverted ? "negative_unate" : "positive_unate"}] states [list [dict create $en 1]]]
+        lappend arcs [dict create related $en pin $out timing_type rising_edge sense non_unate states [list {}] \
+            edge_states [dict create rise [dict create $data [expr {!$inverted}]] fall [dict create $data [expr {$inverted}]]]]
+    }
+    return $arcs
+}
+
+# DC states of a latch: open, the outputs follow data_in; closed, each output holds either level
+# whatever data_in is. Each state gives the inputs and then the outputs, as its `when` reads.
+proc pils::cell::LatchStates {d inputs outputs} {
+    set g [dict get $d latch_group]
+    set out {}
+    foreach a [assignments $inputs] {
+        if {[dict get $a [dict get $g enable]]} {
+            set st $a
+            foreach o $outputs { dict set st $o [latch_output $d $o [dict get $a [dict get $g data_in]]] }
+            lappend out $st
+        } else {
+            foreach held {0 1} {
+                set st $a
+                foreach o $outputs { dict set st $o [latch_output $d $o $held] }
+                lappend out $st
+            }
+        }
+    }
+    return $out
+}
+
+# the output's level with the latch's state at LEVEL
+proc pils::cell::latch_output {d out level} {
+    set g [dict get $d latch_group]
+    return [evaluate [dict get $d function $out] [dict create [dict get $g state] $level [dict get $g inverse] [expr {!$level}]]]
+}
+
+proc pils::cell::is_latch {c} { return [expr {[dict exists $c latch_group] && [dict size [dict get $c latch_group]]}] }
+
+# held C STATE -> 1 where a latch is closed in STATE, so that its outputs hold
+proc pils::cell::held {c st} {
+    if {![is_latch $c]} { return 0 }
+    return [expr {![dict get $st [dict get $c latch_group enable]]}]
+}
+
+# output_level C PIN STATE -> 0|1: the function's level, or a latch's level as the state gives it
+proc pils::cell::output_level {c pin st} {
+    if {![is_latch $c]} { return [evaluate [dict get $c pins $pin function] $st] }
+    if {![dict exists $st $pin]} { error "pils: [dict get $c name]: the state [when_text $st] gives no level of $pin" }
+    return [dict get $st $pin]
+}
+
+# state_of C LEVELS -> the DC state of C with the input LEVELS; a latch's outputs must be given
+# where it is closed, and follow data_in where it is open
+proc pils::cell::state_of {c levels} {
+    set out {}
+    foreach pin [dict get $c inputs] {
+        if {![dict exists $levels $pin]} { error "pils: [dict get $c name]: no level for input $pin" }
+        dict set out $pin [dict get $levels $pin]
+    }
+    if {![is_latch $c]} { return $out }
+    set g [dict get $c latch_group]
+    foreach o [dict get $c outputs] {
+        if {[dict get $out [dict get $g enable]]} {
+            dict set out $o [latch_output $c $o [dict get $out [dict get $g data_in]]]
+        } elseif {[dict exists $levels $o]} {
+            dict set out $o [dict get $levels $o]
+        } else {
+            error "pils: [dict get $c name]: the closed latch's state [when_text $out] needs the level of $o"
+        }
+    }
+    return $out
 }
 
 # ---- what the channels cannot give ---------------------------------------------------------------

@@ -15,7 +15,7 @@ namespace eval pils::corner {
         fit_error_share fit_error_floor vddl_step floor_resolution shifter_rail_step floor_slew floor_load
         leakage_check_share leakage_check_floor second_method_share gmin_line_share gmin_converged_share
         held_kick_current held_kick_time held_watch_time held_sweep_step held_settle_stop held_settle_points
-        model_temperature_max clamp_window
+        model_temperature_max clamp_window constraint_pushout constraint_steps constraint_reach
     }
 }
 

@@ -49,7 +49,12 @@ proc pils::liberty::write {c corner fig command {out {}}} {
     lappend L "/* Generated file: do not edit. Written by pils (lib/pils/liberty.tcl), command: $command"
     lappend L "   Cell $cell, corner $cn ([dict get $corner process], [dict get $corner temperature] C), netlist flavour $flavour:"
     lappend L "   [file tail [dict get $nl file]] sha256 [pils::run::sha256_text [dict get $nl text]]"
-    lappend L "   Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps"
+    if {[pils::cell::is_latch $c]} {
+        lappend L "   Every table entry is a measured ngspice value (decks/arc.sp; setup and hold by bisection in"
+        lappend L "   decks/constraint.sp, the rule in its header). Input edges are straight ramps"
+    } else {
+        lappend L "   Every table entry is a measured ngspice value (decks/arc.sp). Input edges are straight ramps"
+    }
     lappend L "   whose slew_lower..slew_upper share of the pin's own swing lasts the index value x slew_derate_from_library;"
     lappend L "   units, thresholds and derate are those of [file tail [dict get $h file]]. */"
     lappend L "library (pils_${flavour}_${cell}_${cn}) \{"
@@ -84,6 +89,18 @@ proc pils::liberty::write {c corner fig command {out {}}} {
     lappend L "    index_1 ([index_text [dict get $g input_net_transition]]);"
     lappend L "    index_2 ([index_text [dict get $g total_output_net_capacitance]]);"
     lappend L "  \}"
+    set ctmpl {}
+    if {[dict exists $fig constraints] && [dict size [dict get $fig constraints]]} {
+        set nr [llength [dict get $g related_pin_transition]]
+        set nc [llength [dict get $g constrained_pin_transition]]
+        set ctmpl "pils_constraint_${nr}x${nc}"
+        lappend L "  lu_table_template ($ctmpl) \{"
+        lappend L "    variable_1 : related_pin_transition;"
+        lappend L "    variable_2 : constrained_pin_transition;"
+        lappend L "    index_1 ([index_text [dict get $g related_pin_transition]]);"
+        lappend L "    index_2 ([index_text [dict get $g constrained_pin_transition]]);"
+        lappend L "  \}"
+    }
     lappend L "  power_lut_template ($ptmpl) \{"
     lappend L "    variable_1 : input_transition_time;"
     lappend L "    variable_2 : total_output_net_capacitance;"
@@ -107,6 +124,13 @@ proc pils::liberty::write {c corner fig command {out {}}} {
         lappend L "    is_isolation_cell : true;"
     }
     if {[dict exists $c always_on] && [dict get $c always_on]} { lappend L "    always_on : true;" }
+    if {[pils::cell::is_latch $c]} {
+        set lg [dict get $c latch_group]
+        lappend L "    latch (\"[dict get $lg state]\", \"[dict get $lg inverse]\") \{"
+        lappend L "      data_in : \"[dict get $lg data_in]\";"
+        lappend L "      enable : \"[dict get $lg enable]\";"
+        lappend L "    \}"
+    }
     set noDevice [expr {[dict exists $c no_device] ? [dict get $c no_device] : {}}]
     dict for {port type} [dict get $c pg] {
         if {$type eq "none"} { error "pils: $cell: port $port reaches no device; its pg_type is not known" }
@@ -167,6 +191,20 @@ proc pils::liberty::write {c corner fig command {out {}}} {
                 lappend L "      isolation_cell_data_pin : true;"
             }
         }
+        if {[pils::cell::is_latch $c] && $pin eq [dict get $c latch_group enable]} { lappend L "      clock : true;" }
+        if {$ctmpl ne "" && $pin eq [dict get $c latch_group data_in]} {
+            foreach kind {setup hold} {
+                lappend L "      timing () \{"
+                lappend L "        related_pin : \"[dict get $c latch_group enable]\";"
+                lappend L "        timing_type : ${kind}_falling;"
+                foreach edge {rise fall} {
+                    lappend L "        ${edge}_constraint ($ctmpl) \{"
+                    lappend L "          [values_text [dict get $fig constraints [list $kind $edge]] {          }]"
+                    lappend L "        \}"
+                }
+                lappend L "      \}"
+            }
+        }
         lappend L "    \}"
     }
     foreach pin [dict get $c outputs] {
@@ -183,7 +221,7 @@ proc pils::liberty::write {c corner fig command {out {}}} {
             lappend L "      timing () \{"
             lappend L "        related_pin : \"[dict get $a related]\";"
             lappend L "        timing_sense : [dict get $a sense];"
-            lappend L "        timing_type : combinational;"
+            lappend L "        timing_type : [expr {[dict exists $a timing_type] ? [dict get $a timing_type] : {combinational}}];"
             foreach t {cell_rise rise_transition cell_fall fall_transition} {
                 lappend L "        $t ($dtmpl) \{"
                 lappend L "          [values_text [dict get $a tables $t] {          }]"

@@ -77,6 +77,26 @@ proc pils::measure::parse {text where} {
                     set cur [dict create state $value current {} level {} solves {}]
                 }
             }
+            {^held$} {
+                if {$kind ne "state" || [llength [dict get $cur solves]] || [dict exists $cur held] || $value ne "1"} {
+                    Fail $where "line $n '$line' is out of place"
+                }
+                dict set cur held 1
+            }
+            {^close_held$} {
+                if {$kind ne "point" || $value ni {0 1}} { Fail $where "line $n '$line' is out of place" }
+                dict lappend cur closes [dict create held $value]
+            }
+            {^close_(window|charge)$} {
+                if {$kind ne "point" || ![dict exists $cur closes] || [dict exists [lindex [dict get $cur closes] end] [lindex $m 1]]} {
+                    Fail $where "line $n '$line' is out of place"
+                }
+                set v [Number $where $line $value]
+                if {[lindex $m 1] eq "window" && $v <= 0} { Fail $where "line $n '$line': a window must be positive" }
+                set last [lindex [dict get $cur closes] end]
+                dict set last [lindex $m 1] $v
+                dict set cur closes [lreplace [dict get $cur closes] end end $last]
+            }
             {^solve$} {
                 if {$kind ne "state"} { Fail $where "line $n '$line' is out of place" }
                 dict lappend cur solves [dict create gmin [Number $where $line $value] current {} level {}]
@@ -176,6 +196,13 @@ proc pils::measure::Close {where kv cv ev sv pv} {
             }
             if {![dict size [dict get $d charge]]} { Fail $where "$what $e lacks charges" }
         }
+        if {[dict exists $cur closes]} {
+            foreach cl [dict get $cur closes] {
+                foreach k {window charge} {
+                    if {![dict exists $cl $k]} { Fail $where "$what: the closing edge holding [dict get $cl held] lacks its $k" }
+                }
+            }
+        }
         lappend points $cur
     }
     set kind ""
@@ -189,21 +216,122 @@ proc pils::measure::expect_transients {log count what where} {
     if {$n != $count} { Fail $where "the log shows $n transients for $count $what" }
 }
 
+# A held state is set by one transient of its own.
 proc pils::measure::read_arc {text where log} {
     set r [parse $text $where]
-    expect_transients $log [llength [dict get $r points]] points $where
+    set held [llength [lsearch -all -inline -index 1 -exact [lmap st [dict get $r states] { list x [dict exists $st held] }] 1]]
+    expect_transients $log [expr {[llength [dict get $r points]] + $held}] "points and held states" $where
     return $r
 }
 
 proc pils::measure::arc_schema {} {
     set edge {obj {window n start n switched n final n delay n slew n charge {map n}}}
     return [list obj [dict create \
-        states {list {obj {state n current {map n} level {map n} solves {list {obj {gmin n current {map n} level {map n}}}}}}} \
+        states {list {obj {state n held n current {map n} level {map n} solves {list {obj {gmin n current {map n} level {map n}}}}}}} \
         points [list list [list obj [dict create related_pin s pin s state n input_net_transition n \
-            total_output_net_capacitance n edges [list map $edge]]]]]]
+            total_output_net_capacitance n edges [list map $edge] closes {list {obj {held n window n charge n}}}]]]]]
 }
 
 pils::run::bench arc pils::measure::read_arc [pils::measure::arc_schema]
+
+# ---- constraint bench ----------------------------------------------------------------------------
+
+# parse_constraint TEXT WHERE -> dict bench points, in SI units as ngspice printed them.
+#   points: {kind pin related_pin edge related_pin_transition constrained_pin_transition reach
+#            runs {{run K offset T q_end V q_extreme V ?delay T? pass 0|1} ...} value T fail_offset T}
+proc pils::measure::parse_constraint {text where} {
+    set points {}
+    set cur {}
+    set run {}
+    foreach l [lines $text $where constraint] {
+        lassign $l n name value
+        set line "$name = $value"
+        switch -regexp -- $name {
+            {^kind$} {
+                if {[dict size $cur]} { lappend points [ClosePoint $where $cur $run]; set run {} }
+                if {$value ni {setup hold}} { Fail $where "line $n '$line': a kind is setup or hold" }
+                set cur [dict create kind $value runs {}]
+            }
+            {^(pin|related_pin)$} {
+                if {![dict size $cur] || [dict exists $cur $name]} { Fail $where "line $n '$line' is out of place" }
+                dict set cur $name $value
+            }
+            {^edge$} {
+                if {![dict size $cur] || [dict exists $cur edge] || $value ni {rise fall}} { Fail $where "line $n '$line' is out of place" }
+                dict set cur edge $value
+            }
+            {^(related_pin_transition|constrained_pin_transition|reach)$} {
+                if {![dict size $cur] || [dict exists $cur $name] || [llength [dict get $cur runs]] || [dict size $run]} {
+                    Fail $where "line $n '$line' is out of place"
+                }
+                set v [Number $where $line $value]
+                if {$v <= 0} { Fail $where "line $n '$line' must be positive" }
+                dict set cur $name $v
+            }
+            {^run$} {
+                if {![dict size $cur] || [dict exists $cur value]} { Fail $where "line $n '$line' is out of place" }
+                if {[dict size $run]} { dict lappend cur runs [CloseRun $where $run] }
+                if {![string is integer -strict $value] || $value != [llength [dict get $cur runs]]} {
+                    Fail $where "line $n '$line': runs count from 0 in order"
+                }
+                set run [dict create run $value]
+            }
+            {^(offset|q_end|q_extreme|delay)$} {
+                if {![dict size $run] || [dict exists $run $name] || [dict exists $run pass]} { Fail $where "line $n '$line' is out of place" }
+                dict set run $name [Number $where $line $value]
+            }
+            {^pass$} {
+                if {![dict size $run] || [dict exists $run pass]} { Fail $where "line $n '$line' is out of place" }
+                if {$value ni {0 1}} { Fail $where "line $n '$line': pass is 0 or 1" }
+                dict set run pass $value
+            }
+            {^(value|fail_offset)$} {
+                if {![dict size $cur] || [dict exists $cur $name]} { Fail $where "line $n '$line' is out of place" }
+                if {[dict size $run]} { dict lappend cur runs [CloseRun $where $run]; set run {} }
+                dict set cur $name [Number $where $line $value]
+            }
+            default {
+                Fail $where "line $n '$line' is not a line this bench prints"
+            }
+        }
+    }
+    if {[dict size $cur]} { lappend points [ClosePoint $where $cur $run] }
+    if {![llength $points]} { Fail $where "no constraint was printed" }
+    return [dict create bench constraint points $points]
+}
+
+proc pils::measure::CloseRun {where run} {
+    foreach k {offset q_end q_extreme pass} {
+        if {![dict exists $run $k]} { Fail $where "run [dict get $run run] lacks $k" }
+    }
+    return $run
+}
+
+proc pils::measure::ClosePoint {where cur run} {
+    if {[dict size $run]} { dict lappend cur runs [CloseRun $where $run] }
+    set what "[dict get $cur kind] point"
+    foreach k {pin related_pin edge related_pin_transition constrained_pin_transition reach value fail_offset} {
+        if {![dict exists $cur $k]} { Fail $where "$what lacks $k" }
+    }
+    if {![llength [dict get $cur runs]]} { Fail $where "$what has no run" }
+    return $cur
+}
+
+proc pils::measure::read_constraint {text where log} {
+    set r [parse_constraint $text $where]
+    set runs 0
+    foreach p [dict get $r points] { incr runs [llength [dict get $p runs]] }
+    expect_transients $log $runs runs $where
+    return $r
+}
+
+proc pils::measure::constraint_schema {} {
+    set run {obj {run n offset n q_end n q_extreme n delay n pass n}}
+    return [list obj [dict create points [list list [list obj [dict create kind s pin s related_pin s edge s \
+        related_pin_transition n constrained_pin_transition n reach n runs [list list $run] value n fail_offset n]]]]]
+}
+
+pils::run::bench constraint pils::measure::read_constraint [pils::measure::constraint_schema]
 
 # ---- ngspice logs --------------------------------------------------------------------------------
 

@@ -68,6 +68,13 @@ proc pils::models::job {cell flavour corners} {
     return [list $c $job]
 }
 
+# constraint_job C CORNERS -> the constraint deck's job of a latch's session
+proc pils::models::constraint_job {c corners} {
+    set corner [session_corner $corners]
+    return [dict create name "constraint/[dict get $c flavour]/[join $corners +]/[dict get $c name]" bench constraint \
+        deck [pils::deck::constraint $c $corner] netlist [dict get $c netlist text] process [dict get $corner process]]
+}
+
 # ---- build ---------------------------------------------------------------------------------------
 
 # Triples of OMIT ({CELL/CORNER/FLAVOUR ...}) are left out of the written library. Their sessions
@@ -85,11 +92,17 @@ proc pils::models::build {triples command {workers {}} {out {}} {omit {}}} {
     set jobs {}
     set shifters {}
     set shifterJobs {}
+    set latches {}
+    set latchJobs {}
     foreach s [sessions $triples] {
         lassign $s cell flavour corners
         lassign [job $cell $flavour $corners] c j
         lappend parts [list $c $corners]
         lappend jobs $j
+        if {[pils::cell::is_latch $c]} {
+            lappend latchJobs [constraint_job $c $corners]
+            lappend latches [expr {[llength $parts] - 1}]
+        }
         # a level shifter's direction and input-rail floor at each corner
         if {[dict get $c level_shifter] ne ""} {
             foreach cn $corners {
@@ -98,30 +111,48 @@ proc pils::models::build {triples command {workers {}} {out {}} {omit {}}} {
             }
         }
     }
-    set all [pils::run::batch [concat $jobs $shifterJobs] $workers]
+    set all [pils::run::batch [concat $jobs $latchJobs $shifterJobs] $workers]
     set results [lrange $all 0 [llength $parts]-1]
+    set constraints {}
+    foreach n $latches r [lrange $all [llength $parts] [expr {[llength $parts] + [llength $latchJobs] - 1}]] {
+        dict set constraints $n $r
+    }
     set measured {}
-    foreach s $shifters r [lrange $all [llength $parts] end] {
+    foreach s $shifters r [lrange $all [expr {[llength $parts] + [llength $latchJobs]}] end] {
         lassign $s c cn
         dict set measured [list [dict get $c name] [dict get $c flavour] $cn] [pils::shifter::judge $r $c [pils::corner::get $cn]]
     }
     set written {}
+    set n -1
     foreach p $parts r $results {
+        incr n
         lassign $p c corners
-        # one transient per grid point, arc and side state, both edges in it (design review R3.2)
+        # one transient per grid point, arc and side state, both edges in it (design review R3.2),
+        # and one that sets each held state
         set g [pils::table::grid [dict get $c name]]
         set states 0
         foreach a [dict get $c arcs] { incr states [llength [dict get $a states]] }
-        set want [expr {[llength [dict get $g input_net_transition]] * [llength [dict get $g total_output_net_capacitance]] * $states}]
+        set held [llength [lsearch -all -inline [lmap st [dict get $c states] { pils::cell::held $c $st }] 1]]
+        set want [expr {[llength [dict get $g input_net_transition]] * [llength [dict get $g total_output_net_capacitance]] * $states + $held}]
         if {[dict get $r transients] != $want} {
             error "pils: [dict get $r deck] ran [dict get $r transients] transients; its grid and arcs ask for $want"
+        }
+        set cons [expr {[dict exists $constraints $n] ? [dict get $constraints $n] : {}}]
+        if {[dict size $cons]} {
+            dict set cons delay_limit [dict get [session_corner $corners] delay_limit]
+            # each setup and hold entry: both bracket ends and every bisection step
+            set want [expr {4 * [llength [dict get $g related_pin_transition]] * [llength [dict get $g constrained_pin_transition]] *
+                (int([pils::corner::limit constraint_steps]) + 2)}]
+            if {[dict get $cons transients] != $want} {
+                error "pils: [dict get $cons deck] ran [dict get $cons transients] transients; its grid and bisection ask for $want"
+            }
         }
         foreach cn $corners {
             set corner [pils::corner::get $cn]
             set triple "[dict get $c name]/$cn/[dict get $c flavour]"
             set apart 0
             if {$triple in $omit} {
-                if {[catch {pils::table::figures $c $corner $r} reason]} {
+                if {[catch {pils::table::figures $c $corner $r $cons} reason]} {
                     lappend leftOut [list $triple $reason]
                     continue
                 }
@@ -130,7 +161,7 @@ proc pils::models::build {triples command {workers {}} {out {}} {omit {}}} {
                 lappend leftOut [list $triple "measures in full; its file is under build/omitted for the leakage check"]
                 set apart 1
             }
-            set fig [pils::table::figures $c $corner $r]
+            set fig [pils::table::figures $c $corner $r $cons]
             set k [list [dict get $c name] [dict get $c flavour] $cn]
             if {[dict exists $measured $k]} {
                 set m [dict get $measured $k]

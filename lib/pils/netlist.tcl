@@ -168,3 +168,16 @@ proc pils::netlist::bias_of {nl port type} {
     }
     return ""
 }
+
+# internal_nodes NL -> the nodes of the devices that are no port, in the order the netlist names them
+proc pils::netlist::internal_nodes {nl} {
+    set ports [dict get $nl ports]
+    set out {}
+    foreach dev [dict get $nl devices] {
+        foreach t {d g s b} {
+            set n [dict get $dev $t]
+            if {$n ni $ports && $n ni $out} { lappend out $n }
+        }
+    }
+    return $out
+}

@@ -11,7 +11,7 @@ namespace eval pils {
     variable root [expr {[info exists ::env(PILS_ROOT)] ? [file normalize $::env(PILS_ROOT)] : [file dirname [file dirname $here]]}]
 }
 
-foreach f {kit corner netlist cell deck run measure table liberty shifter models refine report pending ekv leakage audit study} {
+foreach f {kit corner netlist cell deck run measure table liberty shifter models refine report pending ekv leakage audit study sta} {
     source -encoding utf-8 [file join $pils::here $f.tcl]
 }
 

@@ -7,6 +7,33 @@ namespace eval pils::refine {}
 proc pils::refine::kit_grid {cell} {
     set g [pils::kit::cell_group [pils::kit::kit_file tt_025C_1v80] $cell]
     if {$g eq ""} { error "pils: the kit's tt_025C_1v80 Liberty has no cell $cell" }
+    set out [Delays $cell $g]
+    if {[pils::cell::is_latch [pils::cell::description $cell]]} {
+        set out [dict merge $out [Constraints $cell $g]]
+    }
+    return $out
+}
+
+# a latch's constraint slews: the index values of the kit's setup_falling table
+proc pils::refine::Constraints {cell g} {
+    foreach pin [pils::kit::find_all [lindex $g 3] group pin] {
+        foreach t [pils::kit::find_all [lindex $pin 3] group timing] {
+            if {[string trim [pils::kit::attr [lindex $t 3] timing_type {}] \"] ne "setup_falling"} continue
+            set rc [pils::kit::find_one [lindex $t 3] group rise_constraint]
+            if {$rc eq ""} continue
+            set out {}
+            foreach {k ax} {index_1 related_pin_transition index_2 constrained_pin_transition} {
+                set a [pils::kit::find_one [lindex $rc 3] complex $k]
+                if {$a eq ""} { error "pils: the kit's setup_falling of $cell has no $k" }
+                dict set out $ax [lmap v [split [lindex $a 2 0] ,] { expr {double([string trim $v])} }]
+            }
+            return $out
+        }
+    }
+    error "pils: the kit's $cell has no setup_falling rise_constraint table"
+}
+
+proc pils::refine::Delays {cell g} {
     foreach pin [pils::kit::find_all [lindex $g 3] group pin] {
         foreach t [pils::kit::find_all [lindex $pin 3] group timing] {
             set cr [pils::kit::find_one [lindex $t 3] group cell_rise]
@@ -42,7 +69,8 @@ proc pils::refine::write_grids {grids commands {file {}}} {
     dict for {cell g} $grids {
         if {![dict exists $commands $cell]} { error "pils: no refine command is known for the grid of $cell" }
         lappend L "" "# Command: [dict get $commands $cell]" "grid $cell \{"
-        foreach ax {input_net_transition total_output_net_capacitance} {
+        foreach ax {input_net_transition total_output_net_capacitance related_pin_transition constrained_pin_transition} {
+            if {![dict exists $g $ax]} continue
             lappend L "    $ax \{[join [lmap v [dict get $g $ax] { format %.7g $v }]]\}"
         }
         lappend L "\}"
@@ -103,6 +131,8 @@ proc pils::refine::round {cell corners flavours workers} {
         set tag "[dict get $c flavour]/[dict get $corner name]"
         if {$kind eq "grid"} { dict set grid $tag $m; continue }
         dict for {k t} $m {
+            # a latch's closing edges give a capacitance only
+            if {![dict exists $t delay]} continue
             foreach q {delay slew} {
                 set ref [dict get $grid $tag $k $q]
                 set vals [dict get $t $q values]
@@ -161,7 +191,7 @@ proc pils::refine::main {cells corners flavours command workers} {
                 foreach line $report { puts "  still misses: $line" }
                 break
             }
-            dict set grids $cell [dict create input_net_transition $s1 total_output_net_capacitance $c1]
+            dict set grids $cell [dict merge $g [dict create input_net_transition $s1 total_output_net_capacitance $c1]]
             pils::table::set_grid $cell [dict get $grids $cell]
         }
         dict set commands $cell $command

@@ -13,7 +13,9 @@ proc pils::table::GridCmd {cell body} {
     if {[dict exists $grids $cell]} { error "grid $cell is given twice" }
     set g {}
     foreach {k v} $body {
-        if {$k ni {input_net_transition total_output_net_capacitance}} { error "grid $cell: unknown axis $k" }
+        if {$k ni {input_net_transition total_output_net_capacitance related_pin_transition constrained_pin_transition}} {
+            error "grid $cell: unknown axis $k"
+        }
         set prev -1
         foreach x $v {
             if {![string is double -strict $x] || $x < 0 || $x <= $prev} {
@@ -26,6 +28,10 @@ proc pils::table::GridCmd {cell body} {
     }
     foreach k {input_net_transition total_output_net_capacitance} {
         if {![dict exists $g $k]} { error "grid $cell lacks $k" }
+    }
+    # a latch's setup and hold take both constraint axes or neither
+    if {[dict exists $g related_pin_transition] != [dict exists $g constrained_pin_transition]} {
+        error "grid $cell: related_pin_transition and constrained_pin_transition come together"
     }
     dict set grids $cell $g
 }
@@ -118,9 +124,9 @@ proc pils::table::switched_rule {edge start final lo hi} {
 
 # ---- energy and pin capacitance ------------------------------------------------------------------
 
-# dc_currents C RESULT LEVELS -> {PORT A} of that DC state
+# dc_currents C RESULT LEVELS -> {PORT A} of that DC state (a closed latch's LEVELS give its outputs)
 proc pils::table::dc_currents {c result levels} {
-    set want [pils::cell::when_text [Ordered $c $levels]]
+    set want [pils::cell::when_text [pils::cell::state_of $c $levels]]
     foreach st [dict get $c states] m [dict get $result states] {
         if {[pils::cell::when_text $st] eq $want} { return [dict get $m current] }
     }
@@ -191,12 +197,14 @@ proc pils::table::measured {c corner result slews caps} {
         lassign [pils::cell::swing $c $corner $pin] olo ohi
         lassign [pils::cell::swing $c $corner $rel] ilo ihi
         set outRail [dict get $c pins $pin related_power_pin]
+        set opening [expr {[dict get $a timing_type] eq "rising_edge"}]
         # input level after the edge
-        if {[dict get $a sense] eq "positive_unate"} {
+        if {$opening || [dict get $a sense] eq "positive_unate"} {
             array set inLevel {rise 1 fall 0}
         } else {
             array set inLevel {rise 0 fall 1}
         }
+        if {$opening} { array set inLevel {rise 1 fall 1} }
         foreach edge {rise fall} {
             set D {}; set S {}; set P {}; set C {}
             for {set i 0} {$i < [llength $slews]} {incr i} {
@@ -221,6 +229,7 @@ proc pils::table::measured {c corner result slews caps} {
                     lappend dr [expr {[dict get $e delay] / $tu}]
                     lappend sr [expr {[dict get $e slew] / $derate / $tu}]
                     set side [lindex [dict get $a states] [dict get $w state]]
+                    if {$opening} { set side [dict get $a edge_states $edge] }
                     set dc [dc_currents $c $result [dict merge $side [dict create $rel $inLevel($edge)]]]
                     set load {}
                     if {$edge eq "rise"} {
@@ -235,11 +244,42 @@ proc pils::table::measured {c corner result slews caps} {
                 lappend D $dr; lappend S $sr; lappend P $pr
             }
             set inEdge [expr {[dict get $a sense] eq "positive_unate" ? $edge : ($edge eq "rise" ? "fall" : "rise")}]
+            if {$opening} { set inEdge rise }
             dict set out [list $rel $pin $edge] [dict create \
                 delay [dict create index_1 $slews index_2 $caps values $D] \
                 slew [dict create index_1 $slews index_2 $caps values $S] \
                 energy [dict create index_1 $slews index_2 $caps values $P] \
                 input_edge $inEdge capacitance $C]
+        }
+        if {$opening} {
+            dict set out [list $rel $pin close] [dict create input_edge fall \
+                capacitance [closing_capacitance $c $corner $result $a $byKey [llength $slews] $where]]
+        }
+    }
+    return $out
+}
+
+# closing_capacitance C CORNER RESULT ARC BYKEY SLEWS WHERE -> {C ...} (F) of the enable's closing
+# edges at the lightest load, one per slew and edge; the DC state after each holds the level it closed on
+proc pils::table::closing_capacitance {c corner result a byKey nslews where} {
+    set cu [dict get $corner header units capacitive_load]
+    set rel [dict get $a related]
+    set pin [dict get $a pin]
+    set data [dict get $c latch_group data_in]
+    lassign [pils::cell::swing $c $corner $rel] ilo ihi
+    set out {}
+    for {set i 0} {$i < $nslews} {incr i} {
+        foreach p [dict get $byKey [list $rel $pin $i 0]] {
+            if {![dict exists $p closes] || [llength [dict get $p closes]] != 2} {
+                error "pils: $where: $rel to $pin at slew index $i printed [expr {[dict exists $p closes] ? [llength [dict get $p closes]] : 0}] closing edges, not 2"
+            }
+            foreach cl [dict get $p closes] {
+                set held [dict get $cl held]
+                set levels [dict create $data [dict get $a edge_states [expr {$held ? "rise" : "fall"}] $data] $rel 0 $pin $held]
+                set dc [dc_currents $c $result $levels]
+                set e [dict create window [dict get $cl window] charge [dict create $rel [dict get $cl charge]]]
+                lappend out [expr {[pin_capacitance $e $rel [expr {$ihi - $ilo}] $dc] / $cu}]
+            }
         }
     }
     return $out
@@ -263,8 +303,9 @@ proc pils::table::capacitances {c m where} {
     return $out
 }
 
-# figures C CORNER RESULT -> dict arcs capacitance leakage cell_leakage_power, in library units
-proc pils::table::figures {c corner result} {
+# figures C CORNER RESULT ?CONSTRAINTS? -> dict arcs capacitance leakage cell_leakage_power
+# constraints, in library units; a latch's CONSTRAINTS is the result of its constraint deck
+proc pils::table::figures {c corner result {constraints {}}} {
     set g [grid [dict get $c name]]
     set where "[dict get $c name] at [dict get $corner name] ([dict get $c flavour])"
     set m [measured $c $corner $result [dict get $g input_net_transition] [dict get $g total_output_net_capacitance]]
@@ -279,11 +320,127 @@ proc pils::table::figures {c corner result} {
             dict set tables ${edge}_transition [dict get $t slew]
             dict set tables ${edge}_power [dict get $t energy]
         }
-        lappend arcs [dict create related $rel pin $pin sense [dict get $a sense] tables $tables]
+        lappend arcs [dict create related $rel pin $pin sense [dict get $a sense] timing_type [dict get $a timing_type] tables $tables]
     }
     set capacitance [capacitances $c $m $where]
     lassign [leakage $c $corner $result] leak cellLeak
-    return [dict create arcs $arcs capacitance $capacitance leakage $leak cell_leakage_power $cellLeak]
+    set cons {}
+    if {[pils::cell::is_latch $c]} {
+        if {![dict size $constraints]} { error "pils: $where: a latch needs its constraint deck's result" }
+        set cons [constraint_tables $c $corner $constraints]
+    }
+    return [dict create arcs $arcs capacitance $capacitance leakage $leak cell_leakage_power $cellLeak constraints $cons]
+}
+
+# ---- setup and hold ------------------------------------------------------------------------------
+
+# constraint_pass KIND NEW LOW HIGH RUN REF -> 0|1, the rule of decks/constraint_loop.sp. NEW is
+# the output level that the data edge sends in; REF is the delay of run 0 (setup only).
+proc pils::table::constraint_pass {kind new low high run ref} {
+    set share [pils::corner::limit settle_share]
+    set band [expr {$share * ($high - $low)}]
+    if {$kind eq "setup"} {
+        set end [dict get $run q_end]
+        set there [expr {$new ? $end > $high - $band : $end < $low + $band}]
+        if {!$there} { return 0 }
+        if {![dict exists $run delay]} { error "run [dict get $run run] took the new level and gives no delay" }
+        return [expr {[dict get $run delay] <= (1 + [pils::corner::limit constraint_pushout]) * $ref}]
+    }
+    if {$kind eq "hold"} {
+        set x [dict get $run q_extreme]
+        return [expr {$new ? $x < $low + $band : $x > $high - $band}]
+    }
+    error "pils: a constraint is setup or hold, not '$kind'"
+}
+
+# constraint_value POINT NEW LOW HIGH REACH WHERE -> {VALUE FAIL} (s): the bisection replayed from
+# the printed runs. The bracket's ends must disagree, each run's flag must follow the rule, each
+# step must halve the bracket, and the printed value must be the last passing end.
+proc pils::table::constraint_value {p new low high reach where} {
+    set steps [expr {int([pils::corner::limit constraint_steps])}]
+    set kind [dict get $p kind]
+    set runs [dict get $p runs]
+    set at "$where: [dict get $p kind] of [dict get $p pin] [dict get $p edge] at [dict get $p related_pin] slew [dict get $p related_pin_transition] s, [dict get $p pin] slew [dict get $p constrained_pin_transition] s"
+    set tol [expr {1e-5 * $reach}]
+    if {abs([dict get $p reach] - $reach) > $tol} { error "pils: $at: the bracket's half width is [dict get $p reach] s, and the corner gives $reach s" }
+    if {[llength $runs] != $steps + 2} { error "pils: $at: [llength $runs] runs, and the bisection takes [expr {$steps + 2}]" }
+    set pass $reach
+    set fail [expr {-$reach}]
+    set ref 0
+    foreach run $runs {
+        set k [dict get $run run]
+        set want [expr {$k == 0 ? $pass : ($k == 1 ? $fail : ($pass + $fail) / 2.0)}]
+        set x [dict get $run offset]
+        if {abs($x - $want) > $tol} { error "pils: $at: run $k is at $x s, and the bisection asks for $want s" }
+        if {$k == 0 && $kind eq "setup"} {
+            if {![dict exists $run delay]} {
+                error "pils: $at: with the data edge at the bracket's passing end the output does not take the new level (q_end [dict get $run q_end] V)"
+            }
+            set ref [dict get $run delay]
+        }
+        set ok [constraint_pass $kind $new $low $high $run $ref]
+        if {$ok != [dict get $run pass]} { error "pils: $at: run $k: the deck's pass flag [dict get $run pass] disagrees with the rule ($ok)" }
+        if {$k == 0 && !$ok} { error "pils: $at: the bracket's ends agree: both fail (run 0 at +$reach s fails)" }
+        if {$k == 1 && $ok} { error "pils: $at: the bracket's ends agree: both pass (run 1 at -$reach s passes)" }
+        if {$k >= 2} {
+            if {$ok} { set pass $x } else { set fail $x }
+        }
+    }
+    foreach {key v} [list value $pass fail_offset $fail] {
+        if {abs([dict get $p $key] - $v) > $tol} { error "pils: $at: the deck's $key [dict get $p $key] s is not the bisection's $v s" }
+    }
+    return [list $pass $fail]
+}
+
+# constraint_tables C CORNER RESULT -> {{KIND EDGE} {index_1 {...} index_2 {...} values {...} fail {...}}},
+# library units; index_1 is related_pin_transition (the enable), index_2 constrained_pin_transition.
+# A session shared by corners ran with the longest delay_limit of them, which RESULT then gives.
+proc pils::table::constraint_tables {c corner result} {
+    if {[dict exists $result delay_limit]} { dict set corner delay_limit [dict get $result delay_limit] }
+    set tu [dict get $corner header units time]
+    set g [grid [dict get $c name]]
+    set related [dict get $g related_pin_transition]
+    set constrained [dict get $g constrained_pin_transition]
+    set pin [lindex [dict get $c outputs] 0]
+    lassign [pils::cell::swing $c $corner $pin] low high
+    set where "[dict get $c name] at [dict get $corner name] ([dict get $c flavour])"
+    set by {}
+    foreach p [dict get $result points] {
+        set i [Nearest $related [expr {[dict get $p related_pin_transition] / $tu}]]
+        set j [Nearest $constrained [expr {[dict get $p constrained_pin_transition] / $tu}]]
+        set k [list [dict get $p kind] [dict get $p edge] $i $j]
+        if {[dict exists $by $k]} { error "pils: $where: [lrange $k 0 1] at ($i, $j) was printed twice" }
+        dict set by $k $p
+    }
+    set out {}
+    foreach kind {setup hold} {
+        foreach edge {rise fall} {
+            set new [pils::cell::latch_output $c $pin [expr {$edge eq "rise"}]]
+            set V {}; set F {}
+            for {set i 0} {$i < [llength $related]} {incr i} {
+                set row {}; set frow {}
+                for {set j 0} {$j < [llength $constrained]} {incr j} {
+                    if {![dict exists $by [list $kind $edge $i $j]]} {
+                        error "pils: $where: no $kind of the $edge data edge at related_pin_transition [lindex $related $i], constrained_pin_transition [lindex $constrained $j]"
+                    }
+                    set p [dict get $by [list $kind $edge $i $j]]
+                    set ramps [expr {([dict get $p related_pin_transition] + [dict get $p constrained_pin_transition]) *
+                        [dict get $corner header slew_derate_from_library] /
+                        ([dict get $corner header thresholds slew_upper_threshold_pct_rise] - [dict get $corner header thresholds slew_lower_threshold_pct_rise])}]
+                    set reach [expr {$ramps / 2.0 + [pils::deck::constraint_reach $corner]}]
+                    lassign [constraint_value $p $new $low $high $reach $where] v f
+                    lappend row [expr {$v / $tu}]
+                    lappend frow [expr {$f / $tu}]
+                }
+                lappend V $row; lappend F $frow
+            }
+            dict set out [list $kind $edge] [dict create index_1 $related index_2 $constrained values $V fail $F]
+        }
+    }
+    if {[dict size $by] != 4 * [llength $related] * [llength $constrained]} {
+        error "pils: $where: [dict size $by] constraint points were printed for [expr {4 * [llength $related] * [llength $constrained]}]"
+    }
+    return $out
 }
 
 proc pils::table::Nearest {index x} {
@@ -320,7 +477,7 @@ proc pils::table::leakage {c corner result} {
         if {[dict get $m state] != $n} { error "pils: $where: DC state [dict get $m state] stands where state $n belongs" }
         incr n
         foreach pin [dict get $c outputs] {
-            set want [pils::cell::evaluate [dict get $c pins $pin function] $st]
+            set want [pils::cell::output_level $c $pin $st]
             lassign [pils::cell::swing $c $corner $pin] lo hi
             set v [dict get $m level $pin]
             set share [pils::corner::limit settle_share]

@@ -410,4 +410,33 @@ test audit-10.2 {an empty column, a short row, a missing file and a finding made
     list $e1 $m1 $e2 [catch {pils::audit::check_csv $path}] [catch {pils::audit::Finding pg_pin c cell X a d m "" r}]
 } -result [list 1 "pils: [file join [tcltest::temporaryDirectory] findings.csv]: line 2 has no unit" 1 1 1]
 
+# ---- the latch's constraints against the written model ---------------------------------------------
+
+# a measured 2 x 2 table, each entry 0.002 ns from its failing end
+set MEASURED [dict create index_1 {0.01 0.5} index_2 {0.01 0.5} values {{0.10 0.20} {0.30 0.40}} fail {{0.098 0.198} {0.298 0.398}}]
+
+# {BELOW {AT} ABOVE} to 0.1 ps of a shipped table; SHIPPED alone is the values on the measured index
+proc gap {shipped {index_1 {0.01 0.5}} {index_2 {0.01 0.5}}} {
+    lassign [pils::audit::constraint_gap [dict create index_1 $index_1 index_2 $index_2 values $shipped] $::MEASURED] below at above
+    return [list [format %.4f $below] $at [format %.4f $above]]
+}
+
+test audit-12.1 {a shipped constraint just past the bisection's last step below the measured one is found, with its
+                 place; one just inside is not, and the largest gap is taken wherever it lies} -body {
+    list [gap {0.0979 0.20 0.30 0.40}] [gap {0.0981 0.20 0.30 0.40}] [gap {0.10 0.20 0.25 0.40}] [gap {0.10 0.10 0.30 0.40}]
+} -result {{0.0021 {0.01 0.01} 0.0000} {0.0000 {} 0.0000} {0.0500 {0.5 0.01} 0.0000} {0.1000 {0.01 0.5} 0.0000}}
+
+test audit-12.2 {a shipped constraint above the measured one gives the largest excess, in either place} -body {
+    list [gap {0.15 0.20 0.30 0.40}] [gap {0.10 0.20 0.30 0.50}]
+} -result {{0.0000 {} 0.0500} {0.0000 {} 0.1000}}
+
+test audit-12.3 {a shipped table on other index values is interpolated at the measured points inside its range (a
+                 value of y - 0.01 ns from 0.01 to 2.5 ns), and a point past its range is left out} -body {
+    list [gap {0.0 2.49 0.0 2.49} {0.01 5.0} {0.01 2.5}] [gap {0.0 0.0 0.0 0.0} {0.01 0.2} {0.01 0.2}]
+} -result {{0.3000 {0.5 0.01} 0.2900} {0.1000 {0.01 0.01} 0.0000}}
+
+test audit-12.4 {a shipped table whose values do not fill its index fails} -body {
+    gap {0.1 0.2 0.3}
+} -returnCodes error -match glob -result {*shipped table of 3 entries for 2 x 2 index values*}
+
 cleanupTests

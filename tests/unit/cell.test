@@ -7,6 +7,7 @@ set TAP sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2
 set ISO sky130_fd_sc_hd__lpflow_inputiso1p_1
 set SRC sky130_fd_sc_hd__lpflow_isobufsrc_8
 set KAP sky130_fd_sc_hd__lpflow_clkinvkapwr_2
+set LATCH sky130_fd_sc_hd__lpflow_inputisolatch_1
 
 test cell-1.1 {functions: Liberty operators and juxtaposition} -body {
     list [pils::cell::evaluate {A | SLEEP} {A 0 SLEEP 1}] [pils::cell::evaluate {!(A & B)} {A 1 B 1}] \
@@ -180,5 +181,50 @@ test cell-9.4 {the isolation buffer described with a clamp of 1 fails at the iso
     dict set d isolation level 1
     pils::cell::build $SRC $d [pils::netlist::load $SRC plain]
 } -returnCodes error -match glob -result {*isobufsrc_8.tcl:10: with SLEEP=1 the function of X is not 1*}
+
+# ---- the isolation latch -------------------------------------------------------------------------
+
+test cell-10.1 {the isolation latch read back: Q = IQ of a latch with data_in D and enable SLEEP_B, every pin on VPWR,
+                D to Q while SLEEP_B = 1 and SLEEP_B's opening edge to Q, its rise from D = 1 and its fall from D = 0} -body {
+    set d [pils::cell::description $LATCH]
+    set c [pils::cell::load $LATCH c]
+    list [dict get $d latch_group] [dict get $d function] [dict get $d isolation] [dict get $d latch] \
+         [dict get $c inputs] [lmap p {D SLEEP_B Q} { dict get $c pins $p related_power_pin }] \
+         [lmap a [dict get $c arcs] { list [dict get $a related] [dict get $a timing_type] [dict get $a sense] [dict get $a states] \
+             [expr {[dict exists $a edge_states] ? [dict get $a edge_states] : {}}] }]
+} -result {{state IQ inverse IQ_N data_in D enable SLEEP_B} {Q IQ} {enable SLEEP_B active 0 level hold} {a_476_47 a_629_21} {D SLEEP_B} {VPWR VPWR VPWR} {{D combinational positive_unate {{SLEEP_B 1}} {}} {SLEEP_B rising_edge non_unate {{}} {rise {D 1} fall {D 0}}}}}
+
+test cell-10.2 {the latch's DC states: open, Q follows D; closed, Q holds either level whatever D is (the kit's six)} -body {
+    set c [pils::cell::load $LATCH plain]
+    lmap st [dict get $c states] { pils::cell::when_text $st }
+} -result {!D&!SLEEP_B&!Q !D&!SLEEP_B&Q !D&SLEEP_B&!Q D&!SLEEP_B&!Q D&!SLEEP_B&Q D&SLEEP_B&Q}
+
+test cell-10.3 {a closed latch's state needs Q's level; an open one takes it from D, whatever is given} -body {
+    set c [pils::cell::load $LATCH plain]
+    list [pils::cell::when_text [pils::cell::state_of $c {D 1 SLEEP_B 1}]] \
+         [pils::cell::when_text [pils::cell::state_of $c {D 1 SLEEP_B 0 Q 0}]] \
+         [catch {pils::cell::state_of $c {D 1 SLEEP_B 0}} e] $e
+} -match glob -result {D&SLEEP_B&Q D&!SLEEP_B&!Q 1 {*closed latch's state D&!SLEEP_B needs the level of Q}}
+
+test cell-10.4 {the storage nodes the description names are nodes of both netlists} -body {
+    lmap fl {c plain} {
+        set nodes [pils::netlist::internal_nodes [pils::netlist::load $LATCH $fl]]
+        lmap n {a_476_47 a_629_21} { expr {$n in $nodes || "$n#" in $nodes} }
+    }
+} -result {{1 1} {1 1}}
+
+test cell-10.5 {a latch_group without its enable, a latch output named by its data pin, a latch with a clamp level
+                and a gate said to hold each fail at their line} -body {
+    set out {}
+    foreach {name cell want} [list \
+        cell_latch_group_garbled.tcl {}     {*cell_latch_group_garbled.tcl:2: latch_group IQ IQ_N takes {data_in PIN enable PIN}} \
+        cell_latch_function_data.tcl $LATCH {*cell_latch_function_data.tcl:3: function Q 'D' names other than one state of the latch_group (IQ, IQ_N)} \
+        cell_latch_clamp_level.tcl $LATCH   {*cell_latch_clamp_level.tcl:5: a latch isolates by holding*} \
+        cell_hold_no_latch.tcl $ISO         {*cell_hold_no_latch.tcl:4: a latch isolates by holding*}] {
+        set e [read_error $name $cell]
+        lappend out [expr {[string match $want $e] ? "ok" : "$name: $e"}]
+    }
+    set out
+} -result {ok ok ok ok}
 
 cleanupTests

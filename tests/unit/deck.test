@@ -38,6 +38,23 @@ test deck-1.5 {the side input of each arc is held by alter at the level its stat
          [regexp {side state 0 \(!A\)\n[^@]*alter @va\[pwl\] = \[ 0 0 1 0 \]} $deck]
 } -result {1 1}
 
+test deck-1.6 {the latch's arc deck: its four held states are set through the open latch and reached by .nodeset and
+               reset, which stand before the first loop and in no loop; the opening arc reads both closing edges} -body {
+    set c [pils::cell::load sky130_fd_sc_hd__lpflow_inputisolatch_1 plain]
+    set deck [pils::deck::arc $c [pils::corner::get tt_025C_1v80]]
+    set loop [string first "\nforeach sl " $deck]
+    list [regexp {\n\.nodeset [^\n]*v\(xdut\.a_476_47#\)=\{ns_\d+\}} $deck] [llength [regexp -all -inline {\nreset\n} $deck]] \
+         [expr {[string last "\nreset\n" $deck] < $loop}] [llength [regexp -all -inline {echo "held = 1"} $deck]] \
+         [regexp {DC state 3: D&!SLEEP_B&!Q\. A transient opens the latch with D at 0} $deck] \
+         [llength [regexp -all -inline {echo "close_held = } $deck]] [regexp {save [^\n]*v\(xdut\.a_629_21#\)} $deck]
+} -result {1 12 1 4 1 2 1}
+
+test deck-1.7 {a cell without a latch has no .nodeset and no held state} -body {
+    set c [pils::cell::load sky130_fd_sc_hd__lpflow_inputiso1p_1 plain]
+    set deck [pils::deck::arc $c [pils::corner::get tt_025C_1v80]]
+    list [regexp {\.nodeset} $deck] [regexp {held = } $deck]
+} -result {0 0}
+
 test deck-2.1 {a template with a placeholder left unfilled fails} -body {
     pils::deck::fill state_op.sp {STATE 0 WHEN 1 ALTERS {} PRINTS {}}
 } -returnCodes error -match glob -result {*@RESULTS@ is not filled*}

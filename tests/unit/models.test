@@ -27,7 +27,7 @@ proc figures_of {c} {
     set arcs {}
     foreach a [dict get $c arcs] {
         lappend arcs [dict create related [dict get $a related] pin [dict get $a pin] sense [dict get $a sense] \
-            tables [dict create cell_rise $t rise_transition $t cell_fall $t fall_transition $t rise_power $t fall_power $t]]
+            timing_type [dict get $a timing_type] tables [dict create cell_rise $t rise_transition $t cell_fall $t fall_transition $t rise_power $t fall_power $t]]
     }
     set cap {}
     foreach pin [dict get $c inputs] { dict set cap $pin [dict create rise 0.001 fall 0.002] }
@@ -99,6 +99,38 @@ test models-2.5 {the isolation buffer is written with SLEEP as its isolation_cel
     pils::table::load_grids
 } -result {1 0 1 1 1}
 
+test models-2.6 {the isolation latch is written in Liberty's latch form: latch ("IQ", "IQ_N") with data_in D and enable
+                 SLEEP_B, Q = IQ, D to Q combinational and SLEEP_B to Q rising_edge, setup_falling and hold_falling
+                 of D to SLEEP_B with related_pin_transition as index_1, and Q in every leakage when} -body {
+    set LATCH sky130_fd_sc_hd__lpflow_inputisolatch_1
+    set c [pils::cell::load $LATCH plain]
+    set out [file join [tcltest::temporaryDirectory] pils_writer]
+    pils::table::set_grid $LATCH [dict create input_net_transition {0.01 0.1} total_output_net_capacitance {0.001 0.01} \
+        related_pin_transition {0.01 0.5 1.5} constrained_pin_transition {0.01 1.5}]
+    set fig [figures_of $c]
+    set k 0
+    foreach kind {setup hold} {
+        foreach edge {rise fall} {
+            dict set fig constraints [list $kind $edge] [dict create values [list [list $k.1 $k.2] [list $k.3 $k.4] [list $k.5 $k.6]]]
+            incr k
+        }
+    }
+    dict set fig leakage [lmap st [dict get $c states] { dict create when [pils::cell::when_text $st] pg {VPWR 1.0} total 1.0 }]
+    set text [slurp [pils::liberty::write $c [pils::corner::get tt_025C_1v80] $fig test $out]]
+    list [regexp {\n    latch \("IQ", "IQ_N"\) \{\n      data_in : "D";\n      enable : "SLEEP_B";\n    \}} $text] \
+         [regexp {pin \(Q\) \{[^\}]*function : "IQ";} $text] \
+         [regexp {related_pin : "D";\s*timing_sense : positive_unate;\s*timing_type : combinational;} $text] \
+         [regexp {related_pin : "SLEEP_B";\s*timing_sense : non_unate;\s*timing_type : rising_edge;} $text] \
+         [regexp {lu_table_template \(pils_constraint_3x2\) \{\s*variable_1 : related_pin_transition;\s*variable_2 : constrained_pin_transition;\s*index_1 \("0.01, 0.5, 1.5"\);\s*index_2 \("0.01, 1.5"\);} $text] \
+         [regexp {timing_type : setup_falling;\s*rise_constraint \(pils_constraint_3x2\) \{\s*values \( \\\s*"0.1, 0.2", \\\s*"0.3, 0.4", \\\s*"0.5, 0.6" \);\s*\}\s*fall_constraint \(pils_constraint_3x2\) \{\s*values \( \\\s*"1.1, 1.2"} $text] \
+         [regexp {timing_type : hold_falling;\s*rise_constraint \(pils_constraint_3x2\) \{\s*values \( \\\s*"2.1, 2.2"} $text] \
+         [regexp {pin \(SLEEP_B\) \{[^\}]*isolation_cell_enable_pin : true;\s*clock : true;} $text] \
+         [regexp -all {when : "[!A-Z_&]*&!?Q";} $text]
+} -cleanup {
+    file delete -force $out
+    pils::table::load_grids
+} -result {1 1 1 1 1 1 1 1 6}
+
 test models-2.2 {a level shifter whose direction was not measured is not written} -body {
     set c [pils::cell::load $TAP plain]
     pils::table::set_grid $TAP [dict create input_net_transition {0.01 0.1} total_output_net_capacitance {0.001 0.01}]
@@ -131,7 +163,7 @@ test models-3.1 {in the committed Liberty samples every arc's rise_power + fall_
         }
     }
     list [llength $files] $bad [lsort -unique $negative]
-} -result {30 {} {{clkinvkapwr_2 A fall} {isobufsrc_8 SLEEP fall}}}
+} -result {38 {} {{clkinvkapwr_2 A fall} {isobufsrc_8 SLEEP fall}}}
 
 test models-4.1 {a kit corner of a kit that is not on the machine (nokit) fails on its header file, and the models
                  command refuses a corner that spec/corners.tcl lacks} -body {

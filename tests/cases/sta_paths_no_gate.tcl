@@ -1,0 +1,8 @@
+# PILS test case (sta_paths_no_gate.tcl): paths and no gate.
+path A_L {
+    from    A_L
+    through {u_shift/A u_iso1p/A u_isosrc/A u_latch/D u_inv/A}
+    to      Y
+    initial {A_L 0 SLEEP 0 SLEEP_B 1}
+    events  {{A_L 1 timed} {A_L 0 timed}}
+}

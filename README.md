@@ -30,6 +30,7 @@ The cells written so far are given below; the others stand in `signoff/pending` 
 | lpflow_inputiso1p_1 | X = A \| SLEEP, clamps 1 | A to X, SLEEP to X | VPWR, VGND, VPB, VNB |
 | lpflow_isobufsrc_8 | X = A & !SLEEP, clamps 0 | A to X, SLEEP to X | VPWR, VGND, VPB, VNB |
 | lpflow_clkinvkapwr_2 | Y = !A, always_on | A to Y (A and Y on KAPWR) | KAPWR (backup_power), VPWR, VGND, VPB, VNB |
+| lpflow_inputisolatch_1 | Q follows D while SLEEP_B = 1, holds while SLEEP_B = 0 | D to Q, SLEEP_B to Q; setup and hold of D to SLEEP_B falling | VPWR, VGND, VPB, VNB |
 
 The KAPWR inverter's VPWR reaches no device of its netlist, so it draws no current; the file keeps it
 as the primary_power pg_pin that the kit declares, with a comment saying so. Its power_down_function
@@ -84,6 +85,8 @@ The commands of `bin/pils` are listed below; `make` targets of the same names ca
 | `pils bench` | the same 40 points three ways (`reports/bench.md`); not in CI |
 | `pils leakage ?--check? ?-omit ..? ?-jobs N?` | leakage per pg_pin and state (`reports/leakage.md`, `build/leakage/leakage.csv`); `--check` is the direct-run check; `-omit` names the CELL/CORNER/FLAVOUR parts left out of the written library, whose domain-off states are still checked |
 | `pils audit ?-corners ..? ?-cells ..? ?-jobs N?` | the kit's Liberty attributes against measurement (`reports/audit.md` for all 18 corners, else `build/audit/audit.md`; `build/audit/findings.csv`) |
+| `pils sta ?--check? ?-cells ..? ?-corners ..? ?-flavours ..? ?-omit ..? ?-jobs N?` | the two-domain block of `sta/` in OpenSTA at every written corner and flavour, its SDF written and read back (`build/sta`, `reports/sta.md`); `--check` is the timed-path gate against `decks/path.sp` |
+| `pils yosys ?-cells ..? ?-corners ..? ?-flavours ..? ?-omit ..?` | `sta/map_design.v` mapped by Yosys on each corner and flavour's written cells merged into one library (`build/yosys`), proven equal to the source |
 | `pils pending ?-omitted FILE?` | fails on a row of `signoff/pending` behind which an accuracy gate could stand, or on left-out fit parts and `omitted:` rows that differ |
 | `pils report` | `reports/first-cells.md` from signoff's report.json files |
 | `pils kit-study ?-cells ..? ?-corners ..? ?-flavours ..? ?-jobs N? ?-report?` | the cells at every shipped kit corner (`build/kit-study/lib`), signoff's reference and arcs checks on each, `reports/kit-study.md`; `-report` only rewrites the report; not in CI |
@@ -118,7 +121,38 @@ set by case analysis.
 OpenSTA ignores `input_voltage_range`, `input_signal_level` and `power_down_function`; PILS writes
 them as measured, for tools that read them.
 
-## 6. Layout
+## 6. Two-domain STA
+
+The block of `sta/two_domain.v` takes A_L from the low-rail domain through
+lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_inputiso1p_1 and lpflow_isobufsrc_8 (enables on SLEEP) and
+lpflow_inputisolatch_1 (enable SLEEP_B) to lpflow_clkinvkapwr_2 and its output Y. `make sta` times it
+in OpenSTA on the written Liberty of each corner and flavour, writes SDF with write_sdf and reads it
+back in a fresh session, and holds every path against `decks/path.sp`, the same block at transistor
+level with each rail its own source. A warning from OpenSTA on any read fails the run. The block has
+no layout, so its loads are lumped (set_load in `sta/two_domain.sdc`) and PILS writes no SPEF. A_L is
+a primary input whose set_input_transition is the ramp that path.sp applies at the VPWRIN swing, so
+no cell needs a library at the low rail.
+
+An instance whose cell has no Liberty at a corner and flavour is left out of the netlist there, and
+a path through it is not timed. The parts on either side of it are timed and checked instead
+(`reports/sta.md`, section 3): at ss_n40C_1v60, where lpflow_isobufsrc_8 is left out, these are A_L
+to x_iso1p and x_isosrc to Y. The table gives the worst path error, OpenSTA against ngspice, at each
+corner and flavour of the 10% gate, the error being OpenSTA's delay less path.sp's over path.sp's
+(run: `make -o models sta JOBS=2` on commit c52f180 with uncommitted changes; `reports/sta.md`
+gives every path edge).
+
+| corner | flavour | worst path edge | error |
+|---|---|---|---|
+| tt_025C_1v80 | c | SLEEP to Y, rise to rise | +2.26% |
+| tt_025C_1v80 | plain | SLEEP to Y, rise to rise | +1.94% |
+| ss_125C_1v60_lv1v20 | c | SLEEP to Y, rise to rise | +2.38% |
+| tt_025C_1v80_lv1v10 | c | SLEEP to Y, rise to rise | +2.26% |
+
+`make yosys` merges each corner and flavour's written cells into one library under `build/yosys`,
+since abc refuses a library of fewer than three cell classes, maps `sta/map_design.v` onto it and
+proves the mapped netlist equal to the source with Yosys's equiv passes.
+
+## 7. Layout
 
     bin/pils, lib/pils/*.tcl      the tool (Tcl 8.6, tcllib), one namespace per file
     decks/*.sp                    deck templates; decks/spiceinit is every run's .spiceinit
@@ -126,6 +160,8 @@ them as measured, for tools that read them.
     spec/                         the specification's corners, limits and committed grids
     cells/CELL.tcl                what the netlist cannot say about a cell
     signoff/                      the locked specification, the two configurations, pending
+    sta/                          the two-domain netlist, its constraints and paths, time.tcl for
+                                  OpenSTA, and the design that Yosys maps
     liberty/                      committed samples of the written model ([[rebuilt]])
     tests/unit, tests/sim         tcltest files; tests/cases, tests/fixtures, tests/faults
     reports/                      short reports, each naming the run that made it

@@ -1,6 +1,6 @@
 # Audit of the shipped sky130_fd_sc_hd Liberty attributes
 
-Generated file: written by `pils audit -jobs 4` (lib/pils/audit.tcl) at commit 7c3ceb1aafaa; do not edit.
+Generated file: written by `pils audit -jobs 3` (lib/pils/audit.tcl) at commit c52f1806dca9 with uncommitted changes; do not edit.
 Every run below is the project's own ngspice run on the kit's plain SPICE, at the process section, temperature
 and voltage_map rails of the audited corner. The same findings, with whole cache keys, are in build/audit/findings.csv.
 
@@ -8,21 +8,22 @@ The audit covers 6 cells (lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_hl_isowell_
 (ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ff_n40C_1v95_ccsnoise, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v60_ccsnoise, ss_n40C_1v76, tt_025C_1v80, tt_100C_1v80). Each finding names the cell, pin and attribute, the value the shipped file declares, the
 measured value and the run that measured it. A run is named by its bench and the first 12 hex digits of its cache
 key (section 6 lists the decks): audit_dc (decks/audit_dc.sp), clamp (decks/clamp.sp), shifter (decks/shifter.sp,
-pils::shifter), netlist (the sha256 of the kit's .subckt as pils::netlist reads it) or name (the corner's name).
+pils::shifter), constraint (decks/constraint.sp, the written model's own run), netlist (the sha256 of the kit's
+.subckt as pils::netlist reads it) or name (the corner's name).
 
 ## 1 Findings
 
 A finding is unsafe where the shipped file promises what the cell does not do (a function, a rail, a shift
-direction or an input_voltage_range that fails), so a tool that trusts the file is optimistic. It is conservative
-where the cell does better than declared (an input_voltage_range floor above the measured one, or fewer shift
-directions than the cell has).
+direction or an input_voltage_range that fails, or a setup or hold shorter than measured), so a tool that trusts
+the file is optimistic. It is conservative where the cell does better than declared (an input_voltage_range floor
+above the measured one, a setup or hold longer than measured, or fewer shift directions than the cell has).
 
 ### 1.1 Distinct findings
 
 Table 1.1 gives one row per distinct finding (cell, pin, attribute and declared value) with its sense, the
 corners where it holds and the measured value over them. Where a measured number differs between corners, its
-range is given. The 10 rows stand for the 175 rows of the per-corner
-tables 1.2 to 1.6, each of which names its run.
+range is given. The 14 rows stand for the 191 rows of the per-corner
+tables 1.2 to 1.7, each of which names its run.
 
 | sense | cell | pin | attribute | declared | corners | measured over those corners | unit | rows |
 |---|---|---|---|---|---|---|---|---|
@@ -33,9 +34,13 @@ tables 1.2 to 1.6, each of which names its run.
 | unsafe | lpflow_lsbuf_lh_isowell_4 | X | function | (A) | all 18 | 1.390 to 1.950 at !A (5 rows); 0.254 to 0.649 at !A, 1.172 to 1.601 at A (9 rows); 0.884 to 1.027 at A (4 rows) | V | 18 |
 | unsafe | lpflow_lsbuf_lh_isowell_4 | A | input_voltage_range | 1.200 to 2.100 | all 18 | none: X does not reach both levels at the corner's rails (0.022 to 1.950 V at !A, 0.884 to 1.950 V at A) | V | 18 |
 | unsafe | lpflow_lsbuf_lh_isowell_4 | X | level_shifter_type | LH | all 18 | none: X does not reach both levels at the corner's rails (0.022 to 1.950 V at !A, 0.884 to 1.950 V at A) | type | 18 |
+| unsafe | lpflow_inputisolatch_1 | D | hold_falling fall_constraint (SLEEP_B) | the shipped table | ss_n40C_1v60, ss_n40C_1v60_ccsnoise, tt_025C_1v80, tt_100C_1v80 | shipped below the measured entry by up to 0.0803 to 0.2676 (SLEEP_B slew 0.5 to 1.5, D slew 0.01 to 1.5) | ns | 4 |
+| unsafe | lpflow_inputisolatch_1 | D | hold_falling rise_constraint (SLEEP_B) | the shipped table | ss_n40C_1v60, ss_n40C_1v60_ccsnoise, tt_025C_1v80, tt_100C_1v80 | shipped below the measured entry by up to 0.0722 to 0.1118 (SLEEP_B slew 0.01 to 1.5, D slew 1.5) | ns | 4 |
+| unsafe | lpflow_inputisolatch_1 | D | setup_falling rise_constraint (SLEEP_B) | the shipped table | ss_n40C_1v60, ss_n40C_1v60_ccsnoise, tt_025C_1v80, tt_100C_1v80 | shipped below the measured entry by up to 0.0139 to 0.0426 (SLEEP_B slew 0.01 to 0.5, D slew 0.01 to 0.5) | ns | 4 |
 | unsafe | lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWRIN | voltage_map (VPWRIN) | VPWRIN = VPWR | all 18 | VPWRIN from 0.781 to 1.042 (floor) to below VPWR (1.280 to 1.950) for a shift up | V | 18 |
 | unsafe | lpflow_lsbuf_lh_isowell_4 | LOWLVPWR | voltage_map (LOWLVPWR) | LOWLVPWR = VPWR | all 18 | none: X does not reach both levels at the corner's rails (0.022 to 1.950 V at !A, 0.884 to 1.950 V at A) | V | 18 |
 | conservative | lpflow_lsbuf_lh_hl_isowell_tap_2 | A | input_voltage_range | 1.200 to 2.100 | all 18 | floor 0.781 to 1.042 (fails at 0.771 to 1.034) | V | 18 |
+| conservative | lpflow_inputisolatch_1 | D | setup_falling fall_constraint (SLEEP_B) | the shipped table | ss_n40C_1v60, ss_n40C_1v60_ccsnoise, tt_025C_1v80, tt_100C_1v80 | shipped at or above every measured entry, by up to 0.1705 to 0.4716 | ns | 4 |
 
 X of lpflow_lsbuf_lh_isowell_4 is driven by neither rail at any audited corner. The gate of its output stage (a_1032_911)
 sits at VPWR at both levels of A at every corner (at most 0.000 mV below it), so the
@@ -215,9 +220,33 @@ named in its last column (audit_dc, shifter).
 | lpflow_lsbuf_lh_isowell_4 | tt_100C_1v80 | A | input_voltage_range | 1.200 to 2.100 | none: X does not reach both levels at the corner's rails (1.799 V at !A, 1.799 V at A) | V | audit_dc:6ac25d93cbd6 |
 | lpflow_lsbuf_lh_isowell_4 | tt_100C_1v80 | X | level_shifter_type | LH | none: X does not reach both levels at the corner's rails (1.799 V at !A, 1.799 V at A) | type | audit_dc:6ac25d93cbd6 |
 
-### 1.6 voltage_map and operating_conditions
+### 1.6 setup_falling and hold_falling of the isolation latch
 
-Table 1.6 lists the 36 findings of the voltage_map rule, sorted by cell and corner, from the runs
+Table 1.6 lists the 16 findings of the constraint rule, sorted by cell and corner, from the runs
+named in its last column (constraint).
+
+| cell | corner | pin | attribute | declared | measured | unit | run |
+|---|---|---|---|---|---|---|---|
+| lpflow_inputisolatch_1 | ss_n40C_1v60 | D | hold_falling fall_constraint (SLEEP_B) | -2.6860 to 0.8241 | shipped below the measured entry by up to 0.2676 (SLEEP_B slew 0.5, D slew 0.01) | ns | constraint:b2e335e0dbc0 |
+| lpflow_inputisolatch_1 | ss_n40C_1v60 | D | hold_falling rise_constraint (SLEEP_B) | -1.4372 to 2.0601 | shipped below the measured entry by up to 0.1118 (SLEEP_B slew 1.5, D slew 1.5) | ns | constraint:b2e335e0dbc0 |
+| lpflow_inputisolatch_1 | ss_n40C_1v60 | D | setup_falling fall_constraint (SLEEP_B) | -0.4045 to 2.7412 | shipped at or above every measured entry, by up to 0.4716 | ns | constraint:b2e335e0dbc0 |
+| lpflow_inputisolatch_1 | ss_n40C_1v60 | D | setup_falling rise_constraint (SLEEP_B) | -2.0231 to 1.4778 | shipped below the measured entry by up to 0.0426 (SLEEP_B slew 0.01, D slew 0.5) | ns | constraint:b2e335e0dbc0 |
+| lpflow_inputisolatch_1 | ss_n40C_1v60_ccsnoise | D | hold_falling fall_constraint (SLEEP_B) | -2.6860 to 0.8241 | shipped below the measured entry by up to 0.2676 (SLEEP_B slew 0.5, D slew 0.01) | ns | constraint:b2e335e0dbc0 |
+| lpflow_inputisolatch_1 | ss_n40C_1v60_ccsnoise | D | hold_falling rise_constraint (SLEEP_B) | -1.4372 to 2.0601 | shipped below the measured entry by up to 0.1118 (SLEEP_B slew 1.5, D slew 1.5) | ns | constraint:b2e335e0dbc0 |
+| lpflow_inputisolatch_1 | ss_n40C_1v60_ccsnoise | D | setup_falling fall_constraint (SLEEP_B) | -0.4045 to 2.7412 | shipped at or above every measured entry, by up to 0.4716 | ns | constraint:b2e335e0dbc0 |
+| lpflow_inputisolatch_1 | ss_n40C_1v60_ccsnoise | D | setup_falling rise_constraint (SLEEP_B) | -2.0231 to 1.4778 | shipped below the measured entry by up to 0.0426 (SLEEP_B slew 0.01, D slew 0.5) | ns | constraint:b2e335e0dbc0 |
+| lpflow_inputisolatch_1 | tt_025C_1v80 | D | hold_falling fall_constraint (SLEEP_B) | -0.5764 to -0.0116 | shipped below the measured entry by up to 0.0803 (SLEEP_B slew 1.5, D slew 1.5) | ns | constraint:6787271bcedb |
+| lpflow_inputisolatch_1 | tt_025C_1v80 | D | hold_falling rise_constraint (SLEEP_B) | -0.2090 to 0.3619 | shipped below the measured entry by up to 0.0722 (SLEEP_B slew 0.01, D slew 1.5) | ns | constraint:6787271bcedb |
+| lpflow_inputisolatch_1 | tt_025C_1v80 | D | setup_falling fall_constraint (SLEEP_B) | 0.1511 to 0.6097 | shipped at or above every measured entry, by up to 0.1705 | ns | constraint:6787271bcedb |
+| lpflow_inputisolatch_1 | tt_025C_1v80 | D | setup_falling rise_constraint (SLEEP_B) | -0.3420 to 0.2203 | shipped below the measured entry by up to 0.0204 (SLEEP_B slew 0.5, D slew 0.01) | ns | constraint:6787271bcedb |
+| lpflow_inputisolatch_1 | tt_100C_1v80 | D | hold_falling fall_constraint (SLEEP_B) | -0.4873 to -0.0678 | shipped below the measured entry by up to 0.0976 (SLEEP_B slew 1.5, D slew 1.5) | ns | constraint:88c86550af23 |
+| lpflow_inputisolatch_1 | tt_100C_1v80 | D | hold_falling rise_constraint (SLEEP_B) | -0.1919 to 0.2740 | shipped below the measured entry by up to 0.0728 (SLEEP_B slew 0.01, D slew 1.5) | ns | constraint:88c86550af23 |
+| lpflow_inputisolatch_1 | tt_100C_1v80 | D | setup_falling fall_constraint (SLEEP_B) | 0.2085 to 0.5157 | shipped at or above every measured entry, by up to 0.1866 | ns | constraint:88c86550af23 |
+| lpflow_inputisolatch_1 | tt_100C_1v80 | D | setup_falling rise_constraint (SLEEP_B) | -0.2541 to 0.1995 | shipped below the measured entry by up to 0.0139 (SLEEP_B slew 0.5, D slew 0.01) | ns | constraint:88c86550af23 |
+
+### 1.7 voltage_map and operating_conditions
+
+Table 1.7 lists the 36 findings of the voltage_map rule, sorted by cell and corner, from the runs
 named in its last column (audit_dc, shifter).
 
 | cell | corner | pin | attribute | declared | measured | unit | run |
@@ -276,7 +305,9 @@ only for balanced braces. These attributes were not compared, and why:
 - The top of input_voltage_range and output_voltage_range: the shifter is run with its input rail up to
   0.3 V above VPWR only, so no upper limit is measured.
 - power_down_function, always_on, level_shifter_data_pin and isolation_cell_data_pin: no rule of the audit reads them.
-- The isolation latch's constraints and enable-to-output timing: they come with the next release.
+- The isolation latch's setup and hold at corners where the written model has no kit SPICE flavour (it has
+  tt_025C_1v80, tt_100C_1v80, ss_n40C_1v60), and its enable-to-output timing, which comes with
+  the next release.
 
 ## 4 Findings the specification names
 
@@ -328,11 +359,12 @@ floor_resolution (0.010 V) at floor_slew (0.1 ns) and floor_load (0.005 pf).
 | level_shifter | a cell whose input and output devices sit on different rails; pils::shifter bisects the lowest input rail at which both edges switch within the corner's delay_limit, inside a bracket whose ends are checked first, then runs LH with the input rail halfway between that floor and VPWR and HL with it shifter_rail_step above VPWR; the declared floor must lie in the last bracket (within floor_resolution). A shifter that fails with its input rail at VPWR has no floor below VPWR, and its findings give that run instead of a direction |
 | isolation | the input levels that hold every output at one level whatever the other inputs do (DC states; a latch by hold runs from each stored level); the declared enable pin must be one of them. In inputiso1p and isobufsrc the data input forces the output too (X = A or SLEEP, X = A and not SLEEP), so the measurement cannot tell which pin is meant as the enable |
 | clamp | clamp.sp: the declared enable at the level at which the declared function is constant (a latch: closed, holding each level), the data input taken to mid-rail and then left there or let float on its gate capacitance; the output's level and the time it holds within settle_share |
+| constraint | the written model's setup_falling and hold_falling of the latch (decks/constraint.sp on the kit SPICE, by bisection; the rule is in its header), read from its cached run where the written model has the corner: each measured entry against the shipped table interpolated at the same slews inside its index range, beyond the bisection's last step |
 | voltage_map | each rail against the corner's name (VPWR, KAPWR and VPB at its voltage, VGND, VNB and VSS at 0 V, LOWLVPWR and VPWRIN at the _lv voltage or else the name's); operating_conditions against the name; each shifter's input rail against the range in which the shifter measured switches with its input below VPWR |
 
 ## 6 Runs
 
-Table 6.1 lists the 160 ngspice sessions behind the findings, each by its deck under build/decks/.
+Table 6.1 lists the 163 ngspice sessions behind the findings, each by its deck under build/decks/.
 
 | run | deck | transients |
 |---|---|---|
@@ -480,6 +512,9 @@ Table 6.1 lists the 160 ngspice sessions behind the findings, each by its deck u
 | clamp:a53aea960543 | audit/clamp/tt_100C_1v80/sky130_fd_sc_hd__lpflow_inputiso1p_1 | 2 |
 | clamp:d2cadf7bcfae | audit/clamp/tt_100C_1v80/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 4 |
 | clamp:f68c09dac0b1 | audit/clamp/tt_100C_1v80/sky130_fd_sc_hd__lpflow_isobufsrc_8 | 2 |
+| constraint:b2e335e0dbc0 | constraint/plain/ss_n40C_1v60/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 432 |
+| constraint:6787271bcedb | constraint/plain/tt_025C_1v80/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 432 |
+| constraint:88c86550af23 | constraint/plain/tt_100C_1v80/sky130_fd_sc_hd__lpflow_inputisolatch_1 | 432 |
 | shifter:64145eafceed | shifter/plain/ff_100C_1v65/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
 | shifter:de97f8bda606 | shifter/plain/ff_100C_1v95/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 12 |
 | shifter:06c6bda4990c | shifter/plain/ff_n40C_1v56/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 11 |
@@ -498,4 +533,4 @@ Table 6.1 lists the 160 ngspice sessions behind the findings, each by its deck u
 | shifter:72405f6f45e5 | shifter/plain/tt_100C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 12 |
 
 This command ran 0 sessions (0 transients) and found 178 in the
-cache, with 4 workers at most, in 29 s of wall time.
+cache, with 3 workers at most, in 37 s of wall time.
