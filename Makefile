@@ -12,7 +12,8 @@ FLAVOURS   = c plain
 # Left out of the written library as CELL/CORNER/FLAVOUR, each with its measured reason in
 # signoff/pending. pils models still runs each one; a part that measures in full there is written
 # under build/omitted, and pils leakage --check fails once its file passes.
-CI_OMIT    = sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_n40C_1v60/c sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_n40C_1v60/plain
+CI_OMIT    = sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_n40C_1v60/c sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_n40C_1v60/plain \
+             sky130_fd_sc_hd__lpflow_inputisolatch_1/ss_n40C_1v60/c
 AUDIT_CI_CORNERS = tt_025C_1v80 ss_n40C_1v60 ff_100C_1v95
 JOBS      ?=
 

@@ -3,8 +3,9 @@
 * leakage.sp: leakage per pg_pin and state, source domain off included
 * ==================================================================================================
 * Filled by pils (lib/pils/leakage.tcl) from decks/leakage.sp, decks/state_op.sp, decks/leakage_op.sp,
-* decks/leakage_nodeset.sp, decks/leakage_held.sp and decks/leakage_sweep.sp. The models load once;
-* each temperature is set by option temp, each state by alter of rails and inputs, then one .op.
+* decks/leakage_nodeset.sp, decks/leakage_held.sp, decks/leakage_held_sweep.sp and
+* decks/leakage_sweep.sp. The models load once; each temperature is set by option temp, each state by
+* alter of rails and inputs, then one .op.
 * Results go to @RESULTS@ as "name = value" lines; the last is "pils_done = 1".
 .lib "@MODELS@" @PROCESS@
 .include "@NETLIST@"

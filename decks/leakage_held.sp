@@ -15,17 +15,7 @@ echo "kick_node = $lowside" >> @RESULTS@
 @KICK_PRINTS@
 destroy all
 
-* ---- @INPUT@ from 0 V to @TOP@ V in @STEP@ V steps: a dead driver may leave it anywhere ----
-* A DC sweep continues from each point's solution, so the latch keeps its side until it flips.
-dc @INPUT_SOURCE@ 0 @TOP@ @STEP@
-@SWEEP_VECTORS@
-let sk = 0
-let sn = length(sw_in)
-while sk < sn
-@SWEEP_PRINTS@
-  let sk = sk + 1
-end
-destroy all
+@SWEEP@
 
 * ---- settling: from the set latch with the source domain going off, to @SETTLE_STOP@ s ----
 * gmin 1e-17 S and gear: the low latch node can take seconds to find its DC level. The run stops

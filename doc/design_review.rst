@@ -617,3 +617,44 @@ The table lists every finding in the order of its source.
      - set_false_path -through that cell's SLEEP pin; the slew at its output changes by 0.17 ps
        against disabling the arc outright.
      - The path list of sta/paths.tcl and the CI gate.
+   * - F37
+     - ``pils leakage`` stopped on the isolation latch ("the function 'IQ' names IQ, which has no
+       level"), so the CI leakage stage failed once the latch was written.
+     - high
+     - The latch's closed ``when`` states and two mid-rail states are held states, set by a
+       transient through the open latch, solved at three gmin values, kicked and swept; a latch group
+       without storage nodes fails.
+     - tests/unit/leakage.test leakage-12.1 to 12.8; tests/sim/leakage.test leakage-sim-7.1 (against
+       tests/cases/latch_held_second.sp within 1% on every rail; the neighbouring states differ by
+       more than 5%), 7.2; CI stage leakage.
+   * - F38
+     - The check's other route, the open latch's nodes as the ``.nodeset`` of the closed one, lands
+       the latch on the other side: tt/25 °C D&!SLEEP_B&!Q, both Q-at-0 states at ss/125 °C
+       (extracted), the 1e-17 S solve at ss/−40 °C. A DC sweep of SLEEP_B flips it at 0.70 to
+       0.75 V even in 2 mV steps.
+     - high
+     - A second instance is closed from the storage nodes and Q, and its whole solution is the
+       ``.nodeset`` of the measured instance.
+     - tests/sim/leakage.test leakage-sim-7.3, 7.5; tests/unit/leakage.test leakage-12.4.
+   * - F39
+     - The latch's settling transient with 0.1 ns edges failed with "timestep too small" at 25 °C: its
+       20 s largest step sets ngspice's smallest step at 0.2 ns.
+     - medium
+     - 0.2 µs edges, done by 0.7 µs.
+     - tests/unit/leakage.test leakage-12.3; CI stage leakage.
+   * - F40
+     - lpflow_inputisolatch_1, extracted, ss_n40C_1v60, SLEEP_B = 0, D = 1, Q held at 1: node a_381_369
+       floats above VPWR (1.6002, 1.6030, 1.6143 V at 1e-15, 1e-16, 1e-17 S), so the check finds
+       VPWR gmin-limited (4.909, 0.590, 0.435 fA) while the arc deck's solves lie on a line and write
+       0.109 fA.
+     - medium
+     - The part is left out of the written library (CI_OMIT) and stands on signoff/pending; the
+       leakage check lists its misses and fails once it misses nothing.
+     - tests/sim/leakage.test leakage-sim-7.4; CI stage leakage.
+   * - F41
+     - OpenSTA ignores case analysis for the latch's ``when`` states (they name Q): it weighs the six
+       states by duty and fills the 25% that none covers with cell_leakage_power, 0.002155 of
+       0.007655 nW (28.2%) at tt_025C_1v80 (c).
+     - medium
+     - None in the library; README section 5 and reports/leakage.md section 5 state it.
+     - tests/sim/sta_leakage.test (the latch files), sta-leakage-3.1.

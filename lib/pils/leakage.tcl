@@ -23,17 +23,7 @@ namespace eval pils::leakage {
 # ---- states --------------------------------------------------------------------------------------
 
 # The internal nodes of the cell's netlist (no port), in the order the devices first name them.
-proc pils::leakage::internal_nodes {c} {
-    set ports [dict get $c netlist ports]
-    set out {}
-    foreach dev [dict get $c netlist devices] {
-        foreach t {d g s b} {
-            set n [dict get $dev $t]
-            if {$n ni $ports && $n ni $out} { lappend out $n }
-        }
-    }
-    return $out
-}
+proc pils::leakage::internal_nodes {c} { return [pils::netlist::internal_nodes [dict get $c netlist]] }
 
 # The description's latch nodes as the netlist names them: the kit SPICE adds a trailing # to the
 # names that Magic's extraction gives.
@@ -58,8 +48,10 @@ proc pils::leakage::latch_nodes {c} {
 #   rails   {PORT V} and inputs {PIN V} at the .op
 #   expect  {OUTPUT 0|1}: the level each output must hold
 #   held    {} or {latch {NODE NODE} inputs {PIN V}}: a state held by the latch, set with the
-#           corner's rails and these inputs before the source domain goes off
+#           corner's rails and these inputs before the source domain goes off (a shifter) or the
+#           enable closes (a latch_group)
 #   sweep   {} or {input PIN}: in the loop, PIN is also swept from its ground to its rail
+#   hold    (a closed latch's isolation states only) the level its outputs hold
 proc pils::leakage::states {c corner} {
     set rails [pils::cell::rails $c $corner]
     set out {}
@@ -67,9 +59,11 @@ proc pils::leakage::states {c corner} {
         set w [pils::cell::when_text $st]
         set expect {}
         foreach o [dict get $c outputs] {
-            dict set expect $o [pils::cell::evaluate [dict get $c pins $o function] $st]
+            dict set expect $o [pils::cell::output_level $c $o $st]
         }
-        lappend out [dict create name $w kind when rails $rails inputs [Levels $c $corner $st] expect $expect held {} sweep {}]
+        set held {}
+        if {[pils::cell::held $c $st]} { set held [latch_hold $c $corner $expect] }
+        lappend out [dict create name $w kind when rails $rails inputs [Levels $c $corner $st] expect $expect held $held sweep {}]
     }
 
     # always on: every primary_power rail at 0 V, and the outputs still follow the inputs
@@ -124,25 +118,56 @@ proc pils::leakage::states {c corner} {
     }
 
     # isolation enabled: the data input at 0, at 1 and at mid-rail (its driver's domain collapsed),
-    # and swept from the mid-rail state
+    # and swept from the mid-rail state. A closed latch holds either level: with the data input at 0
+    # and at 1 those are its held `when` states above, so only mid-rail is added, once per held level.
     if {[dict size [dict get $c isolation]]} {
         set en [dict get $c isolation enable]
         set data [lsearch -all -inline -not -exact [dict get $c inputs] $en]
         if {[llength $data] != 1} { error "pils: [dict get $c name]: the enabled isolation states sweep one data input; the cell has [llength $data]" }
-        foreach {label share} {0 0.0 1 1.0 mid-rail 0.5} {
-            lappend out [isolation_state $c $corner $share $label [expr {$label eq "mid-rail"}]]
+        if {[dict get $c isolation level] eq "hold"} {
+            foreach level {0 1} {
+                lappend out [isolation_state $c $corner 0.5 mid-rail 1 $level]
+            }
+        } else {
+            foreach {label share} {0 0.0 1 1.0 mid-rail 0.5} {
+                lappend out [isolation_state $c $corner $share $label [expr {$label eq "mid-rail"}]]
+            }
         }
     }
     return $out
 }
 
-# isolation_state C CORNER SHARE LABEL SWEEP -> the state with the enable active and the data input
-# at SHARE of its swing, named "EN=ACTIVE, PIN at LABEL"; with SWEEP the loop also sweeps the input.
-proc pils::leakage::isolation_state {c corner share label {sweep 0}} {
+# latch_hold C CORNER EXPECT -> the held dict of a closed latch whose outputs hold EXPECT ({PIN
+# 0|1}): its storage nodes, and the inputs that set it through the open latch.
+proc pils::leakage::latch_hold {c corner expect} {
+    if {![pils::cell::is_latch $c]} { error "pils: [dict get $c name] has no latch_group to hold a state" }
+    if {[llength [dict get $c latch]] != 2} {
+        error "pils: cells/[dict get $c name].tcl describes a latch_group and not its two storage nodes (latch NODE NODE)"
+    }
+    set g [dict get $c latch_group]
+    set o [lindex [dict get $c outputs] 0]
+    set data [expr {[pils::cell::latch_output $c $o 1] == [dict get $expect $o] ? 1 : 0}]
+    foreach p [dict get $c outputs] {
+        if {[pils::cell::latch_output $c $p $data] != [dict get $expect $p]} {
+            error "pils: [dict get $c name]: no level of [dict get $g data_in] sets the outputs to [dict get $expect $p]"
+        }
+    }
+    set setting [dict create [dict get $g data_in] $data [dict get $g enable] 1]
+    return [dict create latch [latch_nodes $c] inputs [Levels $c $corner $setting]]
+}
+
+# isolation_state C CORNER SHARE LABEL SWEEP HOLD -> the state with the enable active and the data
+# input at SHARE of its swing, named "EN=ACTIVE, PIN at LABEL"; with SWEEP the loop also sweeps the
+# input. A latch that isolates by holding takes HOLD, the level its outputs hold (", Q held at 0").
+proc pils::leakage::isolation_state {c corner share label {sweep 0} {hold {}}} {
     set en [dict get $c isolation enable]
     set active [dict get $c isolation active]
+    set latched [expr {[dict get $c isolation level] eq "hold"}]
+    if {$latched != ($hold ne "")} { error "pils: [dict get $c name]: a held level is given for a latch that isolates by holding, and only for it" }
     set expect {}
-    foreach o [dict get $c outputs] { dict set expect $o [dict get $c isolation level] }
+    foreach o [dict get $c outputs] {
+        dict set expect $o [expr {$latched ? [pils::cell::latch_output $c $o $hold] : [dict get $c isolation level]}]
+    }
     set inputs {}
     set data {}
     foreach pin [dict get $c inputs] {
@@ -154,13 +179,22 @@ proc pils::leakage::isolation_state {c corner share label {sweep 0}} {
             lappend data $pin
         }
     }
-    return [dict create name "$en=$active, [join $data ,] at $label" kind off rails [pils::cell::rails $c $corner] \
+    set s [dict create name "$en=$active, [join $data ,] at $label" kind off rails [pils::cell::rails $c $corner] \
         inputs $inputs expect $expect held {} sweep [expr {$sweep ? [dict create input [lindex $data 0]] : {}}]]
+    if {$latched} {
+        dict set s name "[dict get $s name], [join [dict get $c outputs] ,] held at $hold"
+        dict set s held [latch_hold $c $corner $expect]
+        dict set s hold $hold
+    }
+    return $s
 }
 
+# The inputs' voltages in a state of 0|1 levels; a latch's state also gives its outputs, which are
+# left out.
 proc pils::leakage::Levels {c corner st} {
     set out {}
     dict for {pin lvl} $st {
+        if {$pin in [dict get $c outputs]} continue
         lassign [pils::cell::swing $c $corner $pin] lo hi
         dict set out $pin [expr {$lvl ? $hi : $lo}]
     }
@@ -169,10 +203,11 @@ proc pils::leakage::Levels {c corner st} {
 
 # ---- decks ---------------------------------------------------------------------------------------
 
-# Nodes and sources of an instance: xdut on the ports' own names, xheld on the same names with _h.
+# Nodes and sources of an instance: xdut on the ports' own names, xheld and xset on the same names
+# with _h and _s.
 proc pils::leakage::Net {inst port} {
     set n [pils::deck::node $port]
-    return [expr {$inst eq "xdut" ? $n : "${n}_h"}]
+    return [expr {$inst eq "xdut" ? $n : ($inst eq "xset" ? "${n}_s" : "${n}_h")}]
 }
 
 proc pils::leakage::Src {inst port} { return "v[Net $inst $port]" }
@@ -185,12 +220,30 @@ proc pils::leakage::Nodes {c inst} {
     return $out
 }
 
-# The nodes that a .nodeset holds: the internal nodes and the outputs.
+# The nodes that a .nodeset holds: the internal nodes and the outputs; on xset, a closed latch's
+# storage nodes and outputs alone.
 proc pils::leakage::Held {c inst} {
     set out {}
-    foreach n [internal_nodes $c] { lappend out "$inst.$n" }
+    foreach n [expr {$inst eq "xset" ? [latch_nodes $c] : [internal_nodes $c]}] { lappend out "$inst.$n" }
     foreach o [dict get $c outputs] { lappend out [Net $inst $o] }
     return $out
+}
+
+# Lines that read, after an .op, the nodes that INST holds under FROM's names and make them INST's
+# .nodeset (PARAM_K, K in the order of Held INST).
+proc pils::leakage::CopyNodes {c from inst param} {
+    set lines {}
+    set k 0
+    foreach n [Held $c $inst] {
+        if {[string match "$inst.*" $n]} {
+            set m "$from.[string range $n [string length $inst.] end]"
+        } else {
+            set m [Net $from [lindex [dict get $c outputs] [lsearch -exact [lmap o [dict get $c outputs] { Net $inst $o }] $n]]]
+        }
+        lappend lines "let ${param}c_$k = v($m)" "set ${param}v_$k = \"\$&${param}c_$k\"" "alterparam ${param}_$k = \$${param}v_$k"
+        incr k
+    }
+    return $lines
 }
 
 proc pils::leakage::Pwl {points} { return "\[ [join [lmap v $points { pils::deck::num $v }]] \]" }
@@ -306,8 +359,10 @@ proc pils::leakage::Nodeset {c inst results {end {}} {latch {}} {set {}}} {
 
 # HeldTests C CORNER STATE INST SET_ALTERS RESULTS -> {TEXT INPUT TIMES}: the held state's
 # time-domain test, input sweep and settling transient (leakage_held.sp) on INST, the input swept
-# and the settling transient's read times. SET_ALTERS take the rails and inputs from the set state
-# to the state's own.
+# ({} where none is) and the settling transient's read times. SET_ALTERS take the rails and inputs
+# from the set state to the state's own. A shifter's held state sweeps the one input on its source
+# domain; a closed latch sweeps its data input where the state asks for a sweep (mid-rail), at the
+# abstol of the state's own .op, which the sweep's peak is held against.
 proc pils::leakage::HeldTests {c corner s inst setAlters results} {
     set u [dict get $corner header units]
     set latch [dict get $s held latch]
@@ -334,15 +389,30 @@ proc pils::leakage::HeldTests {c corner s inst setAlters results} {
     }
     set kickPrints [join [lmap q {peak end other_max other_min} { string cat "echo \"kick_$q = \$&kick_$q\" >> $results" }] \n]
 
-    # the input on the source domain, swept by continuation
-    set src [dict get $c source_domain]
-    set swept {}
-    foreach p [dict get $c inputs] {
-        if {[dict get $c pins $p related_power_pin] eq $src} { lappend swept $p }
+    # the input swept by continuation
+    if {[pils::cell::is_latch $c]} {
+        set input [expr {[dict size [dict get $s sweep]] ? [dict get $s sweep input] : ""}]
+    } else {
+        set src [dict get $c source_domain]
+        set swept {}
+        foreach p [dict get $c inputs] {
+            if {[dict get $c pins $p related_power_pin] eq $src} { lappend swept $p }
+        }
+        if {[llength $swept] != 1} { error "pils: [dict get $c name]: a held state sweeps one input on $src; the cell has [llength $swept]" }
+        set input [lindex $swept 0]
     }
-    if {[llength $swept] != 1} { error "pils: [dict get $c name]: a held state sweeps one input on $src; the cell has [llength $swept]" }
-    set input [lindex $swept 0]
-    lassign [SweepLines $c $inst $input $results] vectors prints
+    if {$input eq ""} {
+        set sweep "* no input sweep from this held state"
+    } else {
+        lassign [SweepLines $c $inst $input $results] vectors prints
+        set sweep [string trimright [pils::deck::fill leakage_held_sweep.sp [dict create INPUT $input TOP [pils::deck::num $top] \
+            STEP [pils::corner::limit held_sweep_step] INPUT_SOURCE [Src $inst $input] \
+            SWEEP_VECTORS [join $vectors \n] SWEEP_PRINTS [join $prints \n]]] \n]
+        if {[pils::cell::is_latch $c]} {
+            set sweep [join [list "* the data sweep runs at the abstol of the state's own .op, which its peak is held against" \
+                "option abstol=$pils::leakage::abstol" $sweep "option abstol=1e-15"] \n]
+        }
+    }
 
     # settling, read each decade from 1 us
     set stop [expr {[pils::corner::limit held_settle_stop] * [dict get $u time]}]
@@ -374,9 +444,7 @@ proc pils::leakage::HeldTests {c corner s inst setAlters results} {
 
     set text [pils::deck::fill leakage_held.sp [dict create KICK_CURRENT [pils::deck::num $amps] \
         KICK_TIME [pils::deck::num $width] KICK_0 $kick(0) KICK_1 $kick(1) KICK_PRINTS $kickPrints RESULTS $results \
-        INPUT $input TOP [pils::deck::num $top] STEP [pils::corner::limit held_sweep_step] \
-        INPUT_SOURCE [Src $inst $input] SWEEP_VECTORS [join $vectors \n] SWEEP_PRINTS [join $prints \n] \
-        SETTLE_STOP [pils::deck::num $stop] SET_ALTERS [join $setAlters \n] ABSTOL $pils::leakage::abstol \
+        SWEEP $sweep SETTLE_STOP [pils::deck::num $stop] SET_ALTERS [join $setAlters \n] ABSTOL $pils::leakage::abstol \
         SETTLE_POINTS [format %d [pils::corner::limit held_settle_points]] \
         SETTLE_STEP [pils::deck::num [expr {$stop / 50}]] SETTLE_PRINTS [join $settle \n]]]
     return [list $text $input $times]
@@ -422,6 +490,30 @@ proc pils::leakage::Timing {corner} {
     return [list $t0 [expr {$t0 + $ramp}] $end]
 }
 
+# A latch is set through its open enable, which closes (t0 to t1) before the data input and any
+# rail move to the state's levels (t2 to t3): moving both at once would race the closing edge. The
+# closed phase lasts 0.75 x delay_limit before the move and 1.5 x delay_limit after it.
+proc pils::leakage::LatchTiming {corner} {
+    lassign [Timing $corner] t0 t1
+    set t2 [expr {$t1 + 0.75 * [dict get $corner delay_limit]}]
+    set t3 [expr {$t2 + $t1 - $t0}]
+    return [list $t0 $t1 $t2 $t3 [expr {$t3 + 1.5 * [dict get $corner delay_limit]}]]
+}
+
+# alter lines that take a latch on INST from FROM to TO: the enable first, then the rest, at TIMES
+# ({t0 t1 t2 t3}, LatchTiming's by default).
+proc pils::leakage::LatchRamps {c inst from to corner {times {}}} {
+    lassign [expr {[llength $times] ? $times : [LatchTiming $corner]}] t0 t1 t2 t3
+    set en [dict get $c latch_group enable]
+    set out {}
+    dict for {port a} $from {
+        set b [dict get $to $port]
+        lassign [expr {$port eq $en ? [list $t0 $t1] : [list $t2 $t3]}] start stop
+        lappend out "alter @[Src $inst $port]\[pwl\] = [Pwl [list 0 $a $start $a $stop $b]]"
+    }
+    return $out
+}
+
 proc pils::leakage::Tran {end} {
     return "tran [pils::deck::num [expr {$end / 400}]] [pils::deck::num [expr {$end * 1.001}]]"
 }
@@ -441,6 +533,17 @@ proc pils::leakage::deck {c corner temperatures states mode {results results.txt
     set instances [expr {$held ? {xdut xheld} : {xdut}}]
     set nodesetInst [expr {$mode eq "check" ? "xdut" : ($held ? "xheld" : "")}]
     set rails [pils::cell::rails $c $corner]
+    # The check reaches a closed latch on xset first: from the open latch's other nodes Newton lands
+    # on the other side as the enable closes (isolatch_1, c, ss, 125 C, D at 0), so xset holds its
+    # storage nodes and outputs alone. Its solution then holds every node of xdut, since from the
+    # storage nodes alone a solve at gmin 1e-17 S lands on the other side as well (ss, -40 C).
+    set probe [expr {$mode eq "check" && [pils::cell::is_latch $c] &&
+        [llength [lsearch -all -inline -not -exact [lmap s $states { dict get $s held }] {}]]}]
+    if {$probe} {
+        lappend instances xset
+        set en [dict get $c latch_group enable]
+        set openLevel [lindex [pils::cell::swing $c $corner $en] 1]
+    }
 
     set railLines {}
     set cellLines {}
@@ -450,7 +553,9 @@ proc pils::leakage::deck {c corner temperatures states mode {results results.txt
         }
         lappend cellLines "$inst [join [lmap p [dict get $c netlist ports] { Net $inst $p }]] [dict get $c name]"
         foreach pin [dict get $c inputs] {
-            lappend cellLines "[Src $inst $pin] [Net $inst $pin] 0 pwl(0 0 1 0)"
+            # xset idles open, where its solution is unique
+            set v [expr {$inst eq "xset" && $pin eq $en ? [pils::deck::num $openLevel] : 0}]
+            lappend cellLines "[Src $inst $pin] [Net $inst $pin] 0 pwl(0 $v 1 $v)"
         }
     }
     set stage {}
@@ -461,13 +566,19 @@ proc pils::leakage::deck {c corner temperatures states mode {results results.txt
             lappend cellLines "ik_$k 0 xheld.$n pwl(0 0 1 0)"
             incr k
         }
-        set stage [stage_devices $c]
+        # a closed latch's storage nodes are driven to the rails: no half-open stage to report
+        if {![pils::cell::is_latch $c]} { set stage [stage_devices $c] }
     }
     set nodesets "* none: every state of this deck is a plain .op"
     if {$nodesetInst ne ""} {
         set ns [Held $c $nodesetInst]
         set nodesets [join [list ".param [join [lmap n $ns { format ns_%d=0 [lsearch $ns $n] }]]" \
             ".nodeset [join [lmap n $ns { format "v(%s)={ns_%d}" $n [lsearch $ns $n] }]]"] \n]
+        if {$probe} {
+            set ns [Held $c xset]
+            append nodesets \n [join [list ".param [join [lmap n $ns { format nq_%d=0 [lsearch $ns $n] }]]" \
+                ".nodeset [join [lmap n $ns { format "v(%s)={nq_%d}" $n [lsearch $ns $n] }]]"] \n]
+        }
     }
 
     lassign [Timing $corner] t0 t1 end
@@ -510,21 +621,54 @@ proc pils::leakage::deck {c corner temperatures states mode {results results.txt
                 set tests "* no time-domain test, input sweep or settling transient: not a held state of the loop"
                 set latch {}
                 if {$mode eq "loop"} {
-                    # held: set the latch with the source domain on, then take it to 0 V
-                    set route "a transient that sets the latch and then takes the source domain to 0 V"
-                    set setAlters [Ramps $inst $setValues $finalValues $t0 $t1]
-                    set analysis [Tran $end]
+                    if {[pils::cell::is_latch $c]} {
+                        # held: set through the open latch, close it, then move the data input
+                        set route "a transient that sets the open latch, closes it and then moves [dict get $c latch_group data_in]"
+                        set setAlters [LatchRamps $c $inst $setValues $finalValues $corner]
+                        set setEnd [lindex [LatchTiming $corner] end]
+                        # The settling transient's largest step is 20 s, so ngspice takes no step
+                        # under 0.2 ns (1e-11 of it), and on 0.1 ns edges the closing latch's nodes
+                        # move faster than that (timestep too small at 25 C). Its edges take 0.2 us
+                        # instead, all done by 0.7 us, before its first read at 1 us.
+                        set settleAlters [LatchRamps $c $inst $setValues $finalValues $corner {1e-7 3e-7 5e-7 7e-7}]
+                    } else {
+                        # held: set the latch with the source domain on, then take it to 0 V
+                        set route "a transient that sets the latch and then takes the source domain to 0 V"
+                        set setAlters [Ramps $inst $setValues $finalValues $t0 $t1]
+                        set settleAlters $setAlters
+                        set setEnd $end
+                    }
+                    set analysis [Tran $setEnd]
                     set latch [dict get $s held latch]
-                    lassign [Nodeset $c $inst $results $end $latch $t0] setLines nsPrints
-                    lassign [HeldTests $c $corner $s $inst $setAlters $results] tests input times
-                    # the set transient, the kick, the sweep and the settling transient
-                    incr transients 4
+                    lassign [Nodeset $c $inst $results $setEnd $latch $t0] setLines nsPrints
+                    lassign [HeldTests $c $corner $s $inst $settleAlters $results] tests input times
+                    # the set transient, the kick, the sweep where there is one and the settling transient
+                    incr transients [expr {$input eq "" ? 3 : 4}]
                 } elseif {$isHeld} {
                     set route "the .op of the state that sets the latch, with the source domain on"
                     set setAlters [Alters $inst $setValues]
                     set analysis op
                     set latch [dict get $s held latch]
                     lassign [Nodeset $c $inst $results {} $latch] setLines nsPrints
+                    if {$probe} {
+                        # open on both; closed on xset from its storage nodes, xdut still open at its
+                        # own solution; then xset's every node is xdut's .nodeset
+                        set route "the .op of the open latch that sets it, then of the latch closed from its storage nodes and outputs alone"
+                        set setAlters [concat [Alters xset $setValues] $setAlters]
+                        set sets {}
+                        set k 0
+                        foreach node $latch {
+                            lappend sets "let set_$k = v(xset.$node)" "set t_$k = \"\$&set_$k\""
+                            incr k
+                        }
+                        lappend sets "if set_0 < set_1" "  set lowside = 0" "else" "  set lowside = 1" "end"
+                        set analysis [join [concat op [CopyNodes $c xdut xdut ns] [CopyNodes $c xset xset nq] $sets \
+                            [list "destroy all" reset "option temp=$T" "option abstol=$abstol"] \
+                            [Alters xset $finalValues] [Alters xdut $setValues] op] \n]
+                        set setLines [join [CopyNodes $c xset xdut ns] \n]
+                        set nsPrints [join [concat [lmap k [lsearch -all [Held $c xdut] *] { string cat "echo \"nodeset_$k = \$nsv_$k\" >> $results" }] \
+                            [lmap k {0 1} { string cat "echo \"set_$k = \$t_$k\" >> $results" }]] \n]
+                    }
                 } else {
                     # each input starts at the other rail (mid-rail from the low one) and ramps to its level
                     set route "a transient from the other input levels"
@@ -547,11 +691,14 @@ proc pils::leakage::deck {c corner temperatures states mode {results results.txt
                         incr k
                     }
                     lappend fromLast "destroy all" "reset" "option temp=$T" {*}[Alters $inst $finalValues]
+                    # xset open at its own solution, as it was set
+                    if {$probe} { lappend fromLast {*}[Alters xset $setValues] }
                     set fromLast [join $fromLast \n]
                 }
                 lappend blocks [pils::deck::fill leakage_nodeset.sp [dict create STATE $n WHAT [dict get $s name] FROM_LAST $fromLast \
                     ROUTE $route INSTANCE $inst SET_ALTERS [join $setAlters \n] SET_ANALYSIS $analysis \
-                    SET_VALUES $setLines TEMPERATURE $T ABSTOL $abstol ALTERS [join [Alters $inst $finalValues] \n] \
+                    SET_VALUES $setLines TEMPERATURE $T ABSTOL $abstol ALTERS [join [concat [Alters $inst $finalValues] \
+                        [expr {$probe && $isHeld ? [Alters xset $setValues] : {}}]] \n] \
                     NODESET_PRINTS $nsPrints PRINTS [Prints $c $inst $results $devices [expr {$inst eq "xheld" ? $stage : {}}]] \
                     HELD_TESTS $tests RESULTS $results]]
             }
@@ -559,7 +706,8 @@ proc pils::leakage::deck {c corner temperatures states mode {results results.txt
                 route $route devices $devices second $second tests 0]
             if {$mode eq "loop" && $isHeld} {
                 dict set p tests 1
-                dict set p input $input
+                # a shifter's input sweep; a latch's data sweep is the state's own sweep below
+                if {$input ne "" && ![pils::cell::is_latch $c]} { dict set p input $input }
                 dict set p settle_times $times
                 dict set p stage $stage
             }
@@ -1044,10 +1192,12 @@ proc pils::leakage::figures {c corner states plan result where} {
                 if {$r ne ""} { lappend reasons $r }
             }
             dict set row kick $kick
-            set sw [sweep_figures [dict get $m sweep] $c $rails [dict get $s expect]]
-            dict set row sweep $sw
-            dict set row sweep_input [dict get $p input]
-            if {![dict get $sw held0]} { lappend reasons "the [dict get $p input] sweep did not start from the held state" }
+            if {[dict exists $p input]} {
+                set sw [sweep_figures [dict get $m sweep] $c $rails [dict get $s expect]]
+                dict set row sweep $sw
+                dict set row sweep_input [dict get $p input]
+                if {![dict get $sw held0]} { lappend reasons "the [dict get $p input] sweep did not start from the held state" }
+            }
             set last {}
             foreach port $live { dict set last $port [lindex [dict get $series $port] end] }
             dict set row settle [settle_figures [dict get $m settle] [dict get $m run] $last $latch]
@@ -1061,7 +1211,9 @@ proc pils::leakage::figures {c corner states plan result where} {
             foreach port $live { dict set row data_mid $port [rail_current $first $port] }
             set r [peak_test $sw [dict get $row data_mid]]
             if {$r ne ""} { lappend reasons $r }
+            if {[dict get $p tests] && ![dict get $sw held0]} { lappend reasons "the [dict get $p sweep] sweep did not start from the held state" }
         }
+        if {[dict exists $s hold]} { dict set row hold [dict get $s hold] }
         if {[dict get $p second]} {
             dict set row second [second_method $c $s [lindex $solves 0] $off]
         }
@@ -1320,9 +1472,9 @@ proc pils::leakage::check_rows {c corner lib rows where {loop {}}} {
     set out {}
     if {[dict size $lib]} { set out [LibertyRows $c $corner $lib $rows $byName $where $base] }
 
-    # the domain-off states of the loop
+    # the domain-off states of the loop, and the held states of a closed latch
     foreach l $loop {
-        if {[dict get $l kind] ne "off" || [dict get $l status] ne "ok"} continue
+        if {([dict get $l kind] ne "off" && ![dict exists $l kick]) || [dict get $l status] ne "ok"} continue
         set name [dict get $l name]
         if {![dict exists $byName $name]} { error "pils: the check of $cell at $cn ran no state $name" }
         set r [dict get $byName $name]
@@ -1345,7 +1497,7 @@ proc pils::leakage::check_rows {c corner lib rows where {loop {}}} {
         if {![dict exists $l data_sweep] || [dict get $l status] ne "ok"} continue
         foreach port [dict keys [dict get $l data_mid]] {
             set peak [dict get $l data_sweep peaks $port]
-            set name [dict get [peak_state $c $corner [dict get $peak level]] name]
+            set name [dict get [peak_state $c $corner [dict get $peak level] [hold_of $l]] name]
             if {![dict exists $byName $name]} { error "pils: the check of $cell at $cn ran no state $name" }
             set r [dict get $byName $name]
             set row [dict merge $base [dict create state $name pg_pin $port unit A written [dict get $peak current] \
@@ -1450,25 +1602,35 @@ proc pils::leakage::session_of {measured cell flavour cn} {
     return {}
 }
 
-# peak_state C CORNER LEVEL -> the isolation state with the data input at LEVEL (V), where a rail's
-# data sweep peaked; the check runs it as a state of its own.
-proc pils::leakage::peak_state {c corner level} {
+# peak_state C CORNER LEVEL HOLD -> the isolation state with the data input at LEVEL (V), where a
+# rail's data sweep peaked, and a closed latch's outputs at HOLD; the check runs it as a state of its
+# own.
+proc pils::leakage::peak_state {c corner level {hold {}}} {
     set level [expr {round($level * 1000) / 1000.0}]
     lassign [pils::cell::swing $c $corner [lindex [lsearch -all -inline -not -exact [dict get $c inputs] [dict get $c isolation enable]] 0]] lo hi
-    return [isolation_state $c $corner [expr {($level - $lo) / ($hi - $lo)}] "[format %g $level] V (sweep peak)"]
+    return [isolation_state $c $corner [expr {($level - $lo) / ($hi - $lo)}] "[format %g $level] V (sweep peak)" 0 $hold]
 }
 
-# peak_states C CORNER LOOP -> one peak_state per distinct level at which a live rail's data sweep
-# peaked in the loop's rows LOOP (one temperature).
+proc pils::leakage::hold_of {r} { return [expr {[dict exists $r hold] ? [dict get $r hold] : ""}] }
+
+# peak_states C CORNER LOOP -> one peak_state per distinct level (and held level) at which a live
+# rail's data sweep peaked in the loop's rows LOOP (one temperature).
 proc pils::leakage::peak_states {c corner loop} {
     set levels {}
     foreach r $loop {
         if {![dict exists $r data_sweep] || [dict get $r status] ne "ok"} continue
         foreach port [dict keys [dict get $r data_mid]] {
-            lappend levels [expr {round([dict get $r data_sweep peaks $port level] * 1000) / 1000.0}]
+            lappend levels [list [hold_of $r] [expr {round([dict get $r data_sweep peaks $port level] * 1000) / 1000.0}]]
         }
     }
-    return [lmap level [lsort -real -unique $levels] { peak_state $c $corner $level }]
+    set out {}
+    set seen {}
+    foreach k [lsort -real -index 1 [lsort -index 0 $levels]] {
+        if {$k in $seen} continue
+        lappend seen $k
+        lappend out [peak_state $c $corner [lindex $k 1] [lindex $k 0]]
+    }
+    return $out
 }
 
 # The rows of a measured session at one temperature.
@@ -1560,6 +1722,29 @@ proc pils::leakage::dominant {power} {
         if {$best eq "" || abs($p) > abs([dict get $power $best])} { set best $port }
     }
     return $best
+}
+
+# duty_leakage C LIB -> {LEAKAGE COVERED}: the leakage (leakage_power_unit) that a reader weighing
+# every `when` of LIB by duty 0.5 on each pin it names gives: each state's primary_power groups at
+# 0.5 to the count of its pins, and the share that no `when` covers at cell_leakage_power. COVERED
+# is the share the `when` states cover.
+proc pils::leakage::duty_leakage {c lib} {
+    set primary {}
+    foreach e [dict get $lib leakage] {
+        set w [dict get $e when]
+        if {![dict exists $primary $w]} { dict set primary $w 0.0 }
+        if {[dict get $c pg [dict get $e pg_pin]] eq "primary_power"} {
+            dict set primary $w [expr {[dict get $primary $w] + [dict get $e value]}]
+        }
+    }
+    set sum 0.0
+    set covered 0.0
+    dict for {w p} $primary {
+        set weight [expr {0.5 ** [llength [split $w &]]}]
+        set sum [expr {$sum + $weight * $p}]
+        set covered [expr {$covered + $weight}]
+    }
+    return [list [expr {$sum + (1 - $covered) * [dict get $lib cell_leakage_power]}] $covered]
 }
 
 # ---- report --------------------------------------------------------------------------------------
@@ -1695,7 +1880,7 @@ proc pils::leakage::report {measured libs check second command stats} {
     lappend L "## 1. Source domain off" ""
     set held [all_rows $measured {expr {[dict exists $r sweep]}}]
     if {![llength $held]} {
-        lappend L "No level shifter was run, so no state is held by a latch." ""
+        lappend L "No level shifter was run." ""
     } else {
         lappend L "With VPWRIN at 0 V and A at 0 V, lpflow_lsbuf_lh_hl_isowell_tap_2 holds X only through its"
         lappend L "cross-coupled pfet_01v8_hvt latch. Both latch pull-down networks are then off, so the node set low"
@@ -1819,9 +2004,9 @@ proc pils::leakage::report {measured libs check second command stats} {
     lappend L "domain has collapsed). An always_on cell is run with every primary_power rail at 0 V and its"
     lappend L "backup_power rail on, at each input state, and its output must still follow its function. In"
     lappend L "lpflow_clkinvkapwr_2 that rail is VPWR, which reaches no device, and Y = !A is held on KAPWR. The held"
-    lappend L "Q of lpflow_inputisolatch_1 comes with that cell and is not measured here. Run: $run."
+    lappend L "states of lpflow_inputisolatch_1 are in Tables 1.6 and 1.7. Run: $run."
     lappend L ""
-    lappend L {*}[StateTable $measured $unit off 0 {expr {![dict exists $r sweep]}} 1.4]
+    lappend L {*}[StateTable $measured $unit off 0 {expr {![dict exists $r sweep] && ![dict exists $r kick]}} 1.4]
 
     lappend L "An input stage ahead of the gating draws a crowbar current while the data input sits between the"
     lappend L "rails, and its peak need not lie at mid-rail. Table 1.5 sweeps each isolation cell's data input from"
@@ -1833,6 +2018,7 @@ proc pils::leakage::report {measured libs check second command stats} {
     lappend L "Run: $run."
     lappend L ""
     lappend L {*}[SweepTable $measured 1.5]
+    lappend L {*}[LatchSection $measured $unit $run]
 
     # ---- gmin
     lappend L "## 2. gmin" ""
@@ -1955,6 +2141,10 @@ proc pils::leakage::report {measured libs check second command stats} {
             if {$w in $covered} continue
             set w
         }]
+        # a latch's states are weighed by duty, and the share that no when covers is filled
+        if {[pils::cell::is_latch $c]} {
+            lappend filled "the [format %g [expr {100 * (1 - [lindex [duty_leakage $c [dict get $l lib]] 1])}]]% no \`when\` covers"
+        }
         set left [lsort -unique [lmap e [dict get $l lib leakage] {
             if {[dict get $c pg [dict get $e pg_pin]] eq "primary_power"} continue
             dict get $e pg_pin
@@ -1985,6 +2175,31 @@ proc pils::leakage::report {measured libs check second command stats} {
         lappend L "file above, [join $kept {, }] and the n-well included. With its inputs set by case analysis it reports"
         lappend L "the primary_power groups of that state alone and leaves out [join $kept {, }] (tests/sim/sta_leakage.test,"
         lappend L "sta-leakage-2.4 and 2.6)."
+        lappend L ""
+    }
+
+    # latches, whose when states name an output
+    set latchLibs {}
+    foreach l $libs {
+        if {[pils::cell::is_latch [dict get $l c]]} { dict lappend latchLibs [dict get $l c name] $l }
+    }
+    dict for {cell ls} $latchLibs {
+        set c [dict get [lindex $ls 0] c]
+        set misses {}
+        foreach l $ls {
+            lassign [duty_leakage $c [dict get $l lib]] weighted covered
+            lappend misses [expr {abs([lindex [dict get $l sta] 0] / $pu - $weighted) / $weighted}]
+        }
+        set outs [join [dict get $c outputs] ,]
+        set ins [join [dict get $c inputs] ", "]
+        set n [llength [dict get $c states]]
+        lappend L "The \`when\` states of [short $cell] name $outs, which case analysis does not set through a latch."
+        lappend L "OpenSTA then weighs every state by the duties of $ins and $outs ($outs taking the duty of"
+        lappend L "[dict get $c latch_group data_in]), whatever the case analysis, so each of its $n states counts [format %g [expr {100 * $covered / $n}]]% at duty 0.5. The"
+        lappend L "[format %g [expr {100 * (1 - $covered)}]]% that no \`when\` covers (the open latch with $outs unlike [dict get $c latch_group data_in], which the cell never"
+        lappend L "holds) is filled with cell_leakage_power, the n-well included. In every file above OpenSTA's figure"
+        set worst [expr {100 * [tcl::mathfunc::max {*}$misses]}]
+        lappend L "is [expr {$worst < 0.01 ? "within 0.01%" : [format "within %.2g%%" $worst]}] of that weighted sum (tests/sim/sta_leakage.test)."
         lappend L ""
     }
 
@@ -2052,12 +2267,15 @@ proc pils::leakage::report {measured libs check second command stats} {
         set cshare [pils::corner::limit leakage_check_share]
         set floor [expr {[pils::corner::limit leakage_check_floor] * [dict get $header units current] * 1e12}]
         lappend L "Each value of each written Liberty file, each domain-off value of section 1 at a written corner and"
-        lappend L "each rail's data-sweep peak (Table 1.5, run as a state with the input at its peak level) is"
+        lappend L "each rail's data-sweep peak (Tables 1.5 and 1.7, run as a state with the input at its peak level) is"
         lappend L "run again in a separate session that reaches the state by the other route: a transient from the other"
         lappend L "input levels, whose end values become the \`.nodeset\` of the \`.op\`, where the value came from a plain"
-        lappend L "\`.op\`; the \`.op\` of the state that sets the latch, where it came from a transient. The check takes"
-        lappend L "each rail to gmin = 0 by the same rule. A value misses beyond [expr {100 * $cshare}]% or [format %g $floor] pA, whichever"
-        lappend L "is larger; cell_leakage_power misses beyond [expr {100 * $cshare}]% or that floor at every rail above 0 V at once."
+        lappend L "\`.op\`; the \`.op\` of the state that sets the latch, where it came from a transient. For a closed"
+        lappend L "latch only the storage nodes and outputs of the open latch's \`.op\` are the \`.nodeset\`: from the"
+        lappend L "open latch's other nodes Newton lands on the other side as the enable closes (at ss, 125 °C on the"
+        lappend L "extracted netlist, with D at 0). The check takes each rail to gmin = 0 by the same rule. A value misses beyond [expr {100 * $cshare}]% or"
+        lappend L "[format %g $floor] pA, whichever is larger; cell_leakage_power misses beyond [expr {100 * $cshare}]% or that floor at every"
+        lappend L "rail above 0 V at once."
         set left [expr {[dict exists $stats left] ? [dict get $stats left] : {}}]
         if {[llength $left]} {
             lappend L "A part left out of the written library has no Liberty file to check, so only its domain-off"
@@ -2088,7 +2306,7 @@ proc pils::leakage::report {measured libs check second command stats} {
     lappend L "## 10. Runs" ""
     lappend L "Table 10 lists every ngspice session behind this report, by deck name (build/decks/NAME/deck.sp) and"
     lappend L "cache key (build/results/KEY.json). Transients count every analysis of more than one point (the set"
-    lappend L "and check transients, and per held state the kick, the A sweep and the settling transient). The run"
+    lappend L "and check transients, and per held state the kick, its input sweep and the settling transient). The run"
     lappend L "took [dict get $stats text]."
     lappend L ""
     lappend L "| deck | key | transients | peak RSS kB |" "|---|---|---|---|"
@@ -2219,7 +2437,7 @@ proc pils::leakage::StateTable {measured unit kind study test num} {
 proc pils::leakage::SweepTable {measured num} {
     set L {}
     set byCell {}
-    foreach jr [all_rows $measured {expr {[dict exists $r data_sweep]}}] {
+    foreach jr [all_rows $measured {expr {[dict exists $r data_sweep] && ![dict exists $r kick]}}] {
         dict lappend byCell [dict get [lindex $jr 0] c name] $jr
     }
     set t 1
@@ -2258,6 +2476,136 @@ proc pils::leakage::SweepTable {measured num} {
     }
     if {![llength $L]} { lappend L "No isolation cell was measured." "" }
     return $L
+}
+
+# The held states of the cells that isolate by holding (Tables 1.6 and 1.7).
+proc pils::leakage::LatchSection {measured unit run} {
+    variable gmins
+    set rows [all_rows $measured {expr {[dict exists $r kick] && [pils::cell::is_latch [dict get $j c]]}}]
+    if {![llength $rows]} { return [list "No latch that isolates by holding was run." ""] }
+    set share [pils::corner::limit settle_share]
+    set step [pils::corner::limit held_sweep_step]
+    set byCell {}
+    foreach jr $rows { dict lappend byCell [dict get [lindex $jr 0] c name] $jr }
+    set L {}
+    set t 6
+    dict for {cell jrs} $byCell {
+        set c [dict get [lindex $jrs 0 0] c]
+        set g [dict get $c latch_group]
+        set data [dict get $g data_in]
+        set en [dict get $g enable]
+        set out [lindex [dict get $c outputs] 0]
+        set nodes [join [lmap n [dict get $c latch] { regsub {#$} $n {} }] " and "]
+        set standing [llength [lsearch -all -index 1 -exact [lmap jr $jrs { list x [dict get [lindex $jr 1] status] }] ok]]
+        set moved 0.0
+        foreach jr $jrs {
+            set r [lindex $jr 1]
+            if {[dict get $r status] ne "ok"} continue
+            set moved [expr {max($moved, [dict get $r kick peak] - [lindex [dict get $r latch] [dict get $r low]])}]
+        }
+        lappend L "[short $cell] isolates by holding: with $en at 0 its storage nodes $nodes keep $out"
+        lappend L "through the closed feedback loop, whatever $data does. Its held states are the four \`when\` states"
+        lappend L "with $en at 0 ($data at 0 and at 1, $out held at 0 and at 1) and $data at mid-rail with $out held at"
+        lappend L "each level. Each is set by a transient through the open latch: $en falls, $data moves to its"
+        lappend L "level 0.75 x delay_limit later, and the end values become the \`.nodeset\` of the \`.op\`. A held state"
+        lappend L "stands by the shifter's rule above: $out within $share x VPWR of its rail and the storage node set"
+        lappend L "high at least $share x VPWR above the one set low at every gmin, and the time-domain test into the"
+        lappend L "low storage node. A \`.nodeset\` moved by ±50 mV is no test of stability here either, so the"
+        lappend L "time-domain rule stands for it. Both storage nodes are driven to their rails by on devices, and"
+        lappend L "the kick moved the low one by at most [format %.3g [expr {$moved * 1e9}]] nV. Of the [llength $jrs] held states run, $standing stand."
+        lappend L ""
+        set pins [dict keys [dict get $c pg]]
+        lappend L "Table 1.$t gives each held state with $out, the low storage node, each rail's current with its gmin"
+        lappend L "share in parentheses, the total, and the settling time and kick read as in Table 1.1 (the settling"
+        lappend L "transient's edges take 0.2 µs there). Run: $run."
+        lappend L ""
+        set cols [concat {flavour process VPWR °C state} [list "$out V" "low node V"] [lmap p $pins { string cat $p " pA" }] \
+            [list "total $unit" "settled by" "kick V"]]
+        lappend L "Table 1.$t: held states of [short $cell]." "" "| [join $cols { | }] |" "|[string repeat ---| [llength $cols]]"
+        foreach jr $jrs {
+            lassign $jr j r
+            set row [concat [lrange [where_cells $j $r] 0 2] [list [format %g [dict get $r temperature]] [dict get $r name]]]
+            if {[dict get $r status] ne "ok"} {
+                lappend L "| [join $row { | }] | no value (section 7) |"
+                continue
+            }
+            set lowName [regsub {#$} [lindex [dict get $c latch] [dict get $r low]] {}]
+            lappend row [format %.3g [dict get $r level $out]] [format "%.4g (%s)" [lindex [dict get $r latch] [dict get $r low]] $lowName]
+            foreach p $pins { lappend row [cell_pa $r $p] }
+            set tot [pw [total [dict get $r power]]]
+            if {[extrapolated [dict get $r temperature]]} { set tot "$tot (extrapolated)" }
+            set k [dict get $r kick]
+            lappend row $tot [settled_text [dict get $r settle]] \
+                [format "%.4g, %.4g, %.4g" [lindex [dict get $r latch] [dict get $r low]] [dict get $k peak] [dict get $k end]]
+            lappend L "| [join $row { | }] |"
+        }
+        lappend L ""
+        incr t
+
+        # the data sweep against the held states with the data input at its rails
+        lappend L "A dead driver may leave $data anywhere. Table 1.$t sweeps it from 0 V to VPWR in $step V steps from"
+        lappend L "each mid-rail held state, by DC continuation from the held \`.op\` at gmin [lindex $gmins 0] S and the \`.op\`'s"
+        lappend L "abstol: per rail the largest current and the $data level where it occurs, with the mid-rail \`.op\` in"
+        lappend L "parentheses, and the first $data level at which $out is no longer within $share x VPWR of its held rail."
+        lappend L "The last column gives the largest ratio, over the rails, of the peak to the larger of the same"
+        lappend L "rail's figures at $data = 0 and $data = 1 with the same $out held (Table 1.[expr {$t - 1}]'s states, first solve, gmin [lindex $gmins 0] S):"
+        lappend L "$data reaches the storage node only through the stage that the closed enable turns off, so a ratio"
+        lappend L "near 1 means the input draws no crowbar current. A peak under the mid-rail \`.op\` by more than"
+        lappend L "[expr {100 * [pils::corner::limit leakage_check_share]}]% fails the state, and section 9 runs each peak again as a held state of its own. Run: $run."
+        lappend L ""
+        set live {}
+        foreach jr $jrs {
+            if {[dict exists [lindex $jr 1] data_mid]} { set live [dict keys [dict get [lindex $jr 1] data_mid]]; break }
+        }
+        set cols [concat {flavour process VPWR °C} [list "$out held"] [lmap p $live { string cat "peak " $p " pA at $data (mid-rail)" }] \
+            [list "$out leaves at $data" "peak over $data at 0 and 1"]]
+        lappend L "Table 1.$t: [short $cell], $en=0, $data swept." "" "| [join $cols { | }] |" "|[string repeat ---| [llength $cols]]"
+        foreach jr $jrs {
+            lassign $jr j r
+            if {![dict exists $r data_sweep]} continue
+            set row [concat [lrange [where_cells $j $r] 0 2] [list [format %g [dict get $r temperature]] [dict get $r hold]]]
+            if {[dict get $r status] ne "ok"} {
+                lappend L "| [join $row { | }] | no value (section 7) |"
+                continue
+            }
+            set sw [dict get $r data_sweep]
+            foreach p $live {
+                lappend row [format "%s at %g V (%s)" [pa [dict get $sw peaks $p current]] [dict get $sw peaks $p level] [pa [dict get $r data_mid $p]]]
+            }
+            lappend row [expr {[dict get $sw flip] eq "" ? "held throughout" : "[format %g [dict get $sw flip]] V"}]
+            lappend row [PeakOverRails $j $r $live]
+            lappend L "| [join $row { | }] |"
+        }
+        lappend L ""
+        incr t
+    }
+    return $L
+}
+
+# The largest ratio over LIVE of a latch's data-sweep peak to the larger of the same rail's first
+# solve with the data input at 0 and at 1 and the same level held; — where either has no value.
+proc pils::leakage::PeakOverRails {j r live} {
+    set c [dict get $j c]
+    set g [dict get $c latch_group]
+    set out [lindex [dict get $c outputs] 0]
+    set ends {}
+    foreach level {0 1} {
+        set w [pils::cell::when_text [pils::cell::state_of $c [dict create [dict get $g data_in] $level [dict get $g enable] 0 $out [dict get $r hold]]]]
+        set found {}
+        foreach o [dict get $j rows] {
+            if {[dict get $o name] eq $w && [dict get $o temperature] == [dict get $r temperature]} { set found $o }
+        }
+        if {$found eq "" || [dict get $found status] ne "ok"} { return "—" }
+        lappend ends $found
+    }
+    set worst 0.0
+    foreach p $live {
+        set top [tcl::mathfunc::max {*}[lmap o $ends { expr {abs([lindex [dict get $o series $p] 0])} }]]
+        set peak [expr {abs([dict get $r data_sweep peaks $p current])}]
+        if {$top == 0} { return "—" }
+        set worst [expr {max($worst, $peak / $top)}]
+    }
+    return [format %.3f $worst]
 }
 
 # ---- command -------------------------------------------------------------------------------------

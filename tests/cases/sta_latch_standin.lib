@@ -1,4 +1,4 @@
-/* PILS test case (sta_latch_standin.lib): a stand-in for the isolation latch, written by hand for the
+/* PILS test case (sta_latch_standin.lib): a stand-in for the isolation latch, written as a test input for the
    tests of the OpenSTA driver. Its numbers are round values chosen for the tests, measured from nothing
    and never a model of the cell. Layout as pils writes Liberty, at tt_025C_1v80. */
 library (pils_test_sta_latch_standin) {

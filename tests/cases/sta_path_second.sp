@@ -1,6 +1,6 @@
 * PILS test case (sta_path_second.sp): A_L to x_isosrc at tt_025C_1v80_lv1v10, extracted netlists
 * ==================================================================================================
-* sta_path_second.sp: path.sp's delay by a second simulation, written by hand
+* sta_path_second.sp: path.sp's delay by a second simulation, written apart from path.sp
 * ==================================================================================================
 * The second simulation of tests/sim/sta.test. Nodes, rails, ramp and thresholds are typed here
 * from the corner (VPWR 1.8 V, VPWRIN 1.1 V, 25 C) and the kit header (50% thresholds, 20 to 80%

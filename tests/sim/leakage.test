@@ -6,7 +6,9 @@
 # to 0 (R5.5, R6.6), the second method and the swapped-reads patch (R1.5), a state that does not
 # converge, one power against a hand calculation and against the arc deck's DC state, option temp
 # against a fresh session, one check session, the data sweep's peak against an .op per step (R5.9),
-# KAPWR with VPWR off against a second deck, and the check's transient route at ss, -40 C.
+# KAPWR with VPWR off against a second deck, the check's transient route at ss, -40 C, and the
+# isolation latch's held states: one against a transient apart, without their .nodeset, through the
+# check, and a floating node that leaves a state gmin-limited at ss, -40 C.
 source [file join [file dirname [info script]] .. common.tcl]
 
 set TAP sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2
@@ -352,5 +354,71 @@ test leakage-sim-6.4 {ss, -40 C, extracted: the check's transient takes isobufsr
     list [dict get [lindex $states 2] name] [expr {abs($x - 1.6) < 0.16}] \
          [lmap name {"SLEEP=1, A at 0" "SLEEP=1, A at 1" "SLEEP=1, A at mid-rail"} { dict get [row_of $rows $name] status }]
 } -result {A&!SLEEP 1 {ok ok ok}}
+
+# ---- the isolation latch's held states -------------------------------------------------------------
+
+set LAT sky130_fd_sc_hd__lpflow_inputisolatch_1
+pils::run::bench latch_held_second {read_indexed latch_held_second} {obj {values {map {map n}}}}
+
+test leakage-sim-7.1 {ss, 125 C, kit SPICE: every latch state stands; D&!SLEEP_B&!Q's rail currents at gmin 1e-15 S equal a transient apart from the product's within 1%, and so does VPWR taken to gmin = 0; Q held at 1, or D at 0, moves VPWR by more than 5%, so a swapped sense or data level is seen} -body {
+    lassign [run_leakage $LAT plain ss_125C_1v60_lv1v20 {125} loop lat_ss125_plain] c corner states rows
+    set r [row_of $rows D&!SLEEP_B&!Q]
+    set v [second_run lat_held_second latch_held_second latch_held_second.sp $c ss]
+    set out [lsort -unique [lmap x $rows { dict get $x status }]]
+    foreach port {VPWR VPB VNB VGND} k {0 1 2 3} {
+        set second [dict get $v current $k]
+        lappend out [expr {abs([lindex [dict get $r series $port] 0] - $second) <= 0.01 * abs($second)}]
+    }
+    set second [dict get $v current 0]
+    lappend out [expr {abs([dict get $r current VPWR] - $second) <= 0.01 * $second}] [expr {[dict get $v level 0] < 0.16 && [dict get $r level Q] < 0.16}]
+    foreach name {!D&!SLEEP_B&!Q D&!SLEEP_B&Q} {
+        lappend out [expr {abs([dict get [row_of $rows $name] current VPWR] - $second) > 0.05 * $second}]
+    }
+    # measured: VPWR delivers 10.26 pA at 1.6 V; 9.24 pA with D at 0, 20.8 pA with Q held at 1
+    lappend out [format %.3g [expr {$second * 1e12}]]
+} -result {ok 1 1 1 1 1 1 1 1 10.3}
+
+test leakage-sim-7.2 {ss, 125 C, kit SPICE: without the .nodeset the closed latch's .op lands at its metastable point, which the time-domain test refuses, or on the other side, which the side rule refuses} -body {
+    lassign [run_leakage $LAT plain ss_125C_1v60_lv1v20 {125} loop lat_ss125_plain_no_nodeset no_nodeset] c corner states rows
+    set meta [row_of $rows !D&!SLEEP_B&!Q]
+    set other [row_of $rows D&!SLEEP_B&!Q]
+    list [dict get $meta status] [expr {abs([lindex [dict get $meta latch] 0] - [lindex [dict get $meta latch] 1]) < 0.05}] \
+         [regexp {the high latch node moved [0-9.]+ V from its .op value} [dict get $meta reason]] \
+         [dict get $other status] [regexp {set high, is \S+ V and \S+, set low, is \S+ V: -1\.6 V apart} [dict get $other reason]] \
+         [dict get [row_of $rows !D&SLEEP_B&!Q] status]
+} -result {failed 1 1 failed 1 ok}
+
+test leakage-sim-7.3 {tt, 25 C, extracted: one check session reaches every held state of the latch by the open latch's .op and passes against the committed Liberty} -body {
+    lassign [run_leakage $LAT c tt_025C_1v80 {25} check lat_check] c corner states rows
+    set lib [pils::leakage::liberty [file join $::pils::root liberty c tt_025C_1v80 $LAT.lib] $LAT]
+    set check [pils::leakage::check_rows $c $corner $lib $rows "deck test/lat_check"]
+    list [lsort -unique [lmap r $rows { dict get $r status }]] [llength $check] [lsort -unique [lmap r $check { dict get $r pass }]]
+} -result {ok 13 1}
+
+# The check deck with xdut's .nodeset taken from the open latch's every node, as a shifter's is: the
+# lines that copy xset's closed solution into it are cut.
+proc open_nodeset {text} {
+    set n [regsub -all {\nlet nsc_\d+ = v\((xset\.[^)]*|q_s)\)\nset nsv_\d+ = "\$&nsc_\d+"\nalterparam ns_\d+ = \$nsv_\d+} $text "" text]
+    if {!$n} { error "the deck copies no node of xset" }
+    return $text
+}
+
+test leakage-sim-7.5 {tt, 25 C, extracted: from the open latch's every node, D&!SLEEP_B&!Q lands on the other side in the check and fails; closed on xset from its storage nodes alone it stands (leakage-sim-7.3)} -body {
+    lassign [run_leakage $LAT c tt_025C_1v80 {25} check lat_check_open open_nodeset] c corner states rows
+    set r [row_of $rows D&!SLEEP_B&!Q]
+    list [dict get $r status] [regexp {at gmin 1e-15 S Q is 1\.8 V, not 0; at gmin 1e-15 S latch node a_476_47, set high, is \S+ V and a_629_21, set low, is 1\.8 V} [dict get $r reason]] \
+         [dict get [row_of $rows !D&SLEEP_B&!Q] status]
+} -result {failed 1 ok}
+
+test leakage-sim-7.4 {ss, -40 C, extracted: with Q held at 1 and D at 1, a_381_369 floats above VPWR and rises as gmin falls, and the check finds VPWR gmin-limited: it never takes the 1e-15 S figure (a listed miss against the written 0.11 fA)} -body {
+    lassign [run_leakage $LAT c ss_n40C_1v60 {-40} check lat_check_ssm40] c corner states rows r
+    set row [row_of $rows D&!SLEEP_B&Q]
+    set k [lsearch -exact [pils::leakage::Nodes $c xdut] xdut.a_381_369]
+    set m [lindex [dict get [lindex [dict get $r temperatures] 0] states] 4]
+    set floating [lmap s [dict get $m solves] { dict get $s node $k }]
+    list [dict get $row status] [string match {gmin-limited on VPWR*} [dict get $row reason]] \
+         [expr {[lindex $floating 0] > 1.6 && [lindex $floating 1] > [lindex $floating 0] && [lindex $floating 2] > [lindex $floating 1]}] \
+         [format %.2g [lindex [dict get $row series VPWR] 0]]
+} -result {limited 1 1 4.9e-15}
 
 cleanupTests

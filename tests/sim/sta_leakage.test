@@ -4,7 +4,8 @@
 # OpenSTA's report_power counts only the leakage_power groups of primary_power pg_pins. For each
 # committed Liberty sample (the same files as build/lib) and each `when` state, set by case analysis,
 # OpenSTA's leakage must equal the sum of that state's primary_power groups within 1%, so that a change
-# in either is seen. The n-well groups and clkinvkapwr_2's backup_power KAPWR groups are left out.
+# in either is seen. The n-well groups and clkinvkapwr_2's backup_power KAPWR groups are left out. The
+# isolation latch's `when` states name Q, and OpenSTA weighs them by duty under any case analysis.
 source [file join [file dirname [info script]] .. common.tcl]
 
 proc samples {} {
@@ -37,10 +38,27 @@ proc sta_against_groups {flavour cell path} {
     return $out
 }
 
+# A latch's `when` states name its output, which case analysis does not set through the latch:
+# OpenSTA weighs each state by duty whatever the case, and fills what no `when` covers with
+# cell_leakage_power (pils::leakage::duty_leakage).
 set n 0
 foreach s [samples] {
     lassign $s flavour cell path
     incr n
+    if {[pils::cell::is_latch [pils::cell::load $cell $flavour]]} {
+        test sta-leakage-1.$n "$flavour [file tail [file dirname $path]] [string map {sky130_fd_sc_hd__ {}} $cell]: under each state's case analysis OpenSTA's leakage is the duty-weighted sum within 1%" -body {
+            set c [pils::cell::load $cell $flavour]
+            set lib [pils::leakage::liberty $path $cell]
+            set weighted [expr {[lindex [pils::leakage::duty_leakage $c $lib] 0] * [dict get $lib header units leakage_power]}]
+            set bad {}
+            foreach r [sta_against_groups $flavour $cell $path] {
+                lassign $r w v primary total
+                if {abs($v - $weighted) > 0.01 * $weighted} { lappend bad [list $w $v $weighted] }
+            }
+            set bad
+        } -result {}
+        continue
+    }
     test sta-leakage-1.$n "$flavour [file tail [file dirname $path]] [string map {sky130_fd_sc_hd__ {}} $cell]: OpenSTA's leakage of each state is its primary_power groups' sum within 1%" -body {
         set bad {}
         foreach r [sta_against_groups $flavour $cell $path] {
@@ -121,6 +139,35 @@ test sta-leakage-2.6 {at duty 0.5 OpenSTA fills each state whose primary_power g
 } -cleanup {
     file delete $path
 } -result {0.004115491 1 1}
+
+# OpenSTA's leakage (W) of one latch instance with the inputs at duty 0.5 but DUTY {PORT DUTY}.
+proc latch_duty {path duties} {
+    set dir [file join [tcltest::temporaryDirectory] latch_duty]
+    file mkdir $dir
+    spit [file join $dir top.v] "module top (D, SLEEP_B, Q);\n  input D, SLEEP_B;\n  output Q;\n  sky130_fd_sc_hd__lpflow_inputisolatch_1 u1 (.D(D), .SLEEP_B(SLEEP_B), .Q(Q));\nendmodule\n"
+    set s [list "read_liberty [file normalize $path]" "read_verilog top.v" "link_design top" \
+        "create_clock -name clk -period 10" "set_power_activity -input -activity 0.1 -duty 0.5"]
+    dict for {port d} $duties { lappend s "set_power_activity -input_ports $port -activity 0.1 -duty $d" }
+    lappend s "report_power -instances \[get_cells u1\] -digits 8"
+    spit [file join $dir duty.tcl] "[join $s \n]\n"
+    set text [exec env -C $dir sta -no_init -no_splash -exit duty.tcl 2>@1]
+    file delete -force $dir
+    if {![regexp -line {^\s*\S+\s+\S+\s+(\S+)\s+\S+\s+u1$} $text -> leak]} { error "sta gave no leakage: $text" }
+    return $leak
+}
+
+test sta-leakage-3.1 {isolatch_1, c, tt_025C_1v80: Q takes the duty of D; at duty 1 on D OpenSTA gives half of D&!SLEEP_B&Q and half of D&SLEEP_B&Q (VPWR), where an independent Q at 0.5 would add cell_leakage_power} -body {
+    set path [file join $::pils::root liberty c tt_025C_1v80 sky130_fd_sc_hd__lpflow_inputisolatch_1.lib]
+    set lib [pils::leakage::liberty $path sky130_fd_sc_hd__lpflow_inputisolatch_1]
+    set pu [dict get $lib header units leakage_power]
+    foreach e [dict get $lib leakage] {
+        if {[dict get $e pg_pin] eq "VPWR"} { dict set vpwr [dict get $e when] [expr {[dict get $e value] * $pu}] }
+    }
+    set tied [expr {0.5 * [dict get $vpwr D&!SLEEP_B&Q] + 0.5 * [dict get $vpwr D&SLEEP_B&Q]}]
+    set free [expr {0.25 * ([dict get $vpwr D&!SLEEP_B&!Q] + [dict get $vpwr D&!SLEEP_B&Q] + [dict get $vpwr D&SLEEP_B&Q]) + 0.25 * [dict get $lib cell_leakage_power] * $pu}]
+    set v [latch_duty $path {D 1.0}]
+    list [expr {abs($v - $tied) <= 0.01 * $tied}] [expr {abs($v - $free) > 0.5 * $free}]
+} -result {1 1}
 
 test sta-leakage-2.3 {sta on a Liberty file it cannot read fails} -body {
     set path [file join [tcltest::temporaryDirectory] broken.lib]

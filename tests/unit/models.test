@@ -163,7 +163,7 @@ test models-3.1 {in the committed Liberty samples every arc's rise_power + fall_
         }
     }
     list [llength $files] $bad [lsort -unique $negative]
-} -result {38 {} {{clkinvkapwr_2 A fall} {isobufsrc_8 SLEEP fall}}}
+} -result {37 {} {{clkinvkapwr_2 A fall} {isobufsrc_8 SLEEP fall}}}
 
 test models-4.1 {a kit corner of a kit that is not on the machine (nokit) fails on its header file, and the models
                  command refuses a corner that spec/corners.tcl lacks} -body {

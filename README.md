@@ -105,6 +105,12 @@ VPWR, reaches no device, so its VPWR groups are 0. With A set by `set_case_analy
 nothing of that cell, and at duty 0.5 it counts its whole cell_leakage_power, KAPWR and VPB
 included.
 
+The `when` states of lpflow_inputisolatch_1 name Q, which case analysis does not set through a
+latch. OpenSTA therefore weighs each of its six states by the duties of D, SLEEP_B and Q, with Q
+taking D's duty, whatever the case analysis: 12.5% each at duty 0.5. The 25% that no `when` covers
+(the open latch with Q unlike D, which the cell never holds) is filled with cell_leakage_power, VPB
+included.
+
 The shares of cell_leakage_power that OpenSTA counts with every input at duty 0.5 are given below
 (run: `pils leakage --check -omit sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_n40C_1v60/c -jobs 3` on
 commit b0700a8 with uncommitted changes, sta 3.1.0; reports/leakage.md, section 5, gives every file).
@@ -117,6 +123,7 @@ set by case analysis.
 | lpflow_isobufsrc_8 | 1.059 of 14.79 pW (7.2%) | 7.6% | 68.1% | 7.2% |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | 2.528 of 9.160 pW (27.6%) | 28.3% | 80.9% | 14.9% |
 | lpflow_clkinvkapwr_2 | 4.115 of 4.115 pW (100%, all from cell_leakage_power) | 100% | 100% | 100% |
+| lpflow_inputisolatch_1 | 2.155 of 7.655 pW (28.2%, a quarter from cell_leakage_power) | 28.8% | 68.0% | 28.2% |
 
 OpenSTA ignores `input_voltage_range`, `input_signal_level` and `power_down_function`; PILS writes
 them as measured, for tools that read them.
