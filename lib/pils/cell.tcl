@@ -124,21 +124,9 @@ proc pils::cell::description {cell {file {}}} {
     set f [open $file r]; set text [read $f]; close $f
     variable rec {}
     variable line 0
-    set number 0
-    set command {}
-    foreach row [split [string trimright $text \n] \n] {
-        incr number
-        if {$command eq ""} { set line $number }
-        append command $row \n
-        if {![info complete $command]} continue
-        if {[catch {$i eval $command} err]} {
-            interp delete $i
-            error "pils: $name:$line: $err"
-        }
-        set command {}
-    }
+    pils::run::eval_lines $i $text $name ::pils::cell::line
     interp delete $i
-    if {$command ne ""} { error "pils: $name:$line: the command that starts here is never closed" }
+    set number [llength [split [string trimright $text \n] \n]]
     foreach r $rec {
         lassign $r k v at
         switch -- $k {

@@ -35,6 +35,30 @@ proc pils::run::write_file {path text} {
     close $f
 }
 
+# eval_lines INTERP TEXT NAME ?LINEVAR?: TEXT one command at a time, so that an error names NAME and
+# the line its command starts on; LINEVAR, a namespace variable, follows that line for the aliases.
+# INTERP is deleted when an error is raised.
+proc pils::run::eval_lines {interp text name {lineVar {}}} {
+    if {$lineVar ne ""} { upvar #0 $lineVar line }
+    set number 0
+    set command {}
+    foreach row [split [string trimright $text \n] \n] {
+        incr number
+        if {$command eq ""} { set line $number }
+        append command $row \n
+        if {![info complete $command]} continue
+        if {[catch {$interp eval $command} err]} {
+            interp delete $interp
+            error "pils: $name:$line: $err"
+        }
+        set command {}
+    }
+    if {$command ne ""} {
+        interp delete $interp
+        error "pils: $name:$line: the command that starts here is never closed"
+    }
+}
+
 proc pils::run::relative {path} {
     set root [file split $::pils::root]
     set parts [file split [file normalize $path]]

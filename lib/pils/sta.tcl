@@ -18,21 +18,8 @@ proc pils::sta::Source {file commands} {
     foreach cmd [$i eval info commands] { if {$cmd ni {if expr set list}} { $i hide $cmd } }
     foreach {cmd handler} $commands { $i alias $cmd {*}$handler }
     variable line 0
-    set number 0
-    set command {}
-    foreach row [split [string trimright [pils::run::read_file $file] \n] \n] {
-        incr number
-        if {$command eq ""} { set line $number }
-        append command $row \n
-        if {![info complete $command]} continue
-        if {[catch {$i eval $command} err]} {
-            interp delete $i
-            error "pils: $name:$line: $err"
-        }
-        set command {}
-    }
+    pils::run::eval_lines $i [pils::run::read_file $file] $name ::pils::sta::line
     interp delete $i
-    if {$command ne ""} { error "pils: $name:$line: the command that starts here is never closed" }
 }
 
 # ==================================================================================================
@@ -445,19 +432,7 @@ proc pils::sta::sdc_values {text nl where} {
                  get_ports get_nets get_pins all_inputs all_clocks} {
         $i alias $cmd pils::sta::Sdc $cmd
     }
-    set number 0
-    set command {}
-    foreach row [split [string trimright $text \n] \n] {
-        incr number
-        if {$command eq ""} { set at $number }
-        append command $row \n
-        if {![info complete $command]} continue
-        if {[catch {$i eval $command} err]} {
-            interp delete $i
-            error "pils: $where:$at: $err"
-        }
-        set command {}
-    }
+    pils::run::eval_lines $i $text $where
     interp delete $i
     set nets [concat [dict get $nl ports] [dict get $nl wires]]
     dict for {net v} [dict get $sdc load] {
