@@ -530,11 +530,7 @@ proc pils::ekv::unit_name {text} {
 }
 
 # The commit the run was made at, as reports name it.
-proc pils::ekv::commit {} {
-    if {[catch {exec git -C $::pils::root rev-parse --short HEAD} head]} { return "outside a git checkout" }
-    if {[catch {exec git -C $::pils::root status --porcelain --untracked-files=no} dirty]} { set dirty "?" }
-    return [expr {$dirty eq "" ? $head : "$head with uncommitted changes"}]
-}
+proc pils::ekv::commit {} { return [pils::report::commit] }
 
 # The kit's declared input_voltage_range of a cell, from the shipped Liberty of a kit corner.
 proc pils::ekv::kit_range {cell corner} {

@@ -1749,12 +1749,7 @@ proc pils::leakage::duty_leakage {c lib} {
 
 # ---- report --------------------------------------------------------------------------------------
 
-proc pils::leakage::commit {} {
-    set repo [file dirname [file dirname $::pils::here]]
-    if {[catch {exec git -C $repo rev-parse --short=12 HEAD} head]} { return "no commit" }
-    set dirty [exec git -C $repo status --porcelain --untracked-files=no]
-    return [expr {$dirty eq "" ? $head : "$head with uncommitted changes"}]
-}
+proc pils::leakage::commit {} { return [pils::report::commit] }
 
 # The header's leakage_power_unit as a name: 1nW reads nW.
 proc pils::leakage::unit_name {header} { return [regsub {^1(?=[a-zA-Z])} [dict get $header units leakage_power_text] {}] }

@@ -15,9 +15,11 @@ proc pils::report::signoff_report {name} {
     return $r
 }
 
+# The commit a run was made at, as every report names it. A report rewritten in reports/ does not
+# make the tree that produces the next one differ from the commit.
 proc pils::report::commit {} {
     if {[catch {exec git -C $::pils::root rev-parse --short=12 HEAD} head]} { return "no commit" }
-    set dirty [exec git -C $::pils::root status --porcelain --untracked-files=no]
+    set dirty [exec git -C $::pils::root status --porcelain --untracked-files=no -- . :(exclude)reports]
     return [expr {$dirty eq "" ? $head : "$head with uncommitted changes"}]
 }
 

@@ -21,4 +21,26 @@ test report-2.1 {signoff's bounds: a garbled or cut "signoff help limits" fails;
          [dict get [pils::report::limits] arc_error_pct]
 } -result {1 1 5}
 
+test report-3.1 {a report rewritten in reports/ leaves the commit clean; a changed source does not} -setup {
+    set repo [file join [tcltest::temporaryDirectory] pils_commit]
+    file delete -force $repo
+    spit [file join $repo reports a.md] "one\n"
+    spit [file join $repo lib b.tcl] "one\n"
+    exec git -C $repo init -q
+    exec git -C $repo -c user.name=t -c user.email=t@t add -A
+    exec git -C $repo -c user.name=t -c user.email=t@t commit -qm one
+    set kept $::pils::root
+    set ::pils::root $repo
+} -body {
+    set clean [pils::report::commit]
+    spit [file join $repo reports a.md] "two\n"
+    set report [pils::report::commit]
+    spit [file join $repo lib b.tcl] "two\n"
+    set source [pils::report::commit]
+    list [regexp {^[0-9a-f]{12}$} $clean] [expr {$report eq $clean}] [expr {$source eq "$clean with uncommitted changes"}]
+} -cleanup {
+    set ::pils::root $kept
+    file delete -force $repo
+} -result {1 1 1}
+
 cleanupTests
