@@ -160,6 +160,7 @@ test sta-leakage-3.1 {isolatch_1, c, tt_025C_1v80: Q takes the duty of D; at dut
     set path [file join $::pils::root liberty c tt_025C_1v80 sky130_fd_sc_hd__lpflow_inputisolatch_1.lib]
     set lib [pils::leakage::liberty $path sky130_fd_sc_hd__lpflow_inputisolatch_1]
     set pu [dict get $lib header units leakage_power]
+    set vpwr {}
     foreach e [dict get $lib leakage] {
         if {[dict get $e pg_pin] eq "VPWR"} { dict set vpwr [dict get $e when] [expr {[dict get $e value] * $pu}] }
     }
