@@ -112,8 +112,8 @@ taking D's duty, whatever the case analysis: 12.5% each at duty 0.5. The 25% tha
 included.
 
 The shares of cell_leakage_power that OpenSTA counts with every input at duty 0.5 are given below
-(run: `pils leakage --check -omit sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_n40C_1v60/c -jobs 3` on
-commit b0700a8 with uncommitted changes, sta 3.1.0; reports/leakage.md, section 5, gives every file).
+(run: `make leakage` in .ci/run on a clean clone of commit 3c29128, sta 3.1.0; reports/leakage.md,
+section 5, gives every file).
 Add the VPB groups to a block's OpenSTA figure, and the KAPWR groups where the inverter's input is
 set by case analysis.
 
@@ -145,8 +145,8 @@ a path through it is not timed. The parts on either side of it are timed and che
 (`reports/sta.md`, section 3): at ss_n40C_1v60, where lpflow_isobufsrc_8 is left out, these are A_L
 to x_iso1p and x_isosrc to Y. The table gives the worst path error, OpenSTA against ngspice, at each
 corner and flavour of the 10% gate, the error being OpenSTA's delay less path.sp's over path.sp's
-(run: `make -o models sta JOBS=2` on commit c52f180 with uncommitted changes; `reports/sta.md`
-gives every path edge).
+(run: `make sta` in .ci/run on a clean clone of commit 3c29128; `reports/sta.md` gives every path
+edge).
 
 | corner | flavour | worst path edge | error |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Audit of the shipped sky130_fd_sc_hd Liberty attributes
 
-Generated file: written by `pils audit -jobs 3` (lib/pils/audit.tcl) at commit c52f1806dca9 with uncommitted changes; do not edit.
+Generated file: written by `pils audit -jobs 4` (lib/pils/audit.tcl) at commit 3c291289566a; do not edit.
 Every run below is the project's own ngspice run on the kit's plain SPICE, at the process section, temperature
 and voltage_map rails of the audited corner. The same findings, with whole cache keys, are in build/audit/findings.csv.
 
@@ -532,5 +532,5 @@ Table 6.1 lists the 163 ngspice sessions behind the findings, each by its deck u
 | shifter:2445613faf57 | shifter/plain/tt_025C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 12 |
 | shifter:72405f6f45e5 | shifter/plain/tt_100C_1v80/sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 12 |
 
-This command ran 0 sessions (0 transients) and found 178 in the
-cache, with 3 workers at most, in 37 s of wall time.
+This command ran 129 sessions (344 transients) and found 40 in the
+cache, with 4 workers at most, in 223 s of wall time.

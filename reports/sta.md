@@ -46,7 +46,7 @@ Each path edge's OpenSTA delay is compared with path.sp's and must lie within 10
 Both run from the first input at input_threshold_pct of its swing to the last output at
 output_threshold_pct of its rail (50% and 50% in the kit header of every corner). The from and to
 columns give the edge at each end, and the error is OpenSTA's delay less path.sp's, over path.sp's.
-Table 2.1 gives every path edge; run: `pils sta --check` on commit 291fde45a5e9 with uncommitted changes, its whole command in section 7.
+Table 2.1 gives every path edge; run: `pils sta --check` on commit 3c291289566a, its whole command in section 7.
 
 | corner | flavour | path | from | to | OpenSTA (ns) | ngspice (ns) | error |
 |---|---|---|---|---|---|---|---|
@@ -90,7 +90,7 @@ An instance whose cell has no Liberty at a corner and flavour is left out of the
 and a path through it is not timed. What stands on either side of it is timed as paths of their
 own: the net that drove it becomes an output and the net it drove an input, with the same
 input transition and load, and these parts are held against path.sp like any other path.
-Table 3.1 lists the paths not timed and the parts timed instead; run: `pils sta --check` on commit 291fde45a5e9 with uncommitted changes, its whole command in section 7.
+Table 3.1 lists the paths not timed and the parts timed instead; run: `pils sta --check` on commit 3c291289566a, its whole command in section 7.
 
 | path | left out | timed instead | corners and flavours |
 |---|---|---|---|
@@ -109,7 +109,7 @@ write_sdf writes each corner and flavour's delays, and a fresh OpenSTA session r
 with the Liberty, netlist and constraints. Every read must give no warning or error. Each cell arc
 of every timed path must equal, as printed to 6 digits, its IOPATH value for the same output edge,
 and every path must keep its delay once the SDF is read back. Table 4.1 gives the arcs compared and
-the largest differences (ns); run: `pils sta --check` on commit 291fde45a5e9 with uncommitted changes, its whole command in section 7.
+the largest differences (ns); run: `pils sta --check` on commit 3c291289566a, its whole command in section 7.
 
 | corner | flavour | paths timed | arcs against IOPATH | largest IOPATH difference | largest path change on read-back |
 |---|---|---|---|---|---|
@@ -129,7 +129,7 @@ are merged into one library for this stage (build/yosys/FLAVOUR/CORNER/merged.li
 is read with read_liberty -lib and mapped with abc -liberty on it; the level shifter and the latch
 are placed by name. The mapped netlist is proven equal to the source by equiv_make, equiv_simple and
 equiv_status -assert, both sides flattened onto the cells' Liberty functions. Table 5.1 gives the
-result; run: `pils yosys` on commit 291fde45a5e9 with uncommitted changes, its whole command in section 7.
+result; run: `pils yosys` on commit 3c291289566a, its whole command in section 7.
 
 | corner | flavour | cells merged | classes | cells in the mapped netlist | left out | outputs proven |
 |---|---|---|---|---|---|---|
@@ -153,13 +153,13 @@ set_disable_timing. The latch is therefore timed with its enable as a clock (sec
 
 ## 7. Runs
 
-`pils sta`: 4 ngspice sessions (0 run, 4 from the cache), 0 transients, 3.6 s of wall time with 4 workers; run: `pils sta --check -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputisolatch_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -omit "sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_n40C_1v60/c sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_n40C_1v60/plain sky130_fd_sc_hd__lpflow_inputisolatch_1/ss_n40C_1v60/c" -jobs 4` on commit 291fde45a5e9 with uncommitted changes.
+`pils sta`: 4 ngspice sessions (4 run, 0 from the cache), 12 transients, 28.3 s of wall time with 2 workers; run: `pils sta --check -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputisolatch_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -omit "sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_n40C_1v60/c sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_n40C_1v60/plain sky130_fd_sc_hd__lpflow_inputisolatch_1/ss_n40C_1v60/c"` on commit 3c291289566a.
 
 | deck | key | transients | peak RSS (kB) |
 |---|---|---|---|
-| path/c/tt_025C_1v80/two_domain | 543e49d58fc83e9b | 3 | 82360 |
-| path/plain/tt_025C_1v80/two_domain | 182bb6467af4f90b | 3 | 82488 |
-| path/c/ss_125C_1v60_lv1v20/two_domain | 512dc56d8990fd00 | 3 | 82300 |
-| path/c/tt_025C_1v80_lv1v10/two_domain | b05a434869239346 | 3 | 82172 |
+| path/c/tt_025C_1v80/two_domain | 543e49d58fc83e9b | 3 | 82212 |
+| path/plain/tt_025C_1v80/two_domain | 182bb6467af4f90b | 3 | 82216 |
+| path/c/ss_125C_1v60_lv1v20/two_domain | 512dc56d8990fd00 | 3 | 82456 |
+| path/c/tt_025C_1v80_lv1v10/two_domain | b05a434869239346 | 3 | 82264 |
 
-`pils yosys`: 3.2 s of wall time; run: `pils yosys -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputisolatch_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -omit "sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_n40C_1v60/c sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_n40C_1v60/plain sky130_fd_sc_hd__lpflow_inputisolatch_1/ss_n40C_1v60/c"` on commit 291fde45a5e9 with uncommitted changes.
+`pils yosys`: 3.2 s of wall time; run: `pils yosys -cells "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputisolatch_1" -corners "tt_025C_1v80 ss_125C_1v60_lv1v20 tt_025C_1v80_lv1v10 tt_100C_1v80 ss_n40C_1v60" -flavours "c plain" -omit "sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_n40C_1v60/c sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_n40C_1v60/plain sky130_fd_sc_hd__lpflow_inputisolatch_1/ss_n40C_1v60/c"` on commit 3c291289566a.
