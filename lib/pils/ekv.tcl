@@ -26,8 +26,8 @@ namespace eval pils::ekv {
         tt_025C_1v80_vddl {process tt temperature 25  vpwr 1.80}
         ss_125C_1v60_vddl {process ss temperature 125 vpwr 1.60}
     }
-    # loads (capacitive_load_unit); the fit takes the outer two, the middle one is only scored
-    variable loads {0.0005 0.005 0.05}
+    # loads (capacitive_load_unit); the fit takes the outer two, the others are only scored
+    variable loads {0.0005 0.005 0.010 0.015 0.020 0.05}
     # the sweep starts this far (V) below the lowest fit range, so that the cliff lies inside it
     variable below 0.15
     # the sweep's largest step, as a share of its input ramp (decks/vddl_sweep.sp)
