@@ -44,8 +44,8 @@ The table lists every finding in the order of its source.
        about 2.3x, the delay grows 5.8x.
      - high
      - The latch stage uses IS·IC(VDDL)/kfit − m·Ip(VPWR), with m fitted within [0, 1] (R5.3).
-       The ss/−40 °C fall still misses (8.59%) and is left out and listed; the other five arcs and
-       corners pass (see R5.3 for the run).
+       The ss/−40 °C fall still misses (8.20%, reports/ekv-fit.md) and is left out and listed; the
+       other five arcs and corners pass.
      - ``pils fit --check`` in CI (reports/ekv-fit.md, both forms side by side);
        fit/test_ekv.py; tests/sim/arc.test arc-1.1.
    * - R1.4
@@ -181,8 +181,8 @@ The table lists every finding in the order of its source.
      - high
      - m fitted within [0, 1] per arc, edge and corner and published, with m = 0 and m = 1 beside it;
        the unseen-point gate is unchanged and refuses a published m outside [0, 1]. Five of six arcs
-       and corners pass; ss/−40 °C fall misses at 8.59% with every m in [0, 1] (its fitted
-       pull-down current is at least 4.41 times the pull-up's) and stands on signoff/pending.
+       and corners pass; ss/−40 °C fall misses with every m in [0, 1] (its fitted pull-down current
+       is at least 4.41 times the pull-up's) and stands on signoff/pending with its error.
      - fit/test_ekv.py (an arc whose best m lies above 1 is fitted at the bound with its error; no m
        outside [0, 1] in the model; the check refuses one); ``pils fit --check`` in CI
        (reports/ekv-fit.md, section 2).
@@ -658,3 +658,8 @@ The table lists every finding in the order of its source.
      - medium
      - None in the library; README section 5 and reports/leakage.md section 5 state it.
      - tests/sim/sta_leakage.test (the latch files), sta-leakage-3.1.
+   * - F42
+     - tap_2 A to X fall, tt_025C_1v80_vddl, 1.80 V, 15 fF: straight in the load, 5.34% fast.
+     - high
+     - The output driver's current follows a fitted gate ramp; three loads fitted.
+     - fit/test_ekv.py; ``pils fit --check`` (10, 15, 20 fF unseen).

@@ -27,6 +27,14 @@ SHARINGS = (("alone", ()), ("sigma", ("sigma",)), ("ratio", ("ratio",)), ("joint
 # contention share of the latch stage: the pull-up's current as a share of its full drive
 SHARE_BOUNDS = (0.0, 1.0)
 
+# the output driver's gate ramp: points of its current table, and the ramps the fit tries, as
+# shares of the shortest fitted delay
+RAMP_POINTS = 2001
+RAMP_GRID = tuple(k / 10 for k in range(31))
+
+# the form's load terms (ktp, the output's own capacitance and the gate ramp) need this many loads
+FIT_LOADS_LEAST = 3
+
 
 class InputError(Exception):
     pass
@@ -85,6 +93,12 @@ class Device:
 
     def ic(self, vdd):
         return inversion_coefficient(vdd, self.vt, self.sigma, self.n, self.phit)
+
+    def current_at(self, vgs, vds, w=None, l=None):
+        """The current with the gate and the drain apart, sigma acting on VDS; equal to current(v)
+        at VGS = VDS = v."""
+        x = (np.asarray(vgs, float) + self.sigma * vds - self.vt) / (2.0 * self.n * self.phit)
+        return self.i_s(w, l) * np.logaddexp(0.0, x) ** 2 / self.kfit
 
     def current(self, vdd, w=None, l=None):
         return self.i_s(w, l) * self.ic(vdd) / self.kfit
@@ -303,20 +317,56 @@ def stage_terms(stages, devices, vddl, load, vpwr, share):
     return np.vstack(columns).T, load * vpwr / i_out, names
 
 
+def ramp_table(stages, devices, vpwr):
+    """The output driver's charge while its gate ramps from off to VPWR in unit time, as a share of
+    its full-drive current over that time: (u, q) with u = 0 .. 1 of the ramp. VDS stays at VPWR,
+    as in the full-drive current."""
+    output = [s for s in stages if s["kind"] == "output"]
+    if len(output) != 1:
+        raise InputError(f"an edge has {len(output)} output stages")
+    side = output[0]["drive"]
+    d = devices[side["device"]]
+    u = np.linspace(0.0, 1.0, RAMP_POINTS)
+    current = d.current_at(u * vpwr, vpwr, side["w"], side["l"])
+    return u, cumulative_share(u, current / current[-1])
+
+
+def cumulative_share(u, share):
+    """Trapezoid integral of share over u from 0, at every u."""
+    return np.concatenate([[0.0], np.cumsum(0.5 * (share[1:] + share[:-1]) * np.diff(u))])
+
+
+def ramp_time(full_drive, ramp, u, q):
+    """Time (s) from the start of the gate ramp until the output driver has moved the charge that
+    takes it full_drive seconds at full drive; ramp 0 gives full_drive, equation 5's constant current."""
+    full_drive = np.asarray(full_drive, float)
+    if ramp <= 0.0:
+        return full_drive
+    z = full_drive / ramp
+    inside = np.interp(z, q, u)
+    return ramp * np.where(z <= q[-1], inside, 1.0 + z - q[-1])
+
+
 def predict(params, stages, devices, vddl, load, vpwr):
-    """Delay (s) of the model; nan where a stage's net current is not positive (no switching)."""
+    """Delay (s) of the model; nan where a stage's net current is not positive (no switching). The
+    output stage's charge ktp x (C_fixed + load) x VPWR is drawn while the driver's gate ramps over
+    gate_ramp seconds, then at full drive."""
     share = params.get("contention_share", 0.0)
     terms, load_term, names = stage_terms(stages, devices, vddl, load, vpwr, share)
     ktp = params["ktp"]
-    t = ktp * (terms @ np.array([params[n] for n in names]) + load_term)
+    inner = terms[:, :-1] @ np.array([params[n] for n in names[:-1]])
+    output = ktp * (terms[:, -1] * params[names[-1]] + load_term)
+    ramp = params.get("gate_ramp", 0.0)
+    t = ktp * inner + (ramp_time(output, ramp, *ramp_table(stages, devices, vpwr)) if ramp > 0.0 else output)
     bad = ~np.all(np.isfinite(terms) & (terms > 0), axis=1)
     return np.where(bad, np.nan, t)
 
 
 def fit_edge(stages, devices, vddl, load, delay, vpwr, form):
-    """ktp, the stage capacitances and, for the fitted share, the contention share within
-    SHARE_BOUNDS, on relative error. For a given share the delay is linear in ktp x C, so each share
-    gets its non-negative least squares answer and lmfit refines the best one."""
+    """ktp, the stage capacitances, the output driver's gate ramp (every form but the reference's)
+    and, for the fitted share, the contention share within SHARE_BOUNDS, on relative error. For a
+    given share and no gate ramp the delay is linear in ktp x C, so each share gets its non-negative
+    least squares answer, and lmfit refines the best one at each gate ramp of RAMP_GRID."""
     delay = np.asarray(delay, float)
 
     def linear(share):
@@ -344,12 +394,18 @@ def fit_edge(stages, devices, vddl, load, delay, vpwr, form):
     share0, (cost0, p0) = min(starts, key=lambda s: s[1][0])
 
     # Each parameter is fitted as a multiple of its starting value, so that capacitances of 1e-15 F
-    # and ktp near 1 take steps of one size.
+    # and ktp near 1 take steps of one size. A capacitance that starts at 0 steps by a thousandth of
+    # the largest, and the gate ramp by the shortest fitted delay.
     start = dict(p0)
     if form == "fitted_share":
         top = share_limit(stages, devices, vddl, vpwr)
         start["contention_share"] = min(max(share0, 1e-3), top)
-    scale = {k: (abs(v) if v > 0 else 1e-3 * max(abs(x) for x in start.values())) for k, v in start.items()}
+    largest = max([v for k, v in start.items() if k.startswith("c_")] + [0.0])
+    scale = {k: (v if v > 0 else 1e-3 * (largest if k.startswith("c_") and largest > 0 else 1.0))
+             for k, v in start.items()}
+    if form != "reference":
+        start["gate_ramp"] = 0.0
+        scale["gate_ramp"] = float(np.min(delay))
 
     def values(p):
         v = {k: p[k].value * scale[k] for k in start}
@@ -360,21 +416,39 @@ def fit_edge(stages, devices, vddl, load, delay, vpwr, form):
     def residual(p):
         return predict(values(p), stages, devices, vddl, load, vpwr) / delay - 1.0
 
-    p = lmfit.Parameters()
-    for k, v in start.items():
-        p.add(k, value=v / scale[k], min=0.0)
-    if form == "fitted_share":
-        p["contention_share"].set(max=top / scale["contention_share"])
+    def refine(origin, ramp_free):
+        p = lmfit.Parameters()
+        for k in start:
+            p.add(k, value=origin[k] / scale[k], min=0.0)
+        if form == "fitted_share":
+            p["contention_share"].set(max=top / scale["contention_share"])
+        if form != "reference":
+            p["gate_ramp"].set(vary=ramp_free)
+        try:
+            r = lmfit.minimize(residual, p, method="least_squares", nan_policy="raise")
+        except ValueError:
+            return None
+        return float(np.sum(residual(r.params) ** 2)), values(r.params)
+
     fitted = dict(p0)
     if form != "reference":
-        fitted["contention_share"] = share0
-    try:
-        r = lmfit.minimize(residual, p, method="least_squares", nan_policy="raise")
-        if float(np.sum(residual(r.params) ** 2)) < cost0:
-            fitted = values(r.params)
-    except ValueError:
-        pass
-    return fitted
+        fitted.update(contention_share=share0, gate_ramp=0.0)
+    best = (cost0, fitted)
+    if form == "reference":
+        found = refine(start, False)
+        return found[1] if found and found[0] < cost0 else fitted
+
+    # Where every fitted output moves after its gate has ramped, the gate ramp and C_fixed each add
+    # only a constant and the cost is flat between them, so each ramp of RAMP_GRID is fitted held
+    # before the best is refined with the ramp free.
+    for ramp in RAMP_GRID:
+        found = refine(dict(start, gate_ramp=ramp * scale["gate_ramp"]), False)
+        if found and found[0] < best[0]:
+            best = found
+    found = refine(best[1], True)
+    if found and found[0] < best[0]:
+        best = found
+    return best[1]
 
 
 def share_limit(stages, devices, vddl, vpwr):
@@ -420,16 +494,31 @@ def score(points, share, floor):
     return scored, worst
 
 
-def split(points, fit_range, step):
-    """Points inside the fit range: fitted (every other VDDL from the range's low end, at the
-    outermost loads) and unseen (the rest). The range must be swept whole, in steps of step."""
+def same_load(a, b):
+    return abs(a - b) <= 1e-9 * max(abs(a), abs(b))
+
+
+def split(points, fit_range, step, fit_loads):
+    """Points inside the fit range: fitted (every other VDDL from the range's low end, at the fit
+    loads) and unseen (the rest). The range must be swept whole, in steps of step, at every load; the
+    fit loads must be swept, at least FIT_LOADS_LEAST of them, with a load that is only scored
+    between the least and the greatest."""
     lo, hi = fit_range
     inside = [p for p in points if lo - 1e-9 <= p["vddl"] <= hi + 1e-9]
     if not inside:
         raise InputError(f"no point inside the fit range {lo} to {hi} V")
     loads = sorted({p["load"] for p in inside})
-    if len(loads) < 3:
-        raise InputError(f"the sweep has {len(loads)} loads; the fit takes the outer two and scores the rest")
+    fit_loads = sorted(float(x) for x in fit_loads)
+    if len(fit_loads) < FIT_LOADS_LEAST:
+        raise InputError(f"the fit takes {len(fit_loads)} loads; the form's load terms need {FIT_LOADS_LEAST}")
+    for x in fit_loads:
+        if not any(same_load(x, load) for load in loads):
+            raise InputError(f"the sweep has no fit load {x:g} F")
+    between = [load for load in loads if fit_loads[0] < load < fit_loads[-1]
+               and not any(same_load(load, x) for x in fit_loads)]
+    if not between:
+        raise InputError(f"the sweep has no load between the fit loads {fit_loads[0]:g} and {fit_loads[-1]:g} F "
+                         f"that is only scored")
     want = int(round((hi - lo) / step)) + 1
     for load in loads:
         got = sorted({int(round((p["vddl"] - lo) / step)) for p in inside if p["load"] == load})
@@ -438,7 +527,8 @@ def split(points, fit_range, step):
     fitted, unseen = [], []
     for p in inside:
         k = int(round((p["vddl"] - lo) / step))
-        (fitted if k % 2 == 0 and p["load"] in (loads[0], loads[-1]) else unseen).append(p)
+        seen = k % 2 == 0 and any(same_load(p["load"], x) for x in fit_loads)
+        (fitted if seen else unseen).append(p)
     return fitted, unseen
 
 
@@ -465,9 +555,11 @@ def load_input(path):
                     if any(not (math.isfinite(float(x)) and float(x) > 0) for x in list(v) + list(i) + list(j)):
                         raise InputError(f"{path}: {d['device']} {d['process']} {side} curve holds a value that is not a positive number")
         for s in data["sweeps"]:
-            for k in ("corner", "process", "temperature", "vpwr", "fit_range", "stages", "points"):
+            for k in ("corner", "process", "temperature", "vpwr", "fit_range", "fit_loads", "stages", "points"):
                 if k not in s:
                     raise InputError(f"{path}: a sweep lacks {k}")
+            if any(not (math.isfinite(float(x)) and float(x) > 0) for x in s["fit_loads"]):
+                raise InputError(f"{path}: {s['corner']} fit_loads holds a value that is not a positive number")
             for p in s["points"]:
                 for edge in ("rise", "fall"):
                     e = p["edges"][edge]
@@ -503,17 +595,18 @@ def evaluate(params, stages, devices, sweep, points):
 
 # ---- fit -----------------------------------------------------------------------------------------
 
-# The delay forms: the reference's equation 5 stage by stage (m = 0), the pull-up at full drive
-# through the whole edge (m = 1), and m fitted within SHARE_BOUNDS, which is the one published.
+# The delay forms: the reference's equation 5 stage by stage (m = 0, no gate ramp), the pull-up at
+# full drive through the whole edge (m = 1), and m fitted within SHARE_BOUNDS, which is the one
+# published; the last two fit the output driver's gate ramp.
 FORMS = ("reference", "full_share", "fitted_share")
 PUBLISHED_FORM = "fitted_share"
 
 
-def judge_edge(stages, devices, points, fit_range, vpwr, form, share, floor, step):
+def judge_edge(stages, devices, points, fit_range, fit_loads, vpwr, form, share, floor, step):
     """Fit one form on the fitted points of one arc, edge and corner and score it on the unseen ones.
     A point inside the range that did not switch in ngspice makes the whole edge a miss: the range
     is the specification's and is never narrowed."""
-    fitted, unseen = split(points, fit_range, step)
+    fitted, unseen = split(points, fit_range, step, fit_loads)
     result = {"params": None, "worst": None, "misses": len(unseen), "reason": "", "scored": [], "seen": []}
     dead = [p for p in fitted + unseen if p["sim"] is None]
     if dead:
@@ -556,8 +649,9 @@ def fit_all(data):
             points = edge_points(s, edge)
             entry = {"cell": s["cell"], "related_pin": s["related_pin"], "pin": s["pin"], "edge": edge,
                      "corner": s["corner"], "process": s["process"], "temperature": s["temperature"],
-                     "vpwr": s["vpwr"], "fit_range": s["fit_range"], "run": s["run"], "stages": stages,
-                     "forms": {form: judge_edge(stages, devices, points, s["fit_range"], float(s["vpwr"]), form,
+                     "vpwr": s["vpwr"], "fit_range": s["fit_range"], "fit_loads": s["fit_loads"], "run": s["run"],
+                     "stages": stages,
+                     "forms": {form: judge_edge(stages, devices, points, s["fit_range"], s["fit_loads"], float(s["vpwr"]), form,
                                                 share, floor, step) for form in FORMS}}
             entry["published"] = entry["forms"][PUBLISHED_FORM]["misses"] == 0
             arcs.append(entry)
@@ -581,12 +675,19 @@ def worst_text(result, units):
             f"{w['vddl']:.3f} V, {w['load'] / cu:g} {cname}")
 
 
+def no_latch(params):
+    """Whether the fit left the latch capacitance at 0: under a millionth of the largest stage
+    capacitance, which the bounded least squares reaches in place of 0 itself."""
+    caps = [v for k, v in params.items() if k.startswith("c_")]
+    return params["c_latch"] <= 1e-6 * max(caps)
+
+
 def share_text(result):
     """The fitted m; where the latch capacitance is fitted at 0, m has no effect and says so."""
     p = result["params"]
     if not p:
         return "none"
-    if "c_latch" in p and p["c_latch"] <= 0.0:
+    if "c_latch" in p and no_latch(p):
         return f"{p['contention_share']:.3f} (latch capacitance 0)"
     return f"{p['contention_share']:.3f}"
 
@@ -631,7 +732,7 @@ def model_json(data, fits, arcs):
             continue
         form = a["forms"][PUBLISHED_FORM]
         published.append({k: a[k] for k in ("cell", "related_pin", "pin", "edge", "corner", "process", "temperature",
-                                             "vpwr", "fit_range", "run", "stages")}
+                                             "vpwr", "fit_range", "fit_loads", "run", "stages")}
                          | {"form": PUBLISHED_FORM, "params": form["params"],
                             "worst_unseen_relative_error": form["worst"]["relative"]})
     return {"generated_by": "pils fit (fit/ekv.py); do not edit", "run": data["run"], "units": data["units"],
@@ -672,9 +773,13 @@ def write_report(path, data, fits, arcs):
              "gate is the other latch node. The project's extension of equation 5 gives that stage the net current "
              "IS·IC(VDDL)/kfit − m·Ip(VPWR), both currents from the fitted devices at the netlist's widths, where m "
              "is the share of the pull-up's full-drive current that the pull-down meets on average during the edge. "
-             "The pull-up's gate moves during the edge, so m lies between 0 and 1. The published form fits m within "
-             "those bounds per arc, edge and corner. The reference's form (m = 0) and the pull-up at full drive for "
-             "the whole edge (m = 1) are reported beside it.")
+             "The pull-up's gate moves during the edge, so m lies between 0 and 1. The output driver's gate is "
+             "driven by the stages on VPWR, and at light loads the output moves while that gate is still ramping, "
+             "short of full drive. The output stage therefore draws its charge ktp·(C_fixed + CL)·VPWR through the "
+             "driver's current IS·IC/kfit at its gate voltage, the gate ramping linearly from off to VPWR in a time "
+             "τ with VDS held at VPWR, and then at full drive. With τ = 0 this is equation 5's constant current. "
+             "The published form fits m within its bounds and τ per arc, edge and corner. The reference's form "
+             "(m = 0, τ = 0) and the pull-up at full drive for the whole edge (m = 1) are reported beside it.")
     r.append("")
     r.extend(device_section(data, fits))
     r.append("## 2. Delay model")
@@ -689,20 +794,25 @@ def write_report(path, data, fits, arcs):
                  f"{', '.join(f'{x / cu:g}' for x in loads)} {cname}, with a window of the input ramp plus 1.5 x "
                  f"{float(sweep['delay_limit']) / tu:g} {unit} after each edge.")
         r.append("")
+    fit_loads = sorted(float(x) for x in sweep["fit_loads"]) if sweep else []
+    scored_loads = [x for x in loads if not any(same_load(x, y) for y in fit_loads)] if sweep else []
     r.append(f"Each edge's delay is the sum over its stages of ktp·C·V/I: the stages driven at VDDL (the input "
              f"inverter and the latch half that the edge pulls down) with their own capacitance and swing, and the "
-             f"stages on VPWR, whose currents do not change with VDDL, lumped into one capacitance on the output "
-             f"stage's current, to which the load is added. The currents are those of section 1.3. ktp, the stage "
-             f"capacitances and m are fitted on every other VDDL point of the fit range (from its low end) at the "
-             f"outer loads, and scored at every other point of the range against the direct ngspice delay of "
-             f"decks/vddl_sweep.sp. The bound is {share:g}% or {floor:g} {unit}, whichever is larger. The fit ranges "
-             f"are fixed in spec/limits.tcl. An arc, edge and corner whose published form misses is left out of "
-             f"build/fit/model.json and stands on signoff/pending with its worst error.")
+             f"output stage, whose capacitance C_fixed and the load are drawn under the gate ramp τ. The stages on "
+             f"VPWR before the output driver, whose currents do not change with VDDL, are held in τ and C_fixed. "
+             f"The currents are those of section 1.3. ktp, the stage capacitances, m and τ are fitted on every other "
+             f"VDDL point of the fit range (from its low end) at the loads "
+             f"{', '.join(f'{x / cu:g}' for x in fit_loads)} {cname}, since the form's load terms (ktp, C_fixed "
+             f"and τ) need three. They are scored at the other VDDL points at those loads and at every point at the "
+             f"loads between ({', '.join(f'{x / cu:g}' for x in scored_loads)} {cname}), against the direct ngspice "
+             f"delay of decks/vddl_sweep.sp. The bound is {share:g}% or {floor:g} {unit}, whichever is larger. The "
+             f"fit ranges are fixed in spec/limits.tcl. An arc, edge and corner whose published form misses is left "
+             f"out of build/fit/model.json and stands on signoff/pending with its worst error.")
     r.append("")
     r.append(f"The table below gives the worst unseen error of each form, with the error and the direct delay in "
              f"{unit} in parentheses.")
     r.append("")
-    r.append("| arc | edge | corner | fit range (V) | m = 0 (reference's form) | m = 1 | m fitted within [0, 1] | fitted m | published |")
+    r.append("| arc | edge | corner | fit range (V) | m = 0, τ = 0 (reference's form) | m = 1 | m fitted within [0, 1] | fitted m | published |")
     r.append("|---|---|---|---|---|---|---|---|---|")
     for a in arcs:
         ref, full, fitted = (a["forms"][f] for f in FORMS)
@@ -715,17 +825,17 @@ def write_report(path, data, fits, arcs):
         r.append(line)
         r.append("")
     r.append(f"The fitted parameters of the published form follow for every arc, edge and corner, including those "
-             f"left out of build/fit/model.json (ktp dimensionless, capacitances in {cname}).")
+             f"left out of build/fit/model.json (ktp dimensionless, capacitances in {cname}, τ in {unit}).")
     r.append("")
-    r.append(f"| arc | edge | corner | ktp | stage capacitances ({cname}) | m |")
-    r.append("|---|---|---|---|---|---|")
+    r.append(f"| arc | edge | corner | ktp | stage capacitances ({cname}) | m | τ ({unit}) |")
+    r.append("|---|---|---|---|---|---|---|")
     for a in arcs:
         p = a["forms"][PUBLISHED_FORM]["params"]
         if not p:
             continue
         caps = ", ".join(f"{k[2:]} {v / cu:.6f}" for k, v in p.items() if k.startswith("c_"))
         r.append(f"| {a['related_pin']} to {a['pin']} | {a['edge']} | {a['corner']} | {p['ktp']:.4f} | {caps} | "
-                 f"{p['contention_share']:.4f} |")
+                 f"{p['contention_share']:.4f} | {p['gate_ramp'] / tu:.4f} |")
     r.append("")
     r.append("## 3. Lowest working VDDL")
     r.append("")
@@ -756,7 +866,7 @@ def left_out_reasons(data, fits, arcs):
         if a["published"] or not p or s is None:
             continue
         devices = devices_at(fits, a["process"], a["temperature"])
-        fitted, _ = split(edge_points(s, a["edge"]), s["fit_range"], step)
+        fitted, _ = split(edge_points(s, a["edge"]), s["fit_range"], step, s["fit_loads"])
         vddl = np.array([q["vddl"] for q in fitted])
         ratios = [float(np.min(stage_current({"drive": st["drive"]}, devices, vddl, float(a["vpwr"]), 0.0) /
                                stage_current({"drive": st["against"]}, devices, vddl, float(a["vpwr"]), 0.0)))
@@ -767,7 +877,7 @@ def left_out_reasons(data, fits, arcs):
         text = (f"{a['related_pin']} to {a['pin']} {a['edge']} at {a['corner']} is left out. Over its fitted points "
                 f"the modelled pull-down current is at least {low:.2f} times the pull-up's full drive, so m within "
                 f"[0, 1] can lower the latch's net current by at most {percent(1.0 / low)}")
-        if p.get("c_latch", 1.0) <= 0.0:
+        if "c_latch" in p and no_latch(p):
             text += ", and the fit sets the latch capacitance to 0, which leaves m without effect"
         out.append(text + ".")
     return out
@@ -1015,12 +1125,21 @@ def check(data, model):
         if [float(x) for x in a["fit_range"]] != [float(x) for x in s["fit_range"]]:
             failures.append(f"{key}: published over {a['fit_range']} V, the specification's range is {s['fit_range']} V")
             continue
+        fit_loads = sorted(float(x) for x in a.get("fit_loads", []))
+        if len(fit_loads) != len(s["fit_loads"]) or not all(
+                same_load(x, y) for x, y in zip(fit_loads, sorted(float(z) for z in s["fit_loads"]))):
+            failures.append(f"{key}: fitted at loads {a.get('fit_loads')} F, the sweep's fit loads are {s['fit_loads']} F")
+            continue
         m = a["params"].get("contention_share")
         if m is None or not SHARE_BOUNDS[0] <= m <= SHARE_BOUNDS[1]:
             failures.append(f"{key}: contention share {m} is outside [{SHARE_BOUNDS[0]:g}, {SHARE_BOUNDS[1]:g}]")
             continue
+        ramp = a["params"].get("gate_ramp")
+        if ramp is None or not (math.isfinite(ramp) and ramp >= 0.0):
+            failures.append(f"{key}: the output driver's gate ramp {ramp} is not a time of 0 s or more")
+            continue
         devs = devices.get((a["process"], float(a["temperature"])), {})
-        _, unseen = split(edge_points(s, a["edge"]), s["fit_range"], step)
+        _, unseen = split(edge_points(s, a["edge"]), s["fit_range"], step, s["fit_loads"])
         scored, worst = score(evaluate(a["params"], a["stages"], devs, s, unseen), share, floor)
         all_scored.extend(scored)
         if worst["miss"]:

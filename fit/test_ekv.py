@@ -207,6 +207,70 @@ def test_delay_against_a_hand_calculation():
     assert ekv.predict(ref, shifter_stages(), devices, [1.2], [5e-15], 1.8)[0] == pytest.approx(1.245501e-10, rel=1e-5)
 
 
+def linear_ramp(u):
+    # a driver whose current follows its gate voltage in proportion: q(u) = u^2 / 2
+    return u, ekv.cumulative_share(u, u)
+
+
+def test_under_no_gate_ramp_or_a_constant_current_the_output_takes_its_full_drive_time():
+    u = np.linspace(0.0, 1.0, 11)
+    q = ekv.cumulative_share(u, np.ones_like(u))
+    assert ekv.ramp_time([3e-11, 7e-10], 0.0, u, q) == pytest.approx([3e-11, 7e-10], rel=1e-12)
+    assert ekv.ramp_time([3e-11, 7e-10], 2e-10, u, q) == pytest.approx([3e-11, 7e-10], rel=1e-12)
+
+
+@pytest.mark.parametrize("full_drive, time", [
+    # inside the ramp, off the table's points: s = sqrt(2 z), z = 12.34 ps / 100 ps, t = 49.679 ps
+    (12.34e-12, 49.6790e-12),
+    # in the table's last interval: z = 0.4999, s = sqrt(0.9998) = 0.99990
+    (49.99e-12, 99.9900e-12),
+    # past the ramp: z = 0.8, t = 100 ps x (1 + 0.8 - 0.5) = 130 ps
+    (80e-12, 130e-12)])
+def test_the_gate_ramp_time_against_a_hand_calculation(full_drive, time):
+    u, q = linear_ramp(np.linspace(0.0, 1.0, ekv.RAMP_POINTS))
+    assert float(ekv.ramp_time([full_drive], 100e-12, u, q)[0]) == pytest.approx(time, rel=2e-4)
+
+
+def test_the_output_stage_under_a_gate_ramp_against_a_second_integration():
+    # the charge ktp x (C_fixed + load) x VPWR, drawn through the output nfet (device_a at w 1.3 um)
+    # as its gate ramps 0 to 1.8 V in 150 ps with VDS at 1.8 V, integrated by quad and solved by
+    # brentq; the latch stage as in test_delay_against_a_hand_calculation (1.330679e-10 s with no ramp)
+    from scipy.integrate import quad
+    from scipy.optimize import brentq
+    devices = {"n": device_a(), "p": device_b()}
+    params = {"ktp": 0.8, "c_latch": 20e-15, "c_fixed": 50e-15, "contention_share": 0.5, "gate_ramp": 150e-12}
+    n, ramp, vpwr = devices["n"], 150e-12, 1.8
+
+    def current(t):
+        return float(n.current_at(vpwr * min(t / ramp, 1.0), vpwr, 1.3e-6, 0.15e-6))
+
+    charge = 0.8 * 55e-15 * vpwr
+    t_out = brentq(lambda t: quad(current, 0.0, t, points=[ramp] if t > ramp else None, limit=200)[0] - charge,
+                   1e-15, 1e-8, xtol=1e-18)
+    latch = 0.8 * 20e-15 * 1.8 / 5.374574e-4
+    t = ekv.predict(params, shifter_stages(), devices, [1.2], [5e-15], 1.8)[0]
+    assert t == pytest.approx(latch + t_out, rel=1e-4)
+    assert t > 1.330679e-10 * 1.1
+
+
+def test_the_gate_ramp_is_the_output_drivers_own():
+    # the same ramp under the pfet's current gives another delay: the edge's output device is used
+    devices = {"n": device_a(), "p": device_b()}
+    params = {"ktp": 0.8, "c_latch": 20e-15, "c_fixed": 50e-15, "contention_share": 0.5, "gate_ramp": 150e-12}
+    stages = shifter_stages()
+    swapped = [dict(s) for s in stages]
+    swapped[1] = dict(swapped[1], drive=dict(swapped[1]["drive"], device="p"))
+    a = ekv.predict(params, stages, devices, [1.2], [5e-15], 1.8)[0]
+    b = ekv.predict(params, swapped, devices, [1.2], [5e-15], 1.8)[0]
+    assert abs(a - b) > 0.1 * a
+
+
+def test_the_current_with_gate_and_drain_apart_equals_the_on_current_where_they_meet():
+    d = device_a()
+    assert float(d.current_at(0.9, 0.9)) == pytest.approx(float(d.current(0.9)), rel=1e-12)
+    assert float(d.current_at(0.9, 1.8)) > float(d.current(0.9))
+
+
 def test_a_latch_whose_pull_up_wins_predicts_no_switching():
     devices = {"n": device_a(), "p": device_b()}
     params = {"ktp": 0.8, "c_latch": 20e-15, "c_fixed": 50e-15, "contention_share": 10.0}
@@ -249,9 +313,13 @@ def test_a_point_the_model_says_never_switches_is_the_worst_and_a_miss():
         assert worst["vddl"] == 1.1 and worst["miss"] and "no switching" in worst["reason"]
 
 
-def synthetic_points(lo=1.0, hi=1.8, step=0.025, loads=(5e-16, 5e-15, 5e-14), share=1.0):
+FIT_LOADS = (5e-16, 5e-15, 5e-14)
+
+
+def synthetic_points(lo=1.0, hi=1.8, step=0.025, loads=(5e-16, 5e-15, 1.5e-14, 5e-14), share=1.0, ramp=0.0,
+                     c_fixed=50e-15):
     devices = {"n": device_a(), "p": device_b()}
-    params = {"ktp": 0.6, "c_latch": 12e-15, "c_fixed": 50e-15, "contention_share": share}
+    params = {"ktp": 0.6, "c_latch": 12e-15, "c_fixed": c_fixed, "contention_share": share, "gate_ramp": ramp}
     vddl = [round(lo + step * k, 4) for k in range(int(round((hi - lo) / step)) + 1)]
     points = []
     for load in loads:
@@ -263,13 +331,13 @@ def synthetic_points(lo=1.0, hi=1.8, step=0.025, loads=(5e-16, 5e-15, 5e-14), sh
 def test_an_arc_of_the_model_itself_passes_the_gate():
     devices, points = synthetic_points()
     for form in ("full_share", "fitted_share"):
-        r = ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], 1.8, form, SHARE, FLOOR, 0.025)
+        r = ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], FIT_LOADS, 1.8, form, SHARE, FLOOR, 0.025)
         assert r["misses"] == 0 and r["worst"]["relative"] < 1e-3
 
 
 def test_an_arc_whose_best_share_is_under_one_is_fitted_inside_the_bounds():
     devices, points = synthetic_points(share=0.4)
-    r = ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], 1.8, "fitted_share", SHARE, FLOOR, 0.025)
+    r = ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], FIT_LOADS, 1.8, "fitted_share", SHARE, FLOOR, 0.025)
     assert r["params"]["contention_share"] == pytest.approx(0.4, rel=1e-3)
     assert r["misses"] == 0 and r["worst"]["relative"] < 1e-3
 
@@ -277,14 +345,22 @@ def test_an_arc_whose_best_share_is_under_one_is_fitted_inside_the_bounds():
 def test_an_arc_whose_best_share_lies_above_one_is_fitted_at_the_bound_and_its_error_reported():
     # made with m = 1.6, which m = 1 cannot follow: the fit stops at 1 and keeps the error it has there
     devices, points = synthetic_points(share=1.6)
-    r = ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], 1.8, "fitted_share", SHARE, FLOOR, 0.025)
+    r = ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], FIT_LOADS, 1.8, "fitted_share", SHARE, FLOOR, 0.025)
     assert r["params"]["contention_share"] == pytest.approx(1.0, abs=1e-9)
     assert r["params"]["contention_share"] <= 1.0
-    full = ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], 1.8, "full_share", SHARE, FLOOR, 0.025)
+    full = ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], FIT_LOADS, 1.8, "full_share", SHARE, FLOOR, 0.025)
     assert r["worst"]["relative"] == pytest.approx(full["worst"]["relative"], rel=1e-3)
     assert r["worst"]["relative"] > 0.01
     text = ekv.worst_text(r, minimal_input()["units"])
     assert text.startswith(f"{100 * r['worst']['relative']:.2f}% (")
+
+
+@pytest.mark.parametrize("c_latch, none", [(0.0, True), (4.9e-20, True), (5.1e-20, False), (1e-15, False)])
+@pytest.mark.parametrize("c_input, c_fixed", [(1e-14, 5e-14), (5e-14, 1e-14)])
+def test_a_latch_capacitance_under_a_millionth_of_the_largest_counts_as_zero(c_latch, none, c_input, c_fixed):
+    p = {"ktp": 0.7, "c_input": c_input, "c_latch": c_latch, "c_fixed": c_fixed, "contention_share": 0.3}
+    assert ekv.no_latch(p) is none
+    assert ("latch capacitance 0" in ekv.share_text({"params": p})) is none
 
 
 def test_the_reason_given_for_an_arc_left_out():
@@ -312,10 +388,10 @@ def test_the_model_holds_no_share_outside_zero_to_one():
     devices, points = synthetic_points(share=1.6)
     arcs = []
     for edge in ("rise", "fall"):
-        forms = {form: ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], 1.8, form, SHARE, FLOOR, 0.025)
+        forms = {form: ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], FIT_LOADS, 1.8, form, SHARE, FLOOR, 0.025)
                  for form in ekv.FORMS}
         arcs.append({"cell": "cell", "related_pin": "A", "pin": "X", "edge": edge, "corner": "c", "process": "tt",
-                     "temperature": 25, "vpwr": 1.8, "fit_range": [1.0, 1.8], "run": "k",
+                     "temperature": 25, "vpwr": 1.8, "fit_range": [1.0, 1.8], "fit_loads": list(FIT_LOADS), "run": "k",
                      "stages": shifter_stages(), "forms": forms, "published": True})
     model = ekv.model_json(minimal_input(), {"delay": {}}, arcs)
     assert ekv.PUBLISHED_FORM == "fitted_share"
@@ -328,7 +404,7 @@ def test_an_arc_that_stops_switching_inside_the_range_fails_instead_of_narrowing
     for p in points:
         if p["vddl"] <= 1.05:
             p["sim"] = None
-    r = ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], 1.8, "fitted_share", SHARE, FLOOR, 0.025)
+    r = ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], FIT_LOADS, 1.8, "fitted_share", SHARE, FLOOR, 0.025)
     assert r["misses"] > 0
     assert r["params"] is None
     assert "no switching at 1.000 V inside the range" in r["reason"]
@@ -338,16 +414,43 @@ def test_a_sweep_that_leaves_out_the_bottom_of_the_range_fails():
     devices, points = synthetic_points()
     points = [p for p in points if p["vddl"] > 1.0]
     with pytest.raises(ekv.InputError, match="does not cover 1.0 to 1.8 V"):
-        ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], 1.8, "fitted_share", SHARE, FLOOR, 0.025)
+        ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], FIT_LOADS, 1.8, "fitted_share", SHARE, FLOOR, 0.025)
 
 
-def test_the_split_fits_every_other_vddl_at_the_outer_loads():
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_split_fits_every_other_vddl_at_the_fit_loads(order):
     _, points = synthetic_points()
-    fitted, unseen = ekv.split(points, [1.0, 1.8], 0.025)
+    fitted, unseen = ekv.split(points, [1.0, 1.8], 0.025, FIT_LOADS[::order])
     key = {(p["vddl"], p["load"]) for p in fitted}
-    assert (1.0, 5e-16) in key and (1.0, 5e-14) in key and (1.05, 5e-16) in key
-    assert (1.0, 5e-15) not in key and (1.025, 5e-16) not in key
-    assert len(fitted) == 17 * 2 and len(unseen) == 33 * 3 - 34
+    assert (1.0, 5e-16) in key and (1.0, 5e-15) in key and (1.0, 5e-14) in key and (1.05, 5e-16) in key
+    assert (1.0, 1.5e-14) not in key and (1.025, 5e-16) not in key
+    assert len(fitted) == 17 * 3 and len(unseen) == 33 * 4 - 51
+    assert {p["load"] for p in unseen if p["vddl"] == 1.0} == {1.5e-14}
+
+
+@pytest.mark.parametrize("fit_loads, message", [
+    ((5e-16, 5e-14), "the fit takes 2 loads; the form's load terms need 3"),
+    ((5e-16, 5e-15, 2e-14), "the sweep has no fit load 2e-14 F"),
+    ((5e-16, 5e-15, 1.5e-14), "no load between the fit loads 5e-16 and 1.5e-14 F"),
+    ((5e-16, 5e-15, 1.5e-14, 5e-14), "no load between the fit loads 5e-16 and 5e-14 F")])
+def test_a_split_without_three_fit_loads_or_a_scored_load_between_them_fails(fit_loads, message):
+    _, points = synthetic_points()
+    with pytest.raises(ekv.InputError, match=message):
+        ekv.split(points, [1.0, 1.8], 0.025, fit_loads)
+
+
+def test_a_load_curve_bent_by_the_gate_ramp_misses_in_a_straight_form_and_passes_in_the_published_one():
+    # made with a 300 ps gate ramp, 3 fF on the output and no contention; the reference's form (no
+    # ramp, m = 0) is straight in the load and misses at the loads between the fitted ones
+    loads = (5e-16, 5e-15, 1e-14, 1.5e-14, 2e-14, 5e-14)
+    devices, points = synthetic_points(loads=loads, share=0.0, ramp=300e-12, c_fixed=3e-15)
+    straight = ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], FIT_LOADS, 1.8, "reference",
+                              SHARE, FLOOR, 0.025)
+    bent = ekv.judge_edge(shifter_stages(), devices, points, [1.0, 1.8], FIT_LOADS, 1.8, "fitted_share",
+                          SHARE, FLOOR, 0.025)
+    assert straight["misses"] > 0 and straight["worst"]["load"] in (1e-14, 1.5e-14, 2e-14)
+    assert bent["misses"] == 0 and bent["worst"]["relative"] < 1e-3
+    assert bent["params"]["gate_ramp"] == pytest.approx(300e-12, rel=1e-2)
 
 
 def test_histogram_bins_are_fixed():
@@ -392,7 +495,7 @@ def test_an_input_lacking_a_part_fails(tmp_path):
 def test_a_delay_on_a_point_that_did_not_switch_fails(tmp_path):
     data = minimal_input()
     data["sweeps"] = [{"corner": "c", "process": "tt", "temperature": 25, "vpwr": 1.8, "fit_range": [1.0, 1.8],
-                       "stages": {}, "points": [{"vddl": 1.0, "total_output_net_capacitance": 5e-15, "edges": {
+                       "fit_loads": list(FIT_LOADS), "stages": {}, "points": [{"vddl": 1.0, "total_output_net_capacitance": 5e-15, "edges": {
                            "rise": {"switched": 1, "delay": 3e-10, "final": 1.8},
                            "fall": {"switched": 0, "delay": 3e-10, "final": 1.8}}}]}]
     path = tmp_path / "fit.json"
@@ -487,19 +590,20 @@ def published_case(offset=0.0):
     moved = next(q for q in sweep_points if q["vddl"] == 1.025 and q["total_output_net_capacitance"] == 5e-15)
     moved["edges"]["fall"]["delay"] *= 1.0 + offset
     data["sweeps"] = [{"cell": "cell", "related_pin": "A", "pin": "X", "corner": "c", "process": "tt",
-                       "temperature": 25, "vpwr": 1.8, "fit_range": [1.0, 1.8], "points": sweep_points}]
-    params = {"ktp": 0.6, "c_latch": 12e-15, "c_fixed": 50e-15, "contention_share": 1.0}
+                       "temperature": 25, "vpwr": 1.8, "fit_range": [1.0, 1.8], "fit_loads": list(FIT_LOADS),
+                       "points": sweep_points}]
+    params = {"ktp": 0.6, "c_latch": 12e-15, "c_fixed": 50e-15, "contention_share": 1.0, "gate_ramp": 0.0}
     model = {"devices": [dict(d.as_dict(), device=name, process="tt") for name, d in devices.items()],
              "arcs": [{"cell": "cell", "related_pin": "A", "pin": "X", "edge": "fall", "corner": "c",
-                       "process": "tt", "temperature": 25, "fit_range": [1.0, 1.8], "params": params,
-                       "stages": shifter_stages()}]}
+                       "process": "tt", "temperature": 25, "fit_range": [1.0, 1.8], "fit_loads": list(FIT_LOADS),
+                       "params": params, "stages": shifter_stages()}]}
     return data, model
 
 
 def test_the_check_passes_a_published_arc_that_meets_the_bound():
     data, model = published_case(0.0)
     scored, failures = ekv.check(data, model)
-    assert not failures and len(scored) == 65
+    assert not failures and len(scored) == 33 * 4 - 17 * 3
 
 
 def test_the_check_fails_a_published_arc_with_an_unseen_point_past_the_bound():
@@ -519,13 +623,44 @@ def test_the_check_fails_a_published_share_outside_zero_to_one(share):
     assert len(failures) == 1 and f"contention share {share} is outside [0, 1]" in failures[0]
 
 
+@pytest.mark.parametrize("ramp", [-1e-12, None, float("nan")])
+def test_the_check_fails_a_published_gate_ramp_that_is_not_a_time(ramp):
+    data, model = published_case(0.0)
+    if ramp is None:
+        del model["arcs"][0]["params"]["gate_ramp"]
+    else:
+        model["arcs"][0]["params"]["gate_ramp"] = ramp
+    _, failures = ekv.check(data, model)
+    assert len(failures) == 1 and "gate ramp" in failures[0]
+
+
+def test_the_check_fails_a_model_fitted_at_other_loads():
+    data, model = published_case(0.0)
+    model["arcs"][0]["fit_loads"] = [5e-16, 5e-14]
+    _, failures = ekv.check(data, model)
+    assert len(failures) == 1 and "the sweep's fit loads are" in failures[0]
+
+
+def test_an_input_without_fit_loads_or_with_a_garbled_one_fails(tmp_path):
+    base = {"corner": "c", "process": "tt", "temperature": 25, "vpwr": 1.8, "fit_range": [1.0, 1.8],
+            "stages": {}, "points": []}
+    for sweep, message in ((base, "a sweep lacks fit_loads"),
+                           (dict(base, fit_loads=[5e-16, -5e-15, 5e-14]), "fit_loads holds a value")):
+        data = minimal_input()
+        data["sweeps"] = [sweep]
+        path = tmp_path / "fit.json"
+        path.write_text(json.dumps(data))
+        with pytest.raises(ekv.InputError, match=message):
+            ekv.load_input(str(path))
+
+
 def test_a_missed_arc_is_left_out_of_the_model_and_listed_with_its_error():
     miss = {"worst": {"error": 6e-11, "relative": 0.06, "sim": 1e-9, "vddl": 1.025, "load": 5e-15,
                       "reason": ""}, "params": {"ktp": 1.0}}
     good = {"worst": {"error": 1e-11, "relative": 0.01, "sim": 1e-9, "vddl": 1.1, "load": 5e-15,
                       "reason": ""}, "params": {"ktp": 1.0}}
     base = {"cell": "cell", "related_pin": "A", "pin": "X", "corner": "c", "process": "tt", "temperature": 25,
-            "vpwr": 1.8, "fit_range": [1.0, 1.8], "run": "k", "stages": []}
+            "vpwr": 1.8, "fit_range": [1.0, 1.8], "fit_loads": list(FIT_LOADS), "run": "k", "stages": []}
     arcs = [dict(base, edge="rise", forms={ekv.PUBLISHED_FORM: good}, published=True),
             dict(base, edge="fall", forms={ekv.PUBLISHED_FORM: miss}, published=False)]
     data = minimal_input()

@@ -26,8 +26,10 @@ namespace eval pils::ekv {
         tt_025C_1v80_vddl {process tt temperature 25  vpwr 1.80}
         ss_125C_1v60_vddl {process ss temperature 125 vpwr 1.60}
     }
-    # loads (capacitive_load_unit); the fit takes the outer two, the others are only scored
-    variable loads {0.0005 0.005 0.010 0.015 0.020 0.05}
+    # loads (capacitive_load_unit): the fit takes every other VDDL point at the first list, and the
+    # second, between its loads, is only scored
+    variable loads       {0.0005 0.005 0.05}
+    variable scoredLoads {0.010 0.015 0.020}
     # the sweep starts this far (V) below the lowest fit range, so that the cliff lies inside it
     variable below 0.15
     # the sweep's largest step, as a share of its input ramp (decks/vddl_sweep.sp)
@@ -241,6 +243,11 @@ proc pils::ekv::vddl_points {names} {
 
 # ---- VDDL sweeps ---------------------------------------------------------------------------------
 
+# Every load of a sweep session (capacitive_load_unit), ascending.
+proc pils::ekv::sweep_loads {} {
+    return [lsort -real [concat $pils::ekv::loads $pils::ekv::scoredLoads]]
+}
+
 # The one arc that vddl_sweep.sp times: positive unate, no side input, input on the low rail.
 proc pils::ekv::shifter_arc {c} {
     set arcs [dict get $c arcs]
@@ -256,7 +263,7 @@ proc pils::ekv::shifter_arc {c} {
 # must share process and VPWR; VDDLS in V and LOADS in capacitive_load_unit.
 proc pils::ekv::sweep_job {c names {vddls {}} {loads {}}} {
     if {$vddls eq ""} { set vddls [vddl_points $names] }
-    if {$loads eq ""} { set loads $pils::ekv::loads }
+    if {$loads eq ""} { set loads [sweep_loads] }
     set corners [lmap n $names { study $n }]
     set first [lindex $corners 0]
     set temps {}
@@ -430,7 +437,7 @@ proc pils::ekv::run_sweeps {{workers {}}} {
     set results [pils::run::batch $jobs $workers]
     set out {}
     foreach names $groups r $results {
-        set want [expr {[llength $names] * [llength [vddl_points $names]] * [llength $pils::ekv::loads]}]
+        set want [expr {[llength $names] * [llength [vddl_points $names]] * [llength [sweep_loads]]}]
         if {[llength [dict get $r points]] != $want} {
             Fail [dict get $r deck] "[llength [dict get $r points]] points for $want"
         }
@@ -560,7 +567,7 @@ proc pils::ekv::input_schema {} {
             curves [list list [list obj [dict create temperature n on $curve off $curve]]]]]] \
         sweeps [list list [list obj [dict create cell s flavour s related_pin s pin s corner s process s \
             temperature n vpwr n fit_range {list n} delay_limit n input_net_transition n run s \
-            kit_input_voltage_range {list n} kit_file s floor {obj {floor n bracket {list n} run s}} \
+            fit_loads {list n} kit_input_voltage_range {list n} kit_file s floor {obj {floor n bracket {list n} run s}} \
             stages [list map [list list $stage]] \
             points [list list [list obj [dict create vddl n total_output_net_capacitance n edges [list map $edge]]]]]]]]]
 }
@@ -580,6 +587,7 @@ proc pils::ekv::fit_input {deviceResults sweepResults floors command} {
         dict create device [dict get $r device] process [dict get $r process] w [dict get $r w] l [dict get $r l] \
             run [dict get $r key] curves [dict get $r curves]
     }]
+    set fitLoads [lmap x $pils::ekv::loads { pils::deck::num [expr {$x * [dict get $u capacitive_load]}] }]
     set sweeps {}
     foreach pair $sweepResults {
         lassign $pair names r
@@ -591,7 +599,8 @@ proc pils::ekv::fit_input {deviceResults sweepResults floors command} {
             }
             set s [dict create cell $cell flavour $flavour related_pin [dict get $r related_pin] pin [dict get $r pin] \
                 corner $name process [dict get $corner process] temperature [dict get $corner temperature] \
-                vpwr [dict get $r vpwr] fit_range [fit_range $name] delay_limit [dict get $corner delay_limit] \
+                vpwr [dict get $r vpwr] fit_range [fit_range $name] fit_loads $fitLoads \
+                delay_limit [dict get $corner delay_limit] \
                 input_net_transition [dict get $r input_net_transition] run [dict get $r key] \
                 kit_input_voltage_range $range kit_file $kitFile stages $st points $points]
             if {[dict exists $floors $name]} { dict set s floor [dict get $floors $name] }
