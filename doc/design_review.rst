@@ -663,3 +663,9 @@ The table lists every finding in the order of its source.
      - high
      - The output driver's current follows a fitted gate ramp; three loads fitted.
      - fit/test_ekv.py; ``pils fit --check`` (10, 15, 20 fF unseen).
+   * - F43
+     - lpflow_clkinvkapwr_2, VPWR and VPB off, KAPWR up: the pfets' junctions conduct into the well and
+       Y fails high.
+     - medium
+     - README section 1 says to hold VPB at KAPWR.
+     - No run here; a document change.

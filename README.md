@@ -34,22 +34,29 @@ The cells written so far are given below; the others stand in `signoff/pending` 
 
 The KAPWR inverter's VPWR reaches no device of its netlist, so it draws no current; the file keeps it
 as the primary_power pg_pin that the kit declares, with a comment saying so. Its power_down_function
-is `!KAPWR + VGND`.
+is `!KAPWR + VGND`. Its n-well (VPB) must be held at KAPWR whenever KAPWR is up. Tied to a VPWR that
+is switched off, the well draws current from KAPWR through the pfets' junctions and Y fails to reach
+its high level.
 
-Every cell is written at every corner and flavour except lpflow_isobufsrc_8 at ss_n40C_1v60. On the
-extracted netlist its VPB current in state `!A&!SLEEP` does not settle as gmin falls (-32.9, -7.8 and
+Every cell is written at every corner and flavour except lpflow_isobufsrc_8 at ss_n40C_1v60 and
+lpflow_inputisolatch_1 at ss_n40C_1v60 on the extracted netlist. On the extracted netlist the
+isolation buffer's VPB current in state `!A&!SLEEP` does not settle as gmin falls (-32.9, -7.8 and
 -3.9 fA at 1e-15, 1e-16 and 1e-17 S), so no leakage_power can be written. On the kit SPICE the state
 measures in full, but the leakage check's `.op` of it does not converge (its sources' currents sum to
-1.4 fA), so the written figures cannot be checked. The Makefile's CI_OMIT lists both. `pils models`
-still runs them, writes a part that measures in full under build/omitted, and `pils leakage --check`
-fails once that file passes its check.
+1.4 fA), so the written figures cannot be checked. In the extracted latch, held with SLEEP_B at 0 and
+D and Q at 1, node a_381_369 floats above VPWR between two off pfets, so the leakage check finds
+VPWR gmin-limited and state `D&!SLEEP_B&Q` cannot be checked. The Makefile's CI_OMIT lists all three
+parts. `pils models` still runs them, writes a part that measures in full under build/omitted, and
+`pils leakage --check` fails once that file passes its check.
 
 `pils audit` (reports/audit.md) covers all six cells of the specification at every shipped corner.
 
 The level shifter's `level_shifter_type` and `input_voltage_range` are measured at each written
-corner. The lowest input rail at which both edges switch within the corner's delay limit is found
-first, by bisection to 10 mV. The shift up is then run with the input rail midway between that floor
-and VPWR, and the shift down with it 0.3 V above VPWR.
+corner. The lowest input rail at which both edges switch within the corner's delay limit at
+floor_slew and floor_load (0.1 ns, 5 fF) is found first, by bisection to 10 mV. The delay limit holds
+at the largest slew and load, so at larger slews and loads the delay at this floor exceeds it. The
+shift up is then run with the input rail midway between that floor and VPWR, and the shift down with
+it 0.3 V above VPWR.
 
 ## 2. Setting up a fresh machine
 
@@ -142,11 +149,12 @@ no cell needs a library at the low rail.
 
 An instance whose cell has no Liberty at a corner and flavour is left out of the netlist there, and
 a path through it is not timed. The parts on either side of it are timed and checked instead
-(`reports/sta.md`, section 3): at ss_n40C_1v60, where lpflow_isobufsrc_8 is left out, these are A_L
-to x_iso1p and x_isosrc to Y. The table gives the worst path error, OpenSTA against ngspice, at each
-corner and flavour of the 10% gate, the error being OpenSTA's delay less path.sp's over path.sp's
-(run: `make sta` in .ci/run on a clean clone of commit 3c29128; `reports/sta.md` gives every path
-edge).
+(`reports/sta.md`, section 3). At ss_n40C_1v60 on the plain netlist, where lpflow_isobufsrc_8 is
+left out, these are A_L to x_iso1p and x_isosrc to Y. On the extracted netlist the latch is left out
+too, and the parts are A_L to x_iso1p and q_latch to Y. The table gives the worst path error,
+OpenSTA against ngspice, at each corner and flavour of the 10% gate, the error being OpenSTA's delay
+less path.sp's over path.sp's (run: `make sta` in .ci/run on a clean clone of commit 3c29128;
+`reports/sta.md` gives every path edge).
 
 | corner | flavour | worst path edge | error |
 |---|---|---|---|
