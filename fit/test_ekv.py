@@ -612,26 +612,21 @@ def test_the_check_fails_a_published_arc_with_an_unseen_point_past_the_bound():
     assert len(failures) == 1 and "cell/A-X/fall/c" in failures[0] and "at 1.025 V" in failures[0]
 
 
-@pytest.mark.parametrize("share", [1.0001, -0.0001, None])
-def test_the_check_fails_a_published_share_outside_zero_to_one(share):
+@pytest.mark.parametrize("key, value, message", [
+    ("contention_share", 1.0001, "contention share 1.0001 is outside [0, 1]"),
+    ("contention_share", -0.0001, "contention share -0.0001 is outside [0, 1]"),
+    ("contention_share", None, "contention share None is outside [0, 1]"),
+    ("gate_ramp", -1e-12, "gate ramp -1e-12 is not a time"),
+    ("gate_ramp", None, "gate ramp None is not a time"),
+    ("gate_ramp", float("nan"), "gate ramp nan is not a time")])
+def test_the_check_fails_a_share_outside_zero_to_one_or_a_gate_ramp_that_is_not_a_time(key, value, message):
     data, model = published_case(0.0)
-    if share is None:
-        del model["arcs"][0]["params"]["contention_share"]
+    if value is None:
+        del model["arcs"][0]["params"][key]
     else:
-        model["arcs"][0]["params"]["contention_share"] = share
+        model["arcs"][0]["params"][key] = value
     _, failures = ekv.check(data, model)
-    assert len(failures) == 1 and f"contention share {share} is outside [0, 1]" in failures[0]
-
-
-@pytest.mark.parametrize("ramp", [-1e-12, None, float("nan")])
-def test_the_check_fails_a_published_gate_ramp_that_is_not_a_time(ramp):
-    data, model = published_case(0.0)
-    if ramp is None:
-        del model["arcs"][0]["params"]["gate_ramp"]
-    else:
-        model["arcs"][0]["params"]["gate_ramp"] = ramp
-    _, failures = ekv.check(data, model)
-    assert len(failures) == 1 and "gate ramp" in failures[0]
+    assert len(failures) == 1 and message in failures[0]
 
 
 def test_the_check_fails_a_model_fitted_at_other_loads():
