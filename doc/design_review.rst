@@ -44,8 +44,8 @@ The table lists every finding in the order of its source.
        about 2.3x, the delay grows 5.8x.
      - high
      - The latch stage uses IS·IC(VDDL)/kfit − m·Ip(VPWR), with m fitted within [0, 1] (R5.3).
-       The ss/−40 °C fall still misses (8.20%, reports/ekv-fit.md) and is left out and listed; the
-       other five arcs and corners pass.
+       The ss/−40 °C fall still misses (8.20%, ``pils fit --check`` at fdf493b, reports/ekv-fit.md)
+       and is left out and listed; the other five arcs and corners pass.
      - ``pils fit --check`` in CI (reports/ekv-fit.md, both forms side by side);
        fit/test_ekv.py; tests/sim/arc.test arc-1.1.
    * - R1.4

@@ -10,6 +10,7 @@ import sys
 
 import lmfit
 import numpy as np
+from scipy.integrate import cumulative_trapezoid
 from scipy.optimize import brentq, nnls
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
@@ -318,9 +319,9 @@ def stage_terms(stages, devices, vddl, load, vpwr, share):
 
 
 def ramp_table(stages, devices, vpwr):
-    """The output driver's charge while its gate ramps from off to VPWR in unit time, as a share of
-    its full-drive current over that time: (u, q) with u = 0 .. 1 of the ramp. VDS stays at VPWR,
-    as in the full-drive current."""
+    """The output driver's charge while its gate drive |VGS| ramps from 0 to VPWR in unit time, as a
+    share of its full-drive current over that time: (u, q) with u = 0 .. 1 of the ramp. |VDS| stays
+    at VPWR, as in the full-drive current."""
     output = [s for s in stages if s["kind"] == "output"]
     if len(output) != 1:
         raise InputError(f"an edge has {len(output)} output stages")
@@ -328,12 +329,7 @@ def ramp_table(stages, devices, vpwr):
     d = devices[side["device"]]
     u = np.linspace(0.0, 1.0, RAMP_POINTS)
     current = d.current_at(u * vpwr, vpwr, side["w"], side["l"])
-    return u, cumulative_share(u, current / current[-1])
-
-
-def cumulative_share(u, share):
-    """Trapezoid integral of share over u from 0, at every u."""
-    return np.concatenate([[0.0], np.cumsum(0.5 * (share[1:] + share[:-1]) * np.diff(u))])
+    return u, cumulative_trapezoid(current / current[-1], u, initial=0.0)
 
 
 def ramp_time(full_drive, ramp, u, q):
@@ -349,8 +345,8 @@ def ramp_time(full_drive, ramp, u, q):
 
 def predict(params, stages, devices, vddl, load, vpwr):
     """Delay (s) of the model; nan where a stage's net current is not positive (no switching). The
-    output stage's charge ktp x (C_fixed + load) x VPWR is drawn while the driver's gate ramps over
-    gate_ramp seconds, then at full drive."""
+    output stage's charge ktp x (C_fixed + load) x VPWR is drawn while the driver's gate drive ramps
+    from 0 to VPWR over gate_ramp seconds, then at full drive."""
     share = params.get("contention_share", 0.0)
     terms, load_term, names = stage_terms(stages, devices, vddl, load, vpwr, share)
     ktp = params["ktp"]
@@ -776,8 +772,8 @@ def write_report(path, data, fits, arcs):
              "The pull-up's gate moves during the edge, so m lies between 0 and 1. The output driver's gate is "
              "driven by the stages on VPWR, and at light loads the output moves while that gate is still ramping, "
              "short of full drive. The output stage therefore draws its charge ktp·(C_fixed + CL)·VPWR through the "
-             "driver's current IS·IC/kfit at its gate voltage, the gate ramping linearly from off to VPWR in a time "
-             "τ with VDS held at VPWR, and then at full drive. With τ = 0 this is equation 5's constant current. "
+             "driver's current IS·IC/kfit at its gate drive, |VGS| ramping linearly from 0 to VPWR in a time τ "
+             "with |VDS| held at VPWR, and then at full drive. With τ = 0 this is equation 5's constant current. "
              "The published form fits m within its bounds and τ per arc, edge and corner. The reference's form "
              "(m = 0, τ = 0) and the pull-up at full drive for the whole edge (m = 1) are reported beside it.")
     r.append("")

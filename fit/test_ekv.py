@@ -9,6 +9,7 @@ import sys
 
 import numpy as np
 import pytest
+from scipy.integrate import cumulative_trapezoid
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import ekv  # noqa: E402
@@ -209,12 +210,12 @@ def test_delay_against_a_hand_calculation():
 
 def linear_ramp(u):
     # a driver whose current follows its gate voltage in proportion: q(u) = u^2 / 2
-    return u, ekv.cumulative_share(u, u)
+    return u, cumulative_trapezoid(u, u, initial=0.0)
 
 
 def test_under_no_gate_ramp_or_a_constant_current_the_output_takes_its_full_drive_time():
     u = np.linspace(0.0, 1.0, 11)
-    q = ekv.cumulative_share(u, np.ones_like(u))
+    q = cumulative_trapezoid(np.ones_like(u), u, initial=0.0)
     assert ekv.ramp_time([3e-11, 7e-10], 0.0, u, q) == pytest.approx([3e-11, 7e-10], rel=1e-12)
     assert ekv.ramp_time([3e-11, 7e-10], 2e-10, u, q) == pytest.approx([3e-11, 7e-10], rel=1e-12)
 

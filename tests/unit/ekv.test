@@ -94,16 +94,6 @@ test ekv-3.4 {study corners of one session must share process and VPWR} -body {
     pils::ekv::sweep_job [pils::cell::load $TAP plain] {tt_025C_1v80_vddl ss_125C_1v60_vddl} {1.0} {0.005}
 } -returnCodes error -match glob -result {*differ in process or VPWR*}
 
-test ekv-3.7 {a sweep session runs the fit loads and between them the loads that are only scored, 0.010, 0.015 and
-                0.020 pF; the fit's input names the fit loads in F} -body {
-    set c [pils::cell::load $TAP plain]
-    set deck [dict get [pils::ekv::sweep_job $c tt_025C_1v80_vddl {1.0}] deck]
-    set r [dict create related_pin A pin X vpwr 1.8 input_net_transition 1e-10 key k points {}]
-    set input [pils::ekv::fit_input {} [list [list tt_025C_1v80_vddl $r]] {} t]
-    list [pils::ekv::sweep_loads] [regexp {foreach cl 5e-16 5e-15 1e-14 1.5e-14 2e-14 5e-14\n} $deck] \
-        [dict get [lindex [dict get $input sweeps] 0] fit_loads]
-} -result {{0.0005 0.005 0.010 0.015 0.020 0.05} 1 {5e-16 5e-15 5e-14}}
-
 test ekv-3.5 {the device deck: channel current at the source, junction current at the body, a pfet swept at negative
                 voltages and printed as magnitudes} -body {
     set n [dict get [pils::ekv::device_job sky130_fd_pr__nfet_01v8 tt] deck]
@@ -121,6 +111,16 @@ test ekv-3.6 {the bias points of the device sweep: 0.1 to 1.8 V in 25 mV steps} 
 } -result {69 0.1000 0.6000 1.8000}
 
 # ---- stages --------------------------------------------------------------------------------------
+
+test ekv-3.7 {a sweep session runs the fit loads and between them the loads that are only scored, 0.010, 0.015 and
+                0.020 pF; the fit's input names the fit loads in F} -body {
+    set c [pils::cell::load $TAP plain]
+    set deck [dict get [pils::ekv::sweep_job $c tt_025C_1v80_vddl {1.0}] deck]
+    set r [dict create related_pin A pin X vpwr 1.8 input_net_transition 1e-10 key k points {}]
+    set input [pils::ekv::fit_input {} [list [list tt_025C_1v80_vddl $r]] {} t]
+    list [pils::ekv::sweep_loads] [regexp {foreach cl 5e-16 5e-15 1e-14 1.5e-14 2e-14 5e-14\n} $deck] \
+        [dict get [lindex [dict get $input sweeps] 0] fit_loads]
+} -result {{0.0005 0.005 0.010 0.015 0.020 0.05} 1 {5e-16 5e-15 5e-14}}
 
 test ekv-4.1 {stages of tap_2 from the kit netlist: latch 2.6 um of nfet_01v8 against 0.79 um of pfet_01v8_hvt} -body {
     set s [pils::ekv::stages [pils::cell::load $TAP plain]]
